@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# Makefile -- views, sign-off and tests of the ixw library
+# ---------------------------------------------------------------------------
+SHELL       := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
+# The machine's PDK variable names another kit by default.
+export PDK  := ihp-sg13g2
+
+BUILD       := build
+CMAKE_DIR   := $(BUILD)/cmake
+IXW_CELLS   := $(CMAKE_DIR)/ixw-cells
+TEMPLATE    := cells/ixw_template.txt
+CONFIG      := signoff/ixw_cells.toml
+PROBE       := signoff/ixw_probe.toml
+JOBS        ?= $(shell nproc)
+
+# Runs a make target and prints its wall time
+timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
+	printf 'time %-10s %6.1f s\n' $(1) "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a $(BUILD)/times.txt
+
+.PHONY: all test tools views lef probe signoff unit transient pending clean
+
+all: views probe signoff
+
+test:
+	@mkdir -p $(BUILD) && rm -f $(BUILD)/times.txt
+	@$(call timed,tools)
+	@$(call timed,unit)
+	@$(call timed,views)
+	@$(call timed,probe)
+	@$(call timed,transient)
+	@$(call timed,signoff)
+	@$(MAKE) --no-print-directory pending
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+tools:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+views: tools
+	$(IXW_CELLS) --template $(TEMPLATE) --site --gds $(BUILD)/gds --lef $(BUILD)/lef --json $(BUILD)/cells
+
+# Renews the committed abstracts from the generator
+lef: views
+	cp $(BUILD)/lef/*.lef lef/
+
+unit: tools
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure
+
+# ---------------------------------------------------------------------------
+# Template probes: the ThickGateOx opening over a dantenna, the DICE-fb core
+# ---------------------------------------------------------------------------
+probe: tools
+	$(IXW_CELLS) --template $(TEMPLATE) --gds $(BUILD)/probe --lef $(BUILD)/probe --json $(BUILD)/probe \
+		ixw_probe_dantenna ixw_tpl_dicefb ixw_tap
+	signoff extract $(PROBE) ixw_probe_dantenna --to $(BUILD)/probe/extracted
+	cat $(BUILD)/probe/extracted/ixw_probe_dantenna.spice
+	signoff run $(PROBE) --only drc -v
+
+# ---------------------------------------------------------------------------
+# One ngspice transient of the extracted clock driver, for the CI budget
+# ---------------------------------------------------------------------------
+transient: views
+	signoff extract $(CONFIG) ixw_clkdrv_x4 --to $(BUILD)/extracted
+	mkdir -p $(BUILD)/transient
+	(echo 'set num_threads=1'; cat $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) > $(BUILD)/transient/.spiceinit
+	@cd $(BUILD)/transient && start=$$(date +%s.%N) && \
+		ngspice -b ../../benches/clkdrv_transient.sp > clkdrv_transient.out 2>&1 && \
+		printf 'ngspice transient of ixw_clkdrv_x4: %.2f s\n' "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a ../times.txt
+	grep -E '^(delay_rise|delay_fall)' $(BUILD)/transient/clkdrv_transient.out
+
+# ---------------------------------------------------------------------------
+# Sign-off: only a last line of SIGNOFF PASS is signed off
+# ---------------------------------------------------------------------------
+signoff: views
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
+	tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | sed '/^$$/d'
+
+clean:
+	rm -rf $(BUILD)

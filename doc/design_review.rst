@@ -1,0 +1,175 @@
+..
+   ==========================================================================
+   design_review.rst
+   Findings of the plan reviews and their coverage
+   ==========================================================================
+
+==========================
+ixel-weave design review
+==========================
+
+The library is built only from sg13_hv_nmos and sg13_hv_pmos devices at 3.3 V. Its hardened
+flip-flop, ixw_dff_fb, keeps its feedback gate nodes by leakage alone while a latch holds, and
+the upset-tolerant bank of Release 3 relies on a free-running clock to refresh them. The plan
+was examined before any cell was built, and the faults found are kept here with the part or run
+that covers each one until that part passes sign-off.
+
+1. Findings of the design review of the plan
+============================================
+
+The design review of the plan lists fourteen findings. The table below gives each failing case,
+the fix now in the architecture and the part or run that covers it. A finding is open until the
+covering part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR-01
+     - high
+     - After about 1 ms of hold at 125 °C the feedback gate nodes of ixw_dff_fb reach levels that turn P1, N1, P3 and N3 off. A and C are then held by leakage only, and 20 fC on A takes about 150 µs to clear.
+     - The datasheet states a minimum clock frequency from the 125 °C retention figure, and critical-charge rows start both just after a write and after the stated hold. The bank refreshes each bit on every edge through ixw_edff_fb.
+     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+   * - DR-02
+     - high
+     - A write followed by the closing edge leaves BL near 1.25 V and BR near 1.80 V at ss 125 °C, not at the rails. Integrating retention from a rail overstates the hold time by 1.8 to 4.7 times.
+     - Starting levels come from a transient write of the minimum clock pulse width and the real closing edge at each corner. The end point is where the driven transistor can no longer hold its storage node, not VDD/2.
+     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+   * - DR-03
+     - medium
+     - The kit's PSP devices are OSDI models that gmin does not reach, so a leakage comparison at two gmin values cannot fail.
+     - The gmin comparison is dropped. The second simulation is a transient from the written state to the end point at 125 °C.
+     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+   * - DR-04
+     - high
+     - A row without a figure cannot be told apart from a check that never ran. With P12 on the wrong phase, B did not upset up to 760 fC, so the planted fault had no passing row to break.
+     - Every row prints a number, the ceiling when nothing upsets, with a 0/1 upset figure. The pairs [BL, A] and [BR, C] are added, and the fault's row is one that the patched copy was simulated to lower.
+     - Open. Critical-charge benches of both flip-flops and the CI budget.
+   * - DR-05
+     - medium
+     - A struck BL stays high for the rest of the hold and leaves A floating, which a check on Q alone does not see.
+     - An upset compares every storage node (A, B, C, Q, BL, BR, QL, QR) at the end of the window with its level before the strike.
+     - Open. Critical-charge benches of both flip-flops and the CI budget.
+   * - DR-06
+     - medium
+     - From 475 fC upward ngspice stopped with "Timestep too small", and signoff voids the whole run on any ngspice error.
+     - The search brackets upward from a low charge, the rise time and step control are chosen for convergence at the ceiling, and expected failures are listed in the bench's may_fail.
+     - Open. Critical-charge benches of both flip-flops and the CI budget.
+   * - DR-07
+     - high
+     - One critical-charge search takes 1.4 to 8.7 s, and simulation alone needs 38 to 77 minutes on 2 cores. A bench corner of 400 fixed-step runs hits signoff's 30-minute session limit.
+     - The budget counts transients and the first issue times each deck kind. States are set with .ic, steps are adaptive, brackets carry over between corners and stop at 5 %, and pairs are limited to the feedback gate nodes and the two cross-well pairs at tt and ss.
+     - Open. Critical-charge benches of both flip-flops and the CI budget. The CI document keeps the transient counts.
+   * - DR-08
+     - high
+     - The bank holds about 2,600 hv transistors. 40 ns of it takes 73 to 235 s, and characterising the extracted bank takes 4.7 to 15 CPU-hours with no budget behind it.
+     - Release 3 measures its own budget before the bank's review. Liberty comes from one bit with a reduced mesh model checked once within 5 %, the logic run is bounded by vectors, and the clock-SET study strikes only the worst segments at tt and ss.
+     - Open. Release 3, the bank and its clock-SET study.
+   * - DR-09
+     - high
+     - Flipped rows place same-well drains of bits in adjacent rows 0.21 to 1.18 µm apart across a shared rail. A planner that moves cells along x only cannot widen that gap.
+     - The template records how far sensitive drains sit from each rail. The bank puts rows of non-sensitive cells between bit rows where that distance is short, the planner constrains both axes and ixw-check measures pairs across rails.
+     - Open. Sensitive-drain distances from each rail in each cell's side file (``build/cells/CELL.json``, whose list is empty for the four cells built so far) and ixw-check across rails.
+   * - DR-10
+     - high
+     - The kit's Magic rules recognise a dantenna only outside ThickGateOx. A diode under the template's full-cell ThickGateOx extracts as nothing and LVS fails.
+     - ThickGateOx is opened over the diode, at least 0.86 µm wide (TGO.e) and 0.27 µm from any Activ (TGO.a, TGO.b), as the template's one exception.
+     - Covered. Runs P1 and P2 (doc/ci.rst): the probe cell ixw_probe_dantenna, which is not a library cell, is clean in the kit's DRC deck and extracts as dantenna (doc/template.rst, section 6). Both run in the probe step of every CI run.
+   * - DR-11
+     - medium
+     - Tapcell with -distance 38 places taps in a checkerboard, so interior rows see twice the distance and the first tap sits 37 to 75 µm from the row start. An NMOS near a row end is then more than 20 µm from a pSD tie (LU.b).
+     - ixw_tap is also the endcap, and the distance handed to tapcell is derived for the checkerboard rather than taken as the in-row pitch.
+     - Covered by derivation. doc/template.rst, section 5: tap pitch 40.32 µm and tapcell distance 20.16 µm with ixw_tap as endcap. ixw-cells refuses a larger pitch, and the unit test tap_pitch_by_hand holds the figure to the hand calculation. The check on silicon rules, LU.a and LU.b in the routed block's DRC, is open until the block is built.
+   * - DR-12
+     - medium
+     - The hv PMOS drives 0.25 mA/µm against 0.53 mA/µm for NMOS. With Wn 1.0 µm, Wp 2.1 µm and 1.24 µm between N and P active, unfolded devices need about 5.4 µm, more than 12 tracks.
+     - The row height is frozen at 12 to 14 tracks only after the DICE-fb latch core's device columns are drawn and shown to fit.
+     - Covered. The device columns of one DICE-fb latch (ixw_tpl_dicefb) fit a 13-track row unfolded (doc/template.rst, section 3), and run P1 found no DRC violation in the drawing.
+   * - DR-13
+     - medium
+     - On a 0.5 pF mesh at ss 125 °C the false-edge charge is 2.17 pC with four drivers and 1.87 pC with three. A fixed test charge outside that window gives the same verdict for both meshes.
+     - The clock-SET bench bisects each segment's false-edge charge at each corner as a spec row. The driver count is the least that meets the row at the slow corner, so a dropped driver fails it.
+     - Open. Release 3, the bank and its clock-SET study.
+   * - DR-14
+     - medium
+     - A bench that injects on the removed driver's output cannot run in the faulted copy, and a crash does not count as a catch.
+     - Injections name mesh nets that survive the patch.
+     - Open. Release 3, the bank and its clock-SET study.
+
+2. Cases from the second review of the plan
+===========================================
+
+A second review read the plan and the specification and found the five cases below. Nothing was
+simulated for them, and no simulation of these cases has been run yet, because none of the parts
+they concern is built in the first issue of Release 1. The shortest simulation for each belongs
+with its part. Each rule below is now in the description of that part and is held by the named
+pending row.
+
+2.1 Strike on a floating gate node
+----------------------------------
+
+ixw_dff_fb holds with A at 1, and a strike on the drain of the off feedback PMOS lifts the gate
+node of A's PMOS to VDD. In hold nothing drives that node back and leakage pulls it the same way,
+so it stays high until the latch next opens, up to about 1 ms later. A's PMOS is then off and the
+node is past its retention end point. Within a 40 ns window A moves by about 0.1 mV, so the row
+prints upset 0 at the ceiling although A can be lost later in the phase. The single-node argument
+of "Study of Single-Event Effects on Digital Systems", Section 3.3.2, only shows that A floats,
+and no row of the plan strikes a gate node alone. The critical-charge bench of ixw_dff_fb (not
+built) must also strike each feedback gate node alone and count an upset if any gate node ends
+past its retention end point, or if the state is wrong after the longest stated hold and the next
+clock edge. Pending row ``review:case:floating_gate_strike``.
+
+2.2 Strike on the hold path
+---------------------------
+
+A bit of the bank holds 1 with WE low and CLK low. The open master takes Q back through the output
+buffer and the hold multiplexer, and a strike on the multiplexer output pulls it to 0 for about
+1 ns just before the rising edge. One data path drives both write points, B and Q, so the master
+closes on a clean 0 and every later edge writes 0 back. The DICE core guards its storage nodes but
+not the single node that feeds them, and no row strikes the multiplexer. ixw_edff_fb (Release 3,
+not built) must feed the write devices of B and Q from two separate hold paths taken from
+different slave nodes. Its charge rows strike the multiplexer, buffer and data-inverter nodes
+across the closing edge. Pending row ``review:case:hold_path_strike``.
+
+2.3 Stopped clock
+-----------------
+
+The bank stores its bits in ixw_edff_fb, which needs a free-running clock, and that clock is made
+in the 1.2 V core. If it stops low the slaves hold, and if it stops high the masters hold. In both
+cases the feedback gate nodes drift to the wrong rail in about 1 ms at 125 °C, and the
+configuration is lost although VDD never dropped. Note that the architecture, section 1, asks for
+always-on configuration registers, while no clock source in the 3.3 V domain is provided. The cell
+of the bank must hold statically when the clock stops at either level, for example through a weak
+always-on path across each feedback transistor. The bank gets a row at 125 °C with the clock
+stopped at each level. The parts are ixw_edff_fb and the bank (Release 3, not built), and the
+pending row is ``review:case:stopped_clock``.
+
+2.4 Strike on a clock node
+--------------------------
+
+A particle lifts the output of the first clock inverter inside an ixw_dff_fb of a shift chain just
+after a rising edge, with D unlike Q. The cell sees a false low pulse, the master opens and takes
+the new D, and the slave loads it when the node recovers, so Q changes a cycle early. In the same
+way a strike between the two inverters of ixw_clkdrv_x4 turns one driver against the mesh. The
+clock inverters sit inside each flip-flop and are not hardened, and the clock-SET study strikes
+mesh segments only. This is the race fault mode described in "Modeling and analysis of
+single-event transient sensitivity of a 65 nm clock tree", Section 1. The critical-charge benches
+of both flip-flops get rows on the internal clock nodes at both clock levels with D unlike Q, and
+the bank's clock-SET study strikes the internal node of one ixw_clkdrv_x4 (neither built). Pending
+row ``review:case:clock_node_strike``.
+
+2.5 Clock phase limits
+----------------------
+
+With a worst retention of 1 ms, a user can clock ixw_dff_fb at 600 Hz with a 1 µs high pulse. The
+low phase then lasts 1.67 ms and the slave holds 0.67 ms past its retention. A minimum clock
+frequency alone, as in the architecture, section 4.1, does not bound how long either latch holds.
+The ixw_dff_fb datasheet states a maximum clock-high time and a maximum clock-low time from the
+worst retention of the master and of the slave, and the CLK pin of the bank gets the same two
+limits. The parts are the retention study of ixw_dff_fb (not built) and the bank, and the pending
+row is ``review:case:phase_limits``.

@@ -1,0 +1,148 @@
+..
+   ==========================================================================
+   template.rst
+   Row template of the ixw thick-oxide library
+   ==========================================================================
+
+============================
+ixw row template datasheet
+============================
+
+Every ixw cell is drawn by ixw-cells on one row template. The numbers below are read by the
+generator from cells/ixw_template.txt, which is the only place they are set, and the generator
+refuses a template that breaks one of the rules named beside them. All devices are
+sg13_hv_nmos and sg13_hv_pmos under ThickGateOx, so the 3.3 V rules of the SG13G2 layout rules
+apply throughout and the DigiBnd relaxations are not used.
+
+1. Site and tracks
+==================
+
+The site and the routing grid are given in the table below. Lengths are in µm from the cell's
+lower left corner.
+
+=======================  ==========================  ==============================================
+Item                     Value                       Source of the number
+=======================  ==========================  ==============================================
+Site                     ixw_hvsite, SYMMETRY Y      lef/ixw_site.lef
+Site width               0.48                        one Metal2 pitch of the kit's technology LEF
+Row height               5.46 (13 tracks of 0.42)    section 3, the DICE-fb core drawing
+Metal1 tracks            horizontal, y = k × 0.42    kit technology LEF, offset 0
+Metal2 tracks            vertical, x = k × 0.48      kit technology LEF, offset 0
+Rails                    Metal1, 0.44 wide,          VDD on the top edge, VSS on the bottom edge,
+                         centred on the cell edge    shared by abutting and flipped rows
+Signal pins              Metal1 at x = k × 0.48,     router access from Metal2
+                         covering two Metal1 tracks
+Metal2 in cells          none                        kept for routing and the bank's mesh
+Cell widths              whole sites                 the outline is drawn on prBoundary (189/4)
+=======================  ==========================  ==============================================
+
+2. Layers at the cell boundary
+==============================
+
+Wells, implants and thick oxide are drawn to the cell edges, so that they merge with the
+neighbour in a row and across the shared rail of a flipped row. The vertical stack of a cell is
+given in the table below.
+
+=============================  ================  =============================================
+Region                         y (µm)            Rule that sets it
+=============================  ================  =============================================
+ThickGateOx                    0 to 5.46         whole outline; merges across abutment (TGO.e, TGO.f)
+NMOS diffusion                 0.34 to 1.34      TGO.c: 0.34 of ThickGateOx beyond a gate
+N to P gap                     1.34 to 2.58      1.24 = NW.d1 + NW.c1 (0.62 each)
+NWell                          1.96 to 5.46      full width; NW.d1 below, NW.c1 above
+pSD                            1.96 to 5.46      full width; pSD.j1 and pSD.i1 (0.40 from gates)
+PMOS diffusion                 2.58 to 4.84      NW.c1: 0.62 of NWell above, to the cell edge
+Gate contact rows (centres)    1.56 and 2.10     Cnt.e: 0.14 from diffusion
+=============================  ================  =============================================
+
+The tallest unfolded NMOS is 1.00 µm and the tallest unfolded PMOS 2.26 µm. Gates are 0.45 µm
+(NMOS, Gat.a3) and 0.40 µm (PMOS, Gat.a4) long, and source and drain columns sit on a 0.96 µm
+pitch, two sites, with the first column 0.48 µm from the left edge. A gate is then at least
+0.73 µm from the cell edge, so a neighbour's pSD never comes within pSD.j1 of it. ixw_tap has no
+pSD over its PMOS region, because its NWell tie is N+ diffusion. Drain columns keep their
+Metal1 0.22 µm (M1.e) from the rails, and a short column is lengthened towards the gap to meet
+M1.d.
+
+3. DICE-fb latch core drawing
+=============================
+
+Before the row height was fixed, the device columns of one DICE-fb latch were drawn by the same
+generator as cell ixw_tpl_dicefb, at the first-cut sizes of the table below. It is a drawing for
+the template and not a library cell, and its devices are not wired to each other.
+
+==========================  ====================  ==========  ==========
+Devices                     Kind                  W (µm)      L (µm)
+==========================  ====================  ==========  ==========
+N1, N2, N3, N4              DICE pull-down        1.00        0.45
+P1, P2, P3, P4              DICE pull-up          2.10        0.40
+N23, N41                    feedback              0.50        0.45
+P12, P34                    feedback              1.00        0.40
+==========================  ====================  ==========  ==========
+
+Every device fits its region of a 13-track row unfolded, and the generator stops with "must be
+folded" where a device is taller than its region. At 12 tracks (5.04 µm) the same stack leaves
+2.84 µm for NMOS and PMOS together, so the DICE pairs of 1.00 and 2.10 µm would have to be
+folded and the cell would grow in width. At 14 tracks the extra 0.42 µm holds no further device
+at these sizes. The drawing is 18.24 µm wide with every device on its own diffusion, and the
+kit's DRC deck found no violation in it with a tap at each end (run P1, section 6).
+
+4. Sensitive drains and the rails
+=================================
+
+A drain diffusion lies at least 0.34 µm above the ground edge (NMOS) and at least 0.62 µm below
+the supply edge (PMOS). Two cells facing each other across a shared rail therefore have
+same-well drains at least 0.68 µm apart across VSS and 1.24 µm apart across VDD, which is below
+the pair spacing that the bank will need. The bank must separate bit rows by rows of
+non-sensitive cells wherever that happens, and each cell's side file (build/cells/CELL.json)
+records every sensitive drain with its distance from both rails. The latch core drawing records
+its twelve drains the same way.
+
+5. Tap policy
+=============
+
+Row cells are tapless. ixw_tap (four sites, 1.92 µm) holds an N+ tie in NWell and a pSD tie in
+the substrate, each 0.68 µm wide and 0.64 µm tall, centred in the cell. The well tie spans y =
+4.20 to 4.84 and the substrate tie y = 0.34 to 0.98. Each device region keeps NW.e1 and NW.f1
+(0.62 µm) to the tie of the other kind.
+
+LU.a and LU.b allow 20 µm from any diffusion to a tie of its well. The farthest PMOS diffusion
+lies 4.20 − 2.58 = 1.62 µm below the well tie's lower edge, so along the row it may lie
+√(20² − 1.62²) = 19.934 µm beyond the tie's edge. Between two taps the worst point is midway
+between their ties, and the ties are one pitch less their own width apart, so the largest
+pitch from tap edge to tap edge is 2 × 19.934 + 0.68 = 40.549 µm. The NMOS side rises only
+1.34 − 0.98 = 0.36 µm above its tie and allows 40.67 µm, so the PMOS side binds. The tap pitch
+is 40.32 µm, the largest whole number of sites (84) under that figure. ixw-cells repeats this
+arithmetic and refuses a template whose tap_pitch exceeds it, and the unit tests hold the
+figure to the hand calculation above.
+
+OpenROAD's tapcell places taps in a checkerboard. Each row receives a tap every two tapcell
+distances, with neighbouring rows offset by one distance, and the first tap of a row can lie up
+to two distances from the row's start. The distance handed to tapcell is therefore half the
+pitch, 20.16 µm (42 sites), and ixw_tap is also given as the endcap, so that the row ends are
+tied. No diffusion is then more than one pitch of ties away from a tie in its own row. The
+block flow and the planner use these two numbers (tap_pitch and tapcell_distance of the
+template). A tighter pitch may be chosen for latch-up margin, never a looser one. The kit's
+LU.a and LU.b rules on a routed block are the check of this figure, and that block is not
+built yet.
+
+6. ThickGateOx opening over an antenna diode
+============================================
+
+The template's one exception to a ThickGateOx outline is an opening over a dantenna diode,
+because the kit's extraction rules recognise the diode only outside ThickGateOx. The probe cell
+ixw_probe_dantenna holds a 0.78 × 0.78 µm N+ diode marked with Recog.diode (99/31), an opening
+in ThickGateOx of 1.32 × 1.32 µm (0.27 µm beyond the diffusion, TGO.a and TGO.b, and wider than
+TGO.e), and a pSD substrate tie under ThickGateOx. The results of the probe runs are given in
+the table below.
+
+====  ==========================================  =================================================
+Run   Command                                     Result
+====  ==========================================  =================================================
+P1    make probe (signoff run signoff/ixw_probe   drc: no violation in ixw_probe_dantenna,
+      .toml --only drc)                           ixw_tpl_dicefb or ixw_tap
+P2    make probe (signoff extract                 ``X0 VSS A dantenna l=0.78u w=0.78u``, matched to
+      signoff/ixw_probe.toml ixw_probe_dantenna)  the probe's schematic
+====  ==========================================  =================================================
+
+Both runs are part of every CI run (step probe in doc/ci.rst), so the opening is confirmed on
+each change of the generator. The opening is drawn by the generator that will draw ixw_antenna.

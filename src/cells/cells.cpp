@@ -1,0 +1,302 @@
+// ---------------------------------------------------------------------------
+// cells.cpp -- generators of the ixw cells
+// ---------------------------------------------------------------------------
+#include "cells.hpp"
+
+#include <cmath>
+#include <sstream>
+
+#include "kit.hpp"
+#include "rules.hpp"
+
+namespace ixw {
+
+using namespace rule;
+
+namespace {
+
+constexpr Coord PadWidth = 260;
+
+// Poly strip across the gap between the two device regions
+void joinGates(Cell& cell, const Template& tpl, Coord x)
+{
+    const Coord half = tpl.pmosLength / 2;
+    cell.add(layer::GatPoly, Rect(x - half, tpl.nmosTop + PolyToActiv, x + tpl.pmosLength - half, tpl.pmosBottom - PolyToActiv));
+}
+
+// Ties of the tap: substrate tie by the ground rail, well tie by the supply rail
+Rect ptapOf(const Template& tpl)
+{
+    const Coord middle = tpl.tapWidth / 2;
+    const Coord half = tpl.tapWidth / 2 - NWellOverTie;
+    return Rect(middle - half, tpl.nmosBottom, middle + half, tpl.nmosBottom + 640);
+}
+
+Rect ntapOf(const Template& tpl)
+{
+    const Coord middle = tpl.tapWidth / 2;
+    const Coord half = tpl.tapWidth / 2 - NWellOverTie;
+    const Coord top = tpl.height() - NWellOverTie;
+    return Rect(middle - half, top - 640, middle + half, top);
+}
+
+std::string number(Coord value)
+{
+    std::ostringstream text;
+    text << um(value);
+    return text.str();
+}
+
+std::string rectJson(const Rect& r)
+{
+    return "[" + number(r.x0) + ", " + number(r.y0) + ", " + number(r.x1) + ", " + number(r.y1) + "]";
+}
+
+}  // namespace
+
+Coord largestTapPitch(const Template& tpl, const Rect& ntap, const Rect& ptap)
+{
+    // The worst diffusion point lies midway between the ties of two taps, at
+    // the far edge of its device region. Pitch runs tap edge to tap edge, so
+    // the ties are one pitch less their own width apart.
+    const double reach = static_cast<double>(LatchupReach);
+    const double pmosRise = static_cast<double>(std::max<Coord>(0, ntap.y0 - tpl.pmosBottom));
+    const double nmosRise = static_cast<double>(std::max<Coord>(0, tpl.nmosTop - ptap.y1));
+    double widest = 1e18;
+    for (const auto& [rise, tie] : {std::pair<double, Rect>{pmosRise, ntap}, std::pair<double, Rect>{nmosRise, ptap}}) {
+        if (rise >= reach) return 0;
+        const double across = std::sqrt(reach * reach - rise * rise);
+        widest = std::min(widest, 2 * across + static_cast<double>(tie.width()));
+    }
+    const Coord pitch = static_cast<Coord>(std::floor(widest));
+    return pitch - pitch % tpl.siteWidth;
+}
+
+Cell drawTap(const Template& tpl)
+{
+    Kit kit(tpl);
+    Cell cell("ixw_tap");
+    kit.frame(cell, static_cast<int>(tpl.tapWidth / tpl.siteWidth), false);
+
+    const Rect ptap = ptapOf(tpl), ntap = ntapOf(tpl);
+    if (tpl.tapPitch > largestTapPitch(tpl, ntap, ptap))
+        throw GeometryError("tap_pitch " + number(tpl.tapPitch) + " um exceeds the largest pitch that LU.a and LU.b allow, " +
+                            number(largestTapPitch(tpl, ntap, ptap)) + " um");
+
+    cell.add(layer::Activ, ptap);
+    cell.add(layer::pSD, ptap.grown(PsdOverTieInPWell));
+    kit.strapToRail(cell, kit.diffContacts(cell, ptap.grown(-ActivOverCont)), "VSS");
+
+    cell.add(layer::Activ, ntap);
+    kit.strapToRail(cell, kit.diffContacts(cell, ntap.grown(-ActivOverCont)), "VDD");
+    return cell;
+}
+
+Cell drawTieHi(const Template& tpl)
+{
+    Kit kit(tpl);
+    Cell cell("ixw_tiehi");
+    cell.pin("HI", Direction::Output, Use::Signal);
+    kit.frame(cell, 4);
+
+    const Coord gate = kit.column(0) + tpl.gatePitch / 2;
+    const DrawnMos holder = kit.mos(cell, {Polarity::N, kit.column(0), 500, tpl.nmosLength, {"held"}, {"VSS", "held"}, "VSS"});
+    const DrawnMos driver = kit.mos(cell, {Polarity::P, kit.column(0), 1000, tpl.pmosLength, {"held"}, {"VDD", "HI"}, "VDD"});
+    joinGates(cell, tpl, gate);
+
+    kit.strapToRail(cell, holder.columns[0], "VSS");
+    kit.strapToRail(cell, driver.columns[0], "VDD");
+
+    // Diode-connected NMOS holds the shared gate low
+    const Rect pad = kit.polyContact(cell, gate, tpl.gateContactLow);
+    const Rect drain = holder.columns[1];
+    kit.wire(cell, Rect(drain.x0, drain.y0, drain.x1, pad.y1));
+    kit.wire(cell, Rect(pad.x0, pad.y0, drain.x1, pad.y1));
+
+    kit.wire(cell, driver.columns[1], "HI");
+    kit.pinLabel(cell, "HI", driver.columns[1]);
+    return cell;
+}
+
+Cell drawTieLo(const Template& tpl)
+{
+    Kit kit(tpl);
+    Cell cell("ixw_tielo");
+    cell.pin("LO", Direction::Output, Use::Signal);
+    kit.frame(cell, 4);
+
+    const Coord gate = kit.column(0) + tpl.gatePitch / 2;
+    const DrawnMos driver = kit.mos(cell, {Polarity::N, kit.column(0), 1000, tpl.nmosLength, {"held"}, {"VSS", "LO"}, "VSS"});
+    const DrawnMos holder = kit.mos(cell, {Polarity::P, kit.column(0), 500, tpl.pmosLength, {"held"}, {"VDD", "held"}, "VDD"});
+    joinGates(cell, tpl, gate);
+
+    kit.strapToRail(cell, driver.columns[0], "VSS");
+    kit.strapToRail(cell, holder.columns[0], "VDD");
+
+    // Diode-connected PMOS holds the shared gate high
+    const Rect pad = kit.polyContact(cell, gate, tpl.gateContactHigh);
+    const Rect drain = holder.columns[1];
+    kit.wire(cell, Rect(drain.x0, pad.y0, drain.x1, drain.y1));
+    kit.wire(cell, Rect(pad.x0, pad.y0, drain.x1, pad.y1));
+
+    kit.wire(cell, driver.columns[1], "LO");
+    kit.pinLabel(cell, "LO", driver.columns[1]);
+    return cell;
+}
+
+Cell drawClkdrvX4(const Template& tpl)
+{
+    Kit kit(tpl);
+    Cell cell("ixw_clkdrv_x4");
+    cell.pin("A", Direction::Input, Use::Clock);
+    cell.pin("X", Direction::Output, Use::Clock);
+    kit.frame(cell, 12);
+
+    // First stage shares its source column with the output stage
+    const Coord unitN = 940, unitP = 2260;
+    const std::vector<std::string> gates = {"A", "mid", "mid", "mid", "mid"};
+    const DrawnMos pull = kit.mos(cell, {Polarity::N, kit.column(0), unitN, tpl.nmosLength, gates, {"mid", "VSS", "X", "VSS", "X", "VSS"}, "VSS"});
+    const DrawnMos push = kit.mos(cell, {Polarity::P, kit.column(0), unitP, tpl.pmosLength, gates, {"mid", "VDD", "X", "VDD", "X", "VDD"}, "VDD"});
+    for (int g = 0; g < 5; ++g) joinGates(cell, tpl, kit.column(g) + tpl.gatePitch / 2);
+    for (int k : {1, 3, 5}) {
+        kit.strapToRail(cell, pull.columns[k], "VSS");
+        kit.strapToRail(cell, push.columns[k], "VDD");
+    }
+
+    // Input pad on the first gate, two tracks long
+    const Coord inputGate = kit.column(0) + tpl.gatePitch / 2;
+    const Rect inputContact = kit.polyContact(cell, inputGate, tpl.gateContactLow);
+    const Rect input(inputContact.x0, tpl.gateContactLow - 460, inputContact.x1, tpl.gateContactLow + 200);
+    kit.wire(cell, input, "A");
+    kit.pinLabel(cell, "A", input);
+
+    // Output-stage gates joined by a poly bar under the middle wires
+    const Coord barLeft = kit.column(1) + tpl.gatePitch / 2 - tpl.nmosLength / 2;
+    const Coord barRight = kit.column(4) + tpl.gatePitch / 2 + tpl.nmosLength / 2;
+    cell.add(layer::GatPoly, Rect(barLeft, tpl.gateContactHigh - 150, barRight, tpl.gateContactHigh + 150));
+    const Rect midContact = kit.polyContact(cell, kit.column(1) + tpl.gatePitch / 2, tpl.gateContactHigh);
+    const Rect midLeft = pull.columns[0];
+    kit.wire(cell, Rect(midLeft.x0, midLeft.y0, midLeft.x1, push.columns[0].y1));
+    kit.wire(cell, Rect(midLeft.x0, midContact.y0, midContact.x1, midContact.y1));
+
+    // Output drains joined through the gap
+    for (int k : {2, 4}) kit.wire(cell, Rect(pull.columns[k].x0, pull.columns[k].y0, pull.columns[k].x1, push.columns[k].y1), "X");
+    kit.wire(cell, Rect(pull.columns[2].x0, midContact.y0, pull.columns[4].x1, midContact.y1), "X");
+    kit.pinLabel(cell, "X", Rect(pull.columns[4].x0, midContact.y0, pull.columns[4].x1, midContact.y1));
+    return cell;
+}
+
+Cell drawDantennaProbe(const Template& tpl)
+{
+    // Not a library cell: it shows that a diode under an opening in
+    // ThickGateOx extracts as dantenna.
+    Kit kit(tpl);
+    Cell cell("ixw_probe_dantenna");
+    cell.pin("A", Direction::Input, Use::Signal);
+    cell.pin("VSS", Direction::Inout, Use::Ground);
+    const Coord width = 8 * tpl.siteWidth, height = tpl.height();
+    cell.setSize(width, height);
+    cell.setSite(tpl.siteName);
+    cell.setRowCell(false);
+    cell.add(layer::prBoundary, Rect(0, 0, width, height));
+
+    const Rect diode = centred(width / 2, height / 2, 780, 780);
+    const Rect opening = diode.grown(ThickOxOverActiv);
+    cell.add(layer::ThickGateOx, Rect(0, 0, width, opening.y0));
+    cell.add(layer::ThickGateOx, Rect(0, opening.y1, width, height));
+    cell.add(layer::ThickGateOx, Rect(0, opening.y0, opening.x0, opening.y1));
+    cell.add(layer::ThickGateOx, Rect(opening.x1, opening.y0, width, opening.y1));
+    cell.add(layer::Activ, diode);
+    cell.add(layer::RecogDiode, diode);
+    const Rect anode = kit.diffContacts(cell, diode.grown(-ActivOverCont));
+    kit.wire(cell, anode, "A");
+    kit.pinLabel(cell, "A", anode);
+
+    const Rect tie(ThickOxOverActiv + 100, ThickOxOverActiv + 100, width - ThickOxOverActiv - 100, ThickOxOverActiv + 740);
+    cell.add(layer::Activ, tie);
+    cell.add(layer::pSD, tie.grown(PsdOverTieInPWell));
+    const Rect ground = kit.diffContacts(cell, tie.grown(-ActivOverCont));
+    kit.wire(cell, ground, "VSS");
+    kit.pinLabel(cell, "VSS", ground);
+    return cell;
+}
+
+Cell drawDiceFbCore(const Template& tpl)
+{
+    // Device columns of one DICE-fb latch at first-cut sizes, unwired.
+    // Each device is its own diffusion, as its drains are separate nodes.
+    Kit kit(tpl);
+    Cell cell("ixw_tpl_dicefb");
+    struct Column {
+        const char* name;
+        Polarity polarity;
+        Coord width;
+    };
+    const std::vector<Column> bottom = {{"N1", Polarity::N, 1000}, {"N2", Polarity::N, 1000}, {"N3", Polarity::N, 1000},
+                                        {"N4", Polarity::N, 1000}, {"N23", Polarity::N, 500}, {"N41", Polarity::N, 500}};
+    const std::vector<Column> top = {{"P1", Polarity::P, 2100}, {"P2", Polarity::P, 2100}, {"P3", Polarity::P, 2100},
+                                     {"P4", Polarity::P, 2100}, {"P12", Polarity::P, 1000}, {"P34", Polarity::P, 1000}};
+    kit.frame(cell, static_cast<int>(bottom.size()) * 6 + 2);
+    for (const auto* row : {&bottom, &top}) {
+        for (std::size_t i = 0; i < row->size(); ++i) {
+            const Column& one = (*row)[i];
+            const Coord length = one.polarity == Polarity::N ? tpl.nmosLength : tpl.pmosLength;
+            const std::string rail = one.polarity == Polarity::N ? "VSS" : "VDD";
+            const DrawnMos drawn = kit.mos(cell, {one.polarity, kit.column(static_cast<int>(3 * i)), one.width, length,
+                                                  {std::string(one.name) + "_g"}, {rail, std::string(one.name) + "_d"}, rail});
+            kit.strapToRail(cell, drawn.columns[0], rail);
+            kit.wire(cell, drawn.columns[1]);
+            cell.drain(std::string(one.name) + "_d", one.polarity == Polarity::N ? "pwell" : "nwell",
+                       Rect(drawn.activ.x0 + tpl.gatePitch / 2 + length / 2, drawn.activ.y0, drawn.activ.x1, drawn.activ.y1));
+        }
+    }
+    return cell;
+}
+
+const std::vector<Generator>& generators()
+{
+    static const std::vector<Generator> all = {
+        {"ixw_tap", "CORE WELLTAP", true, drawTap},
+        {"ixw_tiehi", "CORE TIEHIGH", true, drawTieHi},
+        {"ixw_tielo", "CORE TIELOW", true, drawTieLo},
+        {"ixw_clkdrv_x4", "CORE", true, drawClkdrvX4},
+        {"ixw_probe_dantenna", "BLOCK", false, drawDantennaProbe},
+        {"ixw_tpl_dicefb", "CORE", false, drawDiceFbCore},
+    };
+    return all;
+}
+
+const Generator& generator(const std::string& name)
+{
+    for (const Generator& one : generators())
+        if (one.name == name) return one;
+    throw GeometryError("no generator for a cell named " + name);
+}
+
+std::string sideFile(const Cell& cell, const std::string& macroClass)
+{
+    std::ostringstream out;
+    out << "{\n  \"cell\": \"" << cell.name() << "\",\n  \"generator\": \"ixw-cells\",\n";
+    out << "  \"class\": \"" << macroClass << "\",\n";
+    out << "  \"site\": \"" << cell.site() << "\",\n";
+    out << "  \"width_um\": " << number(cell.width()) << ",\n  \"height_um\": " << number(cell.height()) << ",\n";
+    out << "  \"pins\": [";
+    for (std::size_t p = 0; p < cell.pins().size(); ++p) {
+        const Pin& pin = cell.pins()[p];
+        out << (p ? ",\n" : "\n") << "    {\"name\": \"" << pin.name << "\", \"rects_um\": [";
+        for (std::size_t s = 0; s < pin.shapes.size(); ++s)
+            out << (s ? ", " : "") << "{\"layer\": \"" << pin.shapes[s].layer.name << "\", \"rect\": " << rectJson(pin.shapes[s].rect) << "}";
+        out << "]}";
+    }
+    out << "\n  ],\n  \"sensitive_drains\": [";
+    for (std::size_t d = 0; d < cell.drains().size(); ++d) {
+        const Drain& drain = cell.drains()[d];
+        const double fromGround = um(drain.rect.y0), fromSupply = um(cell.height() - drain.rect.y1);
+        out << (d ? ",\n" : "\n") << "    {\"net\": \"" << drain.net << "\", \"well\": \"" << drain.well << "\", \"rect\": " << rectJson(drain.rect)
+            << ", \"from_ground_rail_um\": " << fromGround << ", \"from_supply_rail_um\": " << fromSupply << "}";
+    }
+    out << (cell.drains().empty() ? "]\n}\n" : "\n  ]\n}\n");
+    return out.str();
+}
+
+}  // namespace ixw

@@ -1,0 +1,44 @@
+# ixel-weave
+
+ixel-weave is a thick-oxide standard-cell library for IHP SG13G2. Every transistor is an
+sg13_hv_nmos or sg13_hv_pmos, and every cell runs from the 3.3 V supply of the sg13g2_io ring,
+so the cells can sit beside the pads and stay powered when the 1.2 V core is off. The library
+grows towards an upset-tolerant 8 × 8 register bank for always-on housekeeping and
+configuration registers in space electronics.
+
+Release 1 so far holds the row template and four cells.
+
+| Cell          | Function                           | Size (µm)     |
+|---------------|------------------------------------|---------------|
+| ixw_tap       | NWell and substrate ties           | 1.92 × 5.46   |
+| ixw_tiehi     | constant 1                         | 1.92 × 5.46   |
+| ixw_tielo     | constant 0                         | 1.92 × 5.46   |
+| ixw_clkdrv_x4 | non-inverting clock driver, 4× unit| 5.76 × 5.46   |
+
+The row template is described in doc/template.rst, the review findings in
+doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is
+listed in signoff/pending.
+
+## Tools
+
+| Tool | Use |
+|------|-----|
+| `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
+| g++ 12, CMake, make | ixw-cells, the C++17 layout generator, and its unit tests (ctest) |
+| Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
+| ngspice with the kit's OSDI models | benches and the timing run |
+| IHP SG13G2 PDK under `$PDK_ROOT` | rules, models and the kit's cells for comparison |
+
+Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic by hand; the Makefile sets it.
+
+## Commands
+
+    make         # build every view and run the sign-off
+    make test    # unit tests, then the same sign-off, then print signoff/pending
+
+`make lef` renews the committed abstracts in lef/ from the generator. CI runs `.ci/run`, which
+installs what it uses and calls `make test`.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/ixw_cells.toml` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, and the library is
+then not signed off.
