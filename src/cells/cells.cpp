@@ -92,57 +92,40 @@ Cell drawTap(const Template& tpl)
     return cell;
 }
 
-Cell drawTieHi(const Template& tpl)
+// A diode-connected device holds the shared gate at one rail, and the
+// other device drives the output to the opposite rail.
+Cell drawTie(const Template& tpl, bool high)
 {
     Kit kit(tpl);
-    Cell cell("ixw_tiehi");
-    cell.pin("HI", Direction::Output, Use::Signal);
+    const std::string output = high ? "HI" : "LO";
+    Cell cell(high ? "ixw_tiehi" : "ixw_tielo");
+    cell.pin(output, Direction::Output, Use::Signal);
     kit.frame(cell, 4);
 
     const Coord gate = kit.column(0) + tpl.gatePitch / 2;
-    const DrawnMos holder = kit.mos(cell, {Polarity::N, kit.column(0), 500, tpl.nmosLength, {"held"}, {"VSS", "held"}, "VSS"});
-    const DrawnMos driver = kit.mos(cell, {Polarity::P, kit.column(0), 1000, tpl.pmosLength, {"held"}, {"VDD", "HI"}, "VDD"});
+    const Coord holderWidth = 500, driverWidth = 1000;
+    const DrawnMos n = kit.mos(cell, {Polarity::N, kit.column(0), high ? holderWidth : driverWidth, tpl.nmosLength, {"held"},
+                                      {"VSS", high ? "held" : output}, "VSS"});
+    const DrawnMos p = kit.mos(cell, {Polarity::P, kit.column(0), high ? driverWidth : holderWidth, tpl.pmosLength, {"held"},
+                                      {"VDD", high ? output : "held"}, "VDD"});
     joinGates(cell, tpl, gate);
+    kit.strapToRail(cell, n.columns[0], "VSS");
+    kit.strapToRail(cell, p.columns[0], "VDD");
 
-    kit.strapToRail(cell, holder.columns[0], "VSS");
-    kit.strapToRail(cell, driver.columns[0], "VDD");
+    const Rect pad = kit.polyContact(cell, gate, high ? tpl.gateContactLow : tpl.gateContactHigh);
+    const Rect held = high ? n.columns[1] : p.columns[1];
+    kit.wire(cell, held.unionWith(Rect(held.x0, pad.y0, held.x1, pad.y1)));
+    kit.wire(cell, Rect(pad.x0, pad.y0, held.x1, pad.y1));
 
-    // Diode-connected NMOS holds the shared gate low
-    const Rect pad = kit.polyContact(cell, gate, tpl.gateContactLow);
-    const Rect drain = holder.columns[1];
-    kit.wire(cell, Rect(drain.x0, drain.y0, drain.x1, pad.y1));
-    kit.wire(cell, Rect(pad.x0, pad.y0, drain.x1, pad.y1));
-
-    kit.wire(cell, driver.columns[1], "HI");
-    kit.pinLabel(cell, "HI", driver.columns[1]);
+    const Rect driven = high ? p.columns[1] : n.columns[1];
+    kit.wire(cell, driven, output);
+    kit.pinLabel(cell, output, driven);
     return cell;
 }
 
-Cell drawTieLo(const Template& tpl)
-{
-    Kit kit(tpl);
-    Cell cell("ixw_tielo");
-    cell.pin("LO", Direction::Output, Use::Signal);
-    kit.frame(cell, 4);
+Cell drawTieHi(const Template& tpl) { return drawTie(tpl, true); }
 
-    const Coord gate = kit.column(0) + tpl.gatePitch / 2;
-    const DrawnMos driver = kit.mos(cell, {Polarity::N, kit.column(0), 1000, tpl.nmosLength, {"held"}, {"VSS", "LO"}, "VSS"});
-    const DrawnMos holder = kit.mos(cell, {Polarity::P, kit.column(0), 500, tpl.pmosLength, {"held"}, {"VDD", "held"}, "VDD"});
-    joinGates(cell, tpl, gate);
-
-    kit.strapToRail(cell, driver.columns[0], "VSS");
-    kit.strapToRail(cell, holder.columns[0], "VDD");
-
-    // Diode-connected PMOS holds the shared gate high
-    const Rect pad = kit.polyContact(cell, gate, tpl.gateContactHigh);
-    const Rect drain = holder.columns[1];
-    kit.wire(cell, Rect(drain.x0, pad.y0, drain.x1, drain.y1));
-    kit.wire(cell, Rect(pad.x0, pad.y0, drain.x1, pad.y1));
-
-    kit.wire(cell, driver.columns[1], "LO");
-    kit.pinLabel(cell, "LO", driver.columns[1]);
-    return cell;
-}
+Cell drawTieLo(const Template& tpl) { return drawTie(tpl, false); }
 
 Cell drawClkdrvX4(const Template& tpl)
 {

@@ -29,6 +29,7 @@ Coord largestTapPitch(const Template& tpl, const Rect& ntap, const Rect& ptap);
 Cell drawTap(const Template& tpl);
 Cell drawTieHi(const Template& tpl);
 Cell drawTieLo(const Template& tpl);
+Cell drawTie(const Template& tpl, bool high);
 Cell drawClkdrvX4(const Template& tpl);
 Cell drawDantennaProbe(const Template& tpl);
 Cell drawDiceFbCore(const Template& tpl);
