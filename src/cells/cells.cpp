@@ -169,6 +169,14 @@ Cell drawClkdrvX4(const Template& tpl)
     return cell;
 }
 
+Cell drawFill(const Template& tpl, int sites)
+{
+    Kit kit(tpl);
+    Cell cell("ixw_fill_" + std::to_string(sites));
+    kit.frame(cell, sites, true, true);
+    return cell;
+}
+
 Cell drawDantennaProbe(const Template& tpl)
 {
     // Not a library cell: it shows that a diode under an opening in
@@ -243,6 +251,8 @@ const std::vector<Generator>& generators()
         {"ixw_tiehi", "CORE TIEHIGH", true, drawTieHi},
         {"ixw_tielo", "CORE TIELOW", true, drawTieLo},
         {"ixw_clkdrv_x4", "CORE", true, drawClkdrvX4},
+        {"ixw_fill_1", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 1); }},
+        {"ixw_fill_2", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 2); }},
         {"ixw_probe_dantenna", "BLOCK", false, drawDantennaProbe},
         {"ixw_tpl_dicefb", "CORE", false, drawDiceFbCore},
     };

@@ -31,6 +31,7 @@ Cell drawTieHi(const Template& tpl);
 Cell drawTieLo(const Template& tpl);
 Cell drawTie(const Template& tpl, bool high);
 Cell drawClkdrvX4(const Template& tpl);
+Cell drawFill(const Template& tpl, int sites);
 Cell drawDantennaProbe(const Template& tpl);
 Cell drawDiceFbCore(const Template& tpl);
 

@@ -16,11 +16,11 @@ Rect centred(Coord x, Coord y, Coord width, Coord height)
     return Rect(x - width / 2, y - height / 2, x + width - width / 2, y + height - height / 2);
 }
 
-void Kit::frame(Cell& cell, int sites, bool psdOverPmos) const
+void Kit::frame(Cell& cell, int sites, bool psdOverPmos, bool filler) const
 {
     const Coord width = tpl_.siteWidth * sites;
     const Coord height = tpl_.height();
-    if (width < ThickOxWidth) throw GeometryError(cell.name() + ": narrower than TGO.f allows");
+    if (width < ThickOxWidth && !filler) throw GeometryError(cell.name() + ": narrower than TGO.f allows");
     cell.setSize(width, height);
     cell.setSite(tpl_.siteName);
 

@@ -39,7 +39,8 @@ public:
     Coord column(int index) const { return tpl_.siteWidth * (2 * index + 1); }
 
     // Cell outline, wells, implants, thick oxide and rails
-    void frame(Cell& cell, int sites, bool psdOverPmos = true) const;
+    // A filler may be narrower than TGO.f, as it only ever stands between cells.
+    void frame(Cell& cell, int sites, bool psdOverPmos = true, bool filler = false) const;
 
     DrawnMos mos(Cell& cell, const Mos& device) const;
 
