@@ -10,6 +10,7 @@ export PDK  := ihp-sg13g2
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
 IXW_CELLS   := $(CMAKE_DIR)/ixw-cells
+IXW_CHAR    := $(CMAKE_DIR)/ixw-char
 TEMPLATE    := cells/ixw_template.txt
 CONFIG      := signoff/ixw_cells.toml
 PROBE       := signoff/ixw_probe.toml
@@ -19,9 +20,9 @@ JOBS        ?= $(shell nproc)
 timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
 	printf 'time %-10s %6.1f s\n' $(1) "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a $(BUILD)/times.txt
 
-.PHONY: all test tools views lef probe signoff unit transient pending clean
+.PHONY: all test tools views lef extract char lib probe signoff unit transient pending clean
 
-all: views probe signoff
+all: views char probe signoff
 
 test:
 	@mkdir -p $(BUILD) && rm -f $(BUILD)/times.txt
@@ -29,6 +30,7 @@ test:
 	@$(call timed,unit)
 	@$(call timed,views)
 	@$(call timed,probe)
+	@$(call timed,char)
 	@$(call timed,transient)
 	@$(call timed,signoff)
 	@$(MAKE) --no-print-directory pending
@@ -51,6 +53,21 @@ unit: tools
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure
 
 # ---------------------------------------------------------------------------
+# Characterisation on the sign-off's own extraction
+# ---------------------------------------------------------------------------
+extract: views
+	signoff extract $(CONFIG) --to $(BUILD)/extracted
+
+char: extract
+	$(IXW_CHAR) --table cells/ixw_char.txt --limits signoff/ixw_cells.limits.toml --netlists $(BUILD)/extracted \
+		--lef $(BUILD)/lef --lib $(BUILD)/lib --runs $(BUILD)/char --verilog-in cells --verilog-out $(BUILD)/verilog -j $(JOBS)
+
+# Renews the committed Liberty and Verilog delays
+lib: char
+	cp $(BUILD)/lib/*.lib lib/
+	for model in $(BUILD)/verilog/*.v; do name=$$(basename $$model .v); cp $$model cells/$$name/$$name.v; done
+
+# ---------------------------------------------------------------------------
 # Template probes: the ThickGateOx opening over a dantenna, the DICE-fb core
 # ---------------------------------------------------------------------------
 probe: tools
@@ -63,8 +80,7 @@ probe: tools
 # ---------------------------------------------------------------------------
 # One ngspice transient of the extracted clock driver, for the CI budget
 # ---------------------------------------------------------------------------
-transient: views
-	signoff extract $(CONFIG) ixw_clkdrv_x4 --to $(BUILD)/extracted
+transient:
 	mkdir -p $(BUILD)/transient
 	(echo 'set num_threads=1'; cat $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) > $(BUILD)/transient/.spiceinit
 	@cd $(BUILD)/transient && start=$$(date +%s.%N) && \
@@ -75,7 +91,7 @@ transient: views
 # ---------------------------------------------------------------------------
 # Sign-off: only a last line of SIGNOFF PASS is signed off
 # ---------------------------------------------------------------------------
-signoff: views
+signoff:
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
 	tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

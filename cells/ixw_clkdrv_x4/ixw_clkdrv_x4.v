@@ -8,5 +8,10 @@ module ixw_clkdrv_x4 (A, X);
   output X;
 
   buf (X, A);
+  // specify: written by ixw-char from lib/ixw_typ_3p30V_25C.lib, middle table point; do not edit
+  specify
+    (A +=> X) = (0.244, 0.2579);
+  endspecify
+  // end of ixw-char specify
 endmodule
 `endcelldefine

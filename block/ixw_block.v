@@ -1,0 +1,27 @@
+// ---------------------------------------------------------------------------
+// ixw_block.v -- routed test block of the ixw row cells
+// ---------------------------------------------------------------------------
+module ixw_block (clk_in, clk_out, hi_out, lo_out);
+  input  clk_in;
+  output clk_out;
+  output hi_out;
+  output lo_out;
+
+  wire clk_1;
+  wire clk_2;
+  wire clk_3;
+  wire tie_hi;
+  wire tie_lo;
+
+  // clock chain
+  ixw_clkdrv_x4 clk_stage_1 (.A(clk_in), .X(clk_1));
+  ixw_clkdrv_x4 clk_stage_2 (.A(clk_1),  .X(clk_2));
+  ixw_clkdrv_x4 clk_stage_3 (.A(clk_2),  .X(clk_3));
+  ixw_clkdrv_x4 clk_stage_4 (.A(clk_3),  .X(clk_out));
+
+  // constant outputs
+  ixw_tiehi tie_high (.HI(tie_hi));
+  ixw_tielo tie_low  (.LO(tie_lo));
+  ixw_clkdrv_x4 hi_buffer (.A(tie_hi), .X(hi_out));
+  ixw_clkdrv_x4 lo_buffer (.A(tie_lo), .X(lo_out));
+endmodule

@@ -1,0 +1,107 @@
+// ---------------------------------------------------------------------------
+// pool.cpp -- single-thread ngspice runs, each in its own folder
+// ---------------------------------------------------------------------------
+#include "pool.hpp"
+
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <thread>
+
+#include "spice.hpp"
+
+namespace ixw::character {
+
+namespace {
+
+void write(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path, std::ios::trunc);
+    file << text;
+    if (!file) throw InputError("cannot write " + path);
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+pid_t start(const Run& run, const std::string& simulator)
+{
+    const pid_t child = fork();
+    if (child < 0) throw InputError("cannot start " + simulator);
+    if (child == 0) {
+        if (chdir(run.folder.c_str()) != 0) _exit(126);
+        const int out = open("run.out", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (out < 0) _exit(126);
+        dup2(out, 1);
+        dup2(out, 2);
+        const int none = open("/dev/null", O_RDONLY);
+        if (none >= 0) dup2(none, 0);
+        execlp(simulator.c_str(), simulator.c_str(), "-b", "deck.sp", static_cast<char*>(nullptr));
+        _exit(127);
+    }
+    return child;
+}
+
+}  // namespace
+
+int defaultWorkers()
+{
+    const unsigned cores = std::thread::hardware_concurrency();
+    return cores ? static_cast<int>(cores) : 1;
+}
+
+void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator)
+{
+    if (workers < 1) workers = 1;
+    for (Run& run : runs) {
+        std::filesystem::create_directories(run.folder);
+        write(run.folder + "/.spiceinit", spiceInit);
+        write(run.folder + "/deck.sp", run.deck);
+        std::filesystem::remove(run.folder + "/run.out");
+    }
+
+    std::map<pid_t, std::size_t> running;
+    std::vector<std::string> failures;
+    std::size_t next = 0;
+    while (next < runs.size() || !running.empty()) {
+        while (next < runs.size() && static_cast<int>(running.size()) < workers) {
+            running[start(runs[next], simulator)] = next;
+            ++next;
+        }
+        int status = 0;
+        const pid_t done = waitpid(-1, &status, 0);
+        if (done < 0) throw InputError("lost track of the ngspice runs");
+        const auto found = running.find(done);
+        if (found == running.end()) continue;
+        Run& run = runs[found->second];
+        running.erase(found);
+
+        const std::string text = slurp(run.folder + "/run.out");
+        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+            failures.push_back(run.folder + ": " + simulator + " exited with status " +
+                               std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status)));
+            continue;
+        }
+        try {
+            run.results = readResults(text, run.wanted, run.folder);
+        } catch (const InputError& error) {
+            failures.push_back(error.what());
+        }
+    }
+    if (!failures.empty()) {
+        std::string list;
+        for (std::size_t i = 0; i < failures.size() && i < 5; ++i) list += "\n  " + failures[i];
+        throw InputError(std::to_string(failures.size()) + " of " + std::to_string(runs.size()) + " simulations failed:" + list);
+    }
+}
+
+}  // namespace ixw::character

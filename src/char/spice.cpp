@@ -1,0 +1,185 @@
+// ---------------------------------------------------------------------------
+// spice.cpp -- extracted netlists, ngspice decks and their results
+// ---------------------------------------------------------------------------
+#include "spice.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace ixw::character {
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+std::string instance(const CellEntry& cell)
+{
+    std::string line = "xdut";
+    for (const auto& port : cell.ports) line += " " + lower(port);
+    return line + " " + cell.name + "\n";
+}
+
+std::string supplies(const Corner& corner)
+{
+    return "vvdd vdd 0 " + number(corner.vdd) + "\nvvss vss 0 0\n";
+}
+
+}  // namespace
+
+void checkNetlist(const std::string& path, const CellEntry& cell)
+{
+    std::ifstream file(path);
+    if (!file) throw InputError("no extracted netlist " + path + " (run signoff extract first)");
+    std::string first;
+    std::getline(file, first);
+    if (first.rfind("* " + cell.name + ", extracted by", 0) != 0)
+        throw InputError(path + " does not begin as the sign-off's extraction of " + cell.name);
+
+    std::string line, subckt;
+    bool ended = false;
+    int devices = 0;
+    while (std::getline(file, line)) {
+        const std::string low = lower(line);
+        if (low.rfind(".subckt ", 0) == 0) subckt = line;
+        else if (low.rfind(".ends", 0) == 0) ended = true;
+        else if (!low.empty() && low[0] == 'x') ++devices;
+    }
+    if (subckt.empty() || !ended) throw InputError(path + " is cut off: it needs a .subckt and its .ends");
+    std::istringstream words(subckt);
+    std::string keyword, name, port;
+    words >> keyword >> name;
+    std::vector<std::string> ports;
+    while (words >> port) ports.push_back(port);
+    if (name != cell.name || ports != cell.ports) {
+        std::string listed;
+        for (const auto& one : cell.ports) listed += " " + one;
+        throw InputError(path + ": expected .subckt " + cell.name + listed + ", found '" + subckt + "'");
+    }
+    if (!cell.physical && devices == 0) throw InputError(path + " holds no device");
+}
+
+Edges edgesFor(const Point& point)
+{
+    // A straight rail-to-rail ramp whose 20 to 80 percent part lasts the slew
+    const double ramp = point.slew / (SlewUpper - SlewLower);
+    const double settle = 10.0 + 20.0 * point.load;
+    const double rise = 1.0 + ramp / 2;
+    const double fall = rise + ramp + settle;
+    return {ramp, rise, fall, fall + ramp / 2 + settle};
+}
+
+std::string modelLines(const Corner& corner, const std::string& pdkRoot)
+{
+    return ".lib \"" + pdkRoot + "/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib\" mos_" + corner.process + "\n";
+}
+
+std::string spiceInit(const std::string& pdkRoot)
+{
+    const std::string folder = pdkRoot + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
+    std::string text = "set num_threads=1\nset ng_nomodcheck\n";
+    for (const char* model : {"psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"}) text += "osdi '" + folder + model + "'\n";
+    return text;
+}
+
+std::string arcDeck(const CellEntry& cell, const Arc& arc, const Corner& corner, const Point& point, const std::string& netlist,
+                    const std::string& pdkRoot)
+{
+    const Edges e = edgesFor(point);
+    const double v = corner.vdd;
+    const std::string in = lower(arc.from), out = lower(arc.to);
+    std::ostringstream deck;
+    deck << "* ixw-char " << cell.name << " " << arc.from << " to " << arc.to << ", slew " << point.slew << " ns, load " << point.load
+         << " pF, " << corner.name << "\n";
+    deck << modelLines(corner, pdkRoot) << ".include \"" << netlist << "\"\n";
+    deck << ".temp " << number(corner.temp) << "\n.option reltol=1e-4\n" << supplies(corner);
+
+    // Inputs other than the arc's own rest low
+    for (const auto& pin : cell.inputs) {
+        const std::string node = lower(pin);
+        if (pin != arc.from) {
+            deck << "v" << node << " " << node << " 0 0\n";
+            continue;
+        }
+        deck << "v" << node << " " << node << " 0 pwl(0 0 " << number((e.rise - e.ramp / 2) * 1e-9) << " 0 " << number((e.rise + e.ramp / 2) * 1e-9)
+             << " " << number(v) << " " << number((e.fall - e.ramp / 2) * 1e-9) << " " << number(v) << " "
+             << number((e.fall + e.ramp / 2) * 1e-9) << " 0)\n";
+    }
+    deck << instance(cell);
+    for (const auto& [pin, function] : cell.outputs) deck << "cload_" << lower(pin) << " " << lower(pin) << " 0 " << number(point.load * 1e-12) << "\n";
+
+    const double step = std::min(point.slew / 40, 0.005);
+    deck << ".tran " << number(step * 1e-9 / 5) << " " << number(e.end * 1e-9) << " 0 " << number(step * 1e-9) << "\n";
+
+    // Output rise follows the input rise where the arc is positive
+    const char* outRise = arc.positive ? "rise" : "fall";
+    const char* outFall = arc.positive ? "fall" : "rise";
+    const std::string mid = number(Threshold * v), low = number(SlewLower * v), high = number(SlewUpper * v);
+    deck << ".meas tran delay_rise trig v(" << in << ") val=" << mid << " " << outRise << "=1 targ v(" << out << ") val=" << mid << " rise=1\n";
+    deck << ".meas tran delay_fall trig v(" << in << ") val=" << mid << " " << outFall << "=1 targ v(" << out << ") val=" << mid << " fall=1\n";
+    deck << ".meas tran slew_rise trig v(" << out << ") val=" << low << " rise=1 targ v(" << out << ") val=" << high << " rise=1\n";
+    deck << ".meas tran slew_fall trig v(" << out << ") val=" << high << " fall=1 targ v(" << out << ") val=" << low << " fall=1\n";
+
+    // Charge from the supply and into the input over each half of the run
+    const std::string first = number((e.rise - e.ramp / 2) * 1e-9), second = number((e.fall - e.ramp / 2) * 1e-9), last = number(e.end * 1e-9);
+    const std::string inFirst = arc.positive ? "charge_out_rise" : "charge_out_fall";
+    const std::string inSecond = arc.positive ? "charge_out_fall" : "charge_out_rise";
+    deck << ".meas tran " << inFirst << " integ i(vvdd) from=" << first << " to=" << second << "\n";
+    deck << ".meas tran " << inSecond << " integ i(vvdd) from=" << second << " to=" << last << "\n";
+    deck << ".meas tran charge_in_rise integ i(v" << in << ") from=" << first << " to=" << second << "\n";
+    deck << ".meas tran charge_in_fall integ i(v" << in << ") from=" << second << " to=" << last << "\n";
+    deck << ".end\n";
+    return deck.str();
+}
+
+std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::map<std::string, int>& state, const std::string& netlist,
+                        const std::string& pdkRoot)
+{
+    std::ostringstream deck;
+    deck << "* ixw-char " << cell.name << " leakage, " << corner.name << "\n";
+    deck << modelLines(corner, pdkRoot) << ".include \"" << netlist << "\"\n";
+    deck << ".temp " << number(corner.temp) << "\n" << supplies(corner);
+    std::string power = "-" + number(corner.vdd) + "*i(vvdd)";
+    for (const auto& pin : cell.inputs) {
+        const double volts = state.at(pin) ? corner.vdd : 0.0;
+        deck << "v" << lower(pin) << " " << lower(pin) << " 0 " << number(volts) << "\n";
+        power += " - " + number(volts) + "*i(v" + lower(pin) + ")";
+    }
+    deck << instance(cell);
+    deck << ".control\nop\nlet leakage_w = " << power << "\necho \"leakage_w = $&leakage_w\"\n.endc\n.end\n";
+    return deck.str();
+}
+
+std::map<std::string, double> readResults(const std::string& text, const std::vector<std::string>& wanted, const std::string& where)
+{
+    static const std::regex result(R"(^\s*(\w+)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$))");
+    std::map<std::string, double> found;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (std::regex_search(line, match, result)) found[lower(match[1])] = std::stod(match[2]);
+    }
+    for (const auto& name : wanted) {
+        const auto hit = found.find(lower(name));
+        if (hit == found.end() || !std::isfinite(hit->second)) throw InputError(where + ": the measure " + name + " is missing or failed");
+    }
+    return found;
+}
+
+}  // namespace ixw::character

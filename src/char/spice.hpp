@@ -1,0 +1,47 @@
+// ---------------------------------------------------------------------------
+// spice.hpp -- extracted netlists, ngspice decks and their results
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "table.hpp"
+
+namespace ixw::character {
+
+// Thresholds and input edge, written into the Liberty header too
+constexpr double SlewLower = 0.2;
+constexpr double SlewUpper = 0.8;
+constexpr double Threshold = 0.5;
+
+// Checks that the file is the sign-off extraction of the cell, with its ports
+void checkNetlist(const std::string& path, const CellEntry& cell);
+
+struct Point {
+    double slew = 0;  // ns
+    double load = 0;  // pF
+};
+
+// One transient: a rising then a falling input edge, centred at these times (ns)
+struct Edges {
+    double ramp;
+    double rise;
+    double fall;
+    double end;
+};
+Edges edgesFor(const Point& point);
+
+std::string modelLines(const Corner& corner, const std::string& pdkRoot);
+std::string spiceInit(const std::string& pdkRoot);
+
+std::string arcDeck(const CellEntry& cell, const Arc& arc, const Corner& corner, const Point& point, const std::string& netlist,
+                    const std::string& pdkRoot);
+std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::map<std::string, int>& state, const std::string& netlist,
+                        const std::string& pdkRoot);
+
+// "name = number" results of a run; a missing or failed one is an error
+std::map<std::string, double> readResults(const std::string& text, const std::vector<std::string>& wanted, const std::string& where);
+
+}  // namespace ixw::character

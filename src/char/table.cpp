@@ -1,0 +1,202 @@
+// ---------------------------------------------------------------------------
+// table.cpp -- cell table and corners for characterisation
+// ---------------------------------------------------------------------------
+#include "table.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace ixw::character {
+
+namespace {
+
+double positive(const std::string& word, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value) || value <= 0)
+        throw InputError(where + ": '" + word + "' is not a positive number");
+    return value;
+}
+
+std::vector<double> index(std::istringstream& words, const std::string& where)
+{
+    std::vector<double> values;
+    std::string word;
+    while (words >> word) values.push_back(positive(word, where));
+    if (values.size() < 5) throw InputError(where + ": an index needs at least 5 points");
+    for (std::size_t i = 1; i < values.size(); ++i)
+        if (values[i] <= values[i - 1]) throw InputError(where + ": index points must rise");
+    return values;
+}
+
+std::string strip(std::string line)
+{
+    const auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    return line;
+}
+
+}  // namespace
+
+const CellEntry& Table::cell(const std::string& name) const
+{
+    for (const CellEntry& one : cells)
+        if (one.name == name) return one;
+    throw InputError("the cell table has no cell " + name);
+}
+
+Table parseTable(std::istream& in, const std::string& source)
+{
+    Table table;
+    std::string line;
+    int number = 0;
+    CellEntry* current = nullptr;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = source + ":" + std::to_string(number);
+        std::istringstream words(strip(line));
+        std::string key;
+        if (!(words >> key)) continue;
+
+        if (key == "slews_ns") {
+            table.slews = index(words, where);
+            continue;
+        }
+        if (key == "cell") {
+            std::string name, extra;
+            if (!(words >> name) || (words >> extra)) throw InputError(where + ": expected 'cell NAME'");
+            for (const CellEntry& other : table.cells)
+                if (other.name == name) throw InputError(where + ": cell " + name + " is given twice");
+            table.cells.push_back({});
+            current = &table.cells.back();
+            current->name = name;
+            continue;
+        }
+        if (!current) throw InputError(where + ": '" + key + "' before any cell");
+
+        std::vector<std::string> rest;
+        for (std::string word; words >> word;) rest.push_back(word);
+        if (key == "ports") {
+            if (rest.empty()) throw InputError(where + ": ports needs names");
+            current->ports = rest;
+        } else if (key == "input") {
+            if (rest.size() != 1) throw InputError(where + ": expected 'input PIN'");
+            current->inputs.push_back(rest[0]);
+        } else if (key == "output") {
+            if (rest.size() != 2) throw InputError(where + ": expected 'output PIN FUNCTION'");
+            current->outputs.emplace_back(rest[0], rest[1]);
+        } else if (key == "arc") {
+            if (rest.size() != 3 || (rest[2] != "positive_unate" && rest[2] != "negative_unate"))
+                throw InputError(where + ": expected 'arc FROM TO positive_unate|negative_unate'");
+            current->arcs.push_back({rest[0], rest[1], rest[2] == "positive_unate"});
+        } else if (key == "loads_pf") {
+            std::istringstream again(strip(line));
+            again >> key;
+            current->loads = index(again, where);
+        } else if (key == "physical") {
+            if (!rest.empty()) throw InputError(where + ": 'physical' takes no value");
+            current->physical = true;
+        } else {
+            throw InputError(where + ": unknown key " + key);
+        }
+    }
+    if (in.bad()) throw InputError(source + ": read failed");
+    if (table.slews.empty()) throw InputError(source + ": no slews_ns index");
+    if (table.cells.empty()) throw InputError(source + ": no cell");
+
+    for (const CellEntry& one : table.cells) {
+        const std::string where = source + ": cell " + one.name;
+        if (one.ports.empty()) throw InputError(where + " has no ports");
+        std::set<std::string> ports(one.ports.begin(), one.ports.end());
+        if (!ports.count("VDD") || !ports.count("VSS")) throw InputError(where + " lacks VDD or VSS among its ports");
+        for (const auto& pin : one.inputs)
+            if (!ports.count(pin)) throw InputError(where + ": input " + pin + " is no port");
+        for (const auto& [pin, function] : one.outputs)
+            if (!ports.count(pin)) throw InputError(where + ": output " + pin + " is no port");
+        for (const Arc& arc : one.arcs) {
+            const bool from = std::count(one.inputs.begin(), one.inputs.end(), arc.from) > 0;
+            const bool to = std::any_of(one.outputs.begin(), one.outputs.end(), [&](const auto& out) { return out.first == arc.to; });
+            if (!from || !to) throw InputError(where + ": arc " + arc.from + " to " + arc.to + " joins no input to an output");
+        }
+        if (!one.arcs.empty() && one.loads.empty()) throw InputError(where + " has arcs and no loads_pf index");
+        if (one.physical && (!one.inputs.empty() || !one.outputs.empty())) throw InputError(where + " is physical and has signal pins");
+    }
+    return table;
+}
+
+Table readTable(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw InputError("cannot read the cell table " + path);
+    return parseTable(file, path);
+}
+
+std::vector<Corner> parseCorners(std::istream& in, const std::string& source)
+{
+    // Only the [[corner]] tables of the limits file are read.
+    static const std::regex assignment(R"(^\s*(\w+)\s*=\s*(\"([^\"]*)\"|[-+0-9.eE]+)\s*(#.*)?$)");
+    std::vector<Corner> corners;
+    std::string line;
+    int number = 0;
+    bool inCorner = false;
+    std::set<std::string> seen;
+    auto finish = [&](const std::string& where) {
+        if (!inCorner) return;
+        if (seen != std::set<std::string>{"name", "process", "vdd", "temp"})
+            throw InputError(where + ": a [[corner]] needs name, process, vdd and temp");
+    };
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = source + ":" + std::to_string(number);
+        const std::string trimmed = std::regex_replace(line, std::regex(R"(^\s+|\s+$)"), "");
+        if (trimmed.empty() || trimmed[0] == '#') continue;
+        if (trimmed[0] == '[') {
+            finish(where);
+            inCorner = trimmed == "[[corner]]";
+            if (inCorner) {
+                corners.push_back({});
+                seen.clear();
+            }
+            continue;
+        }
+        std::smatch match;
+        if (!std::regex_match(line, match, assignment)) {
+            if (inCorner) throw InputError(where + ": cannot read '" + line + "'");
+            continue;
+        }
+        if (!inCorner) continue;
+        const std::string key = match[1], value = match[3].matched ? std::string(match[3]) : std::string(match[2]);
+        Corner& corner = corners.back();
+        if (key == "name") corner.name = value;
+        else if (key == "process") corner.process = value;
+        else if (key == "vdd") corner.vdd = positive(value, where);
+        else if (key == "temp") corner.temp = std::stod(value);
+        else throw InputError(where + ": unknown corner key " + key);
+        seen.insert(key);
+    }
+    finish(source);
+    if (corners.empty()) throw InputError(source + ": no [[corner]]");
+    for (const Corner& corner : corners)
+        if (corner.process != "tt" && corner.process != "ss" && corner.process != "ff")
+            throw InputError(source + ": corner " + corner.name + " has process " + corner.process + ", not tt, ss or ff");
+    return corners;
+}
+
+std::vector<Corner> readCorners(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw InputError("cannot read the corners in " + path);
+    return parseCorners(file, path);
+}
+
+}  // namespace ixw::character

@@ -1,0 +1,55 @@
+// ---------------------------------------------------------------------------
+// table.hpp -- cell table and corners for characterisation
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace ixw::character {
+
+class InputError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+};
+
+struct Arc {
+    std::string from;
+    std::string to;
+    bool positive = true;
+};
+
+struct CellEntry {
+    std::string name;
+    std::vector<std::string> ports;
+    std::vector<std::string> inputs;
+    std::vector<std::pair<std::string, std::string>> outputs;  // pin, function
+    std::vector<Arc> arcs;
+    std::vector<double> loads;  // pF, empty where the cell has no arc
+    bool physical = false;      // tap or filler: area and supplies only
+    double maxCapacitance() const { return loads.empty() ? 0 : loads.back(); }
+};
+
+struct Table {
+    std::vector<double> slews;  // ns, 20 to 80 percent
+    std::vector<CellEntry> cells;
+    const CellEntry& cell(const std::string& name) const;
+};
+
+Table parseTable(std::istream& in, const std::string& source);
+Table readTable(const std::string& path);
+
+// The [[corner]] entries of a signoff limits file
+std::vector<Corner> parseCorners(std::istream& in, const std::string& source);
+std::vector<Corner> readCorners(const std::string& path);
+
+}  // namespace ixw::character
