@@ -22,7 +22,9 @@ timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
 
 .PHONY: all test tools views lef extract char lib probe signoff unit transient pending clean
 
-all: views char probe signoff
+all: views char probe block signoff
+
+include block/block.mk
 
 test:
 	@mkdir -p $(BUILD) && rm -f $(BUILD)/times.txt
@@ -31,6 +33,7 @@ test:
 	@$(call timed,views)
 	@$(call timed,probe)
 	@$(call timed,char)
+	@$(MAKE) --no-print-directory block
 	@$(call timed,transient)
 	@$(call timed,signoff)
 	@$(MAKE) --no-print-directory pending

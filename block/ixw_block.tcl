@@ -52,10 +52,7 @@ set core_height  [expr {$core_rows * $row_height}]
 set die_width    [expr {$core_width + 2 * $margin_x}]
 set die_height   [expr {$core_height + 2 * $margin_y}]
 
-# Rows start flipped. ixw_tap draws no pSD over its NWell half, and with the
-# bottom row upright its taps meet those of the row above corner to corner
-# across the shared NWell, which leaves a pSD point contact (pSD.a, pSD.b).
-initialize_floorplan -site ixw_hvsite -flip_sites ixw_hvsite \
+initialize_floorplan -site ixw_hvsite \
     -die_area  [list 0 0 $die_width $die_height] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 

@@ -58,8 +58,10 @@ Gate contact rows (centres)    1.56 and 2.10     Cnt.e: 0.14 from diffusion
 The tallest unfolded NMOS is 1.00 µm and the tallest unfolded PMOS 2.26 µm. Gates are 0.45 µm
 (NMOS, Gat.a3) and 0.40 µm (PMOS, Gat.a4) long, and source and drain columns sit on a 0.96 µm
 pitch, two sites, with the first column 0.48 µm from the left edge. A gate is then at least
-0.73 µm from the cell edge, so a neighbour's pSD never comes within pSD.j1 of it. ixw_tap has no
-pSD over its PMOS region, because its NWell tie is N+ diffusion. Drain columns keep their
+0.73 µm from the cell edge, so a neighbour's pSD never comes within pSD.j1 of it. ixw_tap carries the
+same pSD over its well half, with a window 0.03 µm (pSD.d1) around its N+ well tie. Without the
+window's frame, the pSD of two flipped rows met at a single corner across the shared rail, which
+the kit's deck flags as pSD.a and pSD.b (run B1, section 5). Drain columns keep their
 Metal1 0.22 µm (M1.e) from the rails, and a short column is lengthened towards the gap to meet
 M1.d.
 
@@ -121,9 +123,15 @@ to two distances from the row's start. The distance handed to tapcell is therefo
 pitch, 20.16 µm (42 sites), and ixw_tap is also given as the endcap, so that the row ends are
 tied. No diffusion is then more than one pitch of ties away from a tie in its own row. The
 block flow and the planner use these two numbers (tap_pitch and tapcell_distance of the
-template). A tighter pitch may be chosen for latch-up margin, never a looser one. The kit's
-LU.a and LU.b rules on a routed block are the check of this figure, and that block is not
-built yet.
+template). A tighter pitch may be chosen for latch-up margin, never a looser one.
+
+The kit's LU.a and LU.b rules on the routed block are the check of these figures. In run B1 the
+block of block/ixw_block.tcl (four rows of 100.8 µm) placed its interior taps at the 40.32 µm
+pitch, staggered by 20.16 µm between rows, with ixw_tap at both row ends, and the kit's deck
+found no violation. A scratch copy of that block with its interior taps replaced by fillers,
+leaving the endcaps alone, gave LU.a and LU.b violations (run B2), so the rows rely on the
+taps. In the top
+and bottom rows tapcell placed taps every 19.20 µm, which is tighter than needed.
 
 6. ThickGateOx opening over an antenna diode
 ============================================

@@ -89,6 +89,16 @@ Cell drawTap(const Template& tpl)
 
     cell.add(layer::Activ, ntap);
     kit.strapToRail(cell, kit.diffContacts(cell, ntap.grown(-ActivOverCont)), "VDD");
+
+    // pSD covers the well half as in every other cell, with a window over
+    // the N+ tie. Without it a flipped row's pSD would meet this row's at a
+    // single corner across the shared rail (pSD.a, pSD.b).
+    const Rect window = ntap.grown(PsdToNActivInNWell);
+    const Coord top = tpl.height(), width = cell.width();
+    cell.add(layer::pSD, Rect(0, tpl.psdBottom, window.x0, top));
+    cell.add(layer::pSD, Rect(window.x1, tpl.psdBottom, width, top));
+    cell.add(layer::pSD, Rect(window.x0, tpl.psdBottom, window.x1, window.y0));
+    cell.add(layer::pSD, Rect(window.x0, window.y1, window.x1, top));
     return cell;
 }
 

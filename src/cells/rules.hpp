@@ -32,6 +32,7 @@ constexpr Coord NWellToNActiv = 620;        // NW.d1
 constexpr Coord NWellOverTie = 620;         // NW.e1
 constexpr Coord NWellToSubTie = 620;        // NW.f1
 constexpr Coord PsdOverTieInPWell = 30;     // pSD.c1
+constexpr Coord PsdToNActivInNWell = 30;    // pSD.d1
 constexpr Coord PsdOverGate = 400;          // pSD.i1
 constexpr Coord PsdToNGate = 400;           // pSD.j1
 constexpr Coord LatchupReach = 20000;       // LU.a, LU.b

@@ -52,6 +52,20 @@ CASE(tap_pitch_just_past_fails)
     EXPECT_THROW(drawTap(tpl), GeometryError, "exceeds the largest pitch");
 }
 
+CASE(tap_psd_opens_only_over_the_well_tie)
+{
+    // pSD must reach both sides of the well half, as in every other cell,
+    // so that flipped rows never meet at a single pSD corner.
+    const Template tpl = committed();
+    const Cell tap = drawTap(tpl);
+    Coord covered = 0;
+    for (const Rect& r : tap.on(layer::pSD))
+        if (r.y0 >= tpl.psdBottom) covered += r.area2();
+    const Rect window = Rect(620, 4200, 1300, 4840).grown(30);
+    EXPECT(covered == tap.width() * (tpl.height() - tpl.psdBottom) - window.area2());
+    for (const Rect& r : tap.on(layer::pSD)) EXPECT(!r.overlaps(Rect(620, 4200, 1300, 4840)));
+}
+
 CASE(library_cells_draw_on_the_site)
 {
     const Template tpl = committed();
