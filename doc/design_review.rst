@@ -84,7 +84,7 @@ covering part is built.
      - medium
      - Tapcell with -distance 38 places taps in a checkerboard, so interior rows see twice the distance and the first tap sits 37 to 75 µm from the row start. An NMOS near a row end is then more than 20 µm from a pSD tie (LU.b).
      - ixw_tap is also the endcap, and the distance handed to tapcell is derived for the checkerboard rather than taken as the in-row pitch.
-     - Covered by derivation. doc/template.rst, section 5: tap pitch 40.32 µm and tapcell distance 20.16 µm with ixw_tap as endcap. ixw-cells refuses a larger pitch, and the unit test tap_pitch_by_hand holds the figure to the hand calculation. The check on silicon rules, LU.a and LU.b in the routed block's DRC, is open until the block is built.
+     - Covered. doc/template.rst, section 5: tap pitch 40.32 µm and tapcell distance 20.16 µm with ixw_tap as endcap. ixw-cells refuses a larger pitch, the unit test tap_pitch_by_hand holds the figure to the hand calculation, and the routed block of every CI run passes the kit's LU.a and LU.b (run B1). Without its interior taps the same block fails them (run B2).
    * - DR-12
      - medium
      - The hv PMOS drives 0.25 mA/µm against 0.53 mA/µm for NMOS. With Wn 1.0 µm, Wp 2.1 µm and 1.24 µm between N and P active, unfolded devices need about 5.4 µm, more than 12 tracks.

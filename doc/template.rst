@@ -61,7 +61,7 @@ pitch, two sites, with the first column 0.48 µm from the left edge. A gate is t
 0.73 µm from the cell edge, so a neighbour's pSD never comes within pSD.j1 of it. ixw_tap carries the
 same pSD over its well half, with a window 0.03 µm (pSD.d1) around its N+ well tie. Without the
 window's frame, the pSD of two flipped rows met at a single corner across the shared rail, which
-the kit's deck flags as pSD.a and pSD.b (run B1, section 5). Drain columns keep their
+the kit's deck flagged as pSD.a and pSD.b in an earlier build of the routed block (section 5). Drain columns keep their
 Metal1 0.22 µm (M1.e) from the rails, and a short column is lengthened towards the gap to meet
 M1.d.
 
@@ -86,7 +86,7 @@ folded" where a device is taller than its region. At 12 tracks (5.04 µm) the sa
 2.84 µm for NMOS and PMOS together, so the DICE pairs of 1.00 and 2.10 µm would have to be
 folded and the cell would grow in width. At 14 tracks the extra 0.42 µm holds no further device
 at these sizes. The drawing is 18.24 µm wide with every device on its own diffusion, and the
-kit's DRC deck found no violation in it with a tap at each end (run P1, section 6).
+kit's DRC deck found no violation in it with a tap at each end (run P1 of doc/ci.rst).
 
 4. Sensitive drains and the rails
 =================================

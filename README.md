@@ -6,25 +6,29 @@ so the cells can sit beside the pads and stay powered when the 1.2 V core is off
 grows towards an upset-tolerant 8 × 8 register bank for always-on housekeeping and
 configuration registers in space electronics.
 
-Release 1 so far holds the row template and four cells.
+Release 1 so far holds the row template and six cells, with LEF, GDS, Verilog and Liberty at
+three corners (lib/).
 
-| Cell          | Function                           | Size (µm)     |
-|---------------|------------------------------------|---------------|
-| ixw_tap       | NWell and substrate ties           | 1.92 × 5.46   |
-| ixw_tiehi     | constant 1                         | 1.92 × 5.46   |
-| ixw_tielo     | constant 0                         | 1.92 × 5.46   |
-| ixw_clkdrv_x4 | non-inverting clock driver, 4× unit| 5.76 × 5.46   |
+| Cell          | Function                            | Size (µm)     |
+|---------------|-------------------------------------|---------------|
+| ixw_tap       | NWell and substrate ties, endcap    | 1.92 × 5.46   |
+| ixw_tiehi     | constant 1                          | 1.92 × 5.46   |
+| ixw_tielo     | constant 0                          | 1.92 × 5.46   |
+| ixw_clkdrv_x4 | non-inverting clock driver, 4× unit | 5.76 × 5.46   |
+| ixw_fill_1    | filler                              | 0.48 × 5.46   |
+| ixw_fill_2    | filler                              | 0.96 × 5.46   |
 
-The row template is described in doc/template.rst, the review findings in
-doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is
-listed in signoff/pending.
+The row template is described in doc/template.rst, the cells and their comparison with the
+kit in doc/datasheet.rst, the review findings in doc/design_review.rst and the CI budget in
+doc/ci.rst. What is not built or not met yet is listed in signoff/pending.
 
 ## Tools
 
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
-| g++ 12, CMake, make | ixw-cells, the C++17 layout generator, and its unit tests (ctest) |
+| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), both C++17, and the unit tests (ctest) |
+| OpenROAD | placement and routing of the test block (block/) |
 | Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
 | ngspice with the kit's OSDI models | benches and the timing run |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rules, models and the kit's cells for comparison |
@@ -36,8 +40,10 @@ Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic by hand; the Makef
     make         # build every view and run the sign-off
     make test    # unit tests, then the same sign-off, then print signoff/pending
 
-`make lef` renews the committed abstracts in lef/ from the generator. CI runs `.ci/run`, which
-installs what it uses and calls `make test`.
+`make lef` renews the committed abstracts in lef/ from the generator, and `make lib` the
+committed Liberty and the Verilog delays from the characteriser. The sign-off compares the
+committed views with the ones it has just rebuilt. CI runs `.ci/run`, which installs what it
+uses and calls `make test`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ixw_cells.toml` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and the library is
