@@ -87,7 +87,7 @@ At fanout 16 the clock driver takes about twice the delay and twice the area of 
 Its energy per transition is about eleven times larger, which is mostly the square of the
 supply ratio (7.6) times the ratio of the loads (1.4).
 
-The falling delay of ixw_clkdrv_x4 was checked by hand against run C2. The first stage charges
+The falling delay of ixw_clkdrv_x4 in run C2 is compared here with a hand calculation. The first stage charges
 the output stage's gates, about four input capacitances (22.9 fF), with 2.26 µm of hv PMOS at
 0.25 mA/µm, which gives 22.9 fF × 1.65 V / 0.565 mA = 67 ps, and the output stage discharges
 the 91.5 fF load with 3.76 µm of hv NMOS at 0.53 mA/µm, which gives 76 ps. The sum of 143 ps is

@@ -47,6 +47,6 @@ for kind, device, width in (("cell_fall", "nmos", 4 * 0.94), ("cell_rise", "pmos
     ratio = slope / hand
     good = 0.75 <= ratio <= 1.4
     failures += not good
-    print(f"{'ok  ' if good else 'FAIL'} {kind}: {slope:.3f} ns/pF in Liberty, {hand:.3f} ns/pF by hand from "
+    print(f"{'ok  ' if good else 'FAIL'} {kind}: {slope:.3f} ns/pF in Liberty, {hand:.3f} ns/pF from the hand figure "
           f"{float(found[device + '_ma_per_um']):.3f} mA/um x {width:.2f} um, ratio {ratio:.2f} (0.75 to 1.4 allowed)")
 sys.exit(1 if failures else 0)

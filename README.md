@@ -33,7 +33,7 @@ doc/ci.rst. What is not built or not met yet is listed in signoff/pending.
 | ngspice with the kit's OSDI models | benches and the timing run |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rules, models and the kit's cells for comparison |
 
-Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic by hand; the Makefile sets it.
+Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic outside the Makefile, which sets it.
 
 ## Commands
 
