@@ -5,10 +5,9 @@
 # stage (V/2) / I of delay, with I the drive of its four unit fingers. The
 # drive per micron comes from a second simulation (benches/hv_drive.sp),
 # and the delays from the committed typical Liberty. A factor of two in
-# the tables, or delays read against the other device's drive, fall outside
-# the band. The sizing balances the two edges to within 15 percent, so a
-# swap of rise and fall alone would stay inside it; the deck tests in
-# test_char cover the edges that each measure triggers on.
+# the tables falls outside the band. The sizing balances the two edges to
+# within 15 percent, so a swap of rise and fall alone would stay inside it;
+# the deck tests in test_char cover the edges that each measure triggers on.
 import os
 import re
 import shutil
