@@ -5,7 +5,6 @@ set_thread_count 1
 
 set out_dir   build/block
 set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-set cells     {ixw_tap ixw_tiehi ixw_tielo ixw_clkdrv_x4 ixw_fill_1 ixw_fill_2}
 
 proc template_value {key} {
     set file [open cells/ixw_template.txt]
@@ -32,8 +31,10 @@ file mkdir $out_dir
 # ---------------------------------------------------------------------------
 read_lef $tech_lef
 read_lef lef/ixw_site.lef
-foreach cell $cells {
-    read_lef build/lef/$cell.lef
+foreach lef [lsort [glob build/lef/ixw_*.lef]] {
+    if {[file tail $lef] ne "ixw_site.lef"} {
+        read_lef $lef
+    }
 }
 read_verilog block/ixw_block.v
 link_design ixw_block

@@ -1,9 +1,11 @@
 // ---------------------------------------------------------------------------
 // ixw_block.v -- routed test block of the ixw row cells
 // ---------------------------------------------------------------------------
-module ixw_block (clk_in, clk_out, hi_out, lo_out);
+module ixw_block (clk_in, data_in, clk_out, data_out, hi_out, lo_out);
   input  clk_in;
+  input  data_in;
   output clk_out;
+  output data_out;
   output hi_out;
   output lo_out;
 
@@ -12,12 +14,19 @@ module ixw_block (clk_in, clk_out, hi_out, lo_out);
   wire clk_3;
   wire tie_hi;
   wire tie_lo;
+  wire [2:0] chain;
 
   // clock chain
   ixw_clkdrv_x4 clk_stage_1 (.A(clk_in), .X(clk_1));
   ixw_clkdrv_x4 clk_stage_2 (.A(clk_1),  .X(clk_2));
   ixw_clkdrv_x4 clk_stage_3 (.A(clk_2),  .X(clk_3));
   ixw_clkdrv_x4 clk_stage_4 (.A(clk_3),  .X(clk_out));
+
+  // shift chain on the second clock stage
+  ixw_dff_dice shift_1 (.D(data_in),  .CLK(clk_2), .Q(chain[0]));
+  ixw_dff_dice shift_2 (.D(chain[0]), .CLK(clk_2), .Q(chain[1]));
+  ixw_dff_dice shift_3 (.D(chain[1]), .CLK(clk_2), .Q(chain[2]));
+  ixw_dff_dice shift_4 (.D(chain[2]), .CLK(clk_2), .Q(data_out));
 
   // constant outputs
   ixw_tiehi tie_high (.HI(tie_hi));

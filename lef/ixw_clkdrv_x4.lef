@@ -15,7 +15,7 @@ MACRO ixw_clkdrv_x4
     USE CLOCK ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 1.1 1.09 1.76 ;
+        RECT 0.83 1.1 1.09 1.71 ;
     END
   END A
   PIN X
@@ -25,7 +25,7 @@ MACRO ixw_clkdrv_x4
       LAYER Metal1 ;
         RECT 2.3 0.55 2.5 4.69 ;
         RECT 4.22 0.55 4.42 4.69 ;
-        RECT 2.3 1.97 4.42 2.23 ;
+        RECT 2.3 1.91 4.42 2.17 ;
     END
   END X
   PIN VDD
@@ -55,7 +55,7 @@ MACRO ixw_clkdrv_x4
   OBS
     LAYER Metal1 ;
           RECT 0.38 0.55 0.58 4.69 ;
-          RECT 0.38 1.97 2.05 2.23 ;
+          RECT 0.38 1.91 2.05 2.17 ;
   END
 END ixw_clkdrv_x4
 

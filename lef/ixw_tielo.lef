@@ -40,8 +40,8 @@ MACRO ixw_tielo
   END VSS
   OBS
     LAYER Metal1 ;
-          RECT 1.34 1.97 1.54 4.72 ;
-          RECT 0.83 1.97 1.54 2.23 ;
+          RECT 1.34 1.91 1.54 4.72 ;
+          RECT 0.83 1.91 1.54 2.17 ;
   END
 END ixw_tielo
 

@@ -49,6 +49,16 @@ library (ixw_slow_3p00V_125C) {
     index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
     index_2 ("0.01, 0.02, 0.03, 0.04, 0.05") ;
   }
+  lu_table_template (constraint_template) {
+    variable_1 : constrained_pin_transition ;
+    variable_2 : related_pin_transition ;
+    index_1 ("0.1, 0.2, 0.3") ;
+    index_2 ("0.1, 0.2, 0.3") ;
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : related_pin_transition ;
+    index_1 ("0.1, 0.2, 0.3") ;
+  }
 
   cell (ixw_clkdrv_x4) {
     area : 31.4496 ;
@@ -73,9 +83,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0054744 ;
-      rise_capacitance : 0.0054744 ;
-      fall_capacitance : 0.00547303 ;
+      capacitance : 0.0054659 ;
+      rise_capacitance : 0.0054659 ;
+      fall_capacitance : 0.00546453 ;
     }
     pin (X) {
       direction : output ;
@@ -91,44 +101,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.1769, 0.207049, 0.267249, 0.382131, 0.68845", \
-            "0.194307, 0.224433, 0.284558, 0.399415, 0.705762", \
-            "0.2424, 0.272222, 0.331872, 0.446391, 0.752644", \
-            "0.327156, 0.36004, 0.422955, 0.538341, 0.843673", \
-            "0.457321, 0.495756, 0.56682, 0.687847, 0.993226" \
+            "0.176845, 0.206992, 0.26719, 0.382069, 0.688389", \
+            "0.194255, 0.22438, 0.284503, 0.399357, 0.705705", \
+            "0.242352, 0.272173, 0.331819, 0.446336, 0.75259", \
+            "0.327102, 0.359985, 0.422896, 0.538278, 0.843611", \
+            "0.457257, 0.495691, 0.566751, 0.687773, 0.993149" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0452437, 0.0718573, 0.136172, 0.286633, 0.723614", \
-            "0.045318, 0.0719083, 0.136216, 0.286647, 0.723616", \
-            "0.0461707, 0.0726456, 0.136797, 0.28686, 0.723634", \
-            "0.0575347, 0.0842016, 0.146001, 0.290802, 0.723983", \
-            "0.0772691, 0.106186, 0.168658, 0.305557, 0.728226" \
+            "0.0452407, 0.0718518, 0.136166, 0.28663, 0.723614", \
+            "0.0453146, 0.071903, 0.136211, 0.286644, 0.723616", \
+            "0.0461699, 0.0726392, 0.136793, 0.286857, 0.723633", \
+            "0.0575306, 0.0841989, 0.145997, 0.290798, 0.723982", \
+            "0.0772698, 0.106184, 0.168652, 0.305552, 0.728223" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.186235, 0.217666, 0.280245, 0.396524, 0.700816", \
-            "0.204638, 0.236016, 0.298516, 0.414781, 0.719104", \
-            "0.253696, 0.284752, 0.346763, 0.462749, 0.767007", \
-            "0.341898, 0.375202, 0.439586, 0.556368, 0.859701", \
-            "0.483376, 0.521455, 0.59254, 0.713561, 1.01672" \
+            "0.18618, 0.21761, 0.280185, 0.396462, 0.700754", \
+            "0.204587, 0.235964, 0.29846, 0.414723, 0.719046", \
+            "0.253647, 0.284701, 0.346709, 0.462692, 0.76695", \
+            "0.341843, 0.375146, 0.439527, 0.556305, 0.859637", \
+            "0.483315, 0.52139, 0.592472, 0.713488, 1.01664" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0454124, 0.0721481, 0.13275, 0.270414, 0.673535", \
-            "0.0454676, 0.0722052, 0.132805, 0.270431, 0.673538", \
-            "0.0461124, 0.0728566, 0.133398, 0.270702, 0.673569", \
-            "0.0561731, 0.0831719, 0.142154, 0.275049, 0.674126", \
-            "0.0746897, 0.104076, 0.163397, 0.289209, 0.6792" \
+            "0.0454078, 0.0721428, 0.132744, 0.27041, 0.673535", \
+            "0.0454611, 0.0721991, 0.132799, 0.270427, 0.673538", \
+            "0.0461116, 0.0728512, 0.133394, 0.270698, 0.673569", \
+            "0.0561728, 0.0831648, 0.142148, 0.275044, 0.674126", \
+            "0.0746888, 0.104077, 0.16339, 0.289202, 0.679194" \
           ) ;
         }
       }
@@ -138,22 +148,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.150405, 0.143286, 0.141003, 0.141894, 0.14322", \
-            "0.150138, 0.142947, 0.140418, 0.14124, 0.14271", \
-            "0.159267, 0.150876, 0.146106, 0.145431, 0.14664", \
-            "0.202254, 0.187812, 0.176148, 0.169569, 0.16704", \
-            "0.310614, 0.287187, 0.263883, 0.246654, 0.23445" \
+            "0.150357, 0.143238, 0.140961, 0.141855, 0.14319", \
+            "0.150094, 0.142905, 0.140376, 0.141204, 0.14268", \
+            "0.15923, 0.15084, 0.14607, 0.145398, 0.14661", \
+            "0.202223, 0.187782, 0.176118, 0.169542, 0.16701", \
+            "0.31059, 0.287157, 0.263853, 0.246627, 0.23445" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.200074, 0.193121, 0.190199, 0.190533, 0.19145", \
-            "0.199827, 0.192737, 0.189557, 0.189867, 0.19093", \
-            "0.20779, 0.199598, 0.194376, 0.19341, 0.194326", \
-            "0.247673, 0.234866, 0.223087, 0.216339, 0.213576", \
-            "0.350607, 0.331101, 0.308898, 0.291398, 0.278785" \
+            "0.200039, 0.193087, 0.190168, 0.190506, 0.191428", \
+            "0.199797, 0.192706, 0.18953, 0.189843, 0.190911", \
+            "0.207766, 0.199574, 0.194354, 0.193392, 0.194312", \
+            "0.247656, 0.234846, 0.223068, 0.216323, 0.213564", \
+            "0.350598, 0.331086, 0.308883, 0.291384, 0.278774" \
           ) ;
         }
       }
@@ -237,6 +247,217 @@ library (ixw_slow_3p00V_125C) {
     pg_pin (VSS) {
       pg_type : primary_ground ;
       voltage_name : VSS ;
+    }
+  }
+
+  cell (ixw_dff_dice) {
+    area : 131.04 ;
+    cell_leakage_power : 962.302 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 954.226 ;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q" ;
+      value : 1001.59 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q" ;
+      value : 953.088 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 786.606 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 1155.98 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q" ;
+      value : 737.416 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 1370.96 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 738.553 ;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.0056766 ;
+      rise_capacitance : 0.0056766 ;
+      fall_capacitance : 0.00563477 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.496094, 0.447266, 0.378906", \
+            "0.574219, 0.515625, 0.447266", \
+            "0.896484, 0.847656, 0.769531" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.662109, 0.603516, 0.525391", \
+            "0.740234, 0.681641, 0.603516", \
+            "1.12109, 1.07227, 0.984375" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.34375, -0.3125, -0.304688", \
+            "-0.414062, -0.382812, -0.375", \
+            "-0.742188, -0.710938, -0.6875" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.390625, -0.367188, -0.382812", \
+            "-0.476562, -0.445312, -0.460938", \
+            "-0.859375, -0.835938, -0.851562" \
+          ) ;
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.0056922 ;
+      rise_capacitance : 0.0056922 ;
+      fall_capacitance : 0.00567487 ;
+      clock : true ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.40791, 0.445557, 1.75") ;
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.784863, 0.800049, 1.75") ;
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.159902") ;
+        }
+        fall_power (scalar) {
+          values ("0.193972") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      max_capacitance : 0.2 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.712781, 0.807614, 0.96175, 1.20694, 1.69499", \
+            "0.730404, 0.825259, 0.979393, 1.22457, 1.71261", \
+            "0.77928, 0.874127, 1.02825, 1.27344, 1.76148", \
+            "0.883925, 0.978771, 1.1329, 1.37809, 1.86613", \
+            "1.05743, 1.15225, 1.30634, 1.55154, 2.03957" \
+          ) ;
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.0929974, 0.188474, 0.384782, 0.729955, 1.43355", \
+            "0.0932549, 0.18862, 0.384854, 0.729957, 1.43356", \
+            "0.0932863, 0.188661, 0.384852, 0.729948, 1.43356", \
+            "0.0932867, 0.188655, 0.384858, 0.729953, 1.43356", \
+            "0.0933328, 0.188574, 0.384853, 0.729929, 1.43356" \
+          ) ;
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.812606, 0.920245, 1.08617, 1.33468, 1.81925", \
+            "0.830046, 0.937697, 1.10362, 1.35213, 1.83669", \
+            "0.877112, 0.984704, 1.15064, 1.39915, 1.8837", \
+            "0.966626, 1.07427, 1.24021, 1.48872, 1.97327", \
+            "1.11053, 1.21822, 1.38416, 1.63267, 2.11723" \
+          ) ;
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.106926, 0.203226, 0.382121, 0.692484, 1.33793", \
+            "0.107079, 0.203417, 0.382133, 0.692499, 1.33794", \
+            "0.107073, 0.203409, 0.382165, 0.692519, 1.33793", \
+            "0.107054, 0.203337, 0.382156, 0.692519, 1.33792", \
+            "0.107189, 0.2034, 0.382191, 0.69252, 1.33794" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.511461, 0.507945, 0.506649, 0.506142, 0.498069", \
+            "0.511335, 0.507672, 0.506517, 0.505905, 0.499287", \
+            "0.517785, 0.514326, 0.512967, 0.512619, 0.508416", \
+            "0.553668, 0.550146, 0.548868, 0.548493, 0.547065", \
+            "0.649899, 0.646353, 0.645018, 0.644643, 0.644481" \
+          ) ;
+        }
+        fall_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.499746, 0.494727, 0.492168, 0.491187, 0.490278", \
+            "0.499401, 0.494397, 0.491823, 0.490701, 0.489939", \
+            "0.504915, 0.499704, 0.497274, 0.496149, 0.495459", \
+            "0.530649, 0.525495, 0.523062, 0.52194, 0.521196", \
+            "0.606771, 0.601626, 0.599181, 0.59805, 0.597309" \
+          ) ;
+        }
+      }
     }
   }
 }

@@ -8,6 +8,7 @@
 
 #include "kit.hpp"
 #include "rules.hpp"
+#include "stack.hpp"
 
 namespace ixw {
 
@@ -159,7 +160,7 @@ Cell drawClkdrvX4(const Template& tpl)
     // Input pad on the first gate, two tracks long
     const Coord inputGate = kit.column(0) + tpl.gatePitch / 2;
     const Rect inputContact = kit.polyContact(cell, inputGate, tpl.gateContactLow);
-    const Rect input(inputContact.x0, tpl.gateContactLow - 460, inputContact.x1, tpl.gateContactLow + 200);
+    const Rect input(inputContact.x0, tpl.gateContactLow - 460, inputContact.x1, tpl.gateContactLow + 150);
     kit.wire(cell, input, "A");
     kit.pinLabel(cell, "A", input);
 
@@ -254,6 +255,60 @@ Cell drawDiceFbCore(const Template& tpl)
     return cell;
 }
 
+Stack diceFlipFlop()
+{
+    // Widths in nm: unit drive, and the small DICE devices
+    const Coord n = 940, p = 2260, kn = 300, kp = 500;
+    auto inverter = [&](const std::string& name, const std::string& in, const std::string& out, bool mirrored) {
+        return mirrored ? Pair{name, {out, in, "VSS", n}, {out, in, "VDD", p}} : Pair{name, {"VSS", in, out, n}, {"VDD", in, out, p}};
+    };
+    auto gate = [&](const std::string& name, const std::string& from, const std::string& to, const std::string& nGate, const std::string& pGate,
+                    bool mirrored) {
+        return mirrored ? Pair{name, {to, nGate, from, n}, {to, pGate, from, p}} : Pair{name, {from, nGate, to, n}, {from, pGate, to, p}};
+    };
+    // A DICE node X: its PMOS gated by one neighbour, its NMOS by the other
+    auto node = [&](const std::string& name, const std::string& x, const std::string& nGate, const std::string& pGate, bool mirrored) {
+        return mirrored ? Pair{name, {x, nGate, "VSS", kn}, {x, pGate, "VDD", kp}} : Pair{name, {"VSS", nGate, x, kn}, {"VDD", pGate, x, kp}};
+    };
+
+    Stack stack;
+    stack.pins = {"D", "CLK", "Q", "VDD", "VSS"};
+    stack.storage = {"mA", "mB", "mC", "mQ", "sA", "sB", "sC", "sQ"};
+    stack.labelled = stack.storage;
+    stack.pairs = {
+        inverter("data", "D", "dn", false),
+        node("master_c", "mC", "mB", "mQ", true),
+        node("master_b", "mB", "mC", "mA", false),
+        gate("master_write_b", "dn", "mB", "clkn", "clkp", true),
+        gate("master_write_q", "dn", "mQ", "clkn", "clkp", false),
+        node("master_q", "mQ", "mA", "mC", true),
+        node("master_a", "mA", "mQ", "mB", false),
+        inverter("transfer_b", "mB", "wB", true),
+        inverter("transfer_q", "mQ", "wQ", false),
+        inverter("clock_1", "CLK", "clkn", true),
+        inverter("clock_2", "clkn", "clkp", false),
+        node("slave_c", "sC", "sB", "sQ", true),
+        node("slave_b", "sB", "sC", "sA", false),
+        gate("slave_write_b", "wB", "sB", "clkp", "clkn", true),
+        gate("slave_write_q", "wQ", "sQ", "clkp", "clkn", false),
+        node("slave_q", "sQ", "sA", "sC", true),
+        node("slave_a", "sA", "sQ", "sB", false),
+        inverter("output", "sA", "Q", false),
+    };
+    return stack;
+}
+
+Cell drawDffDice(const Template& tpl)
+{
+    const Stack stack = diceFlipFlop();
+    Cell cell("ixw_dff_dice");
+    cell.pin("D", Direction::Input, Use::Signal);
+    cell.pin("CLK", Direction::Input, Use::Clock);
+    cell.pin("Q", Direction::Output, Use::Signal);
+    drawStack(cell, tpl, stack, stackSites(tpl, stack));
+    return cell;
+}
+
 const std::vector<Generator>& generators()
 {
     static const std::vector<Generator> all = {
@@ -261,6 +316,7 @@ const std::vector<Generator>& generators()
         {"ixw_tiehi", "CORE TIEHIGH", true, drawTieHi},
         {"ixw_tielo", "CORE TIELOW", true, drawTieLo},
         {"ixw_clkdrv_x4", "CORE", true, drawClkdrvX4},
+        {"ixw_dff_dice", "CORE", true, drawDffDice},
         {"ixw_fill_1", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 1); }},
         {"ixw_fill_2", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 2); }},
         {"ixw_probe_dantenna", "BLOCK", false, drawDantennaProbe},

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <filesystem>
 
+#include "sequential.hpp"
 #include "spice.hpp"
 
 namespace ixw::character {
@@ -82,7 +83,7 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
                     slots.push_back({c, a, s, l, false, ""});
                 }
         }
-        if (cell.physical) continue;
+        if (cell.physical || cell.hasFlop) continue;
         int index = 0;
         for (const auto& state : inputStates(cell)) {
             runs.push_back({base + "/leakage" + std::to_string(index++), leakageDeck(cell, corner, state, netlist, setup.pdkRoot), {"leakage_w"}, {}});
@@ -113,6 +114,14 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
             cell.capRise[arc.arc.from] = edge.capRise;
             cell.capFall[arc.arc.from] = edge.capFall;
         }
+    }
+    // Flip-flops search step by step, each round over the whole pool
+    for (CellFigures& cell : cells) {
+        if (!cell.cell->hasFlop) continue;
+        const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.cell->name + ".spice").string();
+        cell.flop = true;
+        cell.flopFigures = characteriseFlop(*cell.cell, corner, table.slews, netlist, setup.runs + "/" + corner.name + "/" + cell.cell->name,
+                                            setup.pdkRoot, setup.workers, cell.capRise, cell.capFall, cell.leakage);
     }
     for (CellFigures& cell : cells)
         for (const auto& pin : cell.cell->inputs)

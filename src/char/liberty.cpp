@@ -42,6 +42,59 @@ void table(std::ostringstream& out, const std::string& kind, const std::string& 
     out << indent << "  ) ;\n" << indent << "}\n";
 }
 
+void constraint(std::ostringstream& out, const std::string& kind, const std::vector<double>& slews, const Grid& values, const std::string& indent)
+{
+    out << indent << kind << " (constraint_template) {\n";
+    out << indent << "  index_1 (" << list(slews) << ") ;\n" << indent << "  index_2 (" << list(slews) << ") ;\n";
+    out << indent << "  values ( \\\n";
+    for (std::size_t s = 0; s < values.size(); ++s) out << indent << "    " << list(values[s]) << (s + 1 < values.size() ? ", \\\n" : " \\\n");
+    out << indent << "  ) ;\n" << indent << "}\n";
+}
+
+void flopInput(std::ostringstream& out, const CellEntry& cell, const FlopFigures& figures, const std::string& pin)
+{
+    const std::vector<double>& slews = cell.constraints;
+    const std::string indent = "        ";
+    if (pin == cell.flop.data) {
+        for (const char* kind : {"setup_rising", "hold_rising"}) {
+            const bool setup = std::string(kind) == "setup_rising";
+            out << "      timing () {\n        related_pin : \"" << cell.flop.clock << "\" ;\n        timing_type : " << kind << " ;\n";
+            constraint(out, "rise_constraint", slews, setup ? figures.setupRise : figures.holdRise, indent);
+            constraint(out, "fall_constraint", slews, setup ? figures.setupFall : figures.holdFall, indent);
+            out << "      }\n";
+        }
+    }
+    if (pin == cell.flop.clock) {
+        out << "      clock : true ;\n";
+        out << "      timing () {\n        related_pin : \"" << pin << "\" ;\n        timing_type : min_pulse_width ;\n";
+        for (const auto& [kind, values] : {std::pair<const char*, const std::vector<double>*>{"rise_constraint", &figures.pulseHigh},
+                                           std::pair<const char*, const std::vector<double>*>{"fall_constraint", &figures.pulseLow}})
+            out << indent << kind << " (pulse_template) {\n" << indent << "  index_1 (" << list(slews) << ") ;\n" << indent << "  values (" << list(*values)
+                << ") ;\n" << indent << "}\n";
+        out << "      }\n";
+        out << "      internal_power () {\n";
+        out << "        rise_power (scalar) {\n          values (\"" << fixed(figures.clockEnergyRise) << "\") ;\n        }\n";
+        out << "        fall_power (scalar) {\n          values (\"" << fixed(figures.clockEnergyFall) << "\") ;\n        }\n";
+        out << "      }\n";
+    }
+}
+
+void flopOutput(std::ostringstream& out, const CellEntry& cell, const FlopFigures& figures, const std::vector<double>& slews)
+{
+    const std::string indent = "        ";
+    out << "      timing () {\n        related_pin : \"" << cell.flop.clock << "\" ;\n        timing_type : rising_edge ;\n";
+    out << "        timing_sense : non_unate ;\n";
+    table(out, "cell_rise", "delay_template", slews, cell.loads, figures.clockRise, indent);
+    table(out, "rise_transition", "delay_template", slews, cell.loads, figures.slewRise, indent);
+    table(out, "cell_fall", "delay_template", slews, cell.loads, figures.clockFall, indent);
+    table(out, "fall_transition", "delay_template", slews, cell.loads, figures.slewFall, indent);
+    out << "      }\n";
+    out << "      internal_power () {\n        related_pin : \"" << cell.flop.clock << "\" ;\n";
+    table(out, "rise_power", "energy_template", slews, cell.loads, figures.energyRise, indent);
+    table(out, "fall_power", "energy_template", slews, cell.loads, figures.energyFall, indent);
+    out << "      }\n";
+}
+
 std::string conditionText(const std::string& when)
 {
     return when.empty() ? "1" : when;
@@ -95,6 +148,11 @@ std::string libertyText(const std::string& name, const Corner& corner, const std
     out << "  power_lut_template (energy_template) {\n    variable_1 : input_transition_time ;\n    variable_2 : total_output_net_capacitance ;\n";
     out << "    index_1 (" << list(slews) << ") ;\n    index_2 (" << list(placeholder) << ") ;\n  }\n";
 
+    // Constraint and pulse tables take their index from the cell
+    out << "  lu_table_template (constraint_template) {\n    variable_1 : constrained_pin_transition ;\n    variable_2 : related_pin_transition ;\n";
+    out << "    index_1 (" << list({0.1, 0.2, 0.3}) << ") ;\n    index_2 (" << list({0.1, 0.2, 0.3}) << ") ;\n  }\n";
+    out << "  lu_table_template (pulse_template) {\n    variable_1 : related_pin_transition ;\n    index_1 (" << list({0.1, 0.2, 0.3}) << ") ;\n  }\n";
+
     for (const CellFigures& figures : cells) {
         const CellEntry& cell = *figures.cell;
         out << "\n  cell (" << cell.name << ") {\n    area : " << fixed(figures.area, 8) << " ;\n";
@@ -108,16 +166,23 @@ std::string libertyText(const std::string& name, const Corner& corner, const std
         out << "    pg_pin (VDD) {\n      pg_type : primary_power ;\n      voltage_name : VDD ;\n    }\n";
         out << "    pg_pin (VSS) {\n      pg_type : primary_ground ;\n      voltage_name : VSS ;\n    }\n";
 
+        if (figures.flop) {
+            out << "    ff (" << cell.flop.state << ", " << cell.flop.state << "N) {\n      clocked_on : \"" << cell.flop.clock << "\" ;\n";
+            out << "      next_state : \"" << cell.flop.data << "\" ;\n    }\n";
+        }
         for (const auto& pin : cell.inputs) {
             const double rise = figures.capRise.at(pin), fall = figures.capFall.at(pin);
             out << "    pin (" << pin << ") {\n      direction : input ;\n      related_power_pin : VDD ;\n      related_ground_pin : VSS ;\n";
             out << "      capacitance : " << fixed(pinCapacitance(rise, fall)) << " ;\n";
-            out << "      rise_capacitance : " << fixed(rise) << " ;\n      fall_capacitance : " << fixed(fall) << " ;\n    }\n";
+            out << "      rise_capacitance : " << fixed(rise) << " ;\n      fall_capacitance : " << fixed(fall) << " ;\n";
+            if (figures.flop) flopInput(out, cell, figures.flopFigures, pin);
+            out << "    }\n";
         }
         for (const auto& [pin, function] : cell.outputs) {
             out << "    pin (" << pin << ") {\n      direction : output ;\n      function : \"" << function << "\" ;\n";
             out << "      related_power_pin : VDD ;\n      related_ground_pin : VSS ;\n";
             if (!cell.loads.empty()) out << "      max_capacitance : " << fixed(cell.maxCapacitance()) << " ;\n";
+            if (figures.flop) flopOutput(out, cell, figures.flopFigures, slews);
             for (const ArcFigures& arc : figures.arcs) {
                 if (arc.arc.to != pin) continue;
                 out << "      timing () {\n        related_pin : \"" << arc.arc.from << "\" ;\n";
@@ -151,11 +216,20 @@ std::string withSpecify(const std::string& verilog, const CellFigures& typical, 
         if (to == std::string::npos) throw InputError(typical.cell->name + ": the Verilog has the start of a specify block and not its end");
         kept.erase(from, to + end.size() - from);
     }
-    if (typical.arcs.empty()) return kept;
+    if (typical.arcs.empty() && !typical.flop) return kept;
 
     // The middle point of each table, in ns
     std::ostringstream block;
     block << begin << " from " << library << ", middle table point; do not edit\n  specify\n";
+    if (typical.flop) {
+        const FlopFigures& f = typical.flopFigures;
+        const CellEntry& cell = *typical.cell;
+        const std::size_t s = f.clockRise.size() / 2, l = cell.loads.size() / 2, c = cell.constraints.size() / 2;
+        block << "    (posedge " << cell.flop.clock << " => (" << cell.outputs[0].first << " +: " << cell.flop.data << ")) = (" << fixed(f.clockRise[s][l], 4)
+              << ", " << fixed(f.clockFall[s][l], 4) << ");\n";
+        block << "    $setuphold(posedge " << cell.flop.clock << ", " << cell.flop.data << ", " << fixed(std::max(f.setupRise[c][c], f.setupFall[c][c]), 4)
+              << ", " << fixed(std::max(f.holdRise[c][c], f.holdFall[c][c]), 4) << ");\n";
+    }
     for (const ArcFigures& arc : typical.arcs) {
         const std::size_t s = arc.delayRise.size() / 2, l = arc.loads.size() / 2;
         block << "    (" << arc.arc.from << (arc.arc.positive ? " +=> " : " -=> ") << arc.arc.to << ") = (" << fixed(arc.delayRise[s][l], 4) << ", "

@@ -20,12 +20,22 @@ struct ArcFigures {
     Grid energyRise, energyFall;                    // pJ, internal
 };
 
+struct FlopFigures {
+    Grid clockRise, clockFall, slewRise, slewFall;    // [clock slew][load], ns
+    Grid energyRise, energyFall;                      // pJ, internal, output switching
+    double clockEnergyRise = 0, clockEnergyFall = 0;  // pJ, output steady
+    Grid setupRise, setupFall, holdRise, holdFall;    // [data slew][clock slew], ns
+    std::vector<double> pulseHigh, pulseLow;          // [clock slew], ns
+};
+
 struct CellFigures {
     const CellEntry* cell = nullptr;
     double area = 0;                                // um2
     std::map<std::string, double> capRise, capFall; // pF
     std::vector<ArcFigures> arcs;
     std::vector<std::pair<std::string, double>> leakage;  // when, pW
+    bool flop = false;
+    FlopFigures flopFigures;
 };
 
 // A pin's capacitance is the greater of its rise and fall figures.

@@ -18,6 +18,8 @@ namespace ixw::character {
 
 namespace {
 
+constexpr const char* RetryOption = ".option method=gear";
+
 void write(const std::string& path, const std::string& text)
 {
     std::ofstream file(path, std::ios::trunc);
@@ -83,10 +85,21 @@ void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, c
         const auto found = running.find(done);
         if (found == running.end()) continue;
         Run& run = runs[found->second];
+        const std::size_t index = found->second;
         running.erase(found);
 
         const std::string text = slurp(run.folder + "/run.out");
-        if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
+        const bool failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+
+        // A run that lost its time step is tried once more with Gear
+        // integration, as a stiff edge can trip the trapezoidal rule.
+        if (failed && text.find("Timestep too small") != std::string::npos && run.deck.find(RetryOption) == std::string::npos) {
+            run.deck.insert(run.deck.find('\n') + 1, std::string(RetryOption) + "\n");
+            write(run.folder + "/deck.sp", run.deck);
+            running[start(run, simulator)] = index;
+            continue;
+        }
+        if (failed) {
             failures.push_back(run.folder + ": " + simulator + " exited with status " +
                                std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status)));
             continue;

@@ -103,6 +103,23 @@ Table parseTable(std::istream& in, const std::string& source)
             std::istringstream again(strip(line));
             again >> key;
             current->loads = index(again, where);
+        } else if (key == "flop") {
+            if (rest.size() != 3) throw InputError(where + ": expected 'flop STATE DATA CLOCK'");
+            current->hasFlop = true;
+            current->flop = {rest[0], rest[1], rest[2]};
+        } else if (key == "constraint_slews_ns") {
+            std::istringstream again(strip(line));
+            again >> key;
+            std::vector<double> values;
+            for (std::string word; again >> word;) values.push_back(positive(word, where));
+            if (values.size() < 2) throw InputError(where + ": a constraint index needs at least 2 points");
+            for (std::size_t i = 1; i < values.size(); ++i)
+                if (values[i] <= values[i - 1]) throw InputError(where + ": index points must rise");
+            current->constraints = values;
+        } else if (key == "keep") {
+            static const std::set<std::string> levels = {"D", "!D", "CLK", "!CLK", "q", "!q", "m", "!m"};
+            if (rest.size() != 2 || !levels.count(rest[1])) throw InputError(where + ": expected 'keep NODE LEVEL', LEVEL one of D CLK q m or their complements");
+            current->keeps.push_back({rest[0], rest[1]});
         } else if (key == "physical") {
             if (!rest.empty()) throw InputError(where + ": 'physical' takes no value");
             current->physical = true;
@@ -130,6 +147,15 @@ Table parseTable(std::istream& in, const std::string& source)
         }
         if (!one.arcs.empty() && one.loads.empty()) throw InputError(where + " has arcs and no loads_pf index");
         if (one.physical && (!one.inputs.empty() || !one.outputs.empty())) throw InputError(where + " is physical and has signal pins");
+        if (one.hasFlop) {
+            const auto& f = one.flop;
+            const bool data = std::count(one.inputs.begin(), one.inputs.end(), f.data) > 0;
+            const bool clock = std::count(one.inputs.begin(), one.inputs.end(), f.clock) > 0;
+            if (!data || !clock || one.inputs.size() != 2) throw InputError(where + ": a flop needs exactly its data and clock as inputs");
+            if (one.outputs.size() != 1 || one.outputs[0].second != f.state) throw InputError(where + ": a flop needs one output whose function is its state");
+            if (one.constraints.empty() || one.loads.empty()) throw InputError(where + ": a flop needs loads_pf and constraint_slews_ns");
+            if (!one.arcs.empty()) throw InputError(where + ": a flop's arcs follow from its flop line");
+        }
     }
     return table;
 }

@@ -28,14 +28,32 @@ struct Arc {
     bool positive = true;
 };
 
+// A rising-edge flip-flop: state, next state and clock
+struct Flop {
+    std::string state;  // as in Liberty's ff group, such as IQ
+    std::string data;
+    std::string clock;
+};
+
+// An inner node held at a level in the DC runs of leakage: one of D, CLK,
+// q (the stored bit) and m (the master's bit), or their complements
+struct Keep {
+    std::string node;
+    std::string level;
+};
+
 struct CellEntry {
     std::string name;
     std::vector<std::string> ports;
     std::vector<std::string> inputs;
     std::vector<std::pair<std::string, std::string>> outputs;  // pin, function
     std::vector<Arc> arcs;
-    std::vector<double> loads;  // pF, empty where the cell has no arc
-    bool physical = false;      // tap or filler: area and supplies only
+    std::vector<double> loads;        // pF, empty where the cell has no arc
+    std::vector<double> constraints;  // ns, slews of the setup, hold and clock tables
+    bool physical = false;            // tap or filler: area and supplies only
+    bool hasFlop = false;
+    Flop flop;
+    std::vector<Keep> keeps;
     double maxCapacitance() const { return loads.empty() ? 0 : loads.back(); }
 };
 

@@ -5,6 +5,7 @@
 
 #include "cells/cells.hpp"
 #include "cells/kit.hpp"
+#include "cells/stack.hpp"
 #include "check.hpp"
 
 using namespace ixw;
@@ -117,6 +118,29 @@ CASE(dice_core_fits_the_row)
         const bool n = drain.well == "pwell";
         EXPECT(n ? drain.rect.y1 <= 1340 : drain.rect.y0 >= 2580);
     }
+}
+
+CASE(flip_flop_routes_and_lists_its_storage_drains)
+{
+    const Template tpl = committed();
+    const Cell cell = drawDffDice(tpl);
+    EXPECT(cell.drains().size() == 16);
+    for (const Drain& drain : cell.drains()) {
+        EXPECT(drain.rect.y0 >= tpl.nmosBottom && drain.rect.y1 <= tpl.pmosTop);
+        EXPECT((drain.well == "pwell") == (drain.rect.y1 <= tpl.nmosTop));
+    }
+    EXPECT(!cell.on(layer::Metal2).empty() && !cell.on(layer::Via1).empty());
+}
+
+CASE(stack_refuses_a_net_it_cannot_join)
+{
+    // n1 reaches only an NMOS drain and a PMOS drain in different columns,
+    // with no full-height pin to join the two track groups.
+    const Template tpl = committed();
+    Stack stack;
+    stack.pairs = {{"left", {"VSS", "a", "n1", 500}, {"VDD", "a", "p1", 1000}}, {"right", {"VSS", "b", "p1", 500}, {"VDD", "b", "n1", 1000}}};
+    Cell cell("refused");
+    EXPECT_THROW(drawStack(cell, tpl, stack, stackSites(tpl, stack)), GeometryError, "no full-height pin");
 }
 
 CASE(side_file_lists_pins_and_drains)

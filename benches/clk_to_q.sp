@@ -1,0 +1,45 @@
+* clk_to_q -- clock-to-Q of ixw_dff_dice beside sg13g2_dfrbp_1
+* ---------------------------------------------------------------------------
+* Both flip-flops see a clock edge of 100 ps from 20 % to 80 % of their own
+* supply and drive the D pins of four copies of themselves. ixw_dff_dice
+* runs at the corner supply. The kit cell stays at 1.2 V, its typical
+* supply, at every corner, because its thin oxide would not stand 3.3 V;
+* RESET_B is held high. D is set long before each edge. Delays run from
+* 50 % of CLK to 50 % of Q.
+* ---------------------------------------------------------------------------
+.param vdd_kit=1.2
+.param ramp=166.7p
+
+* ixw_dff_dice at the corner supply
+vixw_vdd  ixw_vdd 0 {vdd}
+vixw_clk  ixw_clk 0 pulse(0 {vdd} 5n {ramp} {ramp} 10n 20n)
+vixw_d    ixw_d   0 pwl(0 0 14n 0 14.1n {vdd} 34n {vdd} 34.1n 0)
+xixw_dut  ixw_d ixw_clk ixw_q ixw_vdd 0 ixw_dff_dice
+xixw_l1   ixw_q 0 ixw_l1 ixw_vdd 0 ixw_dff_dice
+xixw_l2   ixw_q 0 ixw_l2 ixw_vdd 0 ixw_dff_dice
+xixw_l3   ixw_q 0 ixw_l3 ixw_vdd 0 ixw_dff_dice
+xixw_l4   ixw_q 0 ixw_l4 ixw_vdd 0 ixw_dff_dice
+
+* sg13g2_dfrbp_1 at the kit's supply; ports Q Q_N CLK D RESET_B VDD VSS
+vkit_vdd  kit_vdd 0 {vdd_kit}
+vkit_clk  kit_clk 0 pulse(0 {vdd_kit} 5n {ramp} {ramp} 10n 20n)
+vkit_d    kit_d   0 pwl(0 0 14n 0 14.1n {vdd_kit} 34n {vdd_kit} 34.1n 0)
+xkit_dut  kit_q kit_qn kit_clk kit_d kit_vdd kit_vdd 0 sg13g2_dfrbp_1
+xkit_l1   kit_l1 kit_m1 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
+xkit_l2   kit_l2 kit_m2 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
+xkit_l3   kit_l3 kit_m3 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
+xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
+
+.tran 2p 60n
+
+* Q rises at the second rising edge (25 ns) and falls at the third (45 ns)
+.meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=1
+.meas tran ixw_fall trig v(ixw_clk) val={0.5*vdd} rise=3 targ v(ixw_q) val={0.5*vdd} fall=last
+.meas tran kit_rise trig v(kit_clk) val={0.5*vdd_kit} rise=2 targ v(kit_q) val={0.5*vdd_kit} rise=1
+.meas tran kit_fall trig v(kit_clk) val={0.5*vdd_kit} rise=3 targ v(kit_q) val={0.5*vdd_kit} fall=last
+.meas tran ixw_clk_to_q_rise_ps param='ixw_rise*1e12'
+.meas tran ixw_clk_to_q_fall_ps param='ixw_fall*1e12'
+.meas tran ixw_clk_to_q_ps      param='max(ixw_rise, ixw_fall)*1e12'
+.meas tran kit_clk_to_q_rise_ps param='kit_rise*1e12'
+.meas tran kit_clk_to_q_fall_ps param='kit_fall*1e12'
+.end

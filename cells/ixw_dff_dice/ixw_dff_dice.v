@@ -1,0 +1,22 @@
+// ---------------------------------------------------------------------------
+// ixw_dff_dice.v -- rising-edge D flip-flop, DICE latches
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+`celldefine
+module ixw_dff_dice (D, CLK, Q);
+  input D;
+  input CLK;
+  output Q;
+
+  reg state;
+
+  always @(posedge CLK) state <= D;
+  assign Q = state;
+  // specify: written by ixw-char from lib/ixw_typ_3p30V_25C.lib, middle table point; do not edit
+  specify
+    (posedge CLK => (Q +: D)) = (0.6868, 0.7692);
+    $setuphold(posedge CLK, D, 0.4082, -0.2656);
+  endspecify
+  // end of ixw-char specify
+endmodule
+`endcelldefine

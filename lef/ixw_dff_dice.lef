@@ -1,0 +1,174 @@
+# ixw_dff_dice.lef, written by ixw-cells; do not edit
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ixw_dff_dice
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ixw_dff_dice 0 0 ;
+  SIZE 24 BY 5.46 ;
+  SYMMETRY X Y ;
+  SITE ixw_hvsite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.83 1.35 1.09 1.71 ;
+        RECT 0.84 0.455 1.08 1.56 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.35 1.35 12.61 1.71 ;
+        RECT 12.36 0.455 12.6 1.56 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 23.4 0.44 23.64 4.705 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 5.24 24 5.68 ;
+        RECT 0.36 2.6 0.6 5.46 ;
+        RECT 3.24 2.6 3.48 5.46 ;
+        RECT 7.08 2.6 7.32 5.46 ;
+        RECT 9.96 2.6 10.2 5.46 ;
+        RECT 12.84 2.6 13.08 5.46 ;
+        RECT 15.72 2.6 15.96 5.46 ;
+        RECT 20.52 2.6 20.76 5.46 ;
+        RECT 22.44 2.6 22.68 5.46 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 24 0.22 ;
+        RECT 0.36 0 0.6 1.32 ;
+        RECT 3.24 0 3.48 1.32 ;
+        RECT 7.08 0 7.32 1.32 ;
+        RECT 9.96 0 10.2 1.32 ;
+        RECT 12.84 0 13.08 1.32 ;
+        RECT 15.72 0 15.96 1.32 ;
+        RECT 20.52 0 20.76 1.32 ;
+        RECT 22.44 0 22.68 1.32 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+          RECT 11.88 0.44 12.12 4.705 ;
+          RECT 4.67 1.35 4.93 1.71 ;
+          RECT 5.63 1.35 5.89 1.71 ;
+          RECT 13.31 1.35 13.57 1.71 ;
+          RECT 17.15 1.89 17.41 2.25 ;
+          RECT 19.07 1.89 19.33 2.25 ;
+          RECT 4.68 0.875 4.92 1.56 ;
+          RECT 5.64 0.875 5.88 1.56 ;
+          RECT 13.32 1.56 13.56 2.605 ;
+          RECT 17.16 2.04 17.4 2.605 ;
+          RECT 19.08 2.04 19.32 2.605 ;
+          RECT 13.8 0.44 14.04 4.705 ;
+          RECT 4.67 1.89 4.93 2.25 ;
+          RECT 5.63 1.89 5.89 2.25 ;
+          RECT 17.15 1.35 17.41 1.71 ;
+          RECT 19.07 1.35 19.33 1.71 ;
+          RECT 4.68 1.895 4.92 2.185 ;
+          RECT 5.64 1.895 5.88 2.185 ;
+          RECT 17.16 0.455 17.4 1.56 ;
+          RECT 19.08 0.455 19.32 1.56 ;
+          RECT 1.32 0.44 1.56 4.705 ;
+          RECT 5.16 0.44 5.4 4.705 ;
+          RECT 8.04 0.44 8.28 4.705 ;
+          RECT 3.71 1.89 3.97 2.25 ;
+          RECT 6.59 1.35 6.85 1.71 ;
+          RECT 3.72 2.04 3.96 3.025 ;
+          RECT 6.6 1.415 6.84 1.705 ;
+          RECT 4.2 0.44 4.44 4.705 ;
+          RECT 2.75 1.35 3.01 1.71 ;
+          RECT 7.55 1.89 7.81 2.25 ;
+          RECT 9.47 1.35 9.73 1.71 ;
+          RECT 2.76 0.455 3 1.56 ;
+          RECT 7.56 2.04 7.8 2.605 ;
+          RECT 9.48 1.56 9.72 2.605 ;
+          RECT 2.28 0.44 2.52 4.705 ;
+          RECT 3.71 1.35 3.97 1.71 ;
+          RECT 6.59 1.89 6.85 2.25 ;
+          RECT 3.72 0.875 3.96 1.56 ;
+          RECT 6.6 2.04 6.84 3.445 ;
+          RECT 6.12 0.44 6.36 4.705 ;
+          RECT 2.75 1.89 3.01 2.25 ;
+          RECT 7.55 1.35 7.81 1.71 ;
+          RECT 10.43 1.35 10.69 1.71 ;
+          RECT 2.76 2.04 3 3.865 ;
+          RECT 7.56 0.455 7.8 1.56 ;
+          RECT 10.44 0.455 10.68 1.56 ;
+          RECT 21.48 0.44 21.72 4.705 ;
+          RECT 16.19 1.89 16.45 2.25 ;
+          RECT 20.03 1.35 20.29 1.71 ;
+          RECT 22.91 1.35 23.17 1.71 ;
+          RECT 16.2 1.895 16.44 2.185 ;
+          RECT 20.04 0.875 20.28 1.56 ;
+          RECT 22.92 0.875 23.16 1.56 ;
+          RECT 16.68 0.44 16.92 4.705 ;
+          RECT 15.23 1.35 15.49 1.71 ;
+          RECT 20.99 1.89 21.25 2.25 ;
+          RECT 15.24 0.875 15.48 1.56 ;
+          RECT 21 2.04 21.24 3.445 ;
+          RECT 14.76 0.44 15 4.705 ;
+          RECT 16.19 1.35 16.45 1.71 ;
+          RECT 20.03 1.89 20.29 2.25 ;
+          RECT 16.2 1.415 16.44 1.705 ;
+          RECT 20.04 2.04 20.28 3.025 ;
+          RECT 19.56 0.44 19.8 4.705 ;
+          RECT 15.23 1.89 15.49 2.25 ;
+          RECT 20.99 1.35 21.25 1.71 ;
+          RECT 15.24 2.04 15.48 3.865 ;
+          RECT 21 1.415 21.24 1.705 ;
+          RECT 9 0.44 9.24 4.705 ;
+          RECT 17.64 0.44 17.88 4.705 ;
+          RECT 10.92 0.44 11.16 4.705 ;
+          RECT 18.6 0.44 18.84 4.705 ;
+    LAYER Metal2 ;
+          RECT 4.655 0.92 12.145 1.12 ;
+          RECT 11.855 2.36 19.345 2.56 ;
+          RECT 13.775 0.5 19.345 0.7 ;
+          RECT 4.655 1.94 14.065 2.14 ;
+          RECT 1.295 1.46 5.425 1.66 ;
+          RECT 6.575 1.46 8.305 1.66 ;
+          RECT 3.695 2.78 8.305 2.98 ;
+          RECT 2.735 0.5 4.465 0.7 ;
+          RECT 4.175 2.36 9.745 2.56 ;
+          RECT 2.255 0.92 3.985 1.12 ;
+          RECT 2.255 3.2 6.865 3.4 ;
+          RECT 6.095 0.5 10.705 0.7 ;
+          RECT 2.735 3.62 6.385 3.82 ;
+          RECT 20.015 0.92 23.185 1.12 ;
+          RECT 16.175 1.94 21.745 2.14 ;
+          RECT 15.215 0.92 16.945 1.12 ;
+          RECT 16.655 3.2 21.265 3.4 ;
+          RECT 14.735 1.46 16.465 1.66 ;
+          RECT 14.735 2.78 20.305 2.98 ;
+          RECT 19.535 1.46 21.265 1.66 ;
+          RECT 15.215 3.62 19.825 3.82 ;
+          RECT 8.975 4.04 17.905 4.24 ;
+          RECT 10.895 4.46 18.865 4.66 ;
+  END
+END ixw_dff_dice
+
+END LIBRARY

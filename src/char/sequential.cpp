@@ -1,0 +1,342 @@
+// ---------------------------------------------------------------------------
+// sequential.cpp -- decks and searches of a rising-edge flip-flop
+// ---------------------------------------------------------------------------
+#include "sequential.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <sstream>
+
+#include "characterise.hpp"
+#include "spice.hpp"
+
+namespace ixw::character {
+
+namespace {
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+constexpr double QuickSlew = 0.05;  // ns, edges that only set a state up
+
+double rampOf(double slew) { return slew / (SlewUpper - SlewLower); }
+
+// Deck head: models, netlist, supplies, the cell and its load
+std::string head(const CellEntry& cell, const Corner& corner, const std::string& title, const std::string& netlist, const std::string& pdkRoot,
+                 double load)
+{
+    std::ostringstream deck;
+    deck << "* ixw-char " << cell.name << " " << title << ", " << corner.name << "\n";
+    deck << modelLines(corner, pdkRoot) << ".include \"" << netlist << "\"\n";
+    deck << ".temp " << number(corner.temp) << "\n.option reltol=1e-4\n";
+    deck << "vvdd vdd 0 " << number(corner.vdd) << "\nvvss vss 0 0\n";
+    deck << "xdut";
+    for (const auto& port : cell.ports) deck << " " << lower(port);
+    deck << " " << cell.name << "\n";
+    deck << "cload " << lower(cell.outputs[0].first) << " 0 " << number(load * 1e-12) << "\n";
+    return deck.str();
+}
+
+// The run goes a little past the last measure: ngspice can lose its time
+// step right at the stop time of a stiff circuit.
+std::string tran(double end, double slew)
+{
+    const double step = std::min(slew / 4, 0.02);
+    return ".tran " + number(step * 1e-9 / 10) + " " + number((end + 0.137) * 1e-9) + " 0 " + number(step * 1e-9) + "\n";
+}
+
+std::string ns(double value) { return number(value * 1e-9); }
+
+}  // namespace
+
+std::string pwl(const Wave& wave, double ramp, double vdd)
+{
+    std::ostringstream text;
+    int level = wave.start;
+    text << "pwl(0 " << number(level * vdd);
+    double last = 0;
+    for (double edge : wave.edges) {
+        const double begin = edge - ramp / 2, end = edge + ramp / 2;
+        if (begin <= last) throw InputError("waveform edges closer than their ramp");
+        text << " " << ns(begin) << " " << number(level * vdd);
+        level = 1 - level;
+        text << " " << ns(end) << " " << number(level * vdd);
+        last = end;
+    }
+    return text.str() + ")";
+}
+
+std::vector<std::string> clockMeasures()
+{
+    return {"delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_out_rise", "charge_out_fall", "charge_clock_rise", "charge_clock_fall",
+            "charge_in_clock_rise", "charge_in_clock_fall", "charge_in_data_rise", "charge_in_data_fall"};
+}
+
+std::string clockDeck(const CellEntry& cell, const Corner& corner, double slew, double load, const std::string& netlist, const std::string& pdkRoot)
+{
+    const double tc = rampOf(slew), td = rampOf(QuickSlew), phase = 3 + 2 * tc + 10 * load;
+    const double e1 = 1 + tc, f1 = e1 + phase, e2 = f1 + phase, f2 = e2 + phase, dRise = f2 + 4, e3 = dRise + phase, f3 = e3 + phase;
+    const double dFall = f3 + 4, e4 = dFall + phase, end = e4 + phase;
+    const double v = corner.vdd;
+    const std::string clock = lower(cell.flop.clock), data = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+
+    std::ostringstream deck;
+    deck << head(cell, corner, "clock to output, slew " + number(slew) + " ns, load " + number(load) + " pF", netlist, pdkRoot, load);
+    deck << "v" << clock << " " << clock << " 0 " << pwl({0, {e1, f1, e2, f2, e3, f3, e4}}, tc, v) << "\n";
+    deck << "v" << data << " " << data << " 0 " << pwl({0, {dRise, dFall}}, td, v) << "\n";
+    deck << tran(end, std::min(slew, QuickSlew));
+
+    const std::string mid = number(Threshold * v), low = number(SlewLower * v), high = number(SlewUpper * v);
+    deck << ".meas tran delay_rise trig v(" << clock << ") val=" << mid << " rise=3 targ v(" << out << ") val=" << mid << " rise=1\n";
+    deck << ".meas tran delay_fall trig v(" << clock << ") val=" << mid << " rise=4 targ v(" << out << ") val=" << mid << " fall=last\n";
+    deck << ".meas tran slew_rise trig v(" << out << ") val=" << low << " rise=1 targ v(" << out << ") val=" << high << " rise=1\n";
+    deck << ".meas tran slew_fall trig v(" << out << ") val=" << high << " fall=last targ v(" << out << ") val=" << low << " fall=last\n";
+    auto integral = [&](const std::string& name, const std::string& source, double from, double to) {
+        deck << ".meas tran " << name << " integ i(" << source << ") from=" << ns(from) << " to=" << ns(to) << "\n";
+    };
+    integral("charge_out_rise", "vvdd", e3 - tc / 2, f3 - tc / 2);
+    integral("charge_out_fall", "vvdd", e4 - tc / 2, end);
+    integral("charge_clock_rise", "vvdd", e2 - tc / 2, f2 - tc / 2);
+    integral("charge_clock_fall", "vvdd", f2 - tc / 2, dRise - td / 2);
+    integral("charge_in_clock_rise", "v" + clock, e2 - tc / 2, f2 - tc / 2);
+    integral("charge_in_clock_fall", "v" + clock, f2 - tc / 2, dRise - td / 2);
+    integral("charge_in_data_rise", "v" + data, dRise - td / 2, e3 - tc / 2);
+    integral("charge_in_data_fall", "v" + data, dFall - td / 2, e4 - tc / 2);
+    deck << ".end\n";
+    return deck.str();
+}
+
+std::string trialDeck(const CellEntry& cell, const Corner& corner, const Search& search, double setting, const std::vector<double>& slews,
+                      double load, const std::string& netlist, const std::string& pdkRoot)
+{
+    const bool pulse = search.kind == "high" || search.kind == "low";
+    const double tc = rampOf(slews[search.slewClock]), td = rampOf(pulse ? QuickSlew : slews[search.slewData]);
+    const double phase = 3 + 2 * std::max(tc, td), v = corner.vdd;
+    const int d = search.data;
+    Wave clock{0, {}}, data{1 - d, {}};  // the stored level flips at the trial
+    double end = 0;
+    const double e1 = 1 + tc, f1 = e1 + phase;
+    if (search.kind == "setup") {
+        const double e2 = f1 + phase + 3;
+        clock.edges = {e1, f1, e2};
+        data.edges = {e2 - setting};
+        end = e2 + phase;
+    } else if (search.kind == "hold") {
+        const double e2 = f1 + phase + 3;
+        clock.edges = {e1, f1, e2};
+        data.edges = {f1 + 2, e2 + setting};
+        end = e2 + phase;
+    } else if (search.kind == "high") {
+        const double e2 = f1 + phase + 3;
+        clock.edges = {e1, f1, e2, e2 + setting};
+        data.edges = {f1 + 2};
+        end = e2 + setting + phase;
+    } else if (search.kind == "low") {
+        const double f2 = e1 + phase + 3, e2 = f2 + setting;
+        clock.edges = {e1, f2, e2};
+        data.edges = {e1 + 3};
+        end = e2 + phase;
+    } else {
+        throw InputError("unknown search " + search.kind);
+    }
+
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+    std::ostringstream deck;
+    deck << head(cell, corner, search.kind + " trial at " + number(setting) + " ns", netlist, pdkRoot, load);
+    deck << "v" << clockPin << " " << clockPin << " 0 " << pwl(clock, tc, v) << "\n";
+    deck << "v" << dataPin << " " << dataPin << " 0 " << pwl(data, td, v) << "\n";
+    deck << tran(end, std::min(pulse ? QuickSlew : slews[search.slewData], slews[search.slewClock]));
+    const std::string mid = number(Threshold * v);
+    deck << ".meas tran delay trig v(" << clockPin << ") val=" << mid << " rise=2 targ v(" << out << ") val=" << mid << " " << (d ? "rise" : "fall")
+         << "=1\n";
+    deck << ".meas tran final find v(" << out << ") at=" << ns(end - 0.05) << "\n";
+    deck << ".meas tran stored param='final/" << number(v) << "'\n";
+    deck << ".end\n";
+    return deck.str();
+}
+
+double longerPulse(double one, double other) { return std::max(one, other); }
+
+bool trialPassed(const std::map<std::string, double>& results, const Search& search)
+{
+    const double stored = results.at("stored");
+    const bool right = search.data ? stored > 0.9 : stored < 0.1;
+    const auto delay = results.find("delay");
+    if (!right || delay == results.end() || !(delay->second > 0)) return false;
+    return delay->second * 1e9 <= PushOut * search.reference;
+}
+
+void runSearches(std::vector<Search>& searches, const CellEntry& cell, const Corner& corner, const std::vector<double>& slews, double load,
+                 const std::string& netlist, const std::string& folder, const std::string& pdkRoot, int workers, const std::string& simulator)
+{
+    auto name = [&](const Search& search, const std::string& step) {
+        return folder + "/" + search.kind + std::to_string(search.data) + "_" + std::to_string(search.slewData) + "_" +
+               std::to_string(search.slewClock) + "/" + step;
+    };
+    const std::string init = spiceInit(pdkRoot);
+
+    // References at the generous end, and a check that the other end fails
+    std::vector<Run> runs;
+    for (const Search& search : searches) {
+        runs.push_back({name(search, "pass"), trialDeck(cell, corner, search, search.pass, slews, load, netlist, pdkRoot), {"stored"}, {}});
+        runs.push_back({name(search, "fail"), trialDeck(cell, corner, search, search.fail, slews, load, netlist, pdkRoot), {"stored"}, {}});
+    }
+    runAll(runs, workers, init, simulator);
+    for (std::size_t i = 0; i < searches.size(); ++i) {
+        Search& search = searches[i];
+        const auto& generous = runs[2 * i].results;
+        const double stored = generous.at("stored");
+        if ((search.data ? stored < 0.9 : stored > 0.1) || !generous.count("delay"))
+            throw InputError(name(search, "pass") + ": the cell does not store its data even at " + number(search.pass) + " ns");
+        search.reference = generous.at("delay") * 1e9;
+        if (!trialPassed(runs[2 * i + 1].results, search)) continue;
+        const bool pulse = search.kind == "high" || search.kind == "low";
+        if (!pulse) throw InputError(name(search, "fail") + ": the cell still works at " + number(search.fail) + " ns, beyond the search's range");
+        search.pass = search.fail;
+        search.done = true;
+    }
+
+    // Bisection, one round at a time
+    for (int step = 0; step < SearchSteps; ++step) {
+        runs.clear();
+        std::vector<Search*> open;
+        for (Search& search : searches) {
+            if (search.done) continue;
+            const double middle = (search.pass + search.fail) / 2;
+            runs.push_back({name(search, "step" + std::to_string(step)), trialDeck(cell, corner, search, middle, slews, load, netlist, pdkRoot),
+                            {"stored"}, {}});
+            open.push_back(&search);
+        }
+        runAll(runs, workers, init, simulator);
+        for (std::size_t i = 0; i < open.size(); ++i) {
+            Search& search = *open[i];
+            const double middle = (search.pass + search.fail) / 2;
+            (trialPassed(runs[i].results, search) ? search.pass : search.fail) = middle;
+        }
+    }
+}
+
+std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& netlist,
+                            const std::string& pdkRoot)
+{
+    const int master = clock ? stored : data;
+    auto level = [&](const std::string& name) {
+        const bool negated = name[0] == '!';
+        const std::string base = negated ? name.substr(1) : name;
+        const int value = base == "D" ? data : base == "CLK" ? clock : base == "q" ? stored : master;
+        return negated ? 1 - value : value;
+    };
+    std::ostringstream deck;
+    deck << head(cell, corner, "leakage", netlist, pdkRoot, 0.001);
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+    deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * corner.vdd) << "\n";
+    deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * corner.vdd) << "\n";
+    for (const Keep& keep : cell.keeps) {
+        const bool port = std::count(cell.ports.begin(), cell.ports.end(), keep.node) > 0;
+        deck << ".nodeset v(" << (port ? lower(keep.node) : "xdut." + lower(keep.node)) << ")=" << number(level(keep.level) * corner.vdd) << "\n";
+    }
+    deck << ".control\nop\n";
+    deck << "let leakage_w = -" << number(corner.vdd) << "*i(vvdd) - " << number(clock * corner.vdd) << "*i(v" << clockPin << ") - "
+         << number(data * corner.vdd) << "*i(v" << dataPin << ")\n";
+    deck << "let stored = v(" << out << ")/" << number(corner.vdd) << "\n";
+    deck << "echo \"leakage_w = $&leakage_w\"\necho \"stored = $&stored\"\n.endc\n.end\n";
+    return deck.str();
+}
+
+FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const std::vector<double>& delaySlews, const std::string& netlist,
+                             const std::string& folder,
+                             const std::string& pdkRoot, int workers, std::map<std::string, double>& capRise, std::map<std::string, double>& capFall,
+                             std::vector<std::pair<std::string, double>>& leakage)
+{
+    FlopFigures figures;
+    const std::vector<double>& slews = cell.constraints;
+    const std::size_t points = slews.size(), delays = delaySlews.size(), loads = cell.loads.size();
+    const double v = corner.vdd;
+
+    // Clock to output over the clock slews of the delay tables
+    std::vector<Run> runs;
+    for (std::size_t s = 0; s < delays; ++s)
+        for (std::size_t l = 0; l < loads; ++l)
+            runs.push_back({folder + "/clock_s" + std::to_string(s) + "_l" + std::to_string(l),
+                            clockDeck(cell, corner, delaySlews[s], cell.loads[l], netlist, pdkRoot), clockMeasures(), {}});
+    for (int data = 0; data < 2; ++data)
+        for (int clock = 0; clock < 2; ++clock)
+            for (int stored = 0; stored < 2; ++stored)
+                runs.push_back({folder + "/leakage" + std::to_string(data) + std::to_string(clock) + std::to_string(stored),
+                                flopLeakageDeck(cell, corner, data, clock, stored, netlist, pdkRoot), {"leakage_w", "stored"}, {}});
+    runAll(runs, workers, spiceInit(pdkRoot));
+
+    for (Grid* grid : {&figures.clockRise, &figures.clockFall, &figures.slewRise, &figures.slewFall, &figures.energyRise, &figures.energyFall})
+        grid->assign(delays, std::vector<double>(loads, 0.0));
+    for (std::size_t s = 0; s < delays; ++s)
+        for (std::size_t l = 0; l < loads; ++l) {
+            const auto& r = runs[s * loads + l].results;
+            figures.clockRise[s][l] = r.at("delay_rise") * 1e9;
+            figures.clockFall[s][l] = r.at("delay_fall") * 1e9;
+            figures.slewRise[s][l] = r.at("slew_rise") * 1e9;
+            figures.slewFall[s][l] = r.at("slew_fall") * 1e9;
+            figures.energyRise[s][l] = (-r.at("charge_out_rise") * v - cell.loads[l] * 1e-12 * v * v) * 1e12;
+            figures.energyFall[s][l] = -r.at("charge_out_fall") * v * 1e12;
+            for (double value : {figures.clockRise[s][l], figures.clockFall[s][l], figures.slewRise[s][l], figures.slewFall[s][l]})
+                if (!(value > 0)) throw InputError(cell.name + ": a clock-to-output delay or transition came out at or below zero");
+            if (s == 0 && l == 0) {
+                figures.clockEnergyRise = -r.at("charge_clock_rise") * v * 1e12;
+                figures.clockEnergyFall = -r.at("charge_clock_fall") * v * 1e12;
+                capRise[cell.flop.clock] = std::fabs(r.at("charge_in_clock_rise")) / v * 1e12;
+                capFall[cell.flop.clock] = std::fabs(r.at("charge_in_clock_fall")) / v * 1e12;
+                capRise[cell.flop.data] = std::fabs(r.at("charge_in_data_rise")) / v * 1e12;
+                capFall[cell.flop.data] = std::fabs(r.at("charge_in_data_fall")) / v * 1e12;
+            }
+        }
+    for (std::size_t i = delays * loads; i < runs.size(); ++i) {
+        const std::size_t code = i - delays * loads;
+        const int data = static_cast<int>(code >> 2 & 1), clock = static_cast<int>(code >> 1 & 1), stored = static_cast<int>(code & 1);
+        const double held = runs[i].results.at("stored");
+        if (stored ? held < 0.9 : held > 0.1) throw InputError(runs[i].folder + ": the DC operating point lost the stored bit");
+        const std::string out = cell.outputs[0].first;
+        leakage.emplace_back(std::string(data ? "" : "!") + cell.flop.data + " & " + (clock ? "" : "!") + cell.flop.clock + " & " + (stored ? "" : "!") + out,
+                             runs[i].results.at("leakage_w") * 1e12);
+    }
+
+    // Setup, hold and pulse widths, each by bisection at the lightest load
+    std::vector<Search> searches;
+    for (int d = 0; d < 2; ++d)
+        for (std::size_t a = 0; a < points; ++a)
+            for (std::size_t b = 0; b < points; ++b) {
+                searches.push_back({"setup", d, a, b, 2.0, -0.5, 0, false});
+                searches.push_back({"hold", d, a, b, 1.0, -1.0, 0, false});
+            }
+    // Pulses store either level; a pulse cannot be shorter than its own two edges
+    for (int d = 0; d < 2; ++d)
+        for (std::size_t b = 0; b < points; ++b) {
+            searches.push_back({"high", d, 0, b, 2.5, 1.05 * rampOf(slews[b]), 0, false});
+            searches.push_back({"low", d, 0, b, 2.5, 1.05 * rampOf(slews[b]), 0, false});
+        }
+    runSearches(searches, cell, corner, slews, cell.loads.front(), netlist, folder, pdkRoot, workers);
+
+    for (Grid* grid : {&figures.setupRise, &figures.setupFall, &figures.holdRise, &figures.holdFall}) grid->assign(points, std::vector<double>(points, 0.0));
+    figures.pulseHigh.assign(points, 0.0);
+    figures.pulseLow.assign(points, 0.0);
+    for (const Search& search : searches) {
+        // A setup rise stores a 1; a hold rise keeps a 0 against a rising D
+        if (search.kind == "setup") (search.data ? figures.setupRise : figures.setupFall)[search.slewData][search.slewClock] = search.pass;
+        if (search.kind == "hold") (search.data ? figures.holdFall : figures.holdRise)[search.slewData][search.slewClock] = search.pass;
+        if (search.kind == "high") figures.pulseHigh[search.slewClock] = longerPulse(figures.pulseHigh[search.slewClock], search.pass);
+        if (search.kind == "low") figures.pulseLow[search.slewClock] = longerPulse(figures.pulseLow[search.slewClock], search.pass);
+    }
+    return figures;
+}
+
+}  // namespace ixw::character
