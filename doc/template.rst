@@ -32,7 +32,9 @@ Rails                    Metal1, 0.44 wide,          VDD on the top edge, VSS on
                          centred on the cell edge    shared by abutting and flipped rows
 Signal pins              Metal1 at x = k × 0.48,     router access from Metal2
                          covering two Metal1 tracks
-Metal2 in cells          none                        kept for routing and the bank's mesh
+Metal2 in cells          none but flip-flops' inner  kept for routing and the bank's mesh; a
+                         tracks, declared as OBS     flip-flop uses tracks at y = 0.60, 1.02, 1.56,
+                                                     2.04 and 2.46 to 4.56 in steps of 0.42
 Cell widths              whole sites                 the outline is drawn on prBoundary (189/4)
 =======================  ==========================  ==============================================
 
@@ -52,7 +54,7 @@ N to P gap                     1.34 to 2.58      1.24 = NW.d1 + NW.c1 (0.62 each
 NWell                          1.96 to 5.46      full width; NW.d1 below, NW.c1 above
 pSD                            1.96 to 5.46      full width; pSD.j1 and pSD.i1 (0.40 from gates)
 PMOS diffusion                 2.58 to 4.84      NW.c1: 0.62 of NWell above, to the cell edge
-Gate contact rows (centres)    1.56 and 2.10     Cnt.e: 0.14 from diffusion
+Gate contact rows (centres)    1.56 and 2.04     Cnt.e: 0.14 from diffusion; 0.48 apart, as Metal2 tracks
 =============================  ================  =============================================
 
 The tallest unfolded NMOS is 1.00 µm and the tallest unfolded PMOS 2.26 µm. Gates are 0.45 µm
@@ -97,7 +99,10 @@ same-well drains at least 0.68 µm apart across VSS and 1.24 µm apart across VD
 the pair spacing that the bank will need. The bank must separate bit rows by rows of
 non-sensitive cells wherever that happens, and each cell's side file (build/cells/CELL.json)
 records every sensitive drain with its distance from both rails. The latch core drawing records
-its twelve drains the same way.
+its twelve drains the same way. Devices sit against the gap rather than the rails, so narrow
+drains stay far from them. In ixw_dff_dice the storage drains nearest a rail are those of B and
+Q, which the wide write gates share, at 0.40 µm from the ground edge and 0.62 µm from the supply
+edge, and the drains of A and C lie 1.04 µm and 2.38 µm from them.
 
 5. Tap policy
 =============
