@@ -67,6 +67,10 @@ the kit's deck flagged as pSD.a and pSD.b in an earlier build of the routed bloc
 Metal1 0.22 µm (M1.e) from the rails, and a short column is lengthened towards the gap to meet
 M1.d.
 
+The upper gate contact row was first set at 2.10 µm. It was moved to 2.04 µm with
+ixw_dff_dice, so that both contact rows lie on that cell's inner Metal2 tracks, 0.48 µm apart,
+and every cell was rebuilt and characterised again with it.
+
 3. DICE-fb latch core drawing
 =============================
 
