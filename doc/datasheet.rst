@@ -35,10 +35,10 @@ the table's input transition, delays run from 50 % to 50 %, and output transitio
 80 %, as the Liberty header states. Pin capacitance is the input's charge over the swing on the
 fastest edge into the lightest load, and internal energy is the supply energy of each edge less
 the load's CV² on the rising output. Leakage is the DC power of every input state. The sign-off
-simulates these entries again (check arcs), and in run C3 every compared delay and transition was within 0.6 %.
+simulates these entries again (check arcs), and in run C4 every compared entry passed.
 
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
-0.06 pF) are given in the table below, from run C3.
+0.06 pF) are given in the table below, from run C4.
 
 ===================  ==========  ==========  ==========  ==========  =========  ===========
 Corner               Delay rise  Delay fall  Trans rise  Trans fall  Cap A      Leakage
@@ -87,9 +87,9 @@ with Q steady. A constraint is the time at which clock-to-Q has grown by 10 %.
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      687 / 769     340 / 359    -242 / -195   267          436         434           7.9
-slow_3p00V_125C    1028 / 1151   496 / 662    -344 / -391   408          785         354           962
-fast_3p60V_m40C    498 / 569     271 / 213    -188 / -94    182          267         531           26.4
+typ_3p30V_25C      687 / 769     350 / 350    -240 / -172   257          436         430           7.9
+slow_3p00V_125C    1029 / 1150   506 / 643    -348 / -338   408          794         350           962
+fast_3p60V_m40C    498 / 568     271 / 203    -191 / -84    182          276         526           26.4
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
 The minimum clock pulse at the slow corner, 0.41 ns high and 0.79 ns low, is the write margin
@@ -107,19 +107,19 @@ itself, both at the typical corner. ixw_dff_dice runs at 3.3 V and the kit cell 
 Quantity                     ixw_dff_dice   sg13g2_dfrbp_1   Ratio    Source
 ===========================  =============  ===============  =======  =================
 Area (µm²)                   131.04         54.43            2.41     LEF
-Clock-to-Q, Q rising (ps)    548.3          209.2            2.62     C3, clk_to_q
-Clock-to-Q, Q falling (ps)   615.7          207.6            2.97     C3, clk_to_q
-Setup, D rising (ps)         340            112              3.0      Liberty
-Hold, D rising (ps)          -242           -56              --       Liberty
-Clock energy, rise + fall    434 fJ         31.8 fJ          13.6     Liberty
+Clock-to-Q, Q rising (ps)    548.8          209.2            2.62     C4, clk_to_q
+Clock-to-Q, Q falling (ps)   615.0          207.6            2.96     C4, clk_to_q
+Setup, D rising (ps)         350            112              3.1      Liberty
+Hold, D rising (ps)          -240           -56              --       Liberty
+Clock energy, rise + fall    430 fJ         31.8 fJ          13.5     Liberty
 Leakage (pW)                 7.9            567              0.014    Liberty
 ===========================  =============  ===============  =======  =================
 
 The thick-oxide cell is about two and a half times larger and three times slower than the
 kit's thin-oxide flip-flop, and it draws about fourteen times its clock energy, mostly the
 square of the supply ratio. It leaks seventy times less. The spec row dff_dice_clk_to_q holds
-the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every corner. In run C3 it was
-615.7 ps at the typical, 931.6 ps at the slow and 452.9 ps at the fast corner.
+the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every corner. In run C4 it was
+615.0 ps at the typical, 930.7 ps at the slow and 452.4 ps at the fast corner.
 
 3. Kit comparison
 =================
@@ -142,26 +142,26 @@ sg13g2_buf_4.
 ==============================  =============  ============  =======  ====
 Quantity                        ixw_clkdrv_x4  sg13g2_buf_4  Ratio    Run
 ==============================  =============  ============  =======  ====
-Supply (V)                      3.3            1.2           2.75     C3
+Supply (V)                      3.3            1.2           2.75     C4
 Area (µm²)                      31.45          14.52         2.17     LEF
-Delay, output rising (ps)       206.4          101.7         2.03     C3
-Delay, output falling (ps)      202.4          85.8          2.36     C3
-Transition, rising (ps)         121.2          69.4          1.75     C3
-Transition, falling (ps)        116.6          53.5          2.18     C3
-Input capacitance (fF)          5.71           4.14          1.38     C3
-Load of 16 input pins (fF)      91.3           66.2          1.38     C3
-Energy per transition (fJ)      707            64.7          10.9     C3
+Delay, output rising (ps)       206.4          101.7         2.03     C4
+Delay, output falling (ps)      202.4          85.8          2.36     C4
+Transition, rising (ps)         121.2          69.4          1.75     C4
+Transition, falling (ps)        116.6          53.5          2.18     C4
+Input capacitance (fF)          5.71           4.14          1.38     C4
+Load of 16 input pins (fF)      91.3           66.2          1.38     C4
+Energy per transition (fJ)      707            64.7          10.9     C4
 ==============================  =============  ============  =======  ====
 
 At fanout 16 the clock driver takes about twice the delay and twice the area of the kit buffer.
 Its energy per transition is about eleven times larger, which is mostly the square of the
 supply ratio (7.6) times the ratio of the loads (1.4).
 
-The falling delay of ixw_clkdrv_x4 in run C3 is compared here with a hand calculation. The first stage charges
+The falling delay of ixw_clkdrv_x4 in run C4 is compared here with a hand calculation. The first stage charges
 the output stage's gates, about four input capacitances (22.9 fF), with 2.26 µm of hv PMOS at
 0.25 mA/µm, which gives 22.9 fF × 1.65 V / 0.565 mA = 67 ps, and the output stage discharges
 the 91.3 fF load with 3.76 µm of hv NMOS at 0.53 mA/µm, which gives 76 ps. The sum of 143 ps is
-29 % below the 202.4 ps of C3, as expected of a step-input estimate that ignores the input ramps
+29 % below the 202.4 ps of C4, as expected of a step-input estimate that ignores the input ramps
 and the cell's own drain capacitance, so an error of a factor of two in the testbench would
 show.
 
@@ -178,7 +178,7 @@ ixw_tielo   10.48       sg13g2_tielo  7.26        1.44   LEF
 4. Runs
 =======
 
-The figures of this datasheet come from run C3 of doc/ci.rst, ``make test`` on two cores on
+The figures of this datasheet come from run C4 of doc/ci.rst, ``make test`` on two cores on
 2026-12-19: the kit comparisons from its sign-off (bench kit_buf4 in signoff/ixw_compare.toml,
 whose rows are stretch rows at the typical corner) and the Liberty figures from its
 characterisation step, which the sign-off's rebuilt check found equal to the committed

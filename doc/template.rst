@@ -35,6 +35,8 @@ Signal pins              Metal1 at x = k × 0.48,     router access from Metal2
 Metal2 in cells          none but flip-flops' inner  kept for routing and the bank's mesh; a
                          tracks, declared as OBS     flip-flop uses tracks at y = 0.60, 1.02, 1.56,
                                                      2.04 and 2.46 to 4.56 in steps of 0.42
+Metal3 in cells          none but the local clocks   ixw_dff_fb has a clock gate on each side of
+                         of ixw_dff_fb, as OBS       every latch, more than its Metal2 tracks hold
 Cell widths              whole sites                 the outline is drawn on prBoundary (189/4)
 =======================  ==========================  ==============================================
 

@@ -78,9 +78,9 @@ MACRO ixw_dff_dice
           RECT 13.31 1.35 13.57 1.71 ;
           RECT 17.15 1.89 17.41 2.25 ;
           RECT 19.07 1.89 19.33 2.25 ;
-          RECT 4.68 0.875 4.92 1.56 ;
-          RECT 5.64 0.875 5.88 1.56 ;
-          RECT 13.32 1.56 13.56 2.605 ;
+          RECT 4.68 0.455 4.92 1.56 ;
+          RECT 5.64 0.455 5.88 1.56 ;
+          RECT 13.32 0.875 13.56 2.605 ;
           RECT 17.16 2.04 17.4 2.605 ;
           RECT 19.08 2.04 19.32 2.605 ;
           RECT 13.8 0.44 14.04 4.705 ;
@@ -98,32 +98,32 @@ MACRO ixw_dff_dice
           RECT 3.71 1.89 3.97 2.25 ;
           RECT 6.59 1.35 6.85 1.71 ;
           RECT 3.72 2.04 3.96 3.025 ;
-          RECT 6.6 1.415 6.84 1.705 ;
+          RECT 6.6 0.455 6.84 1.56 ;
           RECT 4.2 0.44 4.44 4.705 ;
           RECT 2.75 1.35 3.01 1.71 ;
           RECT 7.55 1.89 7.81 2.25 ;
           RECT 9.47 1.35 9.73 1.71 ;
-          RECT 2.76 0.455 3 1.56 ;
+          RECT 2.76 0.875 3 1.56 ;
           RECT 7.56 2.04 7.8 2.605 ;
           RECT 9.48 1.56 9.72 2.605 ;
           RECT 2.28 0.44 2.52 4.705 ;
           RECT 3.71 1.35 3.97 1.71 ;
           RECT 6.59 1.89 6.85 2.25 ;
-          RECT 3.72 0.875 3.96 1.56 ;
+          RECT 3.72 0.455 3.96 1.56 ;
           RECT 6.6 2.04 6.84 3.445 ;
           RECT 6.12 0.44 6.36 4.705 ;
           RECT 2.75 1.89 3.01 2.25 ;
           RECT 7.55 1.35 7.81 1.71 ;
           RECT 10.43 1.35 10.69 1.71 ;
           RECT 2.76 2.04 3 3.865 ;
-          RECT 7.56 0.455 7.8 1.56 ;
-          RECT 10.44 0.455 10.68 1.56 ;
+          RECT 7.56 1.415 7.8 1.705 ;
+          RECT 10.44 1.415 10.68 1.705 ;
           RECT 21.48 0.44 21.72 4.705 ;
           RECT 16.19 1.89 16.45 2.25 ;
           RECT 20.03 1.35 20.29 1.71 ;
           RECT 22.91 1.35 23.17 1.71 ;
           RECT 16.2 1.895 16.44 2.185 ;
-          RECT 20.04 0.875 20.28 1.56 ;
+          RECT 20.04 0.455 20.28 1.56 ;
           RECT 22.92 0.875 23.16 1.56 ;
           RECT 16.68 0.44 16.92 4.705 ;
           RECT 15.23 1.35 15.49 1.71 ;
@@ -145,20 +145,28 @@ MACRO ixw_dff_dice
           RECT 10.92 0.44 11.16 4.705 ;
           RECT 18.6 0.44 18.84 4.705 ;
     LAYER Metal2 ;
-          RECT 4.655 0.92 12.145 1.12 ;
-          RECT 11.855 2.36 19.345 2.56 ;
-          RECT 13.775 0.5 19.345 0.7 ;
-          RECT 4.655 1.94 14.065 2.14 ;
+          RECT 4.655 0.5 5.905 0.7 ;
+          RECT 5.615 0.92 12.145 1.12 ;
+          RECT 11.855 0.92 13.585 1.12 ;
+          RECT 13.295 2.36 17.425 2.56 ;
+          RECT 17.135 2.36 19.345 2.56 ;
+          RECT 13.775 0.5 17.425 0.7 ;
+          RECT 17.135 0.5 19.345 0.7 ;
+          RECT 4.655 1.94 5.905 2.14 ;
+          RECT 5.615 1.94 14.065 2.14 ;
           RECT 1.295 1.46 5.425 1.66 ;
-          RECT 6.575 1.46 8.305 1.66 ;
+          RECT 6.575 0.5 8.305 0.7 ;
           RECT 3.695 2.78 8.305 2.98 ;
-          RECT 2.735 0.5 4.465 0.7 ;
-          RECT 4.175 2.36 9.745 2.56 ;
-          RECT 2.255 0.92 3.985 1.12 ;
+          RECT 2.735 0.92 4.465 1.12 ;
+          RECT 4.175 2.36 7.825 2.56 ;
+          RECT 7.535 2.36 9.745 2.56 ;
+          RECT 2.255 0.5 3.985 0.7 ;
           RECT 2.255 3.2 6.865 3.4 ;
-          RECT 6.095 0.5 10.705 0.7 ;
+          RECT 6.095 1.46 7.825 1.66 ;
+          RECT 7.535 1.46 10.705 1.66 ;
           RECT 2.735 3.62 6.385 3.82 ;
-          RECT 20.015 0.92 23.185 1.12 ;
+          RECT 20.015 0.5 21.745 0.7 ;
+          RECT 21.455 0.92 23.185 1.12 ;
           RECT 16.175 1.94 21.745 2.14 ;
           RECT 15.215 0.92 16.945 1.12 ;
           RECT 16.655 3.2 21.265 3.4 ;

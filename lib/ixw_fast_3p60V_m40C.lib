@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00617786 ;
-      rise_capacitance : 0.00617786 ;
-      fall_capacitance : 0.00609439 ;
+      capacitance : 0.00617214 ;
+      rise_capacitance : 0.00617214 ;
+      fall_capacitance : 0.00609436 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -320,9 +320,9 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.212891, 0.183594, 0.115234", \
-            "0.310547, 0.28125, 0.212891", \
-            "0.701172, 0.671875, 0.613281" \
+            "0.203125, 0.173828, 0.115234", \
+            "0.300781, 0.271484, 0.212891", \
+            "0.691406, 0.662109, 0.613281" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.1875, -0.179688, -0.195312", \
-            "-0.265625, -0.257812, -0.265625", \
-            "-0.578125, -0.570312, -0.578125" \
+            "-0.191406, -0.181641, -0.191406", \
+            "-0.259766, -0.25, -0.269531", \
+            "-0.582031, -0.572266, -0.572266" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.09375, -0.0546875, 0.015625", \
-            "-0.195312, -0.164062, -0.101562", \
-            "-0.585938, -0.5625, -0.539062" \
+            "-0.0839844, -0.0351562, 0.0332031", \
+            "-0.181641, -0.142578, -0.0742188", \
+            "-0.5625, -0.542969, -0.513672" \
           ) ;
         }
       }
@@ -353,9 +353,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00621114 ;
-      rise_capacitance : 0.00621114 ;
-      fall_capacitance : 0.00621078 ;
+      capacitance : 0.00623272 ;
+      rise_capacitance : 0.00623272 ;
+      fall_capacitance : 0.00623214 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
@@ -366,15 +366,15 @@ library (ixw_fast_3p60V_m40C) {
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.266553, 0.4375, 1.75") ;
+          values ("0.275977, 0.4375, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.237237") ;
+          values ("0.223505") ;
         }
         fall_power (scalar) {
-          values ("0.294159") ;
+          values ("0.302799") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.334755, 0.377084, 0.445299, 0.553476, 0.769242", \
-            "0.349558, 0.392051, 0.460274, 0.568433, 0.784175", \
-            "0.387075, 0.429564, 0.497784, 0.605943, 0.821684", \
-            "0.444155, 0.48651, 0.554682, 0.662861, 0.878592", \
-            "0.525388, 0.567836, 0.636023, 0.744109, 0.959843" \
+            "0.334977, 0.377412, 0.445708, 0.553894, 0.769658", \
+            "0.34978, 0.39237, 0.460668, 0.568846, 0.784581", \
+            "0.387094, 0.429686, 0.497983, 0.606159, 0.821894", \
+            "0.443537, 0.486013, 0.554267, 0.662459, 0.878185", \
+            "0.523582, 0.566094, 0.634354, 0.742472, 0.95819" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0446367, 0.0850091, 0.168596, 0.316947, 0.621337", \
-            "0.0452152, 0.0852888, 0.168611, 0.317014, 0.621357", \
-            "0.0452163, 0.085291, 0.168613, 0.317014, 0.621357", \
-            "0.0451263, 0.0850212, 0.168674, 0.316995, 0.621332", \
-            "0.0455492, 0.0855676, 0.168669, 0.316973, 0.62134" \
+            "0.0448219, 0.0851943, 0.168735, 0.316997, 0.621345", \
+            "0.0453365, 0.085443, 0.168768, 0.317068, 0.621364", \
+            "0.0453868, 0.0854719, 0.168761, 0.317069, 0.621365", \
+            "0.0452231, 0.0851958, 0.168811, 0.317056, 0.621346", \
+            "0.0453959, 0.0856874, 0.168811, 0.317014, 0.62134" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.383738, 0.435941, 0.520281, 0.652433, 0.915784", \
-            "0.398522, 0.45086, 0.535216, 0.66736, 0.930706", \
-            "0.432208, 0.484525, 0.568912, 0.701049, 0.964395", \
-            "0.481235, 0.53336, 0.617727, 0.749879, 1.01323", \
-            "0.547031, 0.599322, 0.683727, 0.815881, 1.07923" \
+            "0.383038, 0.435408, 0.519868, 0.652056, 0.915393", \
+            "0.397834, 0.450313, 0.534802, 0.66698, 0.930314", \
+            "0.431406, 0.483837, 0.56835, 0.700523, 0.963857", \
+            "0.479879, 0.532243, 0.616726, 0.748911, 1.01225", \
+            "0.544961, 0.597311, 0.681828, 0.814023, 1.07736" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0518733, 0.0993753, 0.192309, 0.357404, 0.699534", \
-            "0.0526883, 0.0997548, 0.192421, 0.357463, 0.699541", \
-            "0.0522302, 0.0998233, 0.192393, 0.357426, 0.699528", \
-            "0.0522293, 0.099345, 0.192435, 0.35745, 0.699553", \
-            "0.052206, 0.0997623, 0.19243, 0.357461, 0.699562" \
+            "0.052117, 0.0997172, 0.192536, 0.357526, 0.699557", \
+            "0.052863, 0.100075, 0.192651, 0.357579, 0.699561", \
+            "0.0522977, 0.100073, 0.192639, 0.357531, 0.699555", \
+            "0.0525168, 0.0998054, 0.192689, 0.357567, 0.699575", \
+            "0.0527503, 0.0997954, 0.192679, 0.357599, 0.699594" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.739969, 0.730526, 0.725731, 0.72347, 0.72248", \
-            "0.750478, 0.740772, 0.736178, 0.733651, 0.732532", \
-            "0.809384, 0.799556, 0.794639, 0.79249, 0.791114", \
-            "0.963436, 0.95351, 0.948798, 0.946519, 0.945101", \
-            "1.354, 1.34453, 1.33952, 1.33716, 1.33582" \
+            "0.742637, 0.733118, 0.728255, 0.725944, 0.724914", \
+            "0.753196, 0.743422, 0.73876, 0.736189, 0.735037", \
+            "0.812106, 0.802202, 0.79722, 0.79502, 0.793613", \
+            "0.965502, 0.955483, 0.950702, 0.948359, 0.946933", \
+            "1.35408, 1.34472, 1.33966, 1.33725, 1.33585" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.762628, 0.751673, 0.744919, 0.74173, 0.739112", \
-            "0.772776, 0.761681, 0.754992, 0.751489, 0.74916", \
-            "0.823223, 0.811782, 0.805295, 0.801842, 0.799546", \
-            "0.956675, 0.945497, 0.939031, 0.935557, 0.933181", \
-            "1.30598, 1.2946, 1.28807, 1.28457, 1.28219" \
+            "0.749156, 0.738076, 0.731257, 0.727999, 0.725342", \
+            "0.759348, 0.748148, 0.741384, 0.737824, 0.735444", \
+            "0.810032, 0.798509, 0.791932, 0.788404, 0.786071", \
+            "0.943258, 0.931964, 0.925405, 0.921874, 0.919451", \
+            "1.29183, 1.2803, 1.27374, 1.27018, 1.26776" \
           ) ;
         }
       }

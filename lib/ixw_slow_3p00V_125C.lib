@@ -301,9 +301,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0056766 ;
-      rise_capacitance : 0.0056766 ;
-      fall_capacitance : 0.00563477 ;
+      capacitance : 0.0056803 ;
+      rise_capacitance : 0.0056803 ;
+      fall_capacitance : 0.00561547 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.496094, 0.447266, 0.378906", \
+            "0.505859, 0.447266, 0.378906", \
             "0.574219, 0.515625, 0.447266", \
-            "0.896484, 0.847656, 0.769531" \
+            "0.90625, 0.847656, 0.769531" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.662109, 0.603516, 0.525391", \
-            "0.740234, 0.681641, 0.603516", \
-            "1.12109, 1.07227, 0.984375" \
+            "0.642578, 0.59375, 0.505859", \
+            "0.720703, 0.671875, 0.583984", \
+            "1.11133, 1.05273, 0.974609" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.34375, -0.3125, -0.304688", \
-            "-0.414062, -0.382812, -0.375", \
-            "-0.742188, -0.710938, -0.6875" \
+            "-0.347656, -0.318359, -0.298828", \
+            "-0.416016, -0.386719, -0.367188", \
+            "-0.748047, -0.708984, -0.689453" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.390625, -0.367188, -0.382812", \
-            "-0.476562, -0.445312, -0.460938", \
-            "-0.859375, -0.835938, -0.851562" \
+            "-0.337891, -0.308594, -0.318359", \
+            "-0.416016, -0.386719, -0.396484", \
+            "-0.806641, -0.777344, -0.787109" \
           ) ;
         }
       }
@@ -353,9 +353,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0056922 ;
-      rise_capacitance : 0.0056922 ;
-      fall_capacitance : 0.00567487 ;
+      capacitance : 0.0057135 ;
+      rise_capacitance : 0.0057135 ;
+      fall_capacitance : 0.00569603 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
@@ -366,15 +366,15 @@ library (ixw_slow_3p00V_125C) {
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.784863, 0.800049, 1.75") ;
+          values ("0.794287, 0.800049, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.159902") ;
+          values ("0.150173") ;
         }
         fall_power (scalar) {
-          values ("0.193972") ;
+          values ("0.199978") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.712781, 0.807614, 0.96175, 1.20694, 1.69499", \
-            "0.730404, 0.825259, 0.979393, 1.22457, 1.71261", \
-            "0.77928, 0.874127, 1.02825, 1.27344, 1.76148", \
-            "0.883925, 0.978771, 1.1329, 1.37809, 1.86613", \
-            "1.05743, 1.15225, 1.30634, 1.55154, 2.03957" \
+            "0.712927, 0.807985, 0.96228, 1.2075, 1.69555", \
+            "0.730535, 0.825612, 0.979905, 1.22512, 1.71316", \
+            "0.77938, 0.874449, 1.02873, 1.27396, 1.762", \
+            "0.883432, 0.978495, 1.13278, 1.37801, 1.86605", \
+            "1.05513, 1.15019, 1.30445, 1.54967, 2.03771" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0929974, 0.188474, 0.384782, 0.729955, 1.43355", \
-            "0.0932549, 0.18862, 0.384854, 0.729957, 1.43356", \
-            "0.0932863, 0.188661, 0.384852, 0.729948, 1.43356", \
-            "0.0932867, 0.188655, 0.384858, 0.729953, 1.43356", \
-            "0.0933328, 0.188574, 0.384853, 0.729929, 1.43356" \
+            "0.0932614, 0.18876, 0.38501, 0.730028, 1.43356", \
+            "0.0935092, 0.188952, 0.385085, 0.730048, 1.43357", \
+            "0.0935438, 0.188999, 0.385087, 0.73004, 1.43357", \
+            "0.0935518, 0.189009, 0.385089, 0.730039, 1.43357", \
+            "0.0934564, 0.18891, 0.385049, 0.730032, 1.43357" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.812606, 0.920245, 1.08617, 1.33468, 1.81925", \
-            "0.830046, 0.937697, 1.10362, 1.35213, 1.83669", \
-            "0.877112, 0.984704, 1.15064, 1.39915, 1.8837", \
-            "0.966626, 1.07427, 1.24021, 1.48872, 1.97327", \
-            "1.11053, 1.21822, 1.38416, 1.63267, 2.11723" \
+            "0.811401, 0.919359, 1.08565, 1.33436, 1.81897", \
+            "0.828832, 0.936802, 1.1031, 1.3518, 1.83641", \
+            "0.875866, 0.983831, 1.15013, 1.39884, 1.88344", \
+            "0.964993, 1.07301, 1.23931, 1.48801, 1.97261", \
+            "1.10788, 1.21586, 1.38218, 1.63089, 2.1155" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.106926, 0.203226, 0.382121, 0.692484, 1.33793", \
-            "0.107079, 0.203417, 0.382133, 0.692499, 1.33794", \
-            "0.107073, 0.203409, 0.382165, 0.692519, 1.33793", \
-            "0.107054, 0.203337, 0.382156, 0.692519, 1.33792", \
-            "0.107189, 0.2034, 0.382191, 0.69252, 1.33794" \
+            "0.107269, 0.203896, 0.382779, 0.6929, 1.33807", \
+            "0.107473, 0.204075, 0.38279, 0.692917, 1.33808", \
+            "0.107519, 0.204032, 0.382811, 0.692934, 1.33807", \
+            "0.107487, 0.203988, 0.38283, 0.692929, 1.33806", \
+            "0.107503, 0.204091, 0.382829, 0.692945, 1.33808" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.511461, 0.507945, 0.506649, 0.506142, 0.498069", \
-            "0.511335, 0.507672, 0.506517, 0.505905, 0.499287", \
-            "0.517785, 0.514326, 0.512967, 0.512619, 0.508416", \
-            "0.553668, 0.550146, 0.548868, 0.548493, 0.547065", \
-            "0.649899, 0.646353, 0.645018, 0.644643, 0.644481" \
+            "0.512904, 0.509277, 0.507951, 0.507429, 0.499347", \
+            "0.512781, 0.509082, 0.507903, 0.507276, 0.500643", \
+            "0.519321, 0.515829, 0.514443, 0.51408, 0.509868", \
+            "0.55518, 0.551622, 0.55032, 0.549933, 0.548496", \
+            "0.650901, 0.647322, 0.645966, 0.645579, 0.645408" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.499746, 0.494727, 0.492168, 0.491187, 0.490278", \
-            "0.499401, 0.494397, 0.491823, 0.490701, 0.489939", \
-            "0.504915, 0.499704, 0.497274, 0.496149, 0.495459", \
-            "0.530649, 0.525495, 0.523062, 0.52194, 0.521196", \
-            "0.606771, 0.601626, 0.599181, 0.59805, 0.597309" \
+            "0.489822, 0.485076, 0.482463, 0.481455, 0.480525", \
+            "0.48981, 0.484749, 0.48213, 0.480978, 0.480198", \
+            "0.495441, 0.490176, 0.487701, 0.486546, 0.485835", \
+            "0.521304, 0.516096, 0.513618, 0.512463, 0.511701", \
+            "0.597387, 0.592191, 0.589695, 0.588534, 0.587775" \
           ) ;
         }
       }

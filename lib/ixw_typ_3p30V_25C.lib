@@ -255,7 +255,7 @@ library (ixw_typ_3p30V_25C) {
     cell_leakage_power : 7.90172 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 8.31769 ;
+      value : 8.3177 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
@@ -301,9 +301,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00590367 ;
-      rise_capacitance : 0.00590367 ;
-      fall_capacitance : 0.00588903 ;
+      capacitance : 0.00590342 ;
+      rise_capacitance : 0.00590342 ;
+      fall_capacitance : 0.00588897 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,7 +311,7 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.339844, 0.300781, 0.28125", \
+            "0.349609, 0.310547, 0.28125", \
             "0.417969, 0.378906, 0.349609", \
             "0.740234, 0.701172, 0.662109" \
           ) ;
@@ -320,9 +320,9 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.359375, 0.320312, 0.261719", \
-            "0.447266, 0.408203, 0.349609", \
-            "0.847656, 0.808594, 0.759766" \
+            "0.349609, 0.310547, 0.251953", \
+            "0.4375, 0.398438, 0.339844", \
+            "0.837891, 0.798828, 0.75" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.242188, -0.226562, -0.234375", \
-            "-0.3125, -0.296875, -0.304688", \
-            "-0.632812, -0.617188, -0.617188" \
+            "-0.240234, -0.230469, -0.230469", \
+            "-0.318359, -0.298828, -0.308594", \
+            "-0.630859, -0.611328, -0.611328" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.195312, -0.171875, -0.148438", \
-            "-0.289062, -0.265625, -0.242188", \
-            "-0.695312, -0.671875, -0.664062" \
+            "-0.171875, -0.142578, -0.09375", \
+            "-0.259766, -0.230469, -0.201172", \
+            "-0.669922, -0.640625, -0.630859" \
           ) ;
         }
       }
@@ -353,16 +353,16 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00593512 ;
-      rise_capacitance : 0.00593512 ;
-      fall_capacitance : 0.00592879 ;
+      capacitance : 0.00595652 ;
+      rise_capacitance : 0.00595652 ;
+      fall_capacitance : 0.00595 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.266553, 0.4375, 1.75") ;
+          values ("0.257129, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
@@ -371,10 +371,10 @@ library (ixw_typ_3p30V_25C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.19478") ;
+          values ("0.183143") ;
         }
         fall_power (scalar) {
-          values ("0.239433") ;
+          values ("0.246681") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.467137, 0.52827, 0.62739, 0.784985, 1.09895", \
-            "0.483132, 0.544343, 0.643456, 0.801032, 1.11499", \
-            "0.526589, 0.587724, 0.686848, 0.844444, 1.1584", \
-            "0.600615, 0.661828, 0.760939, 0.918509, 1.23247", \
-            "0.712602, 0.773791, 0.872867, 1.03043, 1.34438" \
+            "0.467497, 0.528777, 0.628004, 0.785621, 1.09959", \
+            "0.483482, 0.544839, 0.644061, 0.801652, 1.11561", \
+            "0.52685, 0.588116, 0.687343, 0.844965, 1.15891", \
+            "0.600135, 0.661489, 0.760706, 0.918299, 1.23226", \
+            "0.710701, 0.772009, 0.871185, 1.02879, 1.34273" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0611469, 0.121811, 0.245815, 0.465024, 0.912691", \
-            "0.0614484, 0.122079, 0.245952, 0.465004, 0.912703", \
-            "0.0619437, 0.121834, 0.245902, 0.465058, 0.912683", \
-            "0.0612377, 0.122072, 0.245969, 0.465017, 0.912701", \
-            "0.0614384, 0.122125, 0.245974, 0.46501, 0.912697" \
+            "0.0614018, 0.122034, 0.246001, 0.465088, 0.912702", \
+            "0.0615612, 0.122318, 0.246131, 0.465077, 0.912712", \
+            "0.0621622, 0.122058, 0.246068, 0.465122, 0.912698", \
+            "0.0615824, 0.122332, 0.246136, 0.465078, 0.912712", \
+            "0.0620562, 0.122369, 0.246102, 0.46508, 0.912709" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.529436, 0.600857, 0.713345, 0.885345, 1.22448", \
-            "0.545231, 0.616779, 0.729271, 0.901261, 1.24039", \
-            "0.585133, 0.65667, 0.769177, 0.941166, 1.2803", \
-            "0.647185, 0.718717, 0.831192, 1.00319, 1.34232", \
-            "0.738161, 0.80973, 0.922246, 1.09423, 1.43337" \
+            "0.528572, 0.600178, 0.712873, 0.884965, 1.22411", \
+            "0.544356, 0.616102, 0.7288, 0.900883, 1.24002", \
+            "0.584174, 0.655923, 0.768637, 0.940717, 1.27986", \
+            "0.64581, 0.717498, 0.830198, 1.00228, 1.34142", \
+            "0.73582, 0.807586, 0.920298, 1.09238, 1.43152" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0701458, 0.13425, 0.256039, 0.470113, 0.914778", \
-            "0.0704531, 0.134503, 0.256137, 0.470117, 0.914806", \
-            "0.0706583, 0.134481, 0.256109, 0.47015, 0.914797", \
-            "0.070449, 0.134411, 0.256123, 0.470134, 0.914807", \
-            "0.0705252, 0.134555, 0.256167, 0.47016, 0.914814" \
+            "0.070284, 0.134638, 0.256423, 0.470331, 0.914832", \
+            "0.0707441, 0.134898, 0.256514, 0.470322, 0.914863", \
+            "0.0708285, 0.134916, 0.256498, 0.47036, 0.914855", \
+            "0.0706474, 0.134723, 0.256509, 0.470352, 0.914861", \
+            "0.0707838, 0.13494, 0.256552, 0.470347, 0.914875" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.613364, 0.607758, 0.605335, 0.604451, 0.604075", \
-            "0.616206, 0.610398, 0.60815, 0.607075, 0.606797", \
-            "0.639936, 0.634392, 0.631884, 0.631062, 0.630633", \
-            "0.716621, 0.710982, 0.708566, 0.707711, 0.707246", \
-            "0.913367, 0.907685, 0.905177, 0.90425, 0.903854" \
+            "0.615473, 0.60981, 0.607345, 0.606438, 0.606045", \
+            "0.618351, 0.61249, 0.610196, 0.609101, 0.608804", \
+            "0.642193, 0.636593, 0.634046, 0.633194, 0.632752", \
+            "0.718535, 0.712843, 0.710388, 0.709507, 0.709025", \
+            "0.914331, 0.908605, 0.906061, 0.905111, 0.904695" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.616965, 0.609718, 0.605801, 0.604121, 0.602712", \
-            "0.619436, 0.612183, 0.608239, 0.606385, 0.605144", \
-            "0.639052, 0.631557, 0.627782, 0.625914, 0.624753", \
-            "0.700418, 0.693003, 0.689221, 0.687357, 0.686116", \
-            "0.868656, 0.861231, 0.857436, 0.855558, 0.854311" \
+            "0.605494, 0.598198, 0.594201, 0.592479, 0.591043", \
+            "0.608018, 0.600692, 0.596689, 0.594789, 0.593525", \
+            "0.627815, 0.620251, 0.616414, 0.61451, 0.613315", \
+            "0.689185, 0.681701, 0.677856, 0.675952, 0.674682", \
+            "0.857178, 0.849684, 0.84583, 0.843912, 0.842635" \
           ) ;
         }
       }

@@ -12,7 +12,7 @@
 * buffers, so that no single master node feeds both slave write points.
 * The output inverter is the unit size, whose rise and fall transitions
 * are equal at typ_3p30V_25C as in ixw_clkdrv_x4 (Liberty, 0.25 ns clock
-* edge into 0.05 pF: 245.9 and 256.1 ps). Clock-to-Q still differs by edge
+* edge into 0.05 pF: 246.1 and 256.5 ps). Clock-to-Q still differs by edge
 * (687 and 769 ps), because the slave takes a 1 through the weaker PMOS of
 * its write gates. Clock inverters are inside the cell, so that CLK is one
 * small gate. The minimum clock pulse at slow_3p00V_125C is 0.41 ns high

@@ -255,10 +255,10 @@ Cell drawDiceFbCore(const Template& tpl)
     return cell;
 }
 
-Stack diceFlipFlop()
+Stack flipFlop(bool feedback)
 {
-    // Widths in nm: unit drive, and the small DICE devices
-    const Coord n = 940, p = 2260, kn = 300, kp = 500;
+    // Widths in nm: unit drive, the small DICE devices and the feedback devices
+    const Coord n = 940, p = 2260, kn = 300, kp = 500, fn = 300, fp = 500;
     auto inverter = [&](const std::string& name, const std::string& in, const std::string& out, bool mirrored) {
         return mirrored ? Pair{name, {out, in, "VSS", n}, {out, in, "VDD", p}} : Pair{name, {"VSS", in, out, n}, {"VDD", in, out, p}};
     };
@@ -270,44 +270,77 @@ Stack diceFlipFlop()
     auto node = [&](const std::string& name, const std::string& x, const std::string& nGate, const std::string& pGate, bool mirrored) {
         return mirrored ? Pair{name, {x, nGate, "VSS", kn}, {x, pGate, "VDD", kp}} : Pair{name, {"VSS", nGate, x, kn}, {"VDD", pGate, x, kp}};
     };
+    // Feedback devices of a write node: the NMOS feeds an NMOS gate, the PMOS a PMOS gate
+    auto passes = [&](const std::string& name, const std::string& from, const std::string& toN, const std::string& toP, const std::string& nGate,
+                      const std::string& pGate) { return Pair{name, {from, nGate, toN, fn}, {from, pGate, toP, fp}}; };
+
+    // In ixw_dff_fb, A and C see B and Q only through the feedback devices
+    auto via = [&](const std::string& latch, const std::string& node) { return feedback ? latch + node : latch + node.substr(0, 1); };
 
     Stack stack;
     stack.pins = {"D", "CLK", "Q", "VDD", "VSS"};
-    stack.storage = {"mA", "mB", "mC", "mQ", "sA", "sB", "sC", "sQ"};
+    for (const char* latch : {"m", "s"})
+        for (const char* node : {"A", "B", "C", "Q"}) stack.storage.insert(std::string(latch) + node);
+    if (feedback)
+        for (const char* latch : {"m", "s"})
+            for (const char* node : {"BL", "BR", "QL", "QR"}) stack.storage.insert(std::string(latch) + node);
     stack.labelled = stack.storage;
-    stack.pairs = {
-        inverter("data", "D", "dn", false),
-        node("master_c", "mC", "mB", "mQ", true),
+    // The feedback devices add a clock gate to each side of every latch, more
+    // than Metal2 holds, so the local clocks of ixw_dff_fb run on Metal3.
+    if (feedback) stack.upper = {"clkn", "clkp"};
+
+    std::vector<Pair> master = {
+        node("master_c", "mC", via("m", "BR"), via("m", "QL"), true),
         node("master_b", "mB", "mC", "mA", false),
         gate("master_write_b", "dn", "mB", "clkn", "clkp", true),
         gate("master_write_q", "dn", "mQ", "clkn", "clkp", false),
         node("master_q", "mQ", "mA", "mC", true),
-        node("master_a", "mA", "mQ", "mB", false),
-        inverter("transfer_b", "mB", "wB", true),
-        inverter("transfer_q", "mQ", "wQ", false),
-        inverter("clock_1", "CLK", "clkn", true),
-        inverter("clock_2", "clkn", "clkp", false),
-        node("slave_c", "sC", "sB", "sQ", true),
+        node("master_a", "mA", via("m", "QR"), via("m", "BL"), false),
+    };
+    std::vector<Pair> slave = {
+        node("slave_c", "sC", via("s", "BR"), via("s", "QL"), true),
         node("slave_b", "sB", "sC", "sA", false),
         gate("slave_write_b", "wB", "sB", "clkp", "clkn", true),
         gate("slave_write_q", "wQ", "sQ", "clkp", "clkn", false),
         node("slave_q", "sQ", "sA", "sC", true),
-        node("slave_a", "sA", "sQ", "sB", false),
-        inverter("output", "sA", "Q", false),
+        node("slave_a", "sA", via("s", "QR"), via("s", "BL"), false),
     };
+    // Each pair of feedback devices sits beside the DICE node whose NMOS gate it feeds
+    auto latch = [&](const std::vector<Pair>& pairs, const std::string& l, const std::string& on, const std::string& off) {
+        if (feedback) {
+            Pair before = passes(l == "m" ? "master_feedback_b" : "slave_feedback_b", l + "B", l + "BR", l + "BL", on, off);
+            std::swap(before.n.left, before.n.right);
+            std::swap(before.p.left, before.p.right);
+            stack.pairs.push_back(before);
+        }
+        stack.pairs.insert(stack.pairs.end(), pairs.begin(), pairs.end());
+        if (feedback) stack.pairs.push_back(passes(l == "m" ? "master_feedback_q" : "slave_feedback_q", l + "Q", l + "QR", l + "QL", on, off));
+    };
+    stack.pairs.push_back(inverter("data", "D", "dn", false));
+    latch(master, "m", "clkn", "clkp");
+    stack.pairs.push_back(inverter("transfer_b", "mB", "wB", true));
+    stack.pairs.push_back(inverter("transfer_q", "mQ", "wQ", false));
+    stack.pairs.push_back(inverter("clock_1", "CLK", "clkn", true));
+    stack.pairs.push_back(inverter("clock_2", "clkn", "clkp", false));
+    latch(slave, "s", "clkp", "clkn");
+    stack.pairs.push_back(inverter("output", "sA", "Q", false));
     return stack;
 }
 
-Cell drawDffDice(const Template& tpl)
+Cell drawFlipFlop(const Template& tpl, bool feedback)
 {
-    const Stack stack = diceFlipFlop();
-    Cell cell("ixw_dff_dice");
+    const Stack stack = flipFlop(feedback);
+    Cell cell(feedback ? "ixw_dff_fb" : "ixw_dff_dice");
     cell.pin("D", Direction::Input, Use::Signal);
     cell.pin("CLK", Direction::Input, Use::Clock);
     cell.pin("Q", Direction::Output, Use::Signal);
     drawStack(cell, tpl, stack, stackSites(tpl, stack));
     return cell;
 }
+
+Cell drawDffDice(const Template& tpl) { return drawFlipFlop(tpl, false); }
+
+Cell drawDffFb(const Template& tpl) { return drawFlipFlop(tpl, true); }
 
 const std::vector<Generator>& generators()
 {
@@ -317,6 +350,7 @@ const std::vector<Generator>& generators()
         {"ixw_tielo", "CORE TIELOW", true, drawTieLo},
         {"ixw_clkdrv_x4", "CORE", true, drawClkdrvX4},
         {"ixw_dff_dice", "CORE", true, drawDffDice},
+        {"ixw_dff_fb", "CORE", false, drawDffFb},
         {"ixw_fill_1", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 1); }},
         {"ixw_fill_2", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 2); }},
         {"ixw_probe_dantenna", "BLOCK", false, drawDantennaProbe},

@@ -33,6 +33,7 @@ Cell drawTie(const Template& tpl, bool high);
 Cell drawClkdrvX4(const Template& tpl);
 Cell drawFill(const Template& tpl, int sites);
 Cell drawDffDice(const Template& tpl);
+Cell drawDffFb(const Template& tpl);
 Cell drawDantennaProbe(const Template& tpl);
 Cell drawDiceFbCore(const Template& tpl);
 

@@ -217,11 +217,6 @@ void drawStack(Cell& cell, const Template& tpl, const Stack& stack, int sites)
     std::map<std::string, std::vector<std::size_t>> byNet;
     for (std::size_t i = 0; i < spots.size(); ++i) byNet[spots[i].net].push_back(i);
     std::vector<Segment> segments;
-    auto allows = [&](const Segment& segment, std::size_t track) {
-        for (std::size_t i : segment.pins)
-            if (!(spots[i].reach >> track & 1u)) return false;
-        return true;
-    };
     for (auto& [net, indices] : byNet) {
         if (indices.size() < 2) continue;
         std::vector<std::size_t> low, high, both;
@@ -271,84 +266,131 @@ void drawStack(Cell& cell, const Template& tpl, const Stack& stack, int sites)
         }
     }
 
-    // Track assignment, longest first
-    for (Segment& segment : segments) {
-        segment.x0 = segment.x1 = spots[segment.pins.front()].x;
-        for (std::size_t i : segment.pins) {
-            segment.x0 = std::min(segment.x0, spots[i].x);
-            segment.x1 = std::max(segment.x1, spots[i].x);
+    // Each group becomes a chain of links between neighbouring pins. A link
+    // may take another track than the one before it, where the pin between
+    // them reaches both, so a net can step around a busy stretch.
+    struct Link {
+        std::string net;
+        std::size_t a, b;
+        int track = -1;
+        Coord x0 = 0, x1 = 0;
+    };
+    std::vector<std::vector<Link>> chains;
+    const Coord endcap = ViaSize / 2 + ViaEnd;
+    const Coord least = Metal2Area / Metal2Width - ViaSize - 2 * ViaEnd;  // M2.d
+    for (const Segment& segment : segments) {
+        std::vector<std::size_t> pins = segment.pins;
+        std::sort(pins.begin(), pins.end(), [&](std::size_t a, std::size_t b) { return spots[a].x < spots[b].x; });
+        pins.erase(std::unique(pins.begin(), pins.end()), pins.end());
+        std::vector<Link> chain;
+        for (std::size_t k = 0; k + 1 < pins.size(); ++k) {
+            Link link{segment.net, pins[k], pins[k + 1]};
+            link.x0 = spots[link.a].x;
+            link.x1 = std::max(spots[link.b].x, link.x0 + least);
+            chain.push_back(link);
         }
-        // Short segments are lengthened to the area of M2.d
-        const Coord least = Metal2Area / Metal2Width - ViaSize - 2 * ViaEnd;
-        if (segment.x1 - segment.x0 < least) segment.x1 = segment.x0 + least;
+        chains.push_back(chain);
     }
-    std::vector<std::size_t> order(segments.size());
-    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
-    // The most constrained segments first, then the longest
-    auto choices = [&](const Segment& segment) {
+    auto linkTracks = [&](const Link& link) { return spots[link.a].reach & spots[link.b].reach; };
+    auto chainChoices = [&](const std::vector<Link>& chain) {
+        unsigned common = Everywhere;
+        for (const Link& link : chain) common &= linkTracks(link);
         int count = 0;
-        for (std::size_t t = 0; t < tracks.size(); ++t) count += allows(segment, t);
+        for (std::size_t t = 0; t < tracks.size(); ++t) count += (common >> t) & 1u;
         return count;
     };
+    auto chainLength = [&](const std::vector<Link>& chain) { return chain.empty() ? 0 : chain.back().x1 - chain.front().x0; };
+    std::vector<std::size_t> order(chains.size());
+    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+    // The most constrained chains first, then the longest
     std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
-        const int left = choices(segments[a]), right = choices(segments[b]);
+        const int left = chainChoices(chains[a]), right = chainChoices(chains[b]);
         if (left != right) return left < right;
-        return segments[a].x1 - segments[a].x0 > segments[b].x1 - segments[b].x0;
+        return chainLength(chains[a]) > chainLength(chains[b]);
     });
-    std::vector<std::vector<std::pair<Coord, Coord>>> taken(tracks.size());
-    const Coord endcap = ViaSize / 2 + ViaEnd;
+
+    struct Taken {
+        std::string net;
+        Coord from, to;
+    };
+    std::vector<std::vector<Taken>> taken(tracks.size()), above(tracks.size());
     // Keep track 0 clear under each signal pin, for the router's access from below
     for (const auto& pin : stack.pins) {
         if (isRail(pin)) continue;
         for (const PinSpot& spot : spots)
-            if (spot.net == pin) taken[0].push_back({spot.x - pitch / 2, spot.x + pitch / 2});
+            if (spot.net == pin) taken[0].push_back({"", spot.x - pitch / 2, spot.x + pitch / 2});
     }
+    // An upper net lands on Metal2 only in a pad at each of its pins
+    const Coord padHalf = Metal2Area / Metal2Width / 2;
+    auto clear = [&](const std::vector<Taken>& busy, const std::string& net, Coord a, Coord b) {
+        for (const Taken& other : busy)
+            if (other.net != net && a < other.to + Metal2Space && other.from < b + Metal2Space) return false;
+        return true;
+    };
+    auto fits = [&](std::size_t t, const Link& link) {
+        if (!stack.upper.count(link.net)) return clear(taken[t], link.net, link.x0 - endcap, link.x1 + endcap);
+        for (std::size_t i : {link.a, link.b})
+            if (!clear(taken[t], link.net, spots[i].x - padHalf, spots[i].x + padHalf)) return false;
+        return clear(above[t], link.net, link.x0 - endcap, link.x1 + endcap);
+    };
     for (std::size_t index : order) {
-        Segment& segment = segments[index];
-        const Coord a = segment.x0 - endcap, b = segment.x1 + endcap;
-        for (std::size_t t = 0; t < tracks.size() && segment.track < 0; ++t) {
-            if (!allows(segment, t)) continue;
-            bool free = true;
-            for (const auto& [c, d] : taken[t])
-                if (a < d + Metal2Space && c < b + Metal2Space) free = false;
-            if (!free) continue;
-            segment.track = static_cast<int>(t);
-            taken[t].push_back({a, b});
-        }
-        if (segment.track < 0) {
-            std::string busy;
-            for (std::size_t t = 0; t < tracks.size(); ++t) {
-                busy += "\n  track " + std::to_string(t) + ":";
-                for (const Segment& other : segments)
-                    if (other.track == static_cast<int>(t))
-                        busy += " " + other.net + " " + std::to_string(um(other.x0)).substr(0, 5) + "-" + std::to_string(um(other.x1)).substr(0, 5);
+        int previous = -1;
+        for (Link& link : chains[index]) {
+            const unsigned allowed = linkTracks(link);
+            std::vector<int> candidates;
+            if (previous >= 0) candidates.push_back(previous);
+            for (int t = 0; t < static_cast<int>(tracks.size()); ++t) candidates.push_back(t);
+            for (int t : candidates) {
+                if (!((allowed >> t) & 1u) || !fits(static_cast<std::size_t>(t), link)) continue;
+                link.track = t;
+                const std::size_t track = static_cast<std::size_t>(t);
+                if (stack.upper.count(link.net)) {
+                    above[track].push_back({link.net, link.x0 - endcap, link.x1 + endcap});
+                    for (std::size_t i : {link.a, link.b}) taken[track].push_back({link.net, spots[i].x - padHalf, spots[i].x + padHalf});
+                } else {
+                    taken[track].push_back({link.net, link.x0 - endcap, link.x1 + endcap});
+                }
+                break;
             }
-            throw GeometryError(cell.name() + ": no free Metal2 track for net " + segment.net + " from " + std::to_string(um(segment.x0)).substr(0, 5) +
-                                " to " + std::to_string(um(segment.x1)).substr(0, 5) + busy);
+            if (link.track < 0) {
+                std::string busy;
+                for (std::size_t t = 0; t < tracks.size(); ++t) {
+                    busy += "\n  track " + std::to_string(t) + ":";
+                    for (const Taken& other : taken[t])
+                        busy += " " + (other.net.empty() ? std::string("(pin)") : other.net) + " " + std::to_string(um(other.from)).substr(0, 5) + "-" +
+                                std::to_string(um(other.to)).substr(0, 5);
+                }
+                throw GeometryError(cell.name() + ": no free Metal2 track for net " + link.net + " from " + std::to_string(um(link.x0)).substr(0, 5) +
+                                    " to " + std::to_string(um(link.x1)).substr(0, 5) + busy);
+            }
+            previous = link.track;
         }
     }
-
-    if (std::getenv("IXW_STACK_DEBUG"))
-        for (const Segment& segment : segments) {
-            std::fprintf(stderr, "%s track %d %.3f-%.3f:", segment.net.c_str(), segment.track, um(segment.x0), um(segment.x1));
-            for (std::size_t i : segment.pins) std::fprintf(stderr, " %.3f/%x", um(spots[i].x), spots[i].reach);
-            std::fprintf(stderr, "\n");
-        }
 
     // Metal2, vias and the gate channels that reach them
     std::map<std::size_t, std::pair<Coord, Coord>> channel;  // spot: lowest and highest track it serves
-    for (const Segment& segment : segments) {
-        const Coord y = tracks[static_cast<std::size_t>(segment.track)];
-        cell.add(layer::Metal2, Rect(segment.x0 - endcap, y - Metal2Width / 2, segment.x1 + endcap, y + Metal2Width / 2));
-        for (std::size_t i : segment.pins) {
-            cell.add(layer::Via1, centred(spots[i].x, y, ViaSize, ViaSize));
-            if (spots[i].gate) {
-                auto& span = channel.emplace(i, std::make_pair(y, y)).first->second;
-                span.first = std::min(span.first, y);
-                span.second = std::max(span.second, y);
+    std::set<std::pair<Coord, Coord>> vias;
+    for (const auto& chain : chains)
+        for (const Link& link : chain) {
+            const Coord y = tracks[static_cast<std::size_t>(link.track)];
+            const bool upper = stack.upper.count(link.net) > 0;
+            cell.add(upper ? layer::Metal3 : layer::Metal2, Rect(link.x0 - endcap, y - Metal2Width / 2, link.x1 + endcap, y + Metal2Width / 2));
+            for (std::size_t i : {link.a, link.b}) {
+                if (!vias.insert({spots[i].x, y}).second) continue;
+                cell.add(layer::Via1, centred(spots[i].x, y, ViaSize, ViaSize));
+                if (upper) {
+                    cell.add(layer::Metal2, Rect(spots[i].x - padHalf, y - Metal2Width / 2, spots[i].x + padHalf, y + Metal2Width / 2));
+                    cell.add(layer::Via2, centred(spots[i].x, y, ViaSize, ViaSize));
+                }
+            }
+            for (std::size_t i : {link.a, link.b}) {
+                if (spots[i].gate) {
+                    auto& span = channel.emplace(i, std::make_pair(y, y)).first->second;
+                    span.first = std::min(span.first, y);
+                    span.second = std::max(span.second, y);
+                }
             }
         }
-    }
     for (std::size_t i = 0; i < spots.size(); ++i) {
         const PinSpot& spot = spots[i];
         if (!spot.gate) continue;

@@ -30,6 +30,7 @@ struct Stack {
     std::vector<std::string> pins;           // nets that are cell pins, as in the schematic's order
     std::set<std::string> storage;           // nets whose drains go into the side file
     std::set<std::string> labelled;          // nets labelled on Metal1 besides the pins
+    std::set<std::string> upper;             // nets wired on Metal3 over the same tracks, to spare Metal2
 };
 
 // Draws the stack into a framed cell of the given width in sites, and

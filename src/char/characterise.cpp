@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <iostream>
 
 #include "sequential.hpp"
 #include "spice.hpp"
@@ -121,7 +122,10 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
         const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.cell->name + ".spice").string();
         cell.flop = true;
         cell.flopFigures = characteriseFlop(*cell.cell, corner, table.slews, netlist, setup.runs + "/" + corner.name + "/" + cell.cell->name,
-                                            setup.pdkRoot, setup.workers, cell.capRise, cell.capFall, cell.leakage);
+                                            setup.pdkRoot, setup.workers, cell.capRise, cell.capFall, cell.leakage, cell.lost);
+        for (const auto& when : cell.lost)
+            std::cerr << "ixw-char: " << cell.cell->name << " at " << corner.name << ": no leakage for " << when
+                      << ", whose DC operating point loses the stored bit\n";
     }
     for (CellFigures& cell : cells)
         for (const auto& pin : cell.cell->inputs)

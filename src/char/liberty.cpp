@@ -157,6 +157,11 @@ std::string libertyText(const std::string& name, const Corner& corner, const std
         const CellEntry& cell = *figures.cell;
         out << "\n  cell (" << cell.name << ") {\n    area : " << fixed(figures.area, 8) << " ;\n";
         if (cell.physical) out << "    dont_touch : true ;\n    dont_use : true ;\n";
+        if (!figures.lost.empty()) {
+            out << "    /* No leakage is given for";
+            for (std::size_t k = 0; k < figures.lost.size(); ++k) out << (k ? "," : "") << " " << figures.lost[k];
+            out << ": the cell needs its clock, and their DC operating points lose the stored bit. */\n";
+        }
         if (!figures.leakage.empty()) {
             out << "    cell_leakage_power : " << fixed(meanLeakage(figures.leakage)) << " ;\n";
             if (figures.leakage.size() > 1)

@@ -96,6 +96,7 @@ std::string clockDeck(const CellEntry& cell, const Corner& corner, double slew, 
     deck << head(cell, corner, "clock to output, slew " + number(slew) + " ns, load " + number(load) + " pF", netlist, pdkRoot, load);
     deck << "v" << clock << " " << clock << " 0 " << pwl({0, {e1, f1, e2, f2, e3, f3, e4}}, tc, v) << "\n";
     deck << "v" << data << " " << data << " 0 " << pwl({0, {dRise, dFall}}, td, v) << "\n";
+    deck << nodesets(cell, v, 0, 0, 0);
     deck << tran(end, std::min(slew, QuickSlew));
 
     const std::string mid = number(Threshold * v), low = number(SlewLower * v), high = number(SlewUpper * v);
@@ -157,6 +158,7 @@ std::string trialDeck(const CellEntry& cell, const Corner& corner, const Search&
     deck << head(cell, corner, search.kind + " trial at " + number(setting) + " ns", netlist, pdkRoot, load);
     deck << "v" << clockPin << " " << clockPin << " 0 " << pwl(clock, tc, v) << "\n";
     deck << "v" << dataPin << " " << dataPin << " 0 " << pwl(data, td, v) << "\n";
+    deck << nodesets(cell, v, 1 - d, 0, 1 - d);
     deck << tran(end, std::min(pulse ? QuickSlew : slews[search.slewData], slews[search.slewClock]));
     const std::string mid = number(Threshold * v);
     deck << ".meas tran delay trig v(" << clockPin << ") val=" << mid << " rise=2 targ v(" << out << ") val=" << mid << " " << (d ? "rise" : "fall")
@@ -228,8 +230,9 @@ void runSearches(std::vector<Search>& searches, const CellEntry& cell, const Cor
     }
 }
 
-std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& netlist,
-                            const std::string& pdkRoot)
+// Starting levels of the inner nodes for one state. A flop whose holding
+// latch floats may find no operating point without them.
+std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored)
 {
     const int master = clock ? stored : data;
     auto level = [&](const std::string& name) {
@@ -238,15 +241,23 @@ std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int dat
         const int value = base == "D" ? data : base == "CLK" ? clock : base == "q" ? stored : master;
         return negated ? 1 - value : value;
     };
+    std::ostringstream lines;
+    for (const Keep& keep : cell.keeps) {
+        const bool port = std::count(cell.ports.begin(), cell.ports.end(), keep.node) > 0;
+        lines << ".nodeset v(" << (port ? lower(keep.node) : "xdut." + lower(keep.node)) << ")=" << number(level(keep.level) * vdd) << "\n";
+    }
+    return lines.str();
+}
+
+std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& netlist,
+                            const std::string& pdkRoot)
+{
     std::ostringstream deck;
     deck << head(cell, corner, "leakage", netlist, pdkRoot, 0.001);
     const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
     deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * corner.vdd) << "\n";
     deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * corner.vdd) << "\n";
-    for (const Keep& keep : cell.keeps) {
-        const bool port = std::count(cell.ports.begin(), cell.ports.end(), keep.node) > 0;
-        deck << ".nodeset v(" << (port ? lower(keep.node) : "xdut." + lower(keep.node)) << ")=" << number(level(keep.level) * corner.vdd) << "\n";
-    }
+    deck << nodesets(cell, corner.vdd, data, clock, stored);
     deck << ".control\nop\n";
     deck << "let leakage_w = -" << number(corner.vdd) << "*i(vvdd) - " << number(clock * corner.vdd) << "*i(v" << clockPin << ") - "
          << number(data * corner.vdd) << "*i(v" << dataPin << ")\n";
@@ -258,7 +269,7 @@ std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int dat
 FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const std::vector<double>& delaySlews, const std::string& netlist,
                              const std::string& folder,
                              const std::string& pdkRoot, int workers, std::map<std::string, double>& capRise, std::map<std::string, double>& capFall,
-                             std::vector<std::pair<std::string, double>>& leakage)
+                             std::vector<std::pair<std::string, double>>& leakage, std::vector<std::string>& lost)
 {
     FlopFigures figures;
     const std::vector<double>& slews = cell.constraints;
@@ -275,7 +286,8 @@ FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const 
         for (int clock = 0; clock < 2; ++clock)
             for (int stored = 0; stored < 2; ++stored)
                 runs.push_back({folder + "/leakage" + std::to_string(data) + std::to_string(clock) + std::to_string(stored),
-                                flopLeakageDeck(cell, corner, data, clock, stored, netlist, pdkRoot), {"leakage_w", "stored"}, {}});
+                                flopLeakageDeck(cell, corner, data, clock, stored, netlist, pdkRoot),
+                                {"leakage_w", "stored"}, {}});
     runAll(runs, workers, spiceInit(pdkRoot));
 
     for (Grid* grid : {&figures.clockRise, &figures.clockFall, &figures.slewRise, &figures.slewFall, &figures.energyRise, &figures.energyFall})
@@ -304,10 +316,16 @@ FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const 
         const std::size_t code = i - delays * loads;
         const int data = static_cast<int>(code >> 2 & 1), clock = static_cast<int>(code >> 1 & 1), stored = static_cast<int>(code & 1);
         const double held = runs[i].results.at("stored");
-        if (stored ? held < 0.9 : held > 0.1) throw InputError(runs[i].folder + ": the DC operating point lost the stored bit");
         const std::string out = cell.outputs[0].first;
-        leakage.emplace_back(std::string(data ? "" : "!") + cell.flop.data + " & " + (clock ? "" : "!") + cell.flop.clock + " & " + (stored ? "" : "!") + out,
-                             runs[i].results.at("leakage_w") * 1e12);
+        const std::string when =
+            std::string(data ? "" : "!") + cell.flop.data + " & " + (clock ? "" : "!") + cell.flop.clock + " & " + (stored ? "" : "!") + out;
+        if (stored ? held < 0.9 : held > 0.1) {
+            // A flop that needs its clock has hold states that are no DC states
+            if (!cell.dynamic) throw InputError(runs[i].folder + ": the DC operating point lost the stored bit");
+            lost.push_back(when);
+            continue;
+        }
+        leakage.emplace_back(when, runs[i].results.at("leakage_w") * 1e12);
     }
 
     // Setup, hold and pulse widths, each by bisection at the lightest load
@@ -316,7 +334,7 @@ FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const 
         for (std::size_t a = 0; a < points; ++a)
             for (std::size_t b = 0; b < points; ++b) {
                 searches.push_back({"setup", d, a, b, 2.0, -0.5, 0, false});
-                searches.push_back({"hold", d, a, b, 1.0, -1.0, 0, false});
+                searches.push_back({"hold", d, a, b, 1.0, -1.5, 0, false});
             }
     // Pulses store either level; a pulse cannot be shorter than its own two edges
     for (int d = 0; d < 2; ++d)

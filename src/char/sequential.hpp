@@ -55,12 +55,14 @@ void runSearches(std::vector<Search>& searches, const CellEntry& cell, const Cor
                  const std::string& netlist, const std::string& folder, const std::string& pdkRoot, int workers,
                  const std::string& simulator = "ngspice");
 
+std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored);
+
 std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& netlist,
                             const std::string& pdkRoot);
 
 FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const std::vector<double>& delaySlews, const std::string& netlist,
                              const std::string& folder,
                              const std::string& pdkRoot, int workers, std::map<std::string, double>& capRise, std::map<std::string, double>& capFall,
-                             std::vector<std::pair<std::string, double>>& leakage);
+                             std::vector<std::pair<std::string, double>>& leakage, std::vector<std::string>& lost);
 
 }  // namespace ixw::character

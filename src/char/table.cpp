@@ -116,6 +116,9 @@ Table parseTable(std::istream& in, const std::string& source)
             for (std::size_t i = 1; i < values.size(); ++i)
                 if (values[i] <= values[i - 1]) throw InputError(where + ": index points must rise");
             current->constraints = values;
+        } else if (key == "dynamic") {
+            if (!rest.empty()) throw InputError(where + ": 'dynamic' takes no value");
+            current->dynamic = true;
         } else if (key == "keep") {
             static const std::set<std::string> levels = {"D", "!D", "CLK", "!CLK", "q", "!q", "m", "!m"};
             if (rest.size() != 2 || !levels.count(rest[1])) throw InputError(where + ": expected 'keep NODE LEVEL', LEVEL one of D CLK q m or their complements");
@@ -155,6 +158,9 @@ Table parseTable(std::istream& in, const std::string& source)
             if (one.outputs.size() != 1 || one.outputs[0].second != f.state) throw InputError(where + ": a flop needs one output whose function is its state");
             if (one.constraints.empty() || one.loads.empty()) throw InputError(where + ": a flop needs loads_pf and constraint_slews_ns");
             if (!one.arcs.empty()) throw InputError(where + ": a flop's arcs follow from its flop line");
+        }
+        if (one.dynamic && !one.hasFlop) {
+            throw InputError(where + ": only a flop can be dynamic");
         }
     }
     return table;

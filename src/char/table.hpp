@@ -52,6 +52,7 @@ struct CellEntry {
     std::vector<double> constraints;  // ns, slews of the setup, hold and clock tables
     bool physical = false;            // tap or filler: area and supplies only
     bool hasFlop = false;
+    bool dynamic = false;  // a flop whose hold states need not be DC states
     Flop flop;
     std::vector<Keep> keeps;
     double maxCapacitance() const { return loads.empty() ? 0 : loads.back(); }

@@ -34,6 +34,8 @@ const Layer Via1{"Via1", 19, 0};
 const Layer Metal2{"Metal2", 10, 0};
 const Layer Metal2Pin{"Metal2.pin", 10, 2};
 const Layer Metal2Text{"Metal2.text", 10, 25};
+const Layer Via2{"Via2", 29, 0};
+const Layer Metal3{"Metal3", 30, 0};
 const Layer pSD{"pSD", 14, 0};
 const Layer NWell{"NWell", 31, 0};
 const Layer ThickGateOx{"ThickGateOx", 44, 0};
@@ -43,7 +45,7 @@ const Layer prBoundary{"prBoundary", 189, 4};
 const Layer& byName(const std::string& name)
 {
     static const Layer* all[] = {&Activ,  &GatPoly,    &Cont,      &nSD,    &Metal1,    &Metal1Pin,   &Metal1Text, &Via1,
-                                 &Metal2, &Metal2Pin,  &Metal2Text, &pSD,   &NWell,     &ThickGateOx, &RecogDiode, &prBoundary};
+                                 &Metal2, &Metal2Pin,  &Metal2Text, &Via2, &Metal3, &pSD,   &NWell,     &ThickGateOx, &RecogDiode, &prBoundary};
     for (const Layer* one : all)
         if (one->name == name) return *one;
     throw GeometryError("unknown layer " + name);

@@ -38,6 +38,8 @@ extern const Layer Via1;
 extern const Layer Metal2;
 extern const Layer Metal2Pin;
 extern const Layer Metal2Text;
+extern const Layer Via2;
+extern const Layer Metal3;
 extern const Layer pSD;
 extern const Layer NWell;
 extern const Layer ThickGateOx;

@@ -87,7 +87,7 @@ std::string lefMacro(const Cell& cell, const std::string& macroClass)
     }
 
     std::ostringstream obstructions;
-    for (const Layer* metal : {&layer::Metal1, &layer::Metal2}) {
+    for (const Layer* metal : {&layer::Metal1, &layer::Metal2, &layer::Metal3}) {
         const auto rects = cell.unpinned(*metal);
         if (rects.empty()) continue;
         obstructions << "    LAYER " << metal->name << " ;\n";

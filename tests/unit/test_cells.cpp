@@ -132,6 +132,21 @@ CASE(flip_flop_routes_and_lists_its_storage_drains)
     EXPECT(!cell.on(layer::Metal2).empty() && !cell.on(layer::Via1).empty());
 }
 
+CASE(feedback_flip_flop_runs_its_clocks_on_metal3)
+{
+    const Template tpl = committed();
+    const Cell cell = drawDffFb(tpl);
+    EXPECT(cell.drains().size() == 32);
+    EXPECT(!cell.on(layer::Metal3).empty() && !cell.on(layer::Via2).empty());
+    // Every Metal3 wire lies inside the cell, and every Via2 sits on one
+    for (const Rect& r : cell.on(layer::Metal3)) EXPECT(r.x0 >= 0 && r.x1 <= cell.width() && r.y0 >= 0 && r.y1 <= cell.height());
+    for (const Rect& via : cell.on(layer::Via2)) {
+        bool covered = false;
+        for (const Rect& wire : cell.on(layer::Metal3)) covered = covered || wire.contains(via);
+        EXPECT(covered);
+    }
+}
+
 CASE(stack_refuses_a_net_it_cannot_join)
 {
     // n1 reaches only an NMOS drain and a PMOS drain in different columns,

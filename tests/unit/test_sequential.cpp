@@ -116,6 +116,38 @@ CASE(leakage_states_hold_the_master_by_the_clock)
     EXPECT(shut.find(".nodeset v(xdut.ma)=0") != std::string::npos);
 }
 
+CASE(dynamic_flops_and_their_lost_states)
+{
+    EXPECT(parsed(flop + "  dynamic\n").cell("ixw_case_flop").dynamic);
+    EXPECT_THROW(parsed(flop + "  dynamic yes\n"), InputError, "takes no value");
+    EXPECT_THROW(parsed("slews_ns 0.04 0.1 0.25 0.6 1.5\ncell ixw_case_tie\n  ports HI VDD VSS\n  output HI 1\n  dynamic\n"), InputError,
+                 "only a flop can be dynamic");
+
+    // A state whose operating point lost the bit is named, not given a figure
+    const Table table = parsed(flop + "  dynamic\n");
+    CellFigures figures;
+    figures.cell = &table.cell("ixw_case_flop");
+    figures.area = 172.97;
+    figures.capRise = {{"D", 0.006}, {"CLK", 0.006}};
+    figures.capFall = figures.capRise;
+    figures.leakage = {{"D & CLK & Q", 700.0}};
+    figures.lost = {"!D & !CLK & !Q", "D & !CLK & Q"};
+    const std::string text = libertyText("ixw_slow", typical, table.slews, {figures});
+    EXPECT(text.find("No leakage is given for !D & !CLK & !Q, D & !CLK & Q:") != std::string::npos);
+    EXPECT(text.find("cell_leakage_power : 700 ;") != std::string::npos);
+    EXPECT(text.find("when : \"!D & !CLK & !Q\"") == std::string::npos);
+}
+
+CASE(nodesets_start_the_transients_in_a_state)
+{
+    const Table table = parsed(flop);
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string lines = nodesets(cell, 3.3, 0, 0, 1);
+    EXPECT(lines.find(".nodeset v(xdut.ma)=0") != std::string::npos);
+    EXPECT(lines.find(".nodeset v(xdut.sb)=3.3") != std::string::npos);
+    EXPECT(clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk").find(".nodeset v(xdut.sb)=0") != std::string::npos);
+}
+
 CASE(clock_deck_measures_each_edge)
 {
     const Table table = parsed(flop);
