@@ -14,16 +14,15 @@ IXW_CHAR    := $(CMAKE_DIR)/ixw-char
 TEMPLATE    := cells/ixw_template.txt
 CONFIG      := signoff/ixw_cells.toml
 PROBE       := signoff/ixw_probe.toml
-NEXT        := signoff/ixw_next.toml
 JOBS        ?= $(shell nproc)
 
 # Runs a make target and prints its wall time
 timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
 	printf 'time %-10s %6.1f s\n' $(1) "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a $(BUILD)/times.txt
 
-.PHONY: all test tools views lef extract char lib probe next signoff unit transient pending clean
+.PHONY: all test tools views lef extract char lib probe signoff unit transient pending clean
 
-all: views char probe next block signoff
+all: views char probe block signoff
 
 include block/block.mk
 
@@ -33,7 +32,6 @@ test:
 	@$(call timed,unit)
 	@$(call timed,views)
 	@$(call timed,probe)
-	@$(call timed,next)
 	@$(call timed,char)
 	@$(MAKE) --no-print-directory block
 	@$(call timed,transient)
@@ -81,13 +79,6 @@ probe: tools
 	signoff extract $(PROBE) ixw_probe_dantenna --to $(BUILD)/probe/extracted
 	cat $(BUILD)/probe/extracted/ixw_probe_dantenna.spice
 	signoff run $(PROBE) --only drc -v
-
-# ---------------------------------------------------------------------------
-# Drawn checks of the cells that are not in the library yet
-# ---------------------------------------------------------------------------
-next: tools
-	$(IXW_CELLS) --template $(TEMPLATE) --gds $(BUILD)/next --lef $(BUILD)/next --json $(BUILD)/next ixw_dff_fb ixw_tap
-	signoff run $(NEXT) --only drc,abutment,lvs,lef,original -v
 
 # ---------------------------------------------------------------------------
 # One ngspice transient of the extracted clock driver, for the CI budget

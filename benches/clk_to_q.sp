@@ -1,11 +1,11 @@
-* clk_to_q -- clock-to-Q of ixw_dff_dice beside sg13g2_dfrbp_1
+* clk_to_q -- clock-to-Q of both flip-flops beside sg13g2_dfrbp_1
 * ---------------------------------------------------------------------------
-* Both flip-flops see a clock edge of 100 ps from 20 % to 80 % of their own
+* All flip-flops see a clock edge of 100 ps from 20 % to 80 % of their own
 * supply and drive the D pins of four copies of themselves. ixw_dff_dice
 * runs at the corner supply. The kit cell stays at 1.2 V, its typical
 * supply, at every corner, because its thin oxide would not stand 3.3 V;
 * RESET_B is held high. D is set long before each edge. Delays run from
-* 50 % of CLK to 50 % of Q.
+* 50 % of CLK to 50 % of Q. Both ixw flip-flops share one supply source.
 * ---------------------------------------------------------------------------
 .param vdd_kit=1.2
 .param ramp=166.7p
@@ -19,6 +19,15 @@ xixw_l1   ixw_q 0 ixw_l1 ixw_vdd 0 ixw_dff_dice
 xixw_l2   ixw_q 0 ixw_l2 ixw_vdd 0 ixw_dff_dice
 xixw_l3   ixw_q 0 ixw_l3 ixw_vdd 0 ixw_dff_dice
 xixw_l4   ixw_q 0 ixw_l4 ixw_vdd 0 ixw_dff_dice
+
+* ixw_dff_fb at the corner supply
+vfb_clk   fb_clk 0 pulse(0 {vdd} 5n {ramp} {ramp} 10n 20n)
+vfb_d     fb_d   0 pwl(0 0 14n 0 14.1n {vdd} 34n {vdd} 34.1n 0)
+xfb_dut   fb_d fb_clk fb_q ixw_vdd 0 ixw_dff_fb
+xfb_l1    fb_q 0 fb_l1 ixw_vdd 0 ixw_dff_fb
+xfb_l2    fb_q 0 fb_l2 ixw_vdd 0 ixw_dff_fb
+xfb_l3    fb_q 0 fb_l3 ixw_vdd 0 ixw_dff_fb
+xfb_l4    fb_q 0 fb_l4 ixw_vdd 0 ixw_dff_fb
 
 * sg13g2_dfrbp_1 at the kit's supply; ports Q Q_N CLK D RESET_B VDD VSS
 vkit_vdd  kit_vdd 0 {vdd_kit}
@@ -35,11 +44,16 @@ xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 * Q rises at the second rising edge (25 ns) and falls at the third (45 ns)
 .meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=1
 .meas tran ixw_fall trig v(ixw_clk) val={0.5*vdd} rise=3 targ v(ixw_q) val={0.5*vdd} fall=last
+.meas tran fb_rise trig v(fb_clk) val={0.5*vdd} rise=2 targ v(fb_q) val={0.5*vdd} rise=1
+.meas tran fb_fall trig v(fb_clk) val={0.5*vdd} rise=3 targ v(fb_q) val={0.5*vdd} fall=last
 .meas tran kit_rise trig v(kit_clk) val={0.5*vdd_kit} rise=2 targ v(kit_q) val={0.5*vdd_kit} rise=1
 .meas tran kit_fall trig v(kit_clk) val={0.5*vdd_kit} rise=3 targ v(kit_q) val={0.5*vdd_kit} fall=last
 .meas tran ixw_clk_to_q_rise_ps param='ixw_rise*1e12'
 .meas tran ixw_clk_to_q_fall_ps param='ixw_fall*1e12'
 .meas tran ixw_clk_to_q_ps      param='max(ixw_rise, ixw_fall)*1e12'
+.meas tran fb_clk_to_q_rise_ps  param='fb_rise*1e12'
+.meas tran fb_clk_to_q_fall_ps  param='fb_fall*1e12'
+.meas tran fb_clk_to_q_ps       param='max(fb_rise, fb_fall)*1e12'
 .meas tran kit_clk_to_q_rise_ps param='kit_rise*1e12'
 .meas tran kit_clk_to_q_fall_ps param='kit_fall*1e12'
 .end

@@ -44,8 +44,8 @@ link_design ixw_block
 # ---------------------------------------------------------------------------
 # The core origin is kept on the site and row grid, so that the vertical
 # tracks at x = k * 0.48 run over the cells' Metal1 pins.
-set core_sites   210
-set core_rows    4
+set core_sites   252
+set core_rows    6
 set margin_x     [expr {10 * $site_width}]
 set margin_y     $row_height
 set core_width   [expr {$core_sites * $site_width}]

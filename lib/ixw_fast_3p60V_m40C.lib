@@ -460,4 +460,200 @@ library (ixw_fast_3p60V_m40C) {
       }
     }
   }
+
+  cell (ixw_dff_fb) {
+    area : 172.9728 ;
+    /* No leakage is given for !D & !CLK & Q, !D & CLK & !Q, D & !CLK & Q, D & CLK & !Q: the cell needs its clock, and their DC operating points lose the stored bit. */
+    cell_leakage_power : 32.1295 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 43.1156 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 21.1536 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 29.941 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 34.3078 ;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00616883 ;
+      rise_capacitance : 0.00616883 ;
+      fall_capacitance : 0.00608389 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.349609, 0.320312, 0.320312", \
+            "0.427734, 0.388672, 0.388672", \
+            "0.759766, 0.720703, 0.710938" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.330078, 0.310547, 0.291016", \
+            "0.427734, 0.408203, 0.388672", \
+            "0.828125, 0.808594, 0.789062" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.25, -0.230469, -0.269531", \
+            "-0.318359, -0.308594, -0.337891", \
+            "-0.650391, -0.630859, -0.650391" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.142578, -0.103516, -0.0644531", \
+            "-0.230469, -0.210938, -0.181641", \
+            "-0.630859, -0.611328, -0.601562" \
+          ) ;
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00623614 ;
+      rise_capacitance : 0.00623614 ;
+      fall_capacitance : 0.00623414 ;
+      clock : true ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.511572, 0.53418, 1.75") ;
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.40791, 0.453613, 1.75") ;
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.290296") ;
+        }
+        fall_power (scalar) {
+          values ("0.378227") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      max_capacitance : 0.2 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.485353, 0.537162, 0.612651, 0.722904, 0.938162", \
+            "0.499639, 0.551573, 0.627065, 0.737322, 0.952565", \
+            "0.53836, 0.590252, 0.665743, 0.775987, 0.99124", \
+            "0.602643, 0.654583, 0.730081, 0.840331, 1.05556", \
+            "0.700774, 0.752692, 0.828183, 0.938404, 1.15362" \
+          ) ;
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.0602885, 0.103565, 0.183146, 0.324118, 0.623038", \
+            "0.0602669, 0.10381, 0.183263, 0.324147, 0.623041", \
+            "0.060498, 0.103701, 0.183274, 0.324178, 0.623052", \
+            "0.0602618, 0.103905, 0.183334, 0.324113, 0.623028", \
+            "0.0604556, 0.104016, 0.183442, 0.324138, 0.623036" \
+          ) ;
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.654929, 0.723536, 0.82424, 0.964909, 1.22767", \
+            "0.669329, 0.738074, 0.838788, 0.97946, 1.24222", \
+            "0.705429, 0.774122, 0.874854, 1.01554, 1.2783", \
+            "0.762143, 0.830933, 0.931626, 1.07229, 1.33504", \
+            "0.85423, 0.923025, 1.02384, 1.16455, 1.42722" \
+          ) ;
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.0890766, 0.145235, 0.236642, 0.387001, 0.710335", \
+            "0.0891108, 0.145391, 0.236769, 0.387063, 0.710355", \
+            "0.0889024, 0.145379, 0.236832, 0.387089, 0.710342", \
+            "0.0893109, 0.145428, 0.236752, 0.387067, 0.710373", \
+            "0.0900099, 0.146223, 0.237419, 0.387465, 0.710528" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "1.07857, 1.06035, 1.0489, 1.04183, 1.03702", \
+            "1.08649, 1.06808, 1.05684, 1.04955, 1.04465", \
+            "1.1404, 1.12233, 1.11075, 1.10376, 1.09861", \
+            "1.29948, 1.28128, 1.26979, 1.26268, 1.25748", \
+            "1.70949, 1.69126, 1.67961, 1.67237, 1.66712" \
+          ) ;
+        }
+        fall_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "1.15556, 1.1289, 1.10561, 1.08928, 1.07523", \
+            "1.16404, 1.13736, 1.1141, 1.09749, 1.08369", \
+            "1.21171, 1.18472, 1.16165, 1.14503, 1.13127", \
+            "1.34586, 1.31888, 1.29576, 1.27907, 1.26517", \
+            "1.71233, 1.6852, 1.66166, 1.64461, 1.63034" \
+          ) ;
+        }
+      }
+    }
+  }
 }

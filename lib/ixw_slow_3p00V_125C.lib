@@ -460,4 +460,200 @@ library (ixw_slow_3p00V_125C) {
       }
     }
   }
+
+  cell (ixw_dff_fb) {
+    area : 172.9728 ;
+    /* No leakage is given for !D & !CLK & !Q, !D & CLK & Q, D & !CLK & !Q, D & CLK & Q: the cell needs its clock, and their DC operating points lose the stored bit. */
+    cell_leakage_power : 1047.49 ;
+    leakage_power () {
+      when : "!D & !CLK & Q" ;
+      value : 1011.32 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q" ;
+      value : 990.925 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q" ;
+      value : 778.879 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 1408.82 ;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00565613 ;
+      rise_capacitance : 0.00565613 ;
+      fall_capacitance : 0.00562427 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.740234, 0.671875, 0.574219", \
+            "0.808594, 0.75, 0.642578", \
+            "1.12109, 1.0625, 0.964844" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.90625, 0.867188, 0.828125", \
+            "0.994141, 0.955078, 0.90625", \
+            "1.375, 1.33594, 1.28711" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.474609, -0.435547, -0.435547", \
+            "-0.542969, -0.503906, -0.503906", \
+            "-0.865234, -0.826172, -0.826172" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.591797, -0.5625, -0.5625", \
+            "-0.669922, -0.640625, -0.650391", \
+            "-1.06055, -1.02148, -1.03125" \
+          ) ;
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.0057156 ;
+      rise_capacitance : 0.0057156 ;
+      fall_capacitance : 0.00570417 ;
+      clock : true ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("1.33145, 1.3479, 1.75") ;
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("1.08643, 1.11426, 1.75") ;
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.197543") ;
+        }
+        fall_power (scalar) {
+          values ("0.251418") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      max_capacitance : 0.2 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "1.13162, 1.25907, 1.44319, 1.70071, 2.19078", \
+            "1.14919, 1.27666, 1.46074, 1.71823, 2.20825", \
+            "1.19722, 1.32466, 1.50869, 1.76611, 2.25604", \
+            "1.30249, 1.42987, 1.61381, 1.87113, 2.36095", \
+            "1.48595, 1.61322, 1.79706, 2.05426, 2.54393" \
+          ) ;
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.142942, 0.251584, 0.438899, 0.759186, 1.44203", \
+            "0.14313, 0.251775, 0.438973, 0.759209, 1.44204", \
+            "0.143154, 0.251754, 0.439015, 0.759212, 1.44203", \
+            "0.143135, 0.251754, 0.438991, 0.759211, 1.44203", \
+            "0.142974, 0.25155, 0.438997, 0.759238, 1.44204" \
+          ) ;
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "1.6307, 1.78698, 2.00532, 2.29112, 2.78916", \
+            "1.64793, 1.80424, 2.02259, 2.3084, 2.80645", \
+            "1.69488, 1.85122, 2.06957, 2.35539, 2.85345", \
+            "1.79208, 1.94836, 2.16675, 2.45259, 2.95068", \
+            "1.9605, 2.11683, 2.3352, 2.62105, 3.11916" \
+          ) ;
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.204319, 0.327683, 0.512325, 0.792842, 1.38594", \
+            "0.204386, 0.327823, 0.512379, 0.792847, 1.38597", \
+            "0.204425, 0.327767, 0.512398, 0.79287, 1.38596", \
+            "0.204491, 0.327809, 0.51233, 0.792867, 1.38597", \
+            "0.20444, 0.327755, 0.512412, 0.79289, 1.38597" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.782937, 0.772185, 0.765837, 0.761856, 0.743205", \
+            "0.782844, 0.771924, 0.76569, 0.761715, 0.745992", \
+            "0.787311, 0.776565, 0.770067, 0.766473, 0.755826", \
+            "0.817425, 0.80658, 0.800094, 0.796476, 0.79155", \
+            "0.909849, 0.898962, 0.892368, 0.888666, 0.886218" \
+          ) ;
+        }
+        fall_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.815259, 0.798984, 0.784878, 0.775149, 0.766749", \
+            "0.815049, 0.798711, 0.784524, 0.774615, 0.76635", \
+            "0.819789, 0.803175, 0.789027, 0.779037, 0.770829", \
+            "0.844299, 0.827682, 0.813453, 0.803376, 0.795057", \
+            "0.922641, 0.905997, 0.891696, 0.881544, 0.873126" \
+          ) ;
+        }
+      }
+    }
+  }
 }

@@ -460,4 +460,215 @@ library (ixw_typ_3p30V_25C) {
       }
     }
   }
+
+  cell (ixw_dff_fb) {
+    area : 172.9728 ;
+    cell_leakage_power : 9.3744 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 9.85797 ;
+    }
+    leakage_power () {
+      when : "!D & !CLK & Q" ;
+      value : 10.2909 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & !Q" ;
+      value : 8.20608 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 9.1645 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 10.3413 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & Q" ;
+      value : 6.98561 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 11.4899 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 8.65895 ;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power ;
+      voltage_name : VDD ;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground ;
+      voltage_name : VSS ;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK" ;
+      next_state : "D" ;
+    }
+    pin (D) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00588948 ;
+      rise_capacitance : 0.00588948 ;
+      fall_capacitance : 0.00587876 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.476562, 0.427734, 0.398438", \
+            "0.544922, 0.496094, 0.466797", \
+            "0.867188, 0.818359, 0.789062" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "0.564453, 0.544922, 0.525391", \
+            "0.662109, 0.632812, 0.623047", \
+            "1.0625, 1.04297, 1.02344" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : hold_rising ;
+        rise_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.318359, -0.298828, -0.328125", \
+            "-0.396484, -0.376953, -0.396484", \
+            "-0.71875, -0.699219, -0.708984" \
+          ) ;
+        }
+        fall_constraint (constraint_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          index_2 ("0.05, 0.25, 1") ;
+          values ( \
+            "-0.279297, -0.259766, -0.279297", \
+            "-0.376953, -0.347656, -0.367188", \
+            "-0.777344, -0.757812, -0.777344" \
+          ) ;
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      capacitance : 0.00595933 ;
+      rise_capacitance : 0.00595933 ;
+      fall_capacitance : 0.00595148 ;
+      clock : true ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : min_pulse_width ;
+        rise_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.803711, 0.816162, 1.75") ;
+        }
+        fall_constraint (pulse_template) {
+          index_1 ("0.05, 0.25, 1") ;
+          values ("0.681201, 0.719482, 1.75") ;
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.238752") ;
+        }
+        fall_power (scalar) {
+          values ("0.309428") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      related_power_pin : VDD ;
+      related_ground_pin : VSS ;
+      max_capacitance : 0.2 ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : rising_edge ;
+        timing_sense : non_unate ;
+        cell_rise (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.735508, 0.813186, 0.926377, 1.08862, 1.40243", \
+            "0.751077, 0.828785, 0.941986, 1.10422, 1.41803", \
+            "0.793879, 0.871619, 0.984839, 1.14708, 1.46088", \
+            "0.875236, 0.952979, 1.06618, 1.22841, 1.54222", \
+            "1.00503, 1.08269, 1.19584, 1.35805, 1.67186" \
+          ) ;
+        }
+        rise_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.0876151, 0.154404, 0.272552, 0.478398, 0.916182", \
+            "0.0877245, 0.154514, 0.272674, 0.478469, 0.916188", \
+            "0.0883267, 0.154601, 0.272552, 0.47847, 0.916195", \
+            "0.0881943, 0.15461, 0.272625, 0.478425, 0.916202", \
+            "0.0875507, 0.154417, 0.272651, 0.47846, 0.916191" \
+          ) ;
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.996584, 1.09644, 1.23906, 1.43092, 1.77462", \
+            "1.0122, 1.11206, 1.25468, 1.44656, 1.79026", \
+            "1.05342, 1.15327, 1.29587, 1.48776, 1.83146", \
+            "1.12425, 1.22413, 1.36678, 1.55866, 1.90236", \
+            "1.2386, 1.33859, 1.48132, 1.67322, 2.01691" \
+          ) ;
+        }
+        fall_transition (delay_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.130277, 0.210052, 0.333438, 0.526981, 0.939412", \
+            "0.13046, 0.210042, 0.333538, 0.527046, 0.939448", \
+            "0.130518, 0.210212, 0.333518, 0.527049, 0.939429", \
+            "0.130552, 0.210144, 0.333571, 0.526999, 0.93946", \
+            "0.130827, 0.210369, 0.333889, 0.527229, 0.939551" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.958416, 0.94477, 0.936391, 0.931481, 0.928059", \
+            "0.960244, 0.946414, 0.938216, 0.933121, 0.929821", \
+            "0.979136, 0.965564, 0.957106, 0.952264, 0.948846", \
+            "1.05685, 1.0432, 1.03483, 1.02991, 1.02649", \
+            "1.2633, 1.24967, 1.24121, 1.23623, 1.23285" \
+          ) ;
+        }
+        fall_power (energy_template) {
+          index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
+          index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
+          values ( \
+            "0.982189, 0.960769, 0.942216, 0.929353, 0.918416", \
+            "0.984037, 0.9626, 0.944024, 0.930966, 0.920189", \
+            "1.0014, 0.979704, 0.961274, 0.948186, 0.937438", \
+            "1.06253, 1.04088, 1.02241, 1.00928, 0.998392", \
+            "1.23717, 1.21543, 1.19687, 1.18363, 1.17261" \
+          ) ;
+        }
+      }
+    }
+  }
 }

@@ -350,7 +350,7 @@ const std::vector<Generator>& generators()
         {"ixw_tielo", "CORE TIELOW", true, drawTieLo},
         {"ixw_clkdrv_x4", "CORE", true, drawClkdrvX4},
         {"ixw_dff_dice", "CORE", true, drawDffDice},
-        {"ixw_dff_fb", "CORE", false, drawDffFb},
+        {"ixw_dff_fb", "CORE", true, drawDffFb},
         {"ixw_fill_1", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 1); }},
         {"ixw_fill_2", "CORE SPACER", true, [](const Template& tpl) { return drawFill(tpl, 2); }},
         {"ixw_probe_dantenna", "BLOCK", false, drawDantennaProbe},

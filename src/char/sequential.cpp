@@ -41,6 +41,9 @@ std::string head(const CellEntry& cell, const Corner& corner, const std::string&
     deck << "* ixw-char " << cell.name << " " << title << ", " << corner.name << "\n";
     deck << modelLines(corner, pdkRoot) << ".include \"" << netlist << "\"\n";
     deck << ".temp " << number(corner.temp) << "\n.option reltol=1e-4\n";
+    // A dynamic flop's floating nodes can leave the solver no operating point
+    // at the cold corner; a shunt of 1 fS per node restores one.
+    if (cell.dynamic) deck << ".option rshunt=1e15\n";
     deck << "vvdd vdd 0 " << number(corner.vdd) << "\nvvss vss 0 0\n";
     deck << "xdut";
     for (const auto& port : cell.ports) deck << " " << lower(port);
