@@ -138,6 +138,16 @@ CASE(dynamic_flops_and_their_lost_states)
     EXPECT(text.find("when : \"!D & !CLK & !Q\"") == std::string::npos);
 }
 
+CASE(only_dynamic_flops_get_the_shunt)
+{
+    const Table plain = parsed(flop);
+    const Table dynamic = parsed(flop + "  dynamic\n");
+    const std::string without = clockDeck(plain.cell("ixw_case_flop"), typical, 0.25, 0.02, "/n.spice", "/pdk");
+    const std::string with = clockDeck(dynamic.cell("ixw_case_flop"), typical, 0.25, 0.02, "/n.spice", "/pdk");
+    EXPECT(without.find("rshunt") == std::string::npos);
+    EXPECT(with.find(".option rshunt=1e15") != std::string::npos);
+}
+
 CASE(nodesets_start_the_transients_in_a_state)
 {
     const Table table = parsed(flop);

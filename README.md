@@ -6,7 +6,7 @@ so the cells can sit beside the pads and stay powered when the 1.2 V core is off
 grows towards an upset-tolerant 8 × 8 register bank for always-on housekeeping and
 configuration registers in space electronics.
 
-Release 1 so far holds the row template and seven cells, with LEF, GDS, Verilog and Liberty at
+Release 1 so far holds the row template and eight cells, with LEF, GDS, Verilog and Liberty at
 three corners (lib/).
 
 | Cell          | Function                            | Size (µm)     |
@@ -16,6 +16,7 @@ three corners (lib/).
 | ixw_tielo     | constant 0                          | 1.92 × 5.46   |
 | ixw_clkdrv_x4 | non-inverting clock driver, 4× unit | 5.76 × 5.46   |
 | ixw_dff_dice  | D flip-flop, rising edge, DICE latches | 24.00 × 5.46 |
+| ixw_dff_fb    | as ixw_dff_dice, with feedback transistors | 31.68 × 5.46 |
 | ixw_fill_1    | filler                              | 0.48 × 5.46   |
 | ixw_fill_2    | filler                              | 0.96 × 5.46   |
 
