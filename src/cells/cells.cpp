@@ -16,8 +16,6 @@ using namespace rule;
 
 namespace {
 
-constexpr Coord PadWidth = 260;
-
 // Poly strip across the gap between the two device regions
 void joinGates(Cell& cell, const Template& tpl, Coord x)
 {
@@ -289,22 +287,20 @@ Stack flipFlop(bool feedback)
     // than Metal2 holds, so the local clocks of ixw_dff_fb run on Metal3.
     if (feedback) stack.upper = {"clkn", "clkp"};
 
-    std::vector<Pair> master = {
-        node("master_c", "mC", via("m", "BR"), via("m", "QL"), true),
-        node("master_b", "mB", "mC", "mA", false),
-        gate("master_write_b", "dn", "mB", "clkn", "clkp", true),
-        gate("master_write_q", "dn", "mQ", "clkn", "clkp", false),
-        node("master_q", "mQ", "mA", "mC", true),
-        node("master_a", "mA", via("m", "QR"), via("m", "BL"), false),
+    // One latch: l is m or s, written from two nets while its clocks on and off are high and low
+    auto latchPairs = [&](const std::string& l, const std::string& name, const std::string& fromB, const std::string& fromQ,
+                          const std::string& on, const std::string& off) {
+        return std::vector<Pair>{
+            node(name + "_c", l + "C", via(l, "BR"), via(l, "QL"), true),
+            node(name + "_b", l + "B", l + "C", l + "A", false),
+            gate(name + "_write_b", fromB, l + "B", on, off, true),
+            gate(name + "_write_q", fromQ, l + "Q", on, off, false),
+            node(name + "_q", l + "Q", l + "A", l + "C", true),
+            node(name + "_a", l + "A", via(l, "QR"), via(l, "BL"), false),
+        };
     };
-    std::vector<Pair> slave = {
-        node("slave_c", "sC", via("s", "BR"), via("s", "QL"), true),
-        node("slave_b", "sB", "sC", "sA", false),
-        gate("slave_write_b", "wB", "sB", "clkp", "clkn", true),
-        gate("slave_write_q", "wQ", "sQ", "clkp", "clkn", false),
-        node("slave_q", "sQ", "sA", "sC", true),
-        node("slave_a", "sA", via("s", "QR"), via("s", "BL"), false),
-    };
+    const std::vector<Pair> master = latchPairs("m", "master", "dn", "dn", "clkn", "clkp");
+    const std::vector<Pair> slave = latchPairs("s", "slave", "wB", "wQ", "clkp", "clkn");
     // Each pair of feedback devices sits beside the DICE node whose NMOS gate it feeds
     auto latch = [&](const std::vector<Pair>& pairs, const std::string& l, const std::string& on, const std::string& off) {
         if (feedback) {

@@ -4,8 +4,6 @@
 #include "stack.hpp"
 
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <map>
 
 #include "kit.hpp"
@@ -40,11 +38,10 @@ struct PinSpot {
     bool lower;      // for a gate: the pad is the NMOS one
 };
 
+// The pins of a net that one chain of links joins
 struct Segment {
     std::string net;
     std::vector<std::size_t> pins;
-    int track = -1;
-    Coord x0 = 0, x1 = 0;
 };
 
 struct Placed {
