@@ -6,6 +6,8 @@
 * supply, at every corner, because its thin oxide would not stand 3.3 V;
 * RESET_B is held high. D is set long before each edge. Delays run from
 * 50 % of CLK to 50 % of Q. Both ixw flip-flops share one supply source.
+* Steps are held to 10 ps, which gave the delays of 2 ps steps within 0.4 ps
+* (run P5).
 * ---------------------------------------------------------------------------
 .param vdd_kit=1.2
 .param ramp=166.7p
@@ -39,7 +41,7 @@ xkit_l2   kit_l2 kit_m2 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 xkit_l3   kit_l3 kit_m3 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 
-.tran 2p 60n
+.tran 2p 60n 0 10p
 
 * Q rises at the second rising edge (25 ns) and falls at the third (45 ns)
 .meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=1
@@ -54,6 +56,7 @@ xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 .meas tran fb_clk_to_q_rise_ps  param='fb_rise*1e12'
 .meas tran fb_clk_to_q_fall_ps  param='fb_fall*1e12'
 .meas tran fb_clk_to_q_ps       param='max(fb_rise, fb_fall)*1e12'
+.meas tran fb_over_dice         param='max(fb_rise, fb_fall)/max(ixw_rise, ixw_fall)'
 .meas tran kit_clk_to_q_rise_ps param='kit_rise*1e12'
 .meas tran kit_clk_to_q_fall_ps param='kit_fall*1e12'
 .end

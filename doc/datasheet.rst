@@ -23,8 +23,8 @@ Cell            Function                                        Size (µm)      
 ixw_clkdrv_x4   X = A, clock driver, four times unit drive      5.76 × 5.46    31.45
 ixw_tiehi       HI = 1                                          1.92 × 5.46    10.48
 ixw_tielo       LO = 0                                          1.92 × 5.46    10.48
-ixw_dff_dice    Q = D at the rising edge of CLK, DICE latches   24.00 × 5.46   131.04
-ixw_dff_fb      as ixw_dff_dice, with feedback transistors       31.68 × 5.46   172.97
+ixw_dff_dice    Q = D at the rising edge of CLK, DICE latches   26.88 × 5.46   146.76
+ixw_dff_fb      as ixw_dff_dice, with feedback transistors       34.56 × 5.46   188.70
 ixw_tap         NWell and substrate ties, also the endcap       1.92 × 5.46    10.48
 ixw_fill_1      filler                                          0.48 × 5.46    2.62
 ixw_fill_2      filler                                          0.96 × 5.46    5.24
@@ -35,11 +35,18 @@ that the sign-off extracts. Inputs are straight rail-to-rail ramps whose 20 % to
 the table's input transition, delays run from 50 % to 50 %, and output transitions from 20 % to
 80 %, as the Liberty header states. Pin capacitance is the input's charge over the swing on the
 fastest edge into the lightest load, and internal energy is the supply energy of each edge less
-the load's CV² on the rising output. Leakage is the DC power of every input state. The sign-off
-simulates these entries again (check arcs), and in run C5 every compared entry passed.
+the load's CV² on the rising output. Leakage is the DC power of every input state, and for
+ixw_dff_fb that of every held state as a write leaves it (section 3). The sign-off simulates
+these entries again (check arcs), and in run C6 every compared entry passed.
+
+No deck of ixw-char carries a node shunt. Every transient of a flip-flop starts with the supply
+at 0 V and every node with it, ramps the supply up in 0.5 ns and writes the starting state with
+its first clock edges, so the floating nodes of ixw_dff_fb need neither node sets nor a shunt to
+give an operating point. In run C6 every transient at the fast corner ran this way.
 
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
-0.06 pF) are given in the table below, from run C5.
+0.06 pF) are given in the table below, from run C5. Its circuit and layout have not changed
+since.
 
 ===================  ==========  ==========  ==========  ==========  =========  ===========
 Corner               Delay rise  Delay fall  Trans rise  Trans fall  Cap A      Leakage
@@ -59,11 +66,12 @@ of the typical tables.
 ixw_dff_dice is a rising-edge D flip-flop whose master and slave are each an inverter DICE of
 nodes A, B, C and Q. While CLK is low the master's transmission gates write the inverted D into
 its nodes B and Q, and while CLK is high the slave's gates write into its B and Q from two
-buffers that take separate master nodes. Q is buffered from the slave's node A. It is the
-reference for every hardening figure of the library, and ixw_dff_fb shares its write
-path, clocking and output stage. The devices and the reasons for their sizes are given in its
-schematic, and the storage nodes of both latches are labelled in the layout and listed with
-their drain diffusions in its side file.
+buffers that take separate master nodes. Q is buffered by two inverters from the slave's node
+Q, which the write gates drive, so clock-to-Q does not wait for A and C. The clock inverters
+inside the cell have two unit fingers each. The cell is the reference for every hardening figure
+of the library, and ixw_dff_fb shares its write path, clocking and output stage. The devices and
+the reasons for their sizes are given in its schematic, and the storage nodes of both latches
+are labelled in the layout and listed with their drain diffusions in its side file.
 
 The pins of the cell are given in the table below.
 
@@ -71,7 +79,7 @@ The pins of the cell are given in the table below.
 Pin    Direction  Use
 =====  =========  ===========================================================
 D      input      data, taken on the rising edge of CLK
-CLK    input      clock, one inverter gate inside the cell
+CLK    input      clock, two inverter fingers inside the cell
 Q      output     stored data
 =====  =========  ===========================================================
 
@@ -79,23 +87,32 @@ The cell uses Metal2 for its inner wiring on tracks of 0.42 µm pitch, and its a
 declares that Metal2 as obstruction. Each signal pin keeps the lowest inner track free over
 it, so that the router reaches the pin from below.
 
+A minimum clock pulse is judged in two ways, and Liberty states the longer. On the output, the
+pulse must leave Q at the new level with clock-to-Q no more than 10 % longer than after a 2.5 ns
+pulse. On the nodes, every node of the written latch must be within 10 % of the supply from its
+rail 20 ns after the closing edge, and Q must be right after the next edge. ixw-char bisects
+both from 2.5 ns down in 8 steps, storing either level, and bench pulse_ratio of
+signoff/ixw_cells.toml repeats the search at each corner for a 50 ps clock edge. The sign-off's
+arcs check judges a pulse on the output alone, so the configuration declares this definition
+under models.differs, the check does not compare the pulse widths, and bench pulse_ratio
+stands in for it.
+
 The Liberty figures of ixw_dff_dice are given in the table below. Setup, hold and the minimum
 pulse widths are for 50 ps edges on D and CLK, clock-to-Q for a 0.25 ns clock edge into
 0.05 pF, and the clock energy is the internal energy of one rising and one falling CLK edge
-with Q steady. A constraint is the time at which clock-to-Q has grown by 10 %.
+with Q steady. A setup or hold is the time at which clock-to-Q has grown by 10 %.
 
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      687 / 769     350 / 350    -240 / -172   257          436         430           7.9
-slow_3p00V_125C    1029 / 1150   506 / 643    -348 / -338   408          794         350           962
-fast_3p60V_m40C    498 / 568     271 / 203    -191 / -84    182          276         526           26.4
+typ_3p30V_25C      529 / 526     379 / 408    -162 / -172   210          446         542           9.9
+slow_3p00V_125C    815 / 755     545 / 730    -211 / -328   351          794         440           1200
+fast_3p60V_m40C    376 / 402     301 / 252    -133 / -94    144          276         672           33.1
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
-The minimum clock pulse at the slow corner, 0.41 ns high and 0.79 ns low, is the write margin
-that the sizing was chosen for. Pin capacitance is 5.9 fF on D and on CLK at the typical
-corner.
+For ixw_dff_dice both pulse criteria give nearly the same width, and the output sets the longer
+one. Pin capacitance at the typical corner is 5.9 fF on D and 12.1 fF on CLK.
 
 ixw_dff_dice is compared with sg13g2_dfrbp_1, the kit's flip-flop, in the table below. The
 clock-to-Q figures come from bench clk_to_q of signoff/ixw_cells.toml, in which each cell sees a
@@ -107,20 +124,22 @@ itself, both at the typical corner. ixw_dff_dice runs at 3.3 V and the kit cell 
 ===========================  =============  ===============  =======  =================
 Quantity                     ixw_dff_dice   sg13g2_dfrbp_1   Ratio    Source
 ===========================  =============  ===============  =======  =================
-Area (µm²)                   131.04         54.43            2.41     LEF
-Clock-to-Q, Q rising (ps)    548.8          209.2            2.62     C5, clk_to_q
-Clock-to-Q, Q falling (ps)   615.0          207.6            2.96     C5, clk_to_q
-Setup, D rising (ps)         350            112              3.1      Liberty
-Hold, D rising (ps)          -240           -56              --       Liberty
-Clock energy, rise + fall    430 fJ         31.8 fJ          13.5     Liberty
-Leakage (pW)                 7.9            567              0.014    Liberty
+Transistors                  42             34               1.24     schematics
+Area (µm²)                   146.76         52.62            2.79     LEF
+Clock-to-Q, Q rising (ps)    399.5          209.6            1.91     C6, clk_to_q
+Clock-to-Q, Q falling (ps)   387.0          208.0            1.86     C6, clk_to_q
+Setup, D rising (ps)         379            112              3.4      Liberty
+Hold, D rising (ps)          -162           -56              --       Liberty
+Clock energy, rise + fall    542 fJ         31.8 fJ          17.0     Liberty
+Leakage (pW)                 9.9            567              0.017    Liberty
 ===========================  =============  ===============  =======  =================
 
-The thick-oxide cell is about two and a half times larger and three times slower than the
-kit's thin-oxide flip-flop, and it draws about fourteen times its clock energy, mostly the
-square of the supply ratio. It leaks seventy times less. The spec row dff_dice_clk_to_q holds
-the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every corner. In run C5 it was
-615.0 ps at the typical, 930.7 ps at the slow and 452.4 ps at the fast corner.
+The thick-oxide cell is about three times larger and twice as slow from clock to Q as the kit's
+thin-oxide flip-flop, and it draws seventeen times its clock energy, mostly the square of the
+supply ratio and its two-finger clock inverters. It leaks sixty times less. The spec row
+dff_dice_clk_to_q holds the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every
+corner. In run C6 it was 399.5 ps at the typical, 620.9 ps at the slow and 295.6 ps at the
+fast corner.
 
 3. ixw_dff_fb
 =============
@@ -139,24 +158,69 @@ ixw_dff_dice.
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      985 / 1296    477 / 564    -318 / -279   804          681         548           9.4
-slow_3p00V_125C    1509 / 2070   740 / 906    -475 / -592   1331         1086        449           1047
-fast_3p60V_m40C    666 / 875     350 / 330    -250 / -143   512          408         669           32.1
+typ_3p30V_25C      562 / 561     545 / 594    -230 / -201   1049         1030        664           10.0
+slow_3p00V_125C    874 / 804     848 / 984    -309 / -416   1548         1510        540           1230
+fast_3p60V_m40C    399 / 430     408 / 369    -182 / -104   728          728         816           30.2
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
-The feedback devices pass a low only to about the threshold of their PMOS, so writing a 0 into
-the slave's A is slow, and clock-to-Q with Q falling is the longer edge. Widening the feedback
-devices moved it by under 5 % in a schematic probe. In bench clk_to_q of run C5 the slower edge
-was 1114 ps at the typical corner and 1800 ps at the slow one. It has no bound yet, and that
-row is on the pending list.
+Because Q is taken from a node that the write gates drive, clock-to-Q of ixw_dff_fb no longer
+waits for its slow node A. The spec row dff_fb_clk_to_q_ratio holds its slower edge in bench
+clk_to_q within 1.10 times that of ixw_dff_dice at every corner. The ratios in run C6 are given
+in the table below.
 
-The held states of ixw_dff_fb are not DC states, because BL, BR, QL and QR float. At the slow and
-the fast corner four of its eight held states lose the stored bit at the DC operating point,
-and Liberty gives no leakage for them, with a comment that names them. The leakage above is the
-mean of the states that hold. ixw-char adds a shunt of 1 fS from each node to ground for this
-cell, since without it several transients at the fast corner found no starting point. The
-retention of these nodes, and the clock frequency that it calls for, are not characterised
-yet.
+=================  =================  =================  =====
+Corner             ixw_dff_dice (ps)  ixw_dff_fb (ps)    Ratio
+                   rise / fall        rise / fall
+=================  =================  =================  =====
+typ_3p30V_25C      399.5 / 387.0      430.5 / 420.3      1.078
+slow_3p00V_125C    620.9 / 557.1      678.1 / 604.7      1.092
+fast_3p60V_m40C    285.5 / 295.6      305.0 / 321.8      1.088
+=================  =================  =================  =====
+
+The minimum pulses of ixw_dff_fb are set by the nodes. Its feedback devices pass a low only to
+about the threshold of their PMOS and a high only to about a threshold below the supply, and
+after a short pulse the floating nodes are left further from those levels, since a node behind
+one pass device approaches its level slowly near the device's threshold. The widths by each
+criterion, from bench pulse_ratio with a 50 ps clock edge in run C6, are given in the table
+below.
+
+=================  ======  ==========================  ==========================
+Corner             Pulse   ixw_dff_dice (ps)           ixw_dff_fb (ps)
+                           output / nodes              output / nodes
+=================  ======  ==========================  ==========================
+typ_3p30V_25C      high    219 / 219                   398 / 1039
+typ_3p30V_25C      low     446 / 380                   530 / 1011
+slow_3p00V_125C    high    351 / 351                   662 / 1548
+slow_3p00V_125C    low     794 / 681                   945 / 1492
+=================  ======  ==========================  ==========================
+
+The bench starts each trial from a supply ramp and ixw-char from a DC point, and their widths
+at the typical and slow corners agree within 20 ps, two steps of the bisection. The
+spec rows dff_fb_pulse_high_ratio and dff_fb_pulse_low_ratio ask for at most 1.5 times the
+pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.4 to 5.1 times and the
+clock-low pulse 1.9 to 2.6 times, so both rows stand in signoff/pending. The level that a
+floating node is held to is its level 20 ns after a 2.5 ns pulse. That level is itself still
+moving, so a longer reference pulse would lengthen the stated pulses of ixw_dff_fb further.
+Feedback devices two and three times as wide shortened the typical clock-high pulse by only 7
+and 10 % (run P4), and they load B, Q and the clocks more.
+
+Its setup depends on how long the master has been open before D changes, because the passed
+nodes of the open master approach their levels slowly. Every trial of ixw-char's searches
+starts from a DC point, which stands for a long clock-low phase, and gives the longer setup. At
+the typical corner, with D edges of 0.25 ns, storing a 0 needs 682 ps from there, against
+594 ps where the master has been open for about 6 ns after a supply ramp (run P4). At the fast
+corner ngspice reaches that DC point only through its transient fallback, which settles the
+circuit for 10 µs before the trial starts.
+
+The held states of ixw_dff_fb are not DC states, because BL, BR, QL and QR float. Its leakage
+is therefore taken in each held state with the floating nodes of the holding latch fixed at the
+levels that a write leaves them, a level kicked past a rail by the closing edge being held at
+the rail, and the currents that fix them are not counted. The open latch drives its own passed
+nodes. At the fast corner ngspice finds no DC operating point for four of the eight states,
+because there the open latch's nodes behind an NMOS pass device are nearly floating too. Liberty
+gives no leakage for them and names them in a comment, and the leakage above is the mean of the
+other four. The retention of the floating nodes, and the clock frequency that it calls for, are
+not characterised yet.
 
 4. Kit comparison
 =================
@@ -215,9 +279,12 @@ ixw_tielo   10.48       sg13g2_tielo  7.26        1.44   LEF
 5. Runs
 =======
 
-The figures of this datasheet come from run C5 of doc/ci.rst, ``make test`` on two cores on
-2026-12-19: the kit comparisons from its sign-off (bench kit_buf4 in signoff/ixw_compare.toml,
-whose rows are stretch rows at the typical corner) and the Liberty figures from its
-characterisation step, which the sign-off's rebuilt check found equal to the committed
-``lib/*.lib``. Figures marked LEF come from no run. They are the SIZE of each macro in the
-library's LEF abstracts and in the kit's sg13g2_stdcell LEF.
+The figures of this datasheet come from runs of doc/ci.rst. Those of ixw_clkdrv_x4 and the tie
+cells, and the kit comparison of section 4 (bench kit_buf4 in signoff/ixw_compare.toml, whose
+rows are stretch rows at the typical corner), come from run C5 of 2026-12-19. Those of both
+flip-flops come from run C6 of 2026-12-20, ``make test`` on two cores: the Liberty figures from
+its characterisation step, which the sign-off's rebuilt check found equal to the committed
+``lib/*.lib``, and the bench figures from its sign-off. Run P4 is a set of probes on the
+schematic and extracted netlists, and the transistor counts are those of the schematics.
+Figures marked LEF come from no run. They are the SIZE of each macro in the library's LEF
+abstracts and in the kit's sg13g2_stdcell LEF.

@@ -101,6 +101,44 @@ covering part is built.
      - Injections name mesh nets that survive the patch.
      - Open. Release 3, the bank and its clock-SET study.
 
+The review of the changes after the first cells added five findings. They are given in the
+table below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR-15
+     - high
+     - Feedback devices fed from the nodes ahead of the write gates carry the whole supply when D differs from the stored bit. With the clock stopped low the slave lost Q after 24 µs at ff and 181 µs at tt, both at 125 °C.
+     - The feedback devices keep taking their data from B and Q. Only the output stage changes, and the minimum pulse is judged on the written latch's nodes as well as on the output.
+     - Covered for the circuit. cells/ixw_dff_fb/ixw_dff_fb.spice feeds P12 and N23 from B and P34 and N41 from Q, and the sign-off's LVS holds the layout to it. The pulse judged on nodes is in ixw-char (unit tests in tests/unit/test_sequential.cpp) and in bench pulse_ratio. The hold times of the floating nodes are the retention study (not built).
+   * - DR-16
+     - high
+     - A 46-transistor flip-flop cannot be 19.20 µm wide in the template, because the NMOS band holds one gate per column.
+     - The width cap is dropped. Each flip-flop's width is set by its drawn column count, and a block is judged against a utilisation bound from the tap pitch and the cell widths.
+     - Open. The column count sets both widths today (doc/template.rst). The utilisation bound and the block that meets it are not built.
+   * - DR-17
+     - high
+     - Counting a moved floating node as an upset makes every row with a feedback gate node a loss against ixw_dff_dice.
+     - A row's critical charge is the least that loses the bit on A, B, C, Q or the output. The charge that moves a floating node without losing the bit is reported apart.
+     - Open. Critical-charge benches of both flip-flops.
+   * - DR-18
+     - high
+     - With the studies added, the CI budget needs about 74 minutes on two cores.
+     - Each search runs in one ngspice session that loads the models once, a fault's copy re-runs only its row, and the block step is measured before it goes into CI.
+     - Open. In a setup trial of the extracted ixw_dff_fb that took 0.86 s on one core, ngspice spent 0.60 s in the transient and the other 0.26 s reading and expanding the models and netlist (doc/ci.rst, run P3), so one session per search saves at most about 30 % of a trial.
+   * - DR-19
+     - medium
+     - The horizontal Metal2 of both flip-flops leaves free only the vertical tracks within about 0.96 µm of their edges, so a fixed mesh track over a row of bits meets an obstruction in every flip-flop.
+     - Handed to Release 3's review with the planner. Until then every signal pin must be reachable from above by a Via1, Metal2 and Via2 stack.
+     - Open. Pins reachable from above are not built.
+
 2. Cases from the second review of the plan
 ===========================================
 
@@ -173,3 +211,23 @@ The ixw_dff_fb datasheet states a maximum clock-high time and a maximum clock-lo
 worst retention of the master and of the slave, and the CLK pin of the bank gets the same two
 limits. The parts are the retention study of ixw_dff_fb (not built) and the bank, and the pending
 row is ``review:case:phase_limits``.
+
+3. Cases from the output stage change
+=====================================
+
+Both flip-flops now take Q through two inverters from the slave's node Q, which its write
+gates drive, instead of through one inverter from its node A. The case below follows from that
+change.
+
+3.1 A lighter node A
+--------------------
+
+Node A of each slave no longer carries the output inverter's gate. In both flip-flops it now
+holds only its own two drains, the gate of B's PMOS and the gate of Q's NMOS, like A of the
+master, so a given charge moves it further than before. A is half of the thesis's one sensitive pair [BL, A] ("Study of
+Single-Event Effects on Digital Systems", Section 3.3.3), which pairs an NMOS drain with a
+PMOS drain. The critical-charge bench of both flip-flops (not built) must strike the pair
+[BL, A] of each latch in both stored states, and the single-node rows must include A, so that
+the lighter node shows in the comparison with ixw_dff_dice. Pending rows
+``release1:study:qcrit_single`` and ``release1:study:qcrit_pairs``.
+

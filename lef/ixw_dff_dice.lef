@@ -7,7 +7,7 @@ MACRO ixw_dff_dice
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixw_dff_dice 0 0 ;
-  SIZE 24 BY 5.46 ;
+  SIZE 26.88 BY 5.46 ;
   SYMMETRY X Y ;
   SITE ixw_hvsite ;
   PIN D
@@ -25,7 +25,9 @@ MACRO ixw_dff_dice
     PORT
       LAYER Metal1 ;
         RECT 12.35 1.35 12.61 1.71 ;
-        RECT 12.36 0.455 12.6 1.56 ;
+        RECT 13.31 1.35 13.57 1.71 ;
+        RECT 12.36 0.455 12.6 1.705 ;
+        RECT 13.32 0.455 13.56 1.705 ;
     END
   END CLK
   PIN Q
@@ -33,7 +35,7 @@ MACRO ixw_dff_dice
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 23.4 0.44 23.64 4.705 ;
+        RECT 26.28 0.44 26.52 4.705 ;
     END
   END Q
   PIN VDD
@@ -42,15 +44,17 @@ MACRO ixw_dff_dice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.24 24 5.68 ;
+        RECT 0 5.24 26.88 5.68 ;
         RECT 0.36 2.6 0.6 5.46 ;
         RECT 3.24 2.6 3.48 5.46 ;
         RECT 7.08 2.6 7.32 5.46 ;
         RECT 9.96 2.6 10.2 5.46 ;
-        RECT 12.84 2.6 13.08 5.46 ;
+        RECT 11.88 2.6 12.12 5.46 ;
+        RECT 13.8 2.6 14.04 5.46 ;
         RECT 15.72 2.6 15.96 5.46 ;
-        RECT 20.52 2.6 20.76 5.46 ;
+        RECT 17.64 2.6 17.88 5.46 ;
         RECT 22.44 2.6 22.68 5.46 ;
+        RECT 25.32 2.6 25.56 5.46 ;
     END
   END VDD
   PIN VSS
@@ -59,39 +63,43 @@ MACRO ixw_dff_dice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 24 0.22 ;
+        RECT 0 -0.22 26.88 0.22 ;
         RECT 0.36 0 0.6 1.32 ;
         RECT 3.24 0 3.48 1.32 ;
         RECT 7.08 0 7.32 1.32 ;
         RECT 9.96 0 10.2 1.32 ;
-        RECT 12.84 0 13.08 1.32 ;
+        RECT 11.88 0 12.12 1.32 ;
+        RECT 13.8 0 14.04 1.32 ;
         RECT 15.72 0 15.96 1.32 ;
-        RECT 20.52 0 20.76 1.32 ;
+        RECT 17.64 0 17.88 1.32 ;
         RECT 22.44 0 22.68 1.32 ;
+        RECT 25.32 0 25.56 1.32 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-          RECT 11.88 0.44 12.12 4.705 ;
+          RECT 12.84 0.44 13.08 4.705 ;
           RECT 4.67 1.35 4.93 1.71 ;
           RECT 5.63 1.35 5.89 1.71 ;
-          RECT 13.31 1.35 13.57 1.71 ;
-          RECT 17.15 1.89 17.41 2.25 ;
+          RECT 14.27 1.35 14.53 1.71 ;
+          RECT 15.23 1.35 15.49 1.71 ;
           RECT 19.07 1.89 19.33 2.25 ;
+          RECT 20.99 1.89 21.25 2.25 ;
           RECT 4.68 0.455 4.92 1.56 ;
           RECT 5.64 0.455 5.88 1.56 ;
-          RECT 13.32 0.875 13.56 2.605 ;
-          RECT 17.16 2.04 17.4 2.605 ;
+          RECT 14.28 0.875 14.52 1.56 ;
+          RECT 15.24 0.875 15.48 2.605 ;
           RECT 19.08 2.04 19.32 2.605 ;
-          RECT 13.8 0.44 14.04 4.705 ;
+          RECT 21 2.04 21.24 2.605 ;
+          RECT 14.76 0.44 15 4.705 ;
           RECT 4.67 1.89 4.93 2.25 ;
           RECT 5.63 1.89 5.89 2.25 ;
-          RECT 17.15 1.35 17.41 1.71 ;
           RECT 19.07 1.35 19.33 1.71 ;
+          RECT 20.99 1.35 21.25 1.71 ;
           RECT 4.68 1.895 4.92 2.185 ;
           RECT 5.64 1.895 5.88 2.185 ;
-          RECT 17.16 0.455 17.4 1.56 ;
           RECT 19.08 0.455 19.32 1.56 ;
+          RECT 21 0.455 21.24 1.56 ;
           RECT 1.32 0.44 1.56 4.705 ;
           RECT 5.16 0.44 5.4 4.705 ;
           RECT 8.04 0.44 8.28 4.705 ;
@@ -118,42 +126,47 @@ MACRO ixw_dff_dice
           RECT 2.76 2.04 3 3.865 ;
           RECT 7.56 1.415 7.8 1.705 ;
           RECT 10.44 1.415 10.68 1.705 ;
-          RECT 21.48 0.44 21.72 4.705 ;
-          RECT 16.19 1.89 16.45 2.25 ;
-          RECT 20.03 1.35 20.29 1.71 ;
-          RECT 22.91 1.35 23.17 1.71 ;
-          RECT 16.2 1.895 16.44 2.185 ;
-          RECT 20.04 0.455 20.28 1.56 ;
-          RECT 22.92 0.875 23.16 1.56 ;
-          RECT 16.68 0.44 16.92 4.705 ;
-          RECT 15.23 1.35 15.49 1.71 ;
-          RECT 20.99 1.89 21.25 2.25 ;
-          RECT 15.24 0.875 15.48 1.56 ;
-          RECT 21 2.04 21.24 3.445 ;
-          RECT 14.76 0.44 15 4.705 ;
-          RECT 16.19 1.35 16.45 1.71 ;
-          RECT 20.03 1.89 20.29 2.25 ;
-          RECT 16.2 1.415 16.44 1.705 ;
-          RECT 20.04 2.04 20.28 3.025 ;
-          RECT 19.56 0.44 19.8 4.705 ;
-          RECT 15.23 1.89 15.49 2.25 ;
-          RECT 20.99 1.35 21.25 1.71 ;
-          RECT 15.24 2.04 15.48 3.865 ;
-          RECT 21 1.415 21.24 1.705 ;
-          RECT 9 0.44 9.24 4.705 ;
-          RECT 17.64 0.44 17.88 4.705 ;
-          RECT 10.92 0.44 11.16 4.705 ;
+          RECT 24.36 0.44 24.6 4.705 ;
+          RECT 25.79 1.35 26.05 1.71 ;
+          RECT 25.8 1.415 26.04 1.705 ;
+          RECT 23.4 0.44 23.64 4.705 ;
+          RECT 18.11 1.89 18.37 2.25 ;
+          RECT 21.95 1.35 22.21 1.71 ;
+          RECT 18.12 1.895 18.36 2.185 ;
+          RECT 21.96 0.455 22.2 1.56 ;
           RECT 18.6 0.44 18.84 4.705 ;
+          RECT 17.15 1.35 17.41 1.71 ;
+          RECT 22.91 1.89 23.17 2.25 ;
+          RECT 17.16 0.875 17.4 1.56 ;
+          RECT 22.92 2.04 23.16 3.445 ;
+          RECT 16.68 0.44 16.92 4.705 ;
+          RECT 18.11 1.35 18.37 1.71 ;
+          RECT 21.95 1.89 22.21 2.25 ;
+          RECT 18.12 1.415 18.36 1.705 ;
+          RECT 21.96 2.04 22.2 3.025 ;
+          RECT 21.48 0.44 21.72 4.705 ;
+          RECT 17.15 1.89 17.41 2.25 ;
+          RECT 22.91 1.35 23.17 1.71 ;
+          RECT 24.83 1.35 25.09 1.71 ;
+          RECT 17.16 2.04 17.4 3.865 ;
+          RECT 22.92 0.875 23.16 1.56 ;
+          RECT 24.84 0.875 25.08 1.56 ;
+          RECT 9 0.44 9.24 4.705 ;
+          RECT 19.56 0.44 19.8 4.705 ;
+          RECT 10.92 0.44 11.16 4.705 ;
+          RECT 20.52 0.44 20.76 4.705 ;
     LAYER Metal2 ;
+          RECT 12.335 1.46 13.585 1.66 ;
           RECT 4.655 0.5 5.905 0.7 ;
-          RECT 5.615 0.92 12.145 1.12 ;
-          RECT 11.855 0.92 13.585 1.12 ;
-          RECT 13.295 2.36 17.425 2.56 ;
-          RECT 17.135 2.36 19.345 2.56 ;
-          RECT 13.775 0.5 17.425 0.7 ;
-          RECT 17.135 0.5 19.345 0.7 ;
+          RECT 5.615 0.92 13.105 1.12 ;
+          RECT 12.815 0.92 14.545 1.12 ;
+          RECT 14.255 0.92 15.505 1.12 ;
+          RECT 15.215 2.36 19.345 2.56 ;
+          RECT 19.055 2.36 21.265 2.56 ;
+          RECT 14.735 0.5 19.345 0.7 ;
+          RECT 19.055 0.5 21.265 0.7 ;
           RECT 4.655 1.94 5.905 2.14 ;
-          RECT 5.615 1.94 14.065 2.14 ;
+          RECT 5.615 1.94 15.025 2.14 ;
           RECT 1.295 1.46 5.425 1.66 ;
           RECT 6.575 0.5 8.305 0.7 ;
           RECT 3.695 2.78 8.305 2.98 ;
@@ -165,17 +178,18 @@ MACRO ixw_dff_dice
           RECT 6.095 1.46 7.825 1.66 ;
           RECT 7.535 1.46 10.705 1.66 ;
           RECT 2.735 3.62 6.385 3.82 ;
-          RECT 20.015 0.5 21.745 0.7 ;
+          RECT 24.335 1.46 26.065 1.66 ;
+          RECT 21.935 0.5 23.665 0.7 ;
+          RECT 18.095 1.94 23.665 2.14 ;
+          RECT 17.135 0.92 18.865 1.12 ;
+          RECT 18.575 3.2 23.185 3.4 ;
+          RECT 16.655 1.46 18.385 1.66 ;
+          RECT 16.655 2.78 22.225 2.98 ;
           RECT 21.455 0.92 23.185 1.12 ;
-          RECT 16.175 1.94 21.745 2.14 ;
-          RECT 15.215 0.92 16.945 1.12 ;
-          RECT 16.655 3.2 21.265 3.4 ;
-          RECT 14.735 1.46 16.465 1.66 ;
-          RECT 14.735 2.78 20.305 2.98 ;
-          RECT 19.535 1.46 21.265 1.66 ;
-          RECT 15.215 3.62 19.825 3.82 ;
-          RECT 8.975 4.04 17.905 4.24 ;
-          RECT 10.895 4.46 18.865 4.66 ;
+          RECT 22.895 0.92 25.105 1.12 ;
+          RECT 17.135 3.62 21.745 3.82 ;
+          RECT 8.975 4.04 19.825 4.24 ;
+          RECT 10.895 4.46 20.785 4.66 ;
   END
 END ixw_dff_dice
 

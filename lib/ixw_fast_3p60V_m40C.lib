@@ -251,39 +251,39 @@ library (ixw_fast_3p60V_m40C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 131.04 ;
-    cell_leakage_power : 26.3613 ;
+    area : 146.7648 ;
+    cell_leakage_power : 33.066 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 39.5438 ;
+      value : 44.0464 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 26.4154 ;
+      value : 35.3222 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 21.8792 ;
+      value : 26.3818 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 17.6075 ;
+      value : 26.5143 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 26.4145 ;
+      value : 30.917 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 13.0723 ;
+      value : 21.979 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 35.2218 ;
+      value : 39.7243 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 30.736 ;
+      value : 39.6427 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00617214 ;
-      rise_capacitance : 0.00617214 ;
-      fall_capacitance : 0.00609436 ;
+      capacitance : 0.00619433 ;
+      rise_capacitance : 0.00619433 ;
+      fall_capacitance : 0.00609431 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.271484, 0.242188, 0.232422", \
-            "0.349609, 0.320312, 0.310547", \
-            "0.681641, 0.642578, 0.623047" \
+            "0.300781, 0.271484, 0.261719", \
+            "0.378906, 0.349609, 0.339844", \
+            "0.710938, 0.681641, 0.662109" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.203125, 0.173828, 0.115234", \
-            "0.300781, 0.271484, 0.212891", \
-            "0.691406, 0.662109, 0.613281" \
+            "0.251953, 0.222656, 0.183594", \
+            "0.349609, 0.320312, 0.28125", \
+            "0.730469, 0.710938, 0.681641" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.191406, -0.181641, -0.191406", \
-            "-0.259766, -0.25, -0.269531", \
-            "-0.582031, -0.572266, -0.572266" \
+            "-0.132812, -0.142578, -0.181641", \
+            "-0.210938, -0.220703, -0.25", \
+            "-0.494141, -0.523438, -0.572266" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.0839844, -0.0351562, 0.0332031", \
-            "-0.181641, -0.142578, -0.0742188", \
-            "-0.5625, -0.542969, -0.513672" \
+            "-0.09375, -0.0644531, -0.0253906", \
+            "-0.191406, -0.171875, -0.142578", \
+            "-0.5625, -0.552734, -0.5625" \
           ) ;
         }
       }
@@ -353,16 +353,16 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00623272 ;
-      rise_capacitance : 0.00623272 ;
-      fall_capacitance : 0.00623214 ;
+      capacitance : 0.0127267 ;
+      rise_capacitance : 0.0126721 ;
+      fall_capacitance : 0.0127267 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.181738, 0.4375, 1.75") ;
+          values ("0.144043, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
@@ -371,10 +371,10 @@ library (ixw_fast_3p60V_m40C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.223505") ;
+          values ("0.257633") ;
         }
         fall_power (scalar) {
-          values ("0.302799") ;
+          values ("0.413935") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.334977, 0.377412, 0.445708, 0.553894, 0.769658", \
-            "0.34978, 0.39237, 0.460668, 0.568846, 0.784581", \
-            "0.387094, 0.429686, 0.497983, 0.606159, 0.821894", \
-            "0.443537, 0.486013, 0.554267, 0.662459, 0.878185", \
-            "0.523582, 0.566094, 0.634354, 0.742472, 0.95819" \
+            "0.231343, 0.265589, 0.330762, 0.438943, 0.655037", \
+            "0.246489, 0.28085, 0.345946, 0.454117, 0.670233", \
+            "0.276882, 0.311151, 0.376341, 0.484499, 0.700633", \
+            "0.319693, 0.353854, 0.419074, 0.527233, 0.743319", \
+            "0.376699, 0.410917, 0.475974, 0.584189, 0.800306" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0448219, 0.0851943, 0.168735, 0.316997, 0.621345", \
-            "0.0453365, 0.085443, 0.168768, 0.317068, 0.621364", \
-            "0.0453868, 0.0854719, 0.168761, 0.317069, 0.621365", \
-            "0.0452231, 0.0851958, 0.168811, 0.317056, 0.621346", \
-            "0.0453959, 0.0856874, 0.168811, 0.317014, 0.62134" \
+            "0.0302602, 0.0709318, 0.161163, 0.313673, 0.619275", \
+            "0.029864, 0.0714076, 0.161277, 0.313678, 0.619312", \
+            "0.0300204, 0.0710249, 0.161263, 0.3137, 0.619315", \
+            "0.0302227, 0.0708417, 0.161156, 0.313674, 0.619269", \
+            "0.0301274, 0.0713881, 0.161235, 0.313675, 0.619291" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.383038, 0.435408, 0.519868, 0.652056, 0.915393", \
-            "0.397834, 0.450313, 0.534802, 0.66698, 0.930314", \
-            "0.431406, 0.483837, 0.56835, 0.700523, 0.963857", \
-            "0.479879, 0.532243, 0.616726, 0.748911, 1.01225", \
-            "0.544961, 0.597311, 0.681828, 0.814023, 1.07736" \
+            "0.237952, 0.279432, 0.359148, 0.491478, 0.755867", \
+            "0.252823, 0.294409, 0.374102, 0.506408, 0.770795", \
+            "0.280388, 0.321896, 0.401623, 0.533963, 0.798371", \
+            "0.317824, 0.359358, 0.438999, 0.571327, 0.835718", \
+            "0.363314, 0.404903, 0.484613, 0.616921, 0.881313" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.052117, 0.0997172, 0.192536, 0.357526, 0.699557", \
-            "0.052863, 0.100075, 0.192651, 0.357579, 0.699561", \
-            "0.0522977, 0.100073, 0.192639, 0.357531, 0.699555", \
-            "0.0525168, 0.0998054, 0.192689, 0.357567, 0.699575", \
-            "0.0527503, 0.0997954, 0.192679, 0.357599, 0.699594" \
+            "0.0310968, 0.0783923, 0.180242, 0.352421, 0.69729", \
+            "0.0315364, 0.0785368, 0.18034, 0.352439, 0.697291", \
+            "0.0308989, 0.0784186, 0.180283, 0.352431, 0.697308", \
+            "0.0314087, 0.0786325, 0.180353, 0.352449, 0.697297", \
+            "0.0315188, 0.07852, 0.180334, 0.352431, 0.697276" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.742637, 0.733118, 0.728255, 0.725944, 0.724914", \
-            "0.753196, 0.743422, 0.73876, 0.736189, 0.735037", \
-            "0.812106, 0.802202, 0.79722, 0.79502, 0.793613", \
-            "0.965502, 0.955483, 0.950702, 0.948359, 0.946933", \
-            "1.35408, 1.34472, 1.33966, 1.33725, 1.33585" \
+            "0.804038, 0.802922, 0.803606, 0.804049, 0.804528", \
+            "0.831974, 0.82989, 0.83061, 0.830758, 0.831895", \
+            "0.940594, 0.939053, 0.939719, 0.940464, 0.940871", \
+            "1.21312, 1.2113, 1.21197, 1.21227, 1.21298", \
+            "1.91619, 1.91438, 1.91452, 1.91536, 1.91581" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.749156, 0.738076, 0.731257, 0.727999, 0.725342", \
-            "0.759348, 0.748148, 0.741384, 0.737824, 0.735444", \
-            "0.810032, 0.798509, 0.791932, 0.788404, 0.786071", \
-            "0.943258, 0.931964, 0.925405, 0.921874, 0.919451", \
-            "1.29183, 1.2803, 1.27374, 1.27018, 1.26776" \
+            "0.804668, 0.804661, 0.804694, 0.805572, 0.805504", \
+            "0.830534, 0.830444, 0.830531, 0.831017, 0.831341", \
+            "0.933102, 0.932191, 0.932483, 0.932994, 0.933538", \
+            "1.18864, 1.18818, 1.18871, 1.18916, 1.1895", \
+            "1.85358, 1.85328, 1.85346, 1.85416, 1.8546" \
           ) ;
         }
       }
@@ -462,24 +462,25 @@ library (ixw_fast_3p60V_m40C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 172.9728 ;
-    /* No leakage is given for !D & !CLK & Q, !D & CLK & !Q, D & !CLK & Q, D & CLK & !Q: the cell needs its clock, and their DC operating points lose the stored bit. */
-    cell_leakage_power : 32.1295 ;
+    area : 188.6976 ;
+    /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
+    /* No leakage is given for !D & !CLK & !Q, !D & !CLK & Q, !D & CLK & Q, D & CLK & Q: ngspice found no DC operating point for them. */
+    cell_leakage_power : 30.2488 ;
     leakage_power () {
-      when : "!D & !CLK & !Q" ;
-      value : 43.1156 ;
-    }
-    leakage_power () {
-      when : "!D & CLK & Q" ;
-      value : 21.1536 ;
+      when : "!D & CLK & !Q" ;
+      value : 26.3935 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 29.941 ;
+      value : 32.8765 ;
     }
     leakage_power () {
-      when : "D & CLK & Q" ;
-      value : 34.3078 ;
+      when : "D & !CLK & Q" ;
+      value : 21.9891 ;
+    }
+    leakage_power () {
+      when : "D & CLK & !Q" ;
+      value : 39.7363 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -497,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616883 ;
-      rise_capacitance : 0.00616883 ;
-      fall_capacitance : 0.00608389 ;
+      capacitance : 0.00616161 ;
+      rise_capacitance : 0.00616161 ;
+      fall_capacitance : 0.00608378 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -507,18 +508,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.349609, 0.320312, 0.320312", \
-            "0.427734, 0.388672, 0.388672", \
-            "0.759766, 0.720703, 0.710938" \
+            "0.408203, 0.369141, 0.359375", \
+            "0.486328, 0.447266, 0.4375", \
+            "0.818359, 0.779297, 0.769531" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.330078, 0.310547, 0.291016", \
-            "0.427734, 0.408203, 0.388672", \
-            "0.828125, 0.808594, 0.789062" \
+            "0.369141, 0.359375, 0.359375", \
+            "0.466797, 0.457031, 0.457031", \
+            "0.867188, 0.857422, 0.857422" \
           ) ;
         }
       }
@@ -529,18 +530,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.25, -0.230469, -0.269531", \
-            "-0.318359, -0.308594, -0.337891", \
-            "-0.650391, -0.630859, -0.650391" \
+            "-0.181641, -0.191406, -0.220703", \
+            "-0.259766, -0.269531, -0.298828", \
+            "-0.582031, -0.591797, -0.621094" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.142578, -0.103516, -0.0644531", \
-            "-0.230469, -0.210938, -0.181641", \
-            "-0.630859, -0.611328, -0.601562" \
+            "-0.103516, -0.0839844, -0.0449219", \
+            "-0.201172, -0.181641, -0.162109", \
+            "-0.582031, -0.582031, -0.591797" \
           ) ;
         }
       }
@@ -549,28 +550,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00623614 ;
-      rise_capacitance : 0.00623614 ;
-      fall_capacitance : 0.00623414 ;
+      capacitance : 0.0129762 ;
+      rise_capacitance : 0.0129762 ;
+      fall_capacitance : 0.0129345 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.511572, 0.53418, 1.75") ;
+          values ("0.72832, 0.791992, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.40791, 0.453613, 1.75") ;
+          values ("0.72832, 0.759766, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.290296") ;
+          values ("0.323115") ;
         }
         fall_power (scalar) {
-          values ("0.378227") ;
+          values ("0.492469") ;
         }
       }
     }
@@ -588,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.485353, 0.537162, 0.612651, 0.722904, 0.938162", \
-            "0.499639, 0.551573, 0.627065, 0.737322, 0.952565", \
-            "0.53836, 0.590252, 0.665743, 0.775987, 0.99124", \
-            "0.602643, 0.654583, 0.730081, 0.840331, 1.05556", \
-            "0.700774, 0.752692, 0.828183, 0.938404, 1.15362" \
+            "0.25027, 0.285303, 0.350852, 0.459244, 0.675387", \
+            "0.265459, 0.300608, 0.366123, 0.474478, 0.690628", \
+            "0.298861, 0.333937, 0.399439, 0.507876, 0.724015", \
+            "0.347487, 0.382568, 0.448081, 0.556428, 0.772588", \
+            "0.415412, 0.450466, 0.515931, 0.624359, 0.840506" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0602885, 0.103565, 0.183146, 0.324118, 0.623038", \
-            "0.0602669, 0.10381, 0.183263, 0.324147, 0.623041", \
-            "0.060498, 0.103701, 0.183274, 0.324178, 0.623052", \
-            "0.0602618, 0.103905, 0.183334, 0.324113, 0.623028", \
-            "0.0604556, 0.104016, 0.183442, 0.324138, 0.623036" \
+            "0.0320123, 0.0724995, 0.162164, 0.31434, 0.619642", \
+            "0.0323135, 0.0728236, 0.162282, 0.314361, 0.619671", \
+            "0.0323917, 0.0727183, 0.162227, 0.31437, 0.61965", \
+            "0.0325978, 0.0726524, 0.162269, 0.314373, 0.619676", \
+            "0.0325268, 0.0727975, 0.162292, 0.314411, 0.61967" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.654929, 0.723536, 0.82424, 0.964909, 1.22767", \
-            "0.669329, 0.738074, 0.838788, 0.97946, 1.24222", \
-            "0.705429, 0.774122, 0.874854, 1.01554, 1.2783", \
-            "0.762143, 0.830933, 0.931626, 1.07229, 1.33504", \
-            "0.85423, 0.923025, 1.02384, 1.16455, 1.42722" \
+            "0.263426, 0.305454, 0.385325, 0.51782, 0.782311", \
+            "0.278578, 0.320592, 0.400414, 0.532916, 0.797389", \
+            "0.308233, 0.350328, 0.430175, 0.56265, 0.827131", \
+            "0.34978, 0.391878, 0.471726, 0.604204, 0.868679", \
+            "0.403347, 0.445505, 0.525358, 0.657858, 0.92235" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0890766, 0.145235, 0.236642, 0.387001, 0.710335", \
-            "0.0891108, 0.145391, 0.236769, 0.387063, 0.710355", \
-            "0.0889024, 0.145379, 0.236832, 0.387089, 0.710342", \
-            "0.0893109, 0.145428, 0.236752, 0.387067, 0.710373", \
-            "0.0900099, 0.146223, 0.237419, 0.387465, 0.710528" \
+            "0.0327151, 0.0794351, 0.181029, 0.353011, 0.697686", \
+            "0.0328714, 0.0796428, 0.181084, 0.353055, 0.697707", \
+            "0.0327638, 0.0796782, 0.180984, 0.352996, 0.69768", \
+            "0.0327313, 0.0796776, 0.180992, 0.353013, 0.697694", \
+            "0.0330569, 0.079718, 0.181099, 0.353073, 0.697715" \
           ) ;
         }
       }
@@ -635,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.07857, 1.06035, 1.0489, 1.04183, 1.03702", \
-            "1.08649, 1.06808, 1.05684, 1.04955, 1.04465", \
-            "1.1404, 1.12233, 1.11075, 1.10376, 1.09861", \
-            "1.29948, 1.28128, 1.26979, 1.26268, 1.25748", \
-            "1.70949, 1.69126, 1.67961, 1.67237, 1.66712" \
+            "1.04837, 1.04721, 1.04739, 1.04799, 1.04969", \
+            "1.07185, 1.07023, 1.07059, 1.07115, 1.07269", \
+            "1.18164, 1.18038, 1.18023, 1.18098, 1.18228", \
+            "1.46148, 1.45968, 1.45938, 1.46006, 1.46102", \
+            "2.18838, 2.18663, 2.1864, 2.18684, 2.18804" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.15556, 1.1289, 1.10561, 1.08928, 1.07523", \
-            "1.16404, 1.13736, 1.1141, 1.09749, 1.08369", \
-            "1.21171, 1.18472, 1.16165, 1.14503, 1.13127", \
-            "1.34586, 1.31888, 1.29576, 1.27907, 1.26517", \
-            "1.71233, 1.6852, 1.66166, 1.64461, 1.63034" \
+            "1.08915, 1.08862, 1.08851, 1.08957, 1.08953", \
+            "1.11289, 1.11221, 1.11211, 1.11249, 1.11306", \
+            "1.21243, 1.21095, 1.21146, 1.21191, 1.21253", \
+            "1.46895, 1.46769, 1.46822, 1.46859, 1.46899", \
+            "2.15298, 2.15177, 2.15202, 2.15292, 2.1533" \
           ) ;
         }
       }

@@ -251,39 +251,39 @@ library (ixw_slow_3p00V_125C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 131.04 ;
-    cell_leakage_power : 962.302 ;
+    area : 146.7648 ;
+    cell_leakage_power : 1195.25 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 954.226 ;
+      value : 1133.64 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 1001.59 ;
+      value : 1288.08 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 953.088 ;
+      value : 1132.5 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 786.606 ;
+      value : 1073.09 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 1155.98 ;
+      value : 1335.39 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 737.416 ;
+      value : 1023.9 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1370.96 ;
+      value : 1550.38 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 738.553 ;
+      value : 1025.04 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0056803 ;
-      rise_capacitance : 0.0056803 ;
-      fall_capacitance : 0.00561547 ;
+      capacitance : 0.0056348 ;
+      rise_capacitance : 0.0056243 ;
+      fall_capacitance : 0.0056348 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.505859, 0.447266, 0.378906", \
-            "0.574219, 0.515625, 0.447266", \
-            "0.90625, 0.847656, 0.769531" \
+            "0.544922, 0.496094, 0.4375", \
+            "0.623047, 0.574219, 0.505859", \
+            "0.955078, 0.896484, 0.837891" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.642578, 0.59375, 0.505859", \
-            "0.720703, 0.671875, 0.583984", \
-            "1.11133, 1.05273, 0.974609" \
+            "0.730469, 0.671875, 0.603516", \
+            "0.808594, 0.759766, 0.681641", \
+            "1.19922, 1.15039, 1.07227" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.347656, -0.318359, -0.298828", \
-            "-0.416016, -0.386719, -0.367188", \
-            "-0.748047, -0.708984, -0.689453" \
+            "-0.210938, -0.210938, -0.25", \
+            "-0.289062, -0.289062, -0.318359", \
+            "-0.591797, -0.601562, -0.640625" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.337891, -0.308594, -0.318359", \
-            "-0.416016, -0.386719, -0.396484", \
-            "-0.806641, -0.777344, -0.787109" \
+            "-0.328125, -0.328125, -0.367188", \
+            "-0.416016, -0.416016, -0.445312", \
+            "-0.806641, -0.796875, -0.835938" \
           ) ;
         }
       }
@@ -353,16 +353,16 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0057135 ;
-      rise_capacitance : 0.0057135 ;
-      fall_capacitance : 0.00569603 ;
+      capacitance : 0.0117251 ;
+      rise_capacitance : 0.0117251 ;
+      fall_capacitance : 0.0116615 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.40791, 0.445557, 1.75") ;
+          values ("0.351367, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
@@ -371,10 +371,10 @@ library (ixw_slow_3p00V_125C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.150173") ;
+          values ("0.17031") ;
         }
         fall_power (scalar) {
-          values ("0.199978") ;
+          values ("0.269394") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.712927, 0.807985, 0.96228, 1.2075, 1.69555", \
-            "0.730535, 0.825612, 0.979905, 1.22512, 1.71316", \
-            "0.77938, 0.874449, 1.02873, 1.27396, 1.762", \
-            "0.883432, 0.978495, 1.13278, 1.37801, 1.86605", \
-            "1.05513, 1.15019, 1.30445, 1.54967, 2.03771" \
+            "0.525195, 0.603094, 0.750609, 0.995047, 1.4831", \
+            "0.543164, 0.62104, 0.768518, 1.01295, 1.501", \
+            "0.589916, 0.667831, 0.815306, 1.05976, 1.5478", \
+            "0.670647, 0.748545, 0.896024, 1.14047, 1.62852", \
+            "0.802069, 0.879935, 1.02746, 1.27189, 1.75995" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0932614, 0.18876, 0.38501, 0.730028, 1.43356", \
-            "0.0935092, 0.188952, 0.385085, 0.730048, 1.43357", \
-            "0.0935438, 0.188999, 0.385087, 0.73004, 1.43357", \
-            "0.0935518, 0.189009, 0.385089, 0.730039, 1.43357", \
-            "0.0934564, 0.18891, 0.385049, 0.730032, 1.43357" \
+            "0.0673511, 0.163505, 0.372193, 0.724461, 1.43", \
+            "0.0674882, 0.163562, 0.37224, 0.724455, 1.43001", \
+            "0.0676996, 0.163724, 0.372207, 0.72446, 1.43", \
+            "0.0675285, 0.16367, 0.372233, 0.724446, 1.43001", \
+            "0.0675273, 0.163649, 0.372225, 0.724479, 1.42999" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.811401, 0.919359, 1.08565, 1.33436, 1.81897", \
-            "0.828832, 0.936802, 1.1031, 1.3518, 1.83641", \
-            "0.875866, 0.983831, 1.15013, 1.39884, 1.88344", \
-            "0.964993, 1.07301, 1.23931, 1.48801, 1.97261", \
-            "1.10788, 1.21586, 1.38218, 1.63089, 2.1155" \
+            "0.466597, 0.545332, 0.692589, 0.93515, 1.41914", \
+            "0.484334, 0.563086, 0.710327, 0.952878, 1.43686", \
+            "0.529197, 0.607938, 0.755155, 0.997715, 1.48169", \
+            "0.601287, 0.680056, 0.827311, 1.06987, 1.55385", \
+            "0.715251, 0.794032, 0.94129, 1.18385, 1.66783" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.107269, 0.203896, 0.382779, 0.6929, 1.33807", \
-            "0.107473, 0.204075, 0.38279, 0.692917, 1.33808", \
-            "0.107519, 0.204032, 0.382811, 0.692934, 1.33807", \
-            "0.107487, 0.203988, 0.38283, 0.692929, 1.33806", \
-            "0.107503, 0.204091, 0.382829, 0.692945, 1.33808" \
+            "0.0606439, 0.152205, 0.34578, 0.672677, 1.32843", \
+            "0.0609021, 0.152412, 0.345788, 0.672707, 1.32843", \
+            "0.0615059, 0.15224, 0.345822, 0.672697, 1.32843", \
+            "0.0610053, 0.152433, 0.345793, 0.67271, 1.32843", \
+            "0.0613839, 0.152476, 0.345783, 0.672711, 1.32844" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.512904, 0.509277, 0.507951, 0.507429, 0.499347", \
-            "0.512781, 0.509082, 0.507903, 0.507276, 0.500643", \
-            "0.519321, 0.515829, 0.514443, 0.51408, 0.509868", \
-            "0.55518, 0.551622, 0.55032, 0.549933, 0.548496", \
-            "0.650901, 0.647322, 0.645966, 0.645579, 0.645408" \
+            "0.562962, 0.562614, 0.563058, 0.5634, 0.558135", \
+            "0.56343, 0.562755, 0.563502, 0.563583, 0.559374", \
+            "0.579936, 0.579657, 0.579984, 0.5805, 0.577875", \
+            "0.638643, 0.63831, 0.63882, 0.639258, 0.63861", \
+            "0.799872, 0.799551, 0.800001, 0.800415, 0.800709" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.489822, 0.485076, 0.482463, 0.481455, 0.480525", \
-            "0.48981, 0.484749, 0.48213, 0.480978, 0.480198", \
-            "0.495441, 0.490176, 0.487701, 0.486546, 0.485835", \
-            "0.521304, 0.516096, 0.513618, 0.512463, 0.511701", \
-            "0.597387, 0.592191, 0.589695, 0.588534, 0.587775" \
+            "0.520215, 0.521145, 0.521724, 0.522519, 0.52254", \
+            "0.520221, 0.521082, 0.521661, 0.52215, 0.522492", \
+            "0.534774, 0.535227, 0.536076, 0.536574, 0.537024", \
+            "0.58629, 0.586854, 0.587709, 0.588246, 0.58857", \
+            "0.733428, 0.733998, 0.734832, 0.735333, 0.735657" \
           ) ;
         }
       }
@@ -462,24 +462,40 @@ library (ixw_slow_3p00V_125C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 172.9728 ;
-    /* No leakage is given for !D & !CLK & !Q, !D & CLK & Q, D & !CLK & !Q, D & CLK & Q: the cell needs its clock, and their DC operating points lose the stored bit. */
-    cell_leakage_power : 1047.49 ;
+    area : 188.6976 ;
+    /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
+    cell_leakage_power : 1225.69 ;
+    leakage_power () {
+      when : "!D & !CLK & !Q" ;
+      value : 1162.27 ;
+    }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 1011.32 ;
+      value : 1289.04 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 990.925 ;
+      value : 1165.24 ;
+    }
+    leakage_power () {
+      when : "!D & CLK & Q" ;
+      value : 1100.6 ;
+    }
+    leakage_power () {
+      when : "D & !CLK & !Q" ;
+      value : 1395.42 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 778.879 ;
+      value : 1056.64 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1408.82 ;
+      value : 1583.11 ;
+    }
+    leakage_power () {
+      when : "D & CLK & Q" ;
+      value : 1053.19 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -497,9 +513,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00565613 ;
-      rise_capacitance : 0.00565613 ;
-      fall_capacitance : 0.00562427 ;
+      capacitance : 0.0056243 ;
+      rise_capacitance : 0.00561343 ;
+      fall_capacitance : 0.0056243 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -507,18 +523,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.740234, 0.671875, 0.574219", \
-            "0.808594, 0.75, 0.642578", \
-            "1.12109, 1.0625, 0.964844" \
+            "0.847656, 0.789062, 0.681641", \
+            "0.925781, 0.867188, 0.75", \
+            "1.23828, 1.17969, 1.07227" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.90625, 0.867188, 0.828125", \
-            "0.994141, 0.955078, 0.90625", \
-            "1.375, 1.33594, 1.28711" \
+            "0.984375, 0.945312, 0.90625", \
+            "1.0625, 1.02344, 0.994141", \
+            "1.44336, 1.41406, 1.375" \
           ) ;
         }
       }
@@ -529,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.474609, -0.435547, -0.435547", \
-            "-0.542969, -0.503906, -0.503906", \
-            "-0.865234, -0.826172, -0.826172" \
+            "-0.308594, -0.308594, -0.337891", \
+            "-0.386719, -0.376953, -0.40625", \
+            "-0.708984, -0.699219, -0.728516" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.591797, -0.5625, -0.5625", \
-            "-0.669922, -0.640625, -0.650391", \
-            "-1.06055, -1.02148, -1.03125" \
+            "-0.416016, -0.416016, -0.503906", \
+            "-0.494141, -0.494141, -0.582031", \
+            "-0.875, -0.875, -0.962891" \
           ) ;
         }
       }
@@ -549,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0057156 ;
-      rise_capacitance : 0.0057156 ;
-      fall_capacitance : 0.00570417 ;
+      capacitance : 0.0119858 ;
+      rise_capacitance : 0.0119858 ;
+      fall_capacitance : 0.0119338 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.33145, 1.3479, 1.75") ;
+          values ("1.54819, 1.60571, 1.76172") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.08643, 1.11426, 1.75") ;
+          values ("1.5105, 1.52515, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.197543") ;
+          values ("0.215922") ;
         }
         fall_power (scalar) {
-          values ("0.251418") ;
+          values ("0.324144") ;
         }
       }
     }
@@ -588,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.13162, 1.25907, 1.44319, 1.70071, 2.19078", \
-            "1.14919, 1.27666, 1.46074, 1.71823, 2.20825", \
-            "1.19722, 1.32466, 1.50869, 1.76611, 2.25604", \
-            "1.30249, 1.42987, 1.61381, 1.87113, 2.36095", \
-            "1.48595, 1.61322, 1.79706, 2.05426, 2.54393" \
+            "0.579077, 0.660278, 0.808907, 1.05386, 1.54215", \
+            "0.596685, 0.677894, 0.826514, 1.07147, 1.55975", \
+            "0.644192, 0.725394, 0.874016, 1.11895, 1.60722", \
+            "0.733135, 0.81432, 0.962911, 1.20782, 1.69606", \
+            "0.880356, 0.961528, 1.11009, 1.35499, 1.84322" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.142942, 0.251584, 0.438899, 0.759186, 1.44203", \
-            "0.14313, 0.251775, 0.438973, 0.759209, 1.44204", \
-            "0.143154, 0.251754, 0.439015, 0.759212, 1.44203", \
-            "0.143135, 0.251754, 0.438991, 0.759211, 1.44203", \
-            "0.142974, 0.25155, 0.438997, 0.759238, 1.44204" \
+            "0.0738186, 0.168461, 0.37482, 0.726011, 1.43086", \
+            "0.074547, 0.168621, 0.374811, 0.726014, 1.43087", \
+            "0.0745458, 0.16864, 0.374822, 0.726031, 1.43085", \
+            "0.0741288, 0.168581, 0.374855, 0.72603, 1.43086", \
+            "0.0737252, 0.168496, 0.374858, 0.726021, 1.43087" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.6307, 1.78698, 2.00532, 2.29112, 2.78916", \
-            "1.64793, 1.80424, 2.02259, 2.3084, 2.80645", \
-            "1.69488, 1.85122, 2.06957, 2.35539, 2.85345", \
-            "1.79208, 1.94836, 2.16675, 2.45259, 2.95068", \
-            "1.9605, 2.11683, 2.3352, 2.62105, 3.11916" \
+            "0.513457, 0.592866, 0.740238, 0.983433, 1.46812", \
+            "0.531029, 0.610425, 0.757777, 1.00096, 1.48564", \
+            "0.576829, 0.656223, 0.803557, 1.04675, 1.53141", \
+            "0.655066, 0.734485, 0.881815, 1.125, 1.60966", \
+            "0.779682, 0.859129, 1.00645, 1.24961, 1.73427" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.204319, 0.327683, 0.512325, 0.792842, 1.38594", \
-            "0.204386, 0.327823, 0.512379, 0.792847, 1.38597", \
-            "0.204425, 0.327767, 0.512398, 0.79287, 1.38596", \
-            "0.204491, 0.327809, 0.51233, 0.792867, 1.38597", \
-            "0.20444, 0.327755, 0.512412, 0.79289, 1.38597" \
+            "0.0631598, 0.153602, 0.346899, 0.674325, 1.32998", \
+            "0.0634719, 0.153692, 0.346927, 0.674351, 1.32998", \
+            "0.0637576, 0.153677, 0.346934, 0.674337, 1.32998", \
+            "0.0637433, 0.153733, 0.346929, 0.674332, 1.32999", \
+            "0.0637609, 0.153778, 0.346929, 0.674337, 1.33001" \
           ) ;
         }
       }
@@ -635,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.782937, 0.772185, 0.765837, 0.761856, 0.743205", \
-            "0.782844, 0.771924, 0.76569, 0.761715, 0.745992", \
-            "0.787311, 0.776565, 0.770067, 0.766473, 0.755826", \
-            "0.817425, 0.80658, 0.800094, 0.796476, 0.79155", \
-            "0.909849, 0.898962, 0.892368, 0.888666, 0.886218" \
+            "0.764928, 0.76428, 0.764823, 0.765513, 0.76038", \
+            "0.764706, 0.763752, 0.764565, 0.764973, 0.760944", \
+            "0.778365, 0.777798, 0.77817, 0.778977, 0.776628", \
+            "0.835851, 0.83514, 0.835626, 0.836283, 0.836043", \
+            "0.999606, 0.998889, 0.999252, 0.999816, 1.00047" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.815259, 0.798984, 0.784878, 0.775149, 0.766749", \
-            "0.815049, 0.798711, 0.784524, 0.774615, 0.76635", \
-            "0.819789, 0.803175, 0.789027, 0.779037, 0.770829", \
-            "0.844299, 0.827682, 0.813453, 0.803376, 0.795057", \
-            "0.922641, 0.905997, 0.891696, 0.881544, 0.873126" \
+            "0.751464, 0.752328, 0.753039, 0.754053, 0.754383", \
+            "0.750897, 0.751704, 0.752427, 0.753111, 0.753708", \
+            "0.763758, 0.764178, 0.765156, 0.765831, 0.766506", \
+            "0.814203, 0.814743, 0.815649, 0.81627, 0.816765", \
+            "0.963114, 0.963687, 0.964527, 0.9651, 0.96552" \
           ) ;
         }
       }

@@ -251,39 +251,39 @@ library (ixw_typ_3p30V_25C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 131.04 ;
-    cell_leakage_power : 7.90172 ;
+    area : 146.7648 ;
+    cell_leakage_power : 9.90472 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 8.3177 ;
+      value : 10.0182 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 8.84452 ;
+      value : 11.1503 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 6.78959 ;
+      value : 8.48984 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 7.64646 ;
+      value : 9.95195 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 8.85353 ;
+      value : 10.554 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 5.59117 ;
+      value : 7.89685 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 10.0516 ;
+      value : 11.7519 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 7.11917 ;
+      value : 9.42471 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00590342 ;
-      rise_capacitance : 0.00590342 ;
-      fall_capacitance : 0.00588897 ;
+      capacitance : 0.005899 ;
+      rise_capacitance : 0.005899 ;
+      fall_capacitance : 0.00588942 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.349609, 0.310547, 0.28125", \
-            "0.417969, 0.378906, 0.349609", \
-            "0.740234, 0.701172, 0.662109" \
+            "0.378906, 0.339844, 0.320312", \
+            "0.457031, 0.417969, 0.388672", \
+            "0.779297, 0.740234, 0.710938" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.349609, 0.310547, 0.251953", \
-            "0.4375, 0.398438, 0.339844", \
-            "0.837891, 0.798828, 0.75" \
+            "0.408203, 0.369141, 0.330078", \
+            "0.496094, 0.457031, 0.427734", \
+            "0.896484, 0.857422, 0.828125" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.240234, -0.230469, -0.230469", \
-            "-0.318359, -0.298828, -0.308594", \
-            "-0.630859, -0.611328, -0.611328" \
+            "-0.162109, -0.171875, -0.210938", \
+            "-0.240234, -0.25, -0.289062", \
+            "-0.533203, -0.552734, -0.601562" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.171875, -0.142578, -0.09375", \
-            "-0.259766, -0.230469, -0.201172", \
-            "-0.669922, -0.640625, -0.630859" \
+            "-0.171875, -0.162109, -0.171875", \
+            "-0.259766, -0.25, -0.259766", \
+            "-0.660156, -0.660156, -0.669922" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00595652 ;
-      rise_capacitance : 0.00595652 ;
-      fall_capacitance : 0.00595 ;
+      capacitance : 0.0121163 ;
+      rise_capacitance : 0.0121163 ;
+      fall_capacitance : 0.0121086 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.257129, 0.4375, 1.75") ;
+          values ("0.21001, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.436182, 0.469727, 1.75") ;
+          values ("0.445605, 0.469727, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.183143") ;
+          values ("0.208805") ;
         }
         fall_power (scalar) {
-          values ("0.246681") ;
+          values ("0.333373") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.467497, 0.528777, 0.628004, 0.785621, 1.09959", \
-            "0.483482, 0.544839, 0.644061, 0.801652, 1.11561", \
-            "0.52685, 0.588116, 0.687343, 0.844965, 1.15891", \
-            "0.600135, 0.661489, 0.760706, 0.918299, 1.23226", \
-            "0.710701, 0.772009, 0.871185, 1.02879, 1.34273" \
+            "0.32998, 0.379912, 0.474801, 0.632141, 0.946269", \
+            "0.346514, 0.396454, 0.491306, 0.648634, 0.962748", \
+            "0.383825, 0.433763, 0.528614, 0.685946, 1.00006", \
+            "0.438516, 0.488445, 0.583301, 0.74063, 1.05475", \
+            "0.519969, 0.5698, 0.664692, 0.822002, 1.13613" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0614018, 0.122034, 0.246001, 0.465088, 0.912702", \
-            "0.0615612, 0.122318, 0.246131, 0.465077, 0.912712", \
-            "0.0621622, 0.122058, 0.246068, 0.465122, 0.912698", \
-            "0.0615824, 0.122332, 0.246136, 0.465078, 0.912712", \
-            "0.0620562, 0.122369, 0.246102, 0.46508, 0.912709" \
+            "0.0433991, 0.104079, 0.236833, 0.46094, 0.909985", \
+            "0.0439084, 0.104229, 0.236797, 0.460985, 0.91001", \
+            "0.0439263, 0.104225, 0.236805, 0.460987, 0.910009", \
+            "0.0437691, 0.104184, 0.236782, 0.460982, 0.910011", \
+            "0.0435635, 0.10427, 0.236882, 0.460981, 0.910002" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.528572, 0.600178, 0.712873, 0.884965, 1.22411", \
-            "0.544356, 0.616102, 0.7288, 0.900883, 1.24002", \
-            "0.584174, 0.655923, 0.768637, 0.940717, 1.27986", \
-            "0.64581, 0.717498, 0.830198, 1.00228, 1.34142", \
-            "0.73582, 0.807586, 0.920298, 1.09238, 1.43152" \
+            "0.318021, 0.372417, 0.475286, 0.645397, 0.985039", \
+            "0.334312, 0.388742, 0.491613, 0.661714, 1.00134", \
+            "0.368625, 0.423043, 0.52588, 0.695991, 1.03562", \
+            "0.416778, 0.471239, 0.574096, 0.744181, 1.08382", \
+            "0.483578, 0.538002, 0.640843, 0.810946, 1.15058" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.070284, 0.134638, 0.256423, 0.470331, 0.914832", \
-            "0.0707441, 0.134898, 0.256514, 0.470322, 0.914863", \
-            "0.0708285, 0.134916, 0.256498, 0.47036, 0.914855", \
-            "0.0706474, 0.134723, 0.256509, 0.470352, 0.914861", \
-            "0.0707838, 0.13494, 0.256552, 0.470347, 0.914875" \
+            "0.0411043, 0.10316, 0.236059, 0.460495, 0.910425", \
+            "0.0415413, 0.103355, 0.236121, 0.460531, 0.910447", \
+            "0.0417053, 0.103255, 0.236058, 0.46054, 0.910431", \
+            "0.0418182, 0.103424, 0.236125, 0.460492, 0.910448", \
+            "0.0415795, 0.103306, 0.236038, 0.460537, 0.910426" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.615473, 0.60981, 0.607345, 0.606438, 0.606045", \
-            "0.618351, 0.61249, 0.610196, 0.609101, 0.608804", \
-            "0.642193, 0.636593, 0.634046, 0.633194, 0.632752", \
-            "0.718535, 0.712843, 0.710388, 0.709507, 0.709025", \
-            "0.914331, 0.908605, 0.906061, 0.905111, 0.904695" \
+            "0.671005, 0.670293, 0.670768, 0.671339, 0.671883", \
+            "0.679582, 0.678536, 0.679417, 0.679582, 0.680298", \
+            "0.726924, 0.726673, 0.727003, 0.727617, 0.728023", \
+            "0.856505, 0.855914, 0.856528, 0.857264, 0.857406", \
+            "1.20157, 1.20123, 1.20169, 1.20222, 1.20265" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.605494, 0.598198, 0.594201, 0.592479, 0.591043", \
-            "0.608018, 0.600692, 0.596689, 0.594789, 0.593525", \
-            "0.627815, 0.620251, 0.616414, 0.61451, 0.613315", \
-            "0.689185, 0.681701, 0.677856, 0.675952, 0.674682", \
-            "0.857178, 0.849684, 0.84583, 0.843912, 0.842635" \
+            "0.645133, 0.645685, 0.646077, 0.646995, 0.647001", \
+            "0.652179, 0.652938, 0.653426, 0.654017, 0.654327", \
+            "0.695732, 0.695851, 0.696716, 0.697227, 0.697798", \
+            "0.814836, 0.815202, 0.816097, 0.816674, 0.817047", \
+            "1.13702, 1.13724, 1.13804, 1.1386, 1.13897" \
           ) ;
         }
       }
@@ -462,39 +462,40 @@ library (ixw_typ_3p30V_25C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 172.9728 ;
-    cell_leakage_power : 9.3744 ;
+    area : 188.6976 ;
+    /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
+    cell_leakage_power : 10.0159 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 9.85797 ;
+      value : 10.2118 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 10.2909 ;
+      value : 11.1947 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.20608 ;
+      value : 8.51888 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 9.1645 ;
+      value : 10.1464 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.3413 ;
+      value : 10.7316 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 6.98561 ;
+      value : 7.9244 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.4899 ;
+      value : 11.7806 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 8.65895 ;
+      value : 9.61921 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -512,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00588948 ;
-      rise_capacitance : 0.00588948 ;
-      fall_capacitance : 0.00587876 ;
+      capacitance : 0.00589336 ;
+      rise_capacitance : 0.00589336 ;
+      fall_capacitance : 0.00587912 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -522,18 +523,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.476562, 0.427734, 0.398438", \
-            "0.544922, 0.496094, 0.466797", \
-            "0.867188, 0.818359, 0.789062" \
+            "0.544922, 0.505859, 0.457031", \
+            "0.623047, 0.574219, 0.525391", \
+            "0.945312, 0.896484, 0.847656" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.564453, 0.544922, 0.525391", \
-            "0.662109, 0.632812, 0.623047", \
-            "1.0625, 1.04297, 1.02344" \
+            "0.59375, 0.574219, 0.574219", \
+            "0.681641, 0.662109, 0.662109", \
+            "1.0918, 1.07227, 1.07227" \
           ) ;
         }
       }
@@ -544,18 +545,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.318359, -0.298828, -0.328125", \
-            "-0.396484, -0.376953, -0.396484", \
-            "-0.71875, -0.699219, -0.708984" \
+            "-0.230469, -0.240234, -0.279297", \
+            "-0.308594, -0.308594, -0.347656", \
+            "-0.621094, -0.630859, -0.669922" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.279297, -0.259766, -0.279297", \
-            "-0.376953, -0.347656, -0.367188", \
-            "-0.777344, -0.757812, -0.777344" \
+            "-0.201172, -0.201172, -0.230469", \
+            "-0.289062, -0.289062, -0.318359", \
+            "-0.699219, -0.689453, -0.738281" \
           ) ;
         }
       }
@@ -564,28 +565,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00595933 ;
-      rise_capacitance : 0.00595933 ;
-      fall_capacitance : 0.00595148 ;
+      capacitance : 0.012381 ;
+      rise_capacitance : 0.012381 ;
+      fall_capacitance : 0.0123712 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.803711, 0.816162, 1.75") ;
+          values ("1.04873, 1.11426, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.681201, 0.719482, 1.75") ;
+          values ("1.02988, 1.0498, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.238752") ;
+          values ("0.263476") ;
         }
         fall_power (scalar) {
-          values ("0.309428") ;
+          values ("0.400079") ;
         }
       }
     }
@@ -603,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.735508, 0.813186, 0.926377, 1.08862, 1.40243", \
-            "0.751077, 0.828785, 0.941986, 1.10422, 1.41803", \
-            "0.793879, 0.871619, 0.984839, 1.14708, 1.46088", \
-            "0.875236, 0.952979, 1.06618, 1.22841, 1.54222", \
-            "1.00503, 1.08269, 1.19584, 1.35805, 1.67186" \
+            "0.359094, 0.410563, 0.506081, 0.663729, 0.977973", \
+            "0.375299, 0.426777, 0.522324, 0.679954, 0.994179", \
+            "0.415099, 0.466559, 0.562051, 0.719698, 1.03392", \
+            "0.476827, 0.528277, 0.62379, 0.781405, 1.09563", \
+            "0.571112, 0.622515, 0.717936, 0.875601, 1.18982" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0876151, 0.154404, 0.272552, 0.478398, 0.916182", \
-            "0.0877245, 0.154514, 0.272674, 0.478469, 0.916188", \
-            "0.0883267, 0.154601, 0.272552, 0.47847, 0.916195", \
-            "0.0881943, 0.15461, 0.272625, 0.478425, 0.916202", \
-            "0.0875507, 0.154417, 0.272651, 0.47846, 0.916191" \
+            "0.0464393, 0.106615, 0.238343, 0.461946, 0.910546", \
+            "0.0467712, 0.106807, 0.238427, 0.461966, 0.910552", \
+            "0.0467536, 0.106746, 0.23842, 0.461978, 0.910536", \
+            "0.0465601, 0.106728, 0.238391, 0.46193, 0.910563", \
+            "0.0468938, 0.106697, 0.238399, 0.46199, 0.910557" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.996584, 1.09644, 1.23906, 1.43092, 1.77462", \
-            "1.0122, 1.11206, 1.25468, 1.44656, 1.79026", \
-            "1.05342, 1.15327, 1.29587, 1.48776, 1.83146", \
-            "1.12425, 1.22413, 1.36678, 1.55866, 1.90236", \
-            "1.2386, 1.33859, 1.48132, 1.67322, 2.01691" \
+            "0.350798, 0.405727, 0.508746, 0.679242, 1.01917", \
+            "0.366951, 0.421895, 0.524883, 0.695368, 1.03528", \
+            "0.403408, 0.458345, 0.561332, 0.731809, 1.07172", \
+            "0.45639, 0.511305, 0.61432, 0.784788, 1.1247", \
+            "0.532046, 0.587017, 0.690001, 0.860468, 1.20038" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.130277, 0.210052, 0.333438, 0.526981, 0.939412", \
-            "0.13046, 0.210042, 0.333538, 0.527046, 0.939448", \
-            "0.130518, 0.210212, 0.333518, 0.527049, 0.939429", \
-            "0.130552, 0.210144, 0.333571, 0.526999, 0.93946", \
-            "0.130827, 0.210369, 0.333889, 0.527229, 0.939551" \
+            "0.0427654, 0.10436, 0.236918, 0.461459, 0.911186", \
+            "0.0431625, 0.104377, 0.236911, 0.461522, 0.911182", \
+            "0.0432181, 0.104454, 0.236893, 0.461517, 0.911174", \
+            "0.0432477, 0.104512, 0.236933, 0.46151, 0.911189", \
+            "0.0432426, 0.104503, 0.236908, 0.461528, 0.911212" \
           ) ;
         }
       }
@@ -650,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.958416, 0.94477, 0.936391, 0.931481, 0.928059", \
-            "0.960244, 0.946414, 0.938216, 0.933121, 0.929821", \
-            "0.979136, 0.965564, 0.957106, 0.952264, 0.948846", \
-            "1.05685, 1.0432, 1.03483, 1.02991, 1.02649", \
-            "1.2633, 1.24967, 1.24121, 1.23623, 1.23285" \
+            "0.889617, 0.888607, 0.889126, 0.889918, 0.891026", \
+            "0.896386, 0.894795, 0.895666, 0.896089, 0.897306", \
+            "0.940394, 0.939517, 0.939827, 0.940728, 0.941533", \
+            "1.07203, 1.0708, 1.07136, 1.07206, 1.07283", \
+            "1.42662, 1.42547, 1.4258, 1.42644, 1.42718" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.982189, 0.960769, 0.942216, 0.929353, 0.918416", \
-            "0.984037, 0.9626, 0.944024, 0.930966, 0.920189", \
-            "1.0014, 0.979704, 0.961274, 0.948186, 0.937438", \
-            "1.06253, 1.04088, 1.02241, 1.00928, 0.998392", \
-            "1.23717, 1.21543, 1.19687, 1.18363, 1.17261" \
+            "0.908833, 0.909226, 0.909846, 0.910932, 0.911183", \
+            "0.914278, 0.9148, 0.91541, 0.916146, 0.916723", \
+            "0.95506, 0.954928, 0.955726, 0.956416, 0.957119", \
+            "1.07401, 1.07412, 1.07501, 1.07569, 1.07621", \
+            "1.40436, 1.40457, 1.40536, 1.40599, 1.40646" \
           ) ;
         }
       }

@@ -8,23 +8,37 @@
 * Wp 0.50 um). A 1 written into B and Q must pull against an NMOS of the
 * DICE through the weaker hv PMOS of the TG: with DICE NMOS of 0.60 um the
 * master failed to take a 1 at slow_3p00V_125C, and with 0.30 um it takes
-* it within a 0.3 ns low phase of the clock. The slave is written from two master nodes through two
-* buffers, so that no single master node feeds both slave write points.
-* The output inverter is the unit size, whose rise and fall transitions
-* are equal at typ_3p30V_25C as in ixw_clkdrv_x4 (Liberty, 0.25 ns clock
-* edge into 0.05 pF: 246.1 and 256.5 ps). Clock-to-Q still differs by edge
-* (687 and 769 ps), because the slave takes a 1 through the weaker PMOS of
-* its write gates. Clock inverters are inside the cell, so that CLK is one
-* small gate. The minimum clock pulse at slow_3p00V_125C is 0.41 ns high
-* and 0.79 ns low with a 50 ps clock edge (Liberty min_pulse_width).
+* it within a 0.3 ns low phase of the clock. The slave is written from two
+* master nodes through two buffers, so that no single master node feeds
+* both slave write points.
+*
+* Q is buffered by two unit inverters from the slave's node Q, which the
+* write gates drive, so Q follows the write and not A and C, and the load
+* never sits on a storage node. ixw_dff_fb has the same output stage. With
+* Q taken from A, its slower clock-to-Q was 1.81 times this cell's (run
+* C5), because A there sees B and Q only through single pass devices. The
+* first inverter is the unit size too: a minimum one left Q's edges 10 %
+* apart, and a half-size one made Q 10 ps slower (schematic probes, run P4).
+*
+* The clock inverters are two unit fingers each. With one finger, the
+* gates and wiring that the feedback devices add to clkn and clkp made
+* ixw_dff_fb's slower edge 1.11 times this cell's at typ_3p30V_25C and
+* 1.13 at slow_3p00V_125C; with two it is 1.08 and 1.09, and this cell's
+* own clock-to-Q is 13 % shorter, for twice the capacitance on CLK
+* (extracted probes, run P4). A third finger on clkp moved the ratio by
+* under 0.5 % and slowed Q rising.
 * ---------------------------------------------------------------------------
 .subckt ixw_dff_dice D CLK Q VDD VSS
 
-* clock inverters
-XMclk1n clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMclk1p clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
-XMclk2n clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMclk2p clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* clock inverters, two unit fingers each
+XMclk1an clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk1ap clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk1bn clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk1bp clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk2an clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk2ap clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk2bn clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk2bp clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 
 * data inverter
 XMdatn  dn   D    VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
@@ -68,7 +82,9 @@ XMscp   sC   sQ   VDD VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 XMsqn   sQ   sA   VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 XMsqp   sQ   sC   VDD VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 
-* output buffer
-XMoutn  Q    sA   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMoutp  Q    sA   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* output buffer from the slave's write node Q
+XMo1n   qn   sQ   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMo1p   qn   sQ   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMo2n   Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMo2p   Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 .ends ixw_dff_dice

@@ -7,16 +7,36 @@
 * passes B to BR (gate of C's NMOS), P34 passes Q to QL (gate of C's PMOS)
 * and N41 passes Q to QR (gate of A's NMOS). They conduct while their latch
 * is transparent and are off while it holds, when BL, BR, QL and QR float.
-* They are the smallest devices that take a contact (Wn 0.30 um, Wp 0.50
-* um), since they only charge the gates of the DICE devices.
+* They take their data from B and Q as in the thesis. Fed from ahead of
+* the write gates they would hold the whole supply whenever D differs from
+* the stored bit, and the held bit then follows D (DR-15).
+*
+* The feedback devices are the smallest that take a contact (Wn 0.30 um,
+* Wp 0.50 um). A node behind one pass device approaches its level after a
+* write only slowly, near the device's threshold, and that approach sets
+* the minimum clock pulse of this cell. Twice and three times as wide they
+* shortened the typical clock-high pulse judged on the nodes by 7 and 10 %
+* (extracted probes, run P4), since their own channel charge and the
+* clock feedthrough onto the floating nodes grow with them, while they
+* load B, Q and the clock nets more.
+*
+* Q is buffered from the slave's node Q, so node A of each latch carries
+* only its own drains and the gates of B's PMOS and Q's NMOS. A lighter A
+* is easier to move, and A is half of the thesis's sensitive pair [BL, A],
+* so the critical-charge study strikes that pair in both stored states
+* (doc/design_review.rst, case 3.1).
 * ---------------------------------------------------------------------------
 .subckt ixw_dff_fb D CLK Q VDD VSS
 
-* clock inverters
-XMclk1n clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMclk1p clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
-XMclk2n clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMclk2p clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* clock inverters, two unit fingers each
+XMclk1an clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk1ap clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk1bn clkn CLK  VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk1bp clkn CLK  VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk2an clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk2ap clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMclk2bn clkp clkn VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMclk2bp clkp clkn VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 
 * data inverter
 XMdatn  dn   D    VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
@@ -72,7 +92,9 @@ XMs23   sBR  clkp sB  VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 XMs34   sQL  clkn sQ  VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 XMs41   sQR  clkp sQ  VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 
-* output buffer
-XMoutn  Q    sA   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMoutp  Q    sA   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* output buffer from the slave's write node Q
+XMo1n   qn   sQ   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMo1p   qn   sQ   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMo2n   Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMo2p   Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 .ends ixw_dff_fb

@@ -316,10 +316,15 @@ Stack flipFlop(bool feedback)
     latch(master, "m", "clkn", "clkp");
     stack.pairs.push_back(inverter("transfer_b", "mB", "wB", true));
     stack.pairs.push_back(inverter("transfer_q", "mQ", "wQ", false));
-    stack.pairs.push_back(inverter("clock_1", "CLK", "clkn", true));
-    stack.pairs.push_back(inverter("clock_2", "clkn", "clkp", false));
+    // Clock inverters of two fingers each, on shared output columns
+    stack.pairs.push_back(inverter("clock_1a", "CLK", "clkn", false));
+    stack.pairs.push_back(inverter("clock_1b", "CLK", "clkn", true));
+    stack.pairs.push_back(inverter("clock_2a", "clkn", "clkp", false));
+    stack.pairs.push_back(inverter("clock_2b", "clkn", "clkp", true));
     latch(slave, "s", "clkp", "clkn");
-    stack.pairs.push_back(inverter("output", "sA", "Q", false));
+    // Output buffer from the slave's write node Q
+    stack.pairs.push_back(inverter("output_1", "sQ", "qn", true));
+    stack.pairs.push_back(inverter("output_2", "qn", "Q", false));
     return stack;
 }
 

@@ -7,6 +7,7 @@
 #include <filesystem>
 #include <iostream>
 
+#include "lef/lef.hpp"
 #include "sequential.hpp"
 #include "spice.hpp"
 
@@ -87,7 +88,8 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
         if (cell.physical || cell.hasFlop) continue;
         int index = 0;
         for (const auto& state : inputStates(cell)) {
-            runs.push_back({base + "/leakage" + std::to_string(index++), leakageDeck(cell, corner, state, netlist, setup.pdkRoot), {"leakage_w"}, {}});
+            runs.push_back({base + "/leakage" + std::to_string(index++), leakageDeck(cell, corner, state, netlist, setup.pdkRoot), {"leakage_w"}, {}, false,
+                            true});
             slots.push_back({c, 0, 0, 0, true, condition(state)});
         }
     }
@@ -121,11 +123,13 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
         if (!cell.cell->hasFlop) continue;
         const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.cell->name + ".spice").string();
         cell.flop = true;
-        cell.flopFigures = characteriseFlop(*cell.cell, corner, table.slews, netlist, setup.runs + "/" + corner.name + "/" + cell.cell->name,
-                                            setup.pdkRoot, setup.workers, cell.capRise, cell.capFall, cell.leakage, cell.lost);
-        for (const auto& when : cell.lost)
-            std::cerr << "ixw-char: " << cell.cell->name << " at " << corner.name << ": no leakage for " << when
-                      << ", whose DC operating point loses the stored bit\n";
+        const std::string folder = setup.runs + "/" + corner.name + "/" + cell.cell->name;
+        std::string report;
+        cell.flopFigures = characteriseFlop(*cell.cell, corner, table.slews, netlist, folder, setup.pdkRoot, setup.workers, cell.capRise, cell.capFall,
+                                            cell.leakage, cell.unsolved, report);
+        for (const auto& when : cell.unsolved)
+            std::cerr << "ixw-char: " << cell.cell->name << " at " << corner.name << ": no leakage for " << when << ", which has no DC operating point\n";
+        ixw::writeText(report, folder + "/pulses.txt");
     }
     for (CellFigures& cell : cells)
         for (const auto& pin : cell.cell->inputs)

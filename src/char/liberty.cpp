@@ -157,10 +157,12 @@ std::string libertyText(const std::string& name, const Corner& corner, const std
         const CellEntry& cell = *figures.cell;
         out << "\n  cell (" << cell.name << ") {\n    area : " << fixed(figures.area, 8) << " ;\n";
         if (cell.physical) out << "    dont_touch : true ;\n    dont_use : true ;\n";
-        if (!figures.lost.empty()) {
+        if (cell.dynamic)
+            out << "    /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */\n";
+        if (!figures.unsolved.empty()) {
             out << "    /* No leakage is given for";
-            for (std::size_t k = 0; k < figures.lost.size(); ++k) out << (k ? "," : "") << " " << figures.lost[k];
-            out << ": the cell needs its clock, and their DC operating points lose the stored bit. */\n";
+            for (std::size_t k = 0; k < figures.unsolved.size(); ++k) out << (k ? "," : "") << " " << figures.unsolved[k];
+            out << ": ngspice found no DC operating point for them. */\n";
         }
         if (!figures.leakage.empty()) {
             out << "    cell_leakage_power : " << fixed(meanLeakage(figures.leakage)) << " ;\n";

@@ -34,7 +34,7 @@ struct CellFigures {
     std::map<std::string, double> capRise, capFall; // pF
     std::vector<ArcFigures> arcs;
     std::vector<std::pair<std::string, double>> leakage;  // when, pW
-    std::vector<std::string> lost;                        // states whose DC point lost the bit
+    std::vector<std::string> unsolved;                    // hold states with no DC point
     bool flop = false;
     FlopFigures flopFigures;
 };

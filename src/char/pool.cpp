@@ -99,16 +99,25 @@ void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, c
             running[start(run, simulator)] = index;
             continue;
         }
-        if (failed) {
-            failures.push_back(run.folder + ": " + simulator + " exited with status " +
-                               std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status)));
-            continue;
-        }
-        try {
-            run.results = readResults(text, run.wanted, run.folder);
-        } catch (const InputError& error) {
-            failures.push_back(error.what());
-        }
+        std::string failure;
+        if (failed)
+            failure = run.folder + ": " + simulator + " exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status));
+        // ngspice falls back to a 10 us transient when it finds no operating
+        // point. That is a fair start for a transient, but no DC solution.
+        else if (run.dcPoint && text.find("Transient op started") != std::string::npos)
+            failure = run.folder + ": no operating point without ngspice's transient fallback";
+        else
+            try {
+                run.results = readResults(text, run.wanted, run.folder);
+            } catch (const InputError& error) {
+                failure = error.what();
+            }
+        if (failure.empty()) continue;
+        run.results.clear();
+        if (run.mayFail)
+            run.failure = failure;
+        else
+            failures.push_back(failure);
     }
     if (!failures.empty()) {
         std::string list;

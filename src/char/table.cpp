@@ -123,6 +123,10 @@ Table parseTable(std::istream& in, const std::string& source)
             static const std::set<std::string> levels = {"D", "!D", "CLK", "!CLK", "q", "!q", "m", "!m"};
             if (rest.size() != 2 || !levels.count(rest[1])) throw InputError(where + ": expected 'keep NODE LEVEL', LEVEL one of D CLK q m or their complements");
             current->keeps.push_back({rest[0], rest[1]});
+        } else if (key == "written" || key == "passed") {
+            if (rest.size() < 2 || (rest[0] != "low" && rest[0] != "high"))
+                throw InputError(where + ": expected '" + key + " low|high NODE ...'");
+            for (std::size_t i = 1; i < rest.size(); ++i) current->latchNodes.push_back({rest[i], rest[0] == "high", key == "passed"});
         } else if (key == "physical") {
             if (!rest.empty()) throw InputError(where + ": 'physical' takes no value");
             current->physical = true;
@@ -158,6 +162,17 @@ Table parseTable(std::istream& in, const std::string& source)
             if (one.outputs.size() != 1 || one.outputs[0].second != f.state) throw InputError(where + ": a flop needs one output whose function is its state");
             if (one.constraints.empty() || one.loads.empty()) throw InputError(where + ": a flop needs loads_pf and constraint_slews_ns");
             if (!one.arcs.empty()) throw InputError(where + ": a flop's arcs follow from its flop line");
+            for (int phase : {0, 1}) {
+                const bool any = std::any_of(one.latchNodes.begin(), one.latchNodes.end(),
+                                             [&](const LatchNode& node) { return node.phase == phase && !node.passed; });
+                if (!any) throw InputError(where + ": a flop needs the written nodes of the latch open while its clock is " + (phase ? "high" : "low"));
+            }
+            for (const LatchNode& latchNode : one.latchNodes) {
+                const bool kept = std::any_of(one.keeps.begin(), one.keeps.end(), [&](const Keep& keep) { return keep.node == latchNode.node; });
+                if (!latchNode.passed && !kept) throw InputError(where + ": written node " + latchNode.node + " has no keep line to give its level");
+            }
+        } else if (!one.latchNodes.empty()) {
+            throw InputError(where + ": only a flop has written and passed nodes");
         }
         if (one.dynamic && !one.hasFlop) {
             throw InputError(where + ": only a flop can be dynamic");

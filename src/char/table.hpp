@@ -42,6 +42,16 @@ struct Keep {
     std::string level;
 };
 
+// A storage node of one latch of a flop: the latch written while the clock
+// is low (the master) or high (the slave). A passed node is driven through
+// a single pass device, so it is judged against a written reference level
+// rather than a rail.
+struct LatchNode {
+    std::string node;
+    int phase = 0;  // clock level while its latch is written
+    bool passed = false;
+};
+
 struct CellEntry {
     std::string name;
     std::vector<std::string> ports;
@@ -55,6 +65,7 @@ struct CellEntry {
     bool dynamic = false;  // a flop whose hold states need not be DC states
     Flop flop;
     std::vector<Keep> keeps;
+    std::vector<LatchNode> latchNodes;
     double maxCapacitance() const { return loads.empty() ? 0 : loads.back(); }
 };
 

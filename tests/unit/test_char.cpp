@@ -162,6 +162,21 @@ CASE(pool_keeps_nothing_from_a_failed_run)
     std::vector<Run> silent = {{folder + "/e", "* silent\n", {"delay_rise"}, {}}};
     EXPECT_THROW(runAll(silent, 1, "", fake), InputError, "delay_rise is missing or failed");
     EXPECT(silent[0].results.empty());
+
+    // An operating point from the transient fallback is no DC point, but a
+    // transient may start from it
+    std::vector<Run> fallback = {{folder + "/f", "* fallback\n", {"leakage_w"}, {}, false, true}};
+    EXPECT_THROW(runAll(fallback, 1, "", fake), InputError, "no operating point without ngspice's transient fallback");
+    EXPECT(fallback[0].results.empty());
+    std::vector<Run> started = {{folder + "/f", "* fallback\n", {"leakage_w"}, {}}};
+    runAll(started, 1, "", fake);
+    EXPECT(started[0].results.count("leakage_w"));
+
+    // A run that may fail keeps its reason and stops nothing
+    std::vector<Run> allowed = {{folder + "/g", "* ok\n", {"leakage_w"}, {}}, {folder + "/h", "* crash\n", {"leakage_w"}, {}, true}};
+    runAll(allowed, 2, "", fake);
+    EXPECT(allowed[0].failure.empty() && allowed[0].results.count("leakage_w"));
+    EXPECT(allowed[1].results.empty() && allowed[1].failure.find("exited with status 1") != std::string::npos);
     std::filesystem::remove_all(folder);
 }
 

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // test_sequential.cpp -- ixw-char's flip-flop decks and searches
 // ---------------------------------------------------------------------------
+#include <cmath>
 #include <filesystem>
 #include <sstream>
 
@@ -16,7 +17,8 @@ const std::string flop =
     "slews_ns 0.04 0.1 0.25 0.6 1.5\n"
     "cell ixw_case_flop\n  ports D CLK Q VDD VSS\n  input D\n  input CLK\n  output Q IQ\n  flop IQ D CLK\n"
     "  loads_pf 0.005 0.02 0.05 0.1 0.2\n  constraint_slews_ns 0.05 0.25 1.0\n"
-    "  keep mA m\n  keep mB !m\n  keep sB q\n  keep clkn !CLK\n  keep Q q\n";
+    "  keep mA m\n  keep mB !m\n  keep sB q\n  keep clkn !CLK\n  keep Q q\n"
+    "  written low mA mB\n  written high sB\n  passed high sBL\n";
 
 Table parsed(const std::string& text)
 {
@@ -33,11 +35,20 @@ CASE(flop_entries_read_and_garbled_ones_fail)
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
     EXPECT(cell.hasFlop && cell.flop.clock == "CLK" && cell.flop.data == "D");
-    EXPECT(cell.constraints.size() == 3 && cell.keeps.size() == 5);
+    EXPECT(cell.constraints.size() == 3 && cell.keeps.size() == 5 && cell.latchNodes.size() == 4);
+    EXPECT(cell.latchNodes[3].node == "sBL" && cell.latchNodes[3].phase == 1 && cell.latchNodes[3].passed);
     EXPECT_THROW(parsed(flop + "  keep mC x\n"), InputError, "expected 'keep NODE LEVEL'");
     EXPECT_THROW(parsed(flop + "  arc D Q positive_unate\n"), InputError, "follow from its flop line");
     EXPECT_THROW(parsed(flop + "  constraint_slews_ns 0.05\n"), InputError, "at least 2 points");
     EXPECT_THROW(parsed(flop + "  flop IQ D\n"), InputError, "expected 'flop STATE DATA CLOCK'");
+    EXPECT_THROW(parsed(flop + "  written middle sC\n"), InputError, "expected 'written low|high NODE ...'");
+    EXPECT_THROW(parsed(flop + "  passed high\n"), InputError, "expected 'passed low|high NODE ...'");
+    EXPECT_THROW(parsed(flop + "  written high sC\n"), InputError, "written node sC has no keep line");
+    std::string noSlave = flop;
+    noSlave.replace(noSlave.find("  written high sB\n"), 18, "");
+    EXPECT_THROW(parsed(noSlave), InputError, "written nodes of the latch open while its clock is high");
+    EXPECT_THROW(parsed("slews_ns 0.04 0.1 0.25 0.6 1.5\ncell ixw_case_tie\n  ports HI VDD VSS\n  output HI 1\n  written low HI\n"), InputError,
+                 "only a flop has written and passed nodes");
     std::string noClock = flop;
     noClock.replace(noClock.find("  input CLK\n"), 12, "");
     EXPECT_THROW(parsed(noClock), InputError, "exactly its data and clock");
@@ -90,12 +101,12 @@ CASE(trial_decks_measure_the_stored_level)
     const CellEntry& cell = table.cell("ixw_case_flop");
     const Search setup{"setup", 0, 1, 2, 2.0, -0.5, 0, false};
     const std::string deck = trialDeck(cell, typical, setup, 0.3, cell.constraints, 0.005, "/n.spice", "/pdk");
-    EXPECT(deck.find("setup trial at 0.3 ns") != std::string::npos);
-    EXPECT(deck.find("targ v(q) val=1.65 fall=1") != std::string::npos);
+    EXPECT(deck.find("setup trial at 0.3 ns storing 0") != std::string::npos);
+    EXPECT(deck.find("targ v(q) val=1.65 fall=1 td=") != std::string::npos);
     EXPECT(deck.find(".meas tran stored param='final/3.3'") != std::string::npos);
     // The data edge sits the setup before the second clock edge
     const std::string hold = trialDeck(cell, typical, {"hold", 1, 0, 0, 1.0, -1.0, 0, false}, -0.2, cell.constraints, 0.005, "/n.spice", "/pdk");
-    EXPECT(hold.find("targ v(q) val=1.65 rise=1") != std::string::npos);
+    EXPECT(hold.find("targ v(q) val=1.65 rise=1 td=") != std::string::npos);
     EXPECT_THROW(trialDeck(cell, typical, {"recovery", 1, 0, 0, 1.0, -1.0, 0, false}, 0, cell.constraints, 0.005, "/n", "/pdk"), InputError,
                  "unknown search");
 }
@@ -116,46 +127,81 @@ CASE(leakage_states_hold_the_master_by_the_clock)
     EXPECT(shut.find(".nodeset v(xdut.ma)=0") != std::string::npos);
 }
 
-CASE(dynamic_flops_and_their_lost_states)
+CASE(dynamic_flops_hold_their_passed_nodes_for_leakage)
 {
     EXPECT(parsed(flop + "  dynamic\n").cell("ixw_case_flop").dynamic);
     EXPECT_THROW(parsed(flop + "  dynamic yes\n"), InputError, "takes no value");
     EXPECT_THROW(parsed("slews_ns 0.04 0.1 0.25 0.6 1.5\ncell ixw_case_tie\n  ports HI VDD VSS\n  output HI 1\n  dynamic\n"), InputError,
                  "only a flop can be dynamic");
 
-    // A state whose operating point lost the bit is named, not given a figure
+    // The write stores the bit first, then sets the clock and D of the state
     const Table table = parsed(flop + "  dynamic\n");
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string write = writeStateDeck(cell, typical, 0, 1, 1, "/n.spice", "/pdk");
+    EXPECT(write.find("vd d 0 pwl(0 3.3 ") != std::string::npos);
+    EXPECT(write.find(".meas tran level_sbl find v(xdut.sbl) at=") != std::string::npos);
+    EXPECT(write.find("level_ma") == std::string::npos);
+
+    // The DC point lays the cell out flat and holds the passed node
+    const std::string body = subcircuitBody(IXW_SOURCE_DIR "/tests/cases/extracted_buffer.spice");
+    EXPECT(body.find(".subckt") == std::string::npos && body.find("X1 VDD A X VDD") != std::string::npos);
+    EXPECT_THROW(subcircuitBody(IXW_SOURCE_DIR "/tests/cases/extracted_buffer_cut.spice"), InputError, "no whole subcircuit");
+    const std::string held = pinnedLeakageDeck(cell, typical, 0, 0, 1, body, {{"level_sbl", 2.1}}, "/pdk");
+    EXPECT(held.find("vhold_sbl sbl 0 2.1") != std::string::npos);
+    EXPECT(held.find(".nodeset v(sbl)") == std::string::npos);
+    // With the clock high the slave is open and drives its passed nodes itself
+    const std::string open = pinnedLeakageDeck(cell, typical, 0, 1, 1, body, {{"level_sbl", 2.4}}, "/pdk");
+    EXPECT(open.find("vhold") == std::string::npos && open.find(".nodeset v(sbl)=2.4") != std::string::npos);
+    EXPECT(held.find(".nodeset v(sb)=3.3") != std::string::npos);
+    EXPECT(held.find("xdut") == std::string::npos);
+    EXPECT_THROW(pinnedLeakageDeck(cell, typical, 0, 0, 1, body, {}, "/pdk"), InputError, "no written level of node sBL");
+    // A level kicked past a rail is held at the rail
+    EXPECT(pinnedLeakageDeck(cell, typical, 0, 0, 1, body, {{"level_sbl", 3.62}}, "/pdk").find("vhold_sbl sbl 0 3.3\n") != std::string::npos);
+    EXPECT(pinnedLeakageDeck(cell, typical, 0, 0, 0, body, {{"level_sbl", -0.37}}, "/pdk").find("vhold_sbl sbl 0 0\n") != std::string::npos);
+
+    // Liberty says how the states were taken
     CellFigures figures;
-    figures.cell = &table.cell("ixw_case_flop");
+    figures.cell = &cell;
     figures.area = 172.97;
     figures.capRise = {{"D", 0.006}, {"CLK", 0.006}};
     figures.capFall = figures.capRise;
-    figures.leakage = {{"D & CLK & Q", 700.0}};
-    figures.lost = {"!D & !CLK & !Q", "D & !CLK & Q"};
+    figures.leakage = {{"D & CLK & Q", 700.0}, {"!D & CLK & Q", 500.0}};
+    figures.unsolved = {"!D & !CLK & !Q", "D & CLK & !Q"};
     const std::string text = libertyText("ixw_slow", typical, table.slews, {figures});
-    EXPECT(text.find("No leakage is given for !D & !CLK & !Q, D & !CLK & Q:") != std::string::npos);
-    EXPECT(text.find("cell_leakage_power : 700 ;") != std::string::npos);
+    EXPECT(text.find("held where a write leaves them") != std::string::npos);
+    EXPECT(text.find("cell_leakage_power : 600 ;") != std::string::npos);
+    // A state with no DC point is named, not given a figure
+    EXPECT(text.find("No leakage is given for !D & !CLK & !Q, D & CLK & !Q:") != std::string::npos);
     EXPECT(text.find("when : \"!D & !CLK & !Q\"") == std::string::npos);
 }
 
-CASE(only_dynamic_flops_get_the_shunt)
+CASE(decks_start_without_a_shunt)
 {
-    const Table plain = parsed(flop);
-    const Table dynamic = parsed(flop + "  dynamic\n");
-    const std::string without = clockDeck(plain.cell("ixw_case_flop"), typical, 0.25, 0.02, "/n.spice", "/pdk");
-    const std::string with = clockDeck(dynamic.cell("ixw_case_flop"), typical, 0.25, 0.02, "/n.spice", "/pdk");
-    EXPECT(without.find("rshunt") == std::string::npos);
-    EXPECT(with.find(".option rshunt=1e15") != std::string::npos);
+    const Table table = parsed(flop + "  dynamic\n");
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string clock = clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk");
+    const std::string write = writeStateDeck(cell, typical, 0, 1, 1, "/n.spice", "/pdk");
+    const std::string trial = trialDeck(cell, typical, {"high", 1, 0, 0, 2.5, 0.1}, 0.3, cell.constraints, 0.005, "/n.spice", "/pdk");
+    const std::string leakage = flopLeakageDeck(cell, typical, 1, 0, 0, "/n.spice", "/pdk");
+    for (const std::string* deck : {&clock, &write, &trial, &leakage}) EXPECT(deck->find("rshunt") == std::string::npos);
+    // Clock-to-Q and the writes of hold states ramp the supply up
+    for (const std::string* deck : {&clock, &write}) {
+        EXPECT(deck->find("vvdd vdd 0 pwl(0 0 5e-10 3.3)") != std::string::npos);
+        EXPECT(deck->find(".nodeset") == std::string::npos);
+    }
+    // A trial and a DC point start from node sets of the state before the trial
+    for (const std::string* deck : {&trial, &leakage}) EXPECT(deck->find("vvdd vdd 0 3.3\n") != std::string::npos);
+    EXPECT(trial.find(".nodeset v(xdut.sb)=0") != std::string::npos);
+    EXPECT(leakage.find(".nodeset v(xdut.sb)=0") != std::string::npos);
 }
 
-CASE(nodesets_start_the_transients_in_a_state)
+CASE(nodesets_give_the_levels_of_a_state)
 {
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
-    const std::string lines = nodesets(cell, 3.3, 0, 0, 1);
+    const std::string lines = nodesets(cell, 3.3, 0, 0, 1, "xdut.");
     EXPECT(lines.find(".nodeset v(xdut.ma)=0") != std::string::npos);
     EXPECT(lines.find(".nodeset v(xdut.sb)=3.3") != std::string::npos);
-    EXPECT(clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk").find(".nodeset v(xdut.sb)=0") != std::string::npos);
 }
 
 CASE(clock_deck_measures_each_edge)
@@ -164,8 +210,117 @@ CASE(clock_deck_measures_each_edge)
     const CellEntry& cell = table.cell("ixw_case_flop");
     const std::string deck = clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk");
     for (const auto& name : clockMeasures()) EXPECT(deck.find(".meas tran " + name + " ") != std::string::npos);
-    EXPECT(deck.find("delay_rise trig v(clk) val=1.65 rise=3 targ v(q) val=1.65 rise=1") != std::string::npos);
+    EXPECT(deck.find("delay_rise trig v(clk) val=1.65 rise=3 targ v(q) val=1.65 rise=1 td=") != std::string::npos);
     EXPECT(deck.find("delay_fall trig v(clk) val=1.65 rise=4 targ v(q) val=1.65 fall=last") != std::string::npos);
+}
+
+CASE(pulse_searches_judge_the_written_latch)
+{
+    const Table table = parsed(flop);
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    Search high{"high", 0, 0, 0, 2.5, 0.1};
+    high.nodes = true;
+    high.expected = judgedNodes(cell, high);
+    EXPECT(high.expected.size() == 2 && high.expected.at("sB") == 0 && std::isnan(high.expected.at("sBL")));
+    Search low{"low", 1, 0, 0, 2.5, 0.1};
+    low.expected = judgedNodes(cell, low);
+    EXPECT(low.expected.size() == 2 && low.expected.at("mA") == 1 && low.expected.at("mB") == 0);
+    EXPECT_THROW(judgedNodes(cell, {"setup", 0, 0, 0, 2.0, -0.5}), InputError, "only a pulse search");
+
+    // The nodes are read 20 ns after the closing edge, the output after the next edge
+    const std::string deck = trialDeck(cell, typical, high, 0.4, cell.constraints, 0.005, "/n.spice", "/pdk");
+    EXPECT(deck.find(".meas tran level_sbl find v(xdut.sbl) at=") != std::string::npos);
+    EXPECT(deck.find(".meas tran node_sbl param='level_sbl/3.3'") != std::string::npos);
+    EXPECT(deck.find("find v(xdut.sbl) at=3.0816666") != std::string::npos);
+    EXPECT(deck.find(" 0 1e-10\n") != std::string::npos);
+    // Judged on the output, the trial ends soon after the pulse
+    const std::string plain = trialDeck(cell, typical, {"high", 0, 0, 0, 2.5, 0.1}, 0.4, cell.constraints, 0.005, "/n.spice", "/pdk");
+    EXPECT(plain.find("level_") == std::string::npos && plain.find(" 0 1e-10\n") != std::string::npos);
+    const auto measures = trialMeasures(high);
+    EXPECT(measures.size() == 3 && measures[1] == "node_sb" && measures[2] == "node_sbl");
+}
+
+CASE(node_band_is_ten_percent_of_the_supply)
+{
+    Search search{"high", 1, 0, 0, 2.5, 0.1};
+    search.nodes = true;
+    search.expected = {{"sB", 1.0}, {"sBL", 0.45}};
+    EXPECT(trialPassed({{"stored", 1.0}, {"node_sb", 0.91}, {"node_sbl", 0.549}}, search));
+    EXPECT(trialPassed({{"stored", 1.0}, {"node_sb", 1.0}, {"node_sbl", 0.351}}, search));
+    EXPECT(!trialPassed({{"stored", 1.0}, {"node_sb", 0.899}, {"node_sbl", 0.45}}, search));
+    EXPECT(!trialPassed({{"stored", 1.0}, {"node_sb", 1.0}, {"node_sbl", 0.551}}, search));
+    EXPECT(!trialPassed({{"stored", 1.0}, {"node_sb", 1.0}, {"node_sbl", 0.349}}, search));
+    // The output must be right after the next edge as well
+    EXPECT(!trialPassed({{"stored", 0.2}, {"node_sb", 1.0}, {"node_sbl", 0.45}}, search));
+    EXPECT_THROW(trialPassed({{"stored", 1.0}, {"node_sb", 1.0}}, search), InputError, "no level of node sBL");
+}
+
+CASE(longer_pulse_over_levels_and_criteria_in_both_orders)
+{
+    struct Limit {
+        const char* kind;
+        int data;
+        bool nodes;
+        double pass;
+    };
+    const std::vector<Limit> limits = {{"low", 0, false, 0.30}, {"low", 0, true, 0.62}, {"low", 1, false, 0.21}, {"low", 1, true, 0.55},
+                                       {"high", 0, false, 0.20}, {"high", 0, true, 0.95}, {"high", 1, false, 0.27}, {"high", 1, true, 0.40}};
+    for (bool reversed : {false, true}) {
+        std::vector<Search> searches;
+        for (std::size_t k = 0; k < limits.size(); ++k) {
+            const Limit& one = limits[reversed ? limits.size() - 1 - k : k];
+            Search search{one.kind, one.data, 0, 0, one.pass, 0.1};
+            search.nodes = one.nodes;
+            searches.push_back(search);
+        }
+        FlopFigures figures;
+        statePulses(searches, 1, figures);
+        EXPECT_NEAR(figures.pulseHigh[0], 0.95, 1e-12);
+        EXPECT_NEAR(figures.pulseLow[0], 0.62, 1e-12);
+    }
+}
+
+CASE(node_search_stops_just_above_the_settled_band)
+{
+    // The stand-in's passed node is within the band from 2.5 * 2 / 3 ns on,
+    // its output from 0.2 ns on.
+    const Table table = parsed(flop);
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_nodes";
+    std::vector<Search> searches;
+    for (bool onNodes : {false, true}) {
+        Search search{"high", 1, 0, 0, 2.5, 0.1};
+        search.nodes = onNodes;
+        if (onNodes) search.expected = judgedNodes(cell, search);
+        searches.push_back(search);
+    }
+    runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, IXW_SOURCE_DIR "/tests/unit/fake_ngspice.sh");
+    const double limit = 2.5 * 2 / 3, step = 2.4 / 256;
+    EXPECT_NEAR(searches[1].expected.at("sBL"), 0.5, 1e-9);
+    EXPECT(searches[1].pass >= limit && searches[1].pass <= limit + step + 1e-9);
+    EXPECT(searches[1].fail < limit && searches[1].fail >= limit - step - 1e-9);
+    EXPECT(searches[0].pass >= 0.2 && searches[0].pass <= 0.2 + step + 1e-9);
+    // Just short of the stated pulse the node is out of its band
+    const double shortOf = searches[1].pass - step;
+    EXPECT(!trialPassed({{"stored", 1.0}, {"node_sb", 1.0}, {"node_sbl", 0.5 + 0.3 * (1 - shortOf / 2.5)}}, searches[1]));
+    std::filesystem::remove_all(folder);
+}
+
+CASE(garbled_node_level_fails_the_search)
+{
+    std::string garbled = flop;
+    garbled.replace(garbled.find("ixw_case_flop"), 13, "ixw_case_garbled");
+    const Table table = parsed(garbled);
+    const CellEntry& cell = table.cell("ixw_case_garbled");
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_garbled";
+    Search search{"high", 1, 0, 0, 2.5, 0.1};
+    search.nodes = true;
+    search.expected = judgedNodes(cell, search);
+    std::vector<Search> searches = {search};
+    EXPECT_THROW(runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2,
+                             IXW_SOURCE_DIR "/tests/unit/fake_ngspice.sh"),
+                 InputError, "the measure node_sbl is missing or failed");
+    std::filesystem::remove_all(folder);
 }
 
 TEST_MAIN
