@@ -24,8 +24,20 @@ Run    Date         What was run
 =====  ===========  =============================================================================
 C5     2026-12-19   ``taskset -c 0,1 make test JOBS=2`` from an empty build/, on an 8-core machine
                     held to two cores, with the tools already installed
+C6     2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit f628035, on an 8-core
+                    machine held to two cores, so that ``nproc`` gave 2
 P1     2026-12-19   step probe of C5: ``signoff run signoff/ixw_probe.toml --only drc``
 P2     2026-12-19   step probe of C5: ``signoff extract signoff/ixw_probe.toml ixw_probe_dantenna``
+P3     2026-12-20   one setup trial deck of the extracted ixw_dff_fb at the typical corner, run
+                    alone on one core with ngspice's ``acct`` option
+P4     2026-12-20   probes of the output stage, the clock inverters and the feedback devices:
+                    schematic and extracted netlists of both flip-flops with the deck forms of
+                    benches clk_to_q and pulse_ratio, and ixw-char runs whose trials started
+                    from a supply ramp; the scripts were not kept
+P5     2026-12-20   ``signoff sim signoff/ixw_cells.toml clk_to_q`` with steps of at most 2 ps
+                    and of at most 10 ps
+P6     2026-12-20   bench pulse_ratio run by ngspice on the extracted netlists of commit 14632ae,
+                    the circuit before Q was moved off node A, at the typical and slow corners
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -35,39 +47,65 @@ B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced
 2. Steps and wall times
 =======================
 
-The steps of ``make test`` and their wall times in run C5 are given in the table below. apt
+The steps of ``make test`` and their wall times in run C6 are given in the table below. apt
 takes a further few seconds where the packages are installed already.
 
 ==============  ===========  =====  ===========================================================
 Step            Wall time    Cores  Content
 ==============  ===========  =====  ===========================================================
-tools           30.4 s       2      CMake configure and build of ixw-cells, ixw-char and tests
-unit            1.6 s        1      ctest, 19 tests, including the hand delay check
+tools           50.8 s       2      CMake configure and build of ixw-cells, ixw-char and tests
+unit            1.9 s        1      ctest, 19 tests, including the hand delay check
 views           0.7 s        1      ixw-cells writes GDS, LEF and side files of eight cells
-probe           13.7 s       2      dantenna extraction and DRC of the template probes
-char            1345.5 s     2      signoff extract, then ixw-char at three corners
-openroad        13.9 s       1      placement and routing of the test block
-stream          0.2 s        1      KLayout stream-out of the block
-transient       1.7 s        1      one ngspice transient of the extracted ixw_clkdrv_x4
-signoff         630.0 s      2      ``signoff run signoff/ixw_cells.toml``, SIGNOFF PASS
-total           2038 s       2      ``make test`` as a whole
+probe           18.7 s       2      dantenna extraction and DRC of the template probes
+char            1529.8 s     2      signoff extract, then ixw-char at three corners
+openroad        15.8 s       1      placement and routing of the test block
+stream          0.4 s        1      KLayout stream-out of the block
+transient       3.5 s        1      one ngspice transient of the extracted ixw_clkdrv_x4
+signoff         485.9 s      2      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
+total           2108 s       2      ``.ci/run`` as a whole
 ==============  ===========  =====  ===========================================================
+
+The sign-off ends SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
+are missed and stand in signoff/pending. Against run C5 the characterisation took 14 % longer,
+with larger flip-flops and the pulse searches judged on nodes, and the sign-off 23 % shorter,
+mostly from the longer steps of bench clk_to_q.
 
 3. Simulation budget
 ====================
 
 One ngspice transient of the extracted ixw_clkdrv_x4 (40 ns, 2 ps step limit, 100 fF load, one
-thread, benches/clkdrv_transient.sp) took 1.71 s of wall time in run C5, most of it the loading
-of the kit's OSDI models.
+thread, benches/clkdrv_transient.sp) took 3.44 s of wall time in run C6. A setup trial of the
+extracted ixw_dff_fb took 0.86 s on one core in run P3, of which ngspice reported 0.60 s in the
+transient and the rest in reading and expanding the models and the netlist.
 
-Characterisation ran 2,885 ngspice decks in run C5, in a pool of single-thread runs as wide as
-the cores. Per corner, ixw_clkdrv_x4 takes 25 transients and two DC points, and the tie cells
-one DC point each. Each flip-flop takes 25 clock-to-Q transients, eight DC points for leakage,
-and 48 bisections (setup and hold on a 3 × 3 table for both data levels, and the two pulse
-widths at three clock edges for both levels), each a reference run, a check of its failing end
-and eight steps. The 2,885 decks took 1345.5 s on two cores, about 0.9 s per deck and core. The
-sign-off's own simulations (logic, arcs, and the benches clkdrv_balance, tap_rails, kit_buf4 and
-clk_to_q) are inside the signoff step. The critical-charge searches and the retention study are
-not built yet, so the counts of transients that the architecture budgets for them are not
-measured here. With them the two-core run will need the brackets of one corner carried into the
-next, because characterisation already takes 22 of the 60 minutes.
+Characterisation ran 3,325 ngspice decks in run C6, in a pool of single-thread runs as wide as
+the cores. They are given by kind in the table below, summed over the three corners.
+
+==================================================  =======
+Deck kind                                           Decks
+==================================================  =======
+ixw_clkdrv_x4 delay tables and leakage, tie cells   87
+clock-to-Q table points of both flip-flops          150
+setup trials                                        1080
+hold trials                                         1080
+pulse trials judged on the output                   408
+pulse trials judged on the written latch's nodes    448
+leakage of both flip-flops (writes and DC points)   72
+==================================================  =======
+
+A bisection runs a generous end, a check of its failing end and eight steps. A pulse search
+whose failing end already passes stops after those two runs, so the pulse counts vary with the
+corner. The trials of a search take steps of up to 0.1 ns, since each only passes or fails
+against a reference run with the same steps; the table points keep steps of at most 20 ps.
+Judged on the nodes, a pulse trial runs 20 ns longer. At the fast corner about half the trials
+of ixw_dff_fb reach their starting DC point only through ngspice's transient fallback, which
+settles the circuit for 10 µs, and ixw-char goes there directly instead of trying gmin and source
+stepping first, which took twice as long as the trial in run P4.
+
+The sign-off's own simulations (logic, arcs, and the benches clkdrv_balance, tap_rails,
+kit_buf4, clk_to_q and pulse_ratio) are inside the signoff step. Bench clk_to_q holds its steps
+to 10 ps, which gave the delays of 2 ps steps within 0.4 ps in run P5 and shortened that bench
+from 10.0 to 2.4 minutes on six cores. Bench pulse_ratio runs 16 bisections per corner, the two
+flip-flops side by side in each run, in one ngspice session. The critical-charge searches and
+the retention study are not built yet, so the transient counts that the architecture budgets
+for them are not measured here.

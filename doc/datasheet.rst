@@ -39,10 +39,12 @@ the load's CV² on the rising output. Leakage is the DC power of every input sta
 ixw_dff_fb that of every held state as a write leaves it (section 3). The sign-off simulates
 these entries again (check arcs), and in run C6 every compared entry passed.
 
-No deck of ixw-char carries a node shunt. Every transient of a flip-flop starts with the supply
-at 0 V and every node with it, ramps the supply up in 0.5 ns and writes the starting state with
-its first clock edges, so the floating nodes of ixw_dff_fb need neither node sets nor a shunt to
-give an operating point. In run C6 every transient at the fast corner ran this way.
+No deck of ixw-char carries a node shunt. The clock-to-Q decks of a flip-flop start with the
+supply and every node at 0 V, ramp the supply up in 0.5 ns and write the starting state with
+their first clock edges, so the floating nodes of ixw_dff_fb need neither node sets nor a shunt.
+The trials of the setup, hold and pulse searches start from a DC point with node sets (section
+3), and where ngspice finds none at the fast corner it settles the circuit by its transient
+fallback instead. In run C6 every deck at the fast corner ran without a shunt.
 
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
 0.06 pF) are given in the table below, from run C5. Its circuit and layout have not changed
