@@ -196,8 +196,10 @@ slow_3p00V_125C    high    351 / 351                   662 / 1548
 slow_3p00V_125C    low     794 / 681                   945 / 1492
 =================  ======  ==========================  ==========================
 
-The bench starts each trial from a supply ramp and ixw-char from a DC point, and their widths
-at the typical and slow corners agree within 20 ps, two steps of the bisection. The
+The bench starts each trial from a supply ramp and ixw-char from a DC point. At the typical and
+slow corners their widths judged on the nodes agree within 20 ps, two steps of the bisection.
+Judged on the output, ixw-char gives ixw_dff_fb's clock-low pulse up to 100 ps longer (625 ps at
+the typical corner), because its master starts more settled. The
 spec rows dff_fb_pulse_high_ratio and dff_fb_pulse_low_ratio ask for at most 1.5 times the
 pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.4 to 5.1 times and the
 clock-low pulse 1.9 to 2.6 times, so both rows stand in signoff/pending. The level that a
