@@ -467,35 +467,35 @@ library (ixw_typ_3p30V_25C) {
     cell_leakage_power : 10.0159 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.2118 ;
+      value : 10.2117 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.1947 ;
+      value : 11.1942 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.51888 ;
+      value : 8.51886 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 10.1464 ;
+      value : 10.1462 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.7316 ;
+      value : 10.7317 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.9244 ;
+      value : 7.92432 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.7806 ;
+      value : 11.7805 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.61921 ;
+      value : 9.61936 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;

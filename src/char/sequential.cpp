@@ -67,6 +67,19 @@ std::string tran(double end, double slew)
 
 std::string ns(double value) { return number(value * 1e-9); }
 
+// DC point of a held state: the power drawn from the supply and inputs, and the stored level
+std::string leakageControl(const CellEntry& cell, double vdd, int data, int clock)
+{
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+    std::ostringstream text;
+    text << ".control\nop\n";
+    text << "let leakage_w = -" << number(vdd) << "*i(vvdd) - " << number(clock * vdd) << "*i(v" << clockPin << ") - " << number(data * vdd) << "*i(v"
+         << dataPin << ")\n";
+    text << "let stored = v(" << out << ")/" << number(vdd) << "\n";
+    text << "echo \"leakage_w = $&leakage_w\"\necho \"stored = $&stored\"\n.endc\n.end\n";
+    return text.str();
+}
+
 }  // namespace
 
 std::string pwl(const Wave& wave, double ramp, double vdd)
@@ -360,15 +373,11 @@ std::string flopLeakageDeck(const CellEntry& cell, const Corner& corner, int dat
 {
     std::ostringstream deck;
     deck << head(cell, corner, "leakage", netlist, pdkRoot, 0.001, false);
-    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data);
     deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * corner.vdd) << "\n";
     deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * corner.vdd) << "\n";
     deck << nodesets(cell, corner.vdd, data, clock, stored, "xdut.");
-    deck << ".control\nop\n";
-    deck << "let leakage_w = -" << number(corner.vdd) << "*i(vvdd) - " << number(clock * corner.vdd) << "*i(v" << clockPin << ") - "
-         << number(data * corner.vdd) << "*i(v" << dataPin << ")\n";
-    deck << "let stored = v(" << out << ")/" << number(corner.vdd) << "\n";
-    deck << "echo \"leakage_w = $&leakage_w\"\necho \"stored = $&stored\"\n.endc\n.end\n";
+    deck << leakageControl(cell, corner.vdd, data, clock);
     return deck.str();
 }
 
@@ -425,7 +434,7 @@ std::string pinnedLeakageDeck(const CellEntry& cell, const Corner& corner, int d
     // latch can be held by sources at the levels of a write; their currents
     // are not leakage.
     const double v = corner.vdd;
-    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs[0].first);
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data);
     std::ostringstream deck;
     deck << "* ixw-char " << cell.name << " leakage with its passed nodes held, " << corner.name << "\n";
     deck << modelLines(corner, pdkRoot);
@@ -434,7 +443,6 @@ std::string pinnedLeakageDeck(const CellEntry& cell, const Corner& corner, int d
     deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * v) << "\n";
     deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * v) << "\n";
     deck << body;
-    deck << "cload " << out << " 0 1e-15\n";
     // Only the holding latch floats; the open one drives its passed nodes,
     // which start from the levels of the write
     std::set<std::string> passed;
@@ -452,11 +460,7 @@ std::string pinnedLeakageDeck(const CellEntry& cell, const Corner& corner, int d
             deck << "vhold_" << lower(node.node) << " " << lower(node.node) << " 0 " << level << "\n";
     }
     deck << nodesets(cell, v, data, clock, stored, "", passed);
-    deck << ".control\nop\n";
-    deck << "let leakage_w = -" << number(v) << "*i(vvdd) - " << number(clock * v) << "*i(v" << clockPin << ") - " << number(data * v) << "*i(v"
-         << dataPin << ")\n";
-    deck << "let stored = v(" << out << ")/" << number(v) << "\n";
-    deck << "echo \"leakage_w = $&leakage_w\"\necho \"stored = $&stored\"\n.endc\n.end\n";
+    deck << leakageControl(cell, v, data, clock);
     return deck.str();
 }
 
@@ -482,10 +486,13 @@ FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const 
     for (const LatchNode& node : cell.latchNodes)
         if (node.passed) passed.push_back("level_" + lower(node.node));
     passed.push_back("stored");
+    auto stateFolder = [&](int data, int clock, int stored) {
+        return folder + "/leakage" + std::to_string(data) + std::to_string(clock) + std::to_string(stored);
+    };
     for (int data = 0; data < 2; ++data)
         for (int clock = 0; clock < 2; ++clock)
             for (int stored = 0; stored < 2; ++stored) {
-                const std::string state = folder + "/leakage" + std::to_string(data) + std::to_string(clock) + std::to_string(stored);
+                const std::string state = stateFolder(data, clock, stored);
                 if (cell.dynamic)
                     runs.push_back({state + "_write", writeStateDeck(cell, corner, data, clock, stored, netlist, pdkRoot), passed, {}});
                 else
@@ -523,8 +530,7 @@ FlopFigures characteriseFlop(const CellEntry& cell, const Corner& corner, const 
             const int data = static_cast<int>(code >> 2 & 1), clock = static_cast<int>(code >> 1 & 1), stored = static_cast<int>(code & 1);
             const double written = runs[i].results.at("stored");
             if (stored ? written < 0.9 : written > 0.1) throw InputError(runs[i].folder + ": the write did not leave the state to be held");
-            const std::string folderOf = runs[i].folder.substr(0, runs[i].folder.size() - 6);
-            held.push_back({folderOf, pinnedLeakageDeck(cell, corner, data, clock, stored, body, runs[i].results, pdkRoot), {"leakage_w", "stored"}, {},
+            held.push_back({stateFolder(data, clock, stored), pinnedLeakageDeck(cell, corner, data, clock, stored, body, runs[i].results, pdkRoot), {"leakage_w", "stored"}, {},
                             true, true});
         }
         runAll(held, workers, spiceInit(pdkRoot));
