@@ -348,22 +348,29 @@ void runSearches(std::vector<Search>& searches, const CellEntry& cell, const Cor
     }
 }
 
+int keptLevel(const CellEntry& cell, const std::string& node, int data, int clock, int stored)
+{
+    const int master = clock ? stored : data;
+    for (const Keep& keep : cell.keeps) {
+        if (keep.node != node) continue;
+        const bool negated = keep.level[0] == '!';
+        const std::string base = negated ? keep.level.substr(1) : keep.level;
+        const int value = base == "D" ? data : base == "CLK" ? clock : base == "q" ? stored : master;
+        return negated ? 1 - value : value;
+    }
+    return -1;
+}
+
 // Starting levels of the inner nodes for one state. A flop whose holding
 // latch floats may find no operating point without them.
 std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored, const std::string& prefix, const std::set<std::string>& skip)
 {
-    const int master = clock ? stored : data;
-    auto level = [&](const std::string& name) {
-        const bool negated = name[0] == '!';
-        const std::string base = negated ? name.substr(1) : name;
-        const int value = base == "D" ? data : base == "CLK" ? clock : base == "q" ? stored : master;
-        return negated ? 1 - value : value;
-    };
     std::ostringstream lines;
     for (const Keep& keep : cell.keeps) {
         if (skip.count(keep.node)) continue;
         const bool port = std::count(cell.ports.begin(), cell.ports.end(), keep.node) > 0;
-        lines << ".nodeset v(" << (port ? lower(keep.node) : prefix + lower(keep.node)) << ")=" << number(level(keep.level) * vdd) << "\n";
+        const int level = keptLevel(cell, keep.node, data, clock, stored);
+        lines << ".nodeset v(" << (port ? lower(keep.node) : prefix + lower(keep.node)) << ")=" << number(level * vdd) << "\n";
     }
     return lines.str();
 }
@@ -404,7 +411,7 @@ std::string writeStateDeck(const CellEntry& cell, const Corner& corner, int data
     return deck.str();
 }
 
-std::string subcircuitBody(const std::string& path)
+std::string subcircuitBody(const std::string& path, const std::string& name)
 {
     std::ifstream file(path);
     if (!file) throw InputError("cannot read " + path);
@@ -414,16 +421,20 @@ std::string subcircuitBody(const std::string& path)
     while (std::getline(file, line)) {
         const std::string low = lower(line);
         if (low.rfind(".subckt ", 0) == 0) {
-            inside = true;
+            std::istringstream words(low);
+            std::string keyword, title;
+            words >> keyword >> title;
+            inside = name.empty() || title == lower(name);
             continue;
         }
         if (low.rfind(".ends", 0) == 0) {
-            ended = inside;
+            if (!inside) continue;
+            ended = true;
             break;
         }
         if (inside) body << line << "\n";
     }
-    if (!ended) throw InputError(path + " holds no whole subcircuit");
+    if (!ended) throw InputError(path + " holds no whole subcircuit" + (name.empty() ? "" : " " + name));
     return body.str();
 }
 

@@ -80,6 +80,8 @@ void runSearches(std::vector<Search>& searches, const CellEntry& cell, const Cor
                  const std::string& netlist, const std::string& folder, const std::string& pdkRoot, int workers,
                  const std::string& simulator = "ngspice");
 
+// A node's level in one state from its keep line, or -1 where it has none
+int keptLevel(const CellEntry& cell, const std::string& node, int data, int clock, int stored);
 std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored, const std::string& prefix,
                      const std::set<std::string>& skip = {});
 
@@ -90,7 +92,8 @@ std::string pulseReport(const std::vector<Search>& searches, const std::vector<d
 // nodes held at the levels that the write left
 std::string writeStateDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& netlist,
                            const std::string& pdkRoot);
-std::string subcircuitBody(const std::string& path);
+// The lines of a netlist's subcircuit, the first or the one named
+std::string subcircuitBody(const std::string& path, const std::string& name = "");
 std::string pinnedLeakageDeck(const CellEntry& cell, const Corner& corner, int data, int clock, int stored, const std::string& body,
                               const std::map<std::string, double>& levels, const std::string& pdkRoot);
 
