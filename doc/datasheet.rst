@@ -223,8 +223,30 @@ the rail, and the currents that fix them are not counted. The open latch drives 
 nodes. At the fast corner ngspice finds no DC operating point for four of the eight states,
 because there the open latch's nodes behind an NMOS pass device are nearly floating too. Liberty
 gives no leakage for them and names them in a comment, and the leakage above is the mean of the
-other four. The retention of the floating nodes, and the clock frequency that it calls for, are
-not characterised yet.
+other four.
+
+ixw_dff_fb needs its clock, because BL, BR, QL and QR drift by leakage while a latch holds.
+Bench retention finds, for each floating node and stored level, the time until the transistor
+that it drives no longer restores its storage node ("Retention of ixw_dff_fb", section 2). The shortest is that of
+BL holding a low, and the slave holds while CLK is low and the master while CLK is high. The
+hold times of run R1 at 125 °C and the clock limits that follow are given in the table below.
+
+==============================================  ==============  ==================
+Quantity                                        Value           Source
+==============================================  ==============  ==================
+Shortest hold time, integral, slow corner       1,182 µs        run R1, sBL low
+Same node, transient of the whole cell          871 µs          run R1
+Stated hold time at 125 °C                      0.8 ms          row dff_fb_retention
+Margin                                          4               this section
+Longest clock-high or clock-low time            200 µs          hold over margin
+Minimum clock frequency, 50 % duty              2.5 kHz         one over 400 µs
+==============================================  ==============  ==================
+
+The margin of 4 covers the factor of 1.5 that row dff_fb_retention_second allows between the
+transient and the integral, and leaves more than a factor of 2.5 for spread between devices,
+which no bench of this release simulates. At −40 °C no floating node reaches its end point.
+With the clock stopped longer than 200 µs at 125 °C the cell keeps its bit, because A and C
+then rest by leakage within 10 mV of their rails, but a strike on A or C is no longer restored.
 
 4. Kit comparison
 =================

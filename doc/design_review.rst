@@ -34,17 +34,17 @@ covering part is built.
      - high
      - After about 1 ms of hold at 125 °C the feedback gate nodes of ixw_dff_fb reach levels that turn P1, N1, P3 and N3 off. A and C are then held by leakage only, and 20 fC on A takes about 150 µs to clear.
      - The datasheet states a minimum clock frequency from the 125 °C retention figure, and critical-charge rows start both just after a write and after the stated hold. The bank refreshes each bit on every edge through ixw_edff_fb.
-     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+     - Bench retention, rows dff_fb_retention and dff_fb_retention_second, and the minimum clock frequency in the datasheet (run R1). The critical-charge rows after the stated hold are still open.
    * - DR-02
      - high
      - A write followed by the closing edge leaves BL near 1.25 V and BR near 1.80 V at ss 125 °C, not at the rails. Integrating retention from a rail overstates the hold time by 1.8 to 4.7 times.
      - Starting levels come from a transient write of the minimum clock pulse width and the real closing edge at each corner. The end point is where the driven transistor can no longer hold its storage node, not VDD/2.
-     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+     - Bench retention: start levels from a write at the stated pulse and its closing edge, end point where the restoring current falls to 100 nA (run R1).
    * - DR-03
      - medium
      - The kit's PSP devices are OSDI models that gmin does not reach, so a leakage comparison at two gmin values cannot fail.
      - The gmin comparison is dropped. The second simulation is a transient from the written state to the end point at 125 °C.
-     - Open. Retention study of ixw_dff_fb, in the issue that builds ixw_dff_fb.
+     - Bench retention: a transient of the whole cell at 125 °C, row dff_fb_retention_second (run R1).
    * - DR-04
      - high
      - A row without a figure cannot be told apart from a check that never ran. With P12 on the wrong phase, B did not upset up to 760 fC, so the planted fault had no passing row to break.

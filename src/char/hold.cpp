@@ -356,6 +356,7 @@ int main(int argc, char** argv)
             double target = 0, integral = 0;
             for (std::size_t s = 0; s < gates; ++s) {
                 const Hold& hold = studies[s].result;
+                if (!hold.reached && std::fabs(hold.rest - hold.start) < SweepStep) continue;
                 const double level = hold.reached ? hold.end : hold.start + SecondShare * (hold.rest - hold.start);
                 const double micros = driftTime(studies[s].sweep, studies[s].ramp, hold.start, level);
                 const bool better = pick == gates || (hold.reached && !studies[pick].result.reached) ||

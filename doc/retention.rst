@@ -1,0 +1,157 @@
+..
+   ==========================================================================
+   retention.rst
+   Hold time of the floating nodes of ixw_dff_fb
+   ==========================================================================
+
+=====================================
+Retention of ixw_dff_fb
+=====================================
+
+In each latch of ixw_dff_fb the feedback devices P12, N23, P34 and N41 are off while the latch
+holds, so the gate nodes BL, BR, QL and QR float and drift by leakage. The hold time of a
+floating node is the time from the level that a write leaves it at to the level at which the
+transistor it drives no longer holds its storage node. Every figure below comes from bench
+retention (ixw-hold) on the netlist that the sign-off extracts, in run R1, which is
+``signoff sim signoff/ixw_cells.toml retention`` on commit 935523b. CI runs the same bench in
+``signoff run``.
+
+1. Method
+=========
+
+Each latch is written with each bit and then held, four cases in all. The slave is written by a
+clock-high pulse and holds while CLK is low, and the master is written by a clock-low pulse and
+holds while CLK is high. The pulse is the cell's minimum pulse from the Liberty of the corner at
+the fastest clock edge of its table (0.05 ns), and the write ends with that real closing edge.
+D changes to the opposite of the held bit 2 ns after the closing edge, so that the open latch
+and the write gates of the holding latch carry the full supply. The level of every node is read
+20 ns after the closing edge. It is the start level of each floating node.
+
+For every floating node of the holding latch, three simulations follow, with the latch held at
+its clock level and D unlike its bit.
+
+- A DC sweep of a source on the node gives the net current I(V) that the cell drives into it.
+  The other floating nodes of the holding latch, and the passed nodes of the open latch, are
+  held by sources at the levels of the write, clamped to the rails. The sweep runs from the
+  start level the way that the node drifts.
+- The same sweep with each storage node that the floating node drives held 10 % of the supply
+  off its rail gives the current that restores that storage node (the restoring current).
+- A constant current of 1 µA drives the node from its start level the way it drifts, with
+  every floating node free, and C(V) is that current over dV/dt. The bench checks that the
+  leakage over that range is below 1 % of it.
+
+The end state is the first zero of I(V) in the direction of the drift, which is the DC
+operating point of the node with its source removed. The hold time is the integral of
+C(V) dV / I(V) from the start level to the end point, printed as 1,000,000 µs (the ceiling)
+where the end state comes before the end point.
+
+A and C are studied as well, with the gate nodes that drive them at their end states. Where
+their own devices still restore them with at least the hold current from the edge of their
+band, they do not float at that corner and print the ceiling without a sweep.
+
+2. End point
+============
+
+A storage node is held while the transistor that the floating node drives pulls it back to its
+rail, from 10 % of the supply away, with at least 100 nA. The end point is the level of the
+floating node at which that restoring current falls to 100 nA. The figure is the drain current
+near threshold of the latch's hv devices (W/L from 0.67 to 1.25) by the usual constant-current
+criterion of 100 nA times W/L, so past the end point the driven transistor is off, and the
+storage node keeps its level by leakage alone. The band of 10 % of the supply is the one that
+the minimum-pulse criterion of ixw-char uses. Past the end point the bit is not yet lost. In
+every case of run R1 at 125 °C, A and C rest within 10 mV of their rails with their gates at
+their end states, but a strike on them is no longer restored (DR-01).
+
+The end point is not VDD/2. For sBL holding a low at the slow corner it is 2.45 V, where the
+PMOS of A has 0.55 V of gate drive.
+
+3. Hold times
+=============
+
+At 125 °C eight floating nodes reach their end points at every corner. They are listed in the
+table below. Every other node and level, and every node at −40 °C, prints the ceiling.
+
+============  ========  =====  ===============  ===============  ===============
+Latch holds   Node      Level  typ (µs)         slow (µs)        fast (µs)
+============  ========  =====  ===============  ===============  ===============
+slave, 0      sBL       low    1,942            1,182            2,481
+slave, 0      sQL       low    2,610            1,973            2,906
+slave, 1      sBR       high   208,801          150,418          271,382
+slave, 1      sQR       high   209,177          150,971          271,418
+master, 0     mBR       high   187,739          132,404          242,206
+master, 0     mQR       high   195,376          139,421          251,130
+master, 1     mBL       low    2,046            1,418            2,500
+master, 1     mQL       low    2,756            2,235            3,029
+============  ========  =====  ===============  ===============  ===============
+
+The levels behind these figures at the slow corner and 125 °C are given in the table below.
+
+========  =====  ==========  ===========  ==========
+Node      Level  Start (V)   End point    Rest (V)
+                             (V)
+========  =====  ==========  ===========  ==========
+sBL       low    2.15        2.45         2.87
+sQL       low    1.93        2.45         2.87
+sBR       high   1.61        0.61         0.23
+mBL       low    2.02        2.45         2.87
+mBR       high   1.45        0.61         0.23
+========  =====  ==========  ===========  ==========
+
+The shortest hold time is that of BL holding a low. A PMOS passes the low only to about its
+threshold, and the closing edge then lifts BL further, at the slow corner from 1.32 V to
+2.15 V. In the extracted netlist sBL has 0.90 fF to clkn and 1.33 fF to sQL, so BL starts near
+its end point, and the junction of its PMOS drain leaks it up from there. The rest levels agree with DR-01 (2.87 V
+and 0.23 V at the slow corner). Sizing and wiring that lower this kick were not tried, and that
+work stands in signoff/pending.
+
+At −40 °C every node holds. There the current into a floating node is set by the fixed
+1e-15 S that the kit's PSP models place between drain and source, which pulls each node toward
+the level on the far side of its off feedback device, away from its end point. That result is a
+property of the model ("Kit notes for benches", section 1).
+
+The net current into sBL and the restoring current of sA against the level of sBL, at the slow
+corner and 125 °C, are shown in the figure below. The figure was drawn by
+``doc/plot_retention.py`` from the run folder of run R1.
+
+.. image:: retention_iv.png
+
+4. Second simulation
+====================
+
+At 125 °C the bench also runs one transient of the whole cell, from the same write to three
+times the integral's hold time, on the gate node that reaches its end point first. Every
+floating node drifts in it at once. The ratio of the transient's hold time to the integral's is
+bounded by spec row dff_fb_retention_second to between 0.667 and 1.5. The results of run R1 are
+given in the table below.
+
+=================  ========  =============  ==============  =====
+Corner             Node      Integral (µs)  Transient (µs)  Ratio
+=================  ========  =============  ==============  =====
+typ_3p30V_25C      sBL       1,942          1,457           0.750
+slow_3p00V_125C    sBL       1,182          871             0.737
+fast_3p60V_m40C    sBL       2,481          1,899           0.765
+=================  ========  =============  ==============  =====
+
+The transient is 24 to 26 % shorter, because sQL drifts up beside sBL and the 1.33 fF between
+them then carries no charge. The capacitance of the integral leaves sQL free but not drifting.
+An earlier version of the bench, which ramped the node by a source with the other floating
+nodes held, gave 0.66 at the slow corner.
+
+5. Stated hold time
+===================
+
+The hold time stated for ixw_dff_fb is 0.8 ms at 125 °C. It lies below the shortest transient
+figure (871 µs, slow corner), and spec row dff_fb_retention holds the shortest integral figure
+at every corner and temperature to at least 800 µs. The minimum clock frequency that follows is
+given in the "ixw cell datasheet", section 3.
+
+6. Checks of the method
+=======================
+
+The unit tests of ixw-hold (tests/unit/test_retention.cpp) compare the integral with the closed
+form C/g ln((Vr − V0)/(Vr − V1)) for a current that falls linearly to a rest level Vr, and with
+C ΔV / I for a constant current, both within 0.2 %. They also cover an end point just inside
+and just past the hold current, a rest level just short of and just past the end point, a hold
+time just past the ceiling, the nearer of two driven nodes and the shorter of two hold times in
+both orders, sweeps cut short by ngspice, and missing or garbled Liberty, sweep and ramp files,
+which must fail.

@@ -21,18 +21,19 @@ three corners (lib/).
 | ixw_fill_2    | filler                              | 0.96 × 5.46   |
 
 The row template is described in doc/template.rst, the cells and their comparison with the
-kit in doc/datasheet.rst, the review findings in doc/design_review.rst and the CI budget in
-doc/ci.rst. What is not built or not met yet is listed in signoff/pending.
+kit in doc/datasheet.rst, the hold time of ixw_dff_fb's floating nodes in doc/retention.rst,
+the review findings in doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is listed in signoff/pending.
 
 ## Tools
 
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
-| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), both C++17, and the unit tests (ctest) |
+| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), all C++17, and the unit tests (ctest) |
 | OpenROAD | placement and routing of the test block (block/) |
 | Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
 | ngspice with the kit's OSDI models | benches and the timing run |
+| matplotlib (PyPI) | doc/plot_retention.py, which draws doc/retention_iv.png; not run in CI |
 | IHP SG13G2 PDK under `$PDK_ROOT` | rules, models and the kit's cells for comparison |
 
 Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic outside the Makefile, which sets it.
