@@ -38,6 +38,12 @@ P5     2026-12-20   ``signoff sim signoff/ixw_cells.toml clk_to_q`` with steps o
                     and of at most 10 ps
 P6     2026-12-20   bench pulse_ratio run by ngspice on the extracted netlists of commit 14632ae,
                     the circuit before Q was moved off node A, at the typical and slow corners
+R1     2026-12-20   ``signoff sim signoff/ixw_cells.toml retention`` on the tree of commit 935523b,
+                    on all eight cores
+C10    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 935523b, on an 8-core
+                    machine held to two cores while C11 and C12 ran on the other six
+C11    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 935523b
+C12    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 263dbf5
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -47,28 +53,29 @@ B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced
 2. Steps and wall times
 =======================
 
-The steps of ``make test`` and their wall times in run C6 are given in the table below. apt
-takes a further few seconds where the packages are installed already.
+The steps of ``make test`` and their wall times in runs C6 and C10 are given in the table below.
+apt takes a further few seconds where the packages are installed already. C10 ran beside C11 and
+C12 on the other cores of the same machine.
 
-==============  ===========  =====  ===========================================================
-Step            Wall time    Cores  Content
-==============  ===========  =====  ===========================================================
-tools           50.8 s       2      CMake configure and build of ixw-cells, ixw-char and tests
-unit            1.9 s        1      ctest, 19 tests, including the hand delay check
-views           0.7 s        1      ixw-cells writes GDS, LEF and side files of eight cells
-probe           18.7 s       2      dantenna extraction and DRC of the template probes
-char            1529.8 s     2      signoff extract, then ixw-char at three corners
-openroad        15.8 s       1      placement and routing of the test block
-stream          0.4 s        1      KLayout stream-out of the block
-transient       3.5 s        1      one ngspice transient of the extracted ixw_clkdrv_x4
-signoff         485.9 s      2      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
-total           2108 s       2      ``.ci/run`` as a whole
-==============  ===========  =====  ===========================================================
+==============  ===========  ===========  =====  ===============================================
+Step            C6           C10          Cores  Content
+==============  ===========  ===========  =====  ===============================================
+tools           50.8 s       44.5 s       2      CMake build of ixw-cells, ixw-char, ixw-hold, tests
+unit            1.9 s        1.9 s        1      ctest, 26 tests in C10
+views           0.7 s        0.5 s        1      GDS, LEF and side files of eight cells
+probe           18.7 s       16.5 s       2      dantenna extraction and DRC of the template probes
+char            1529.8 s     1191.8 s     2      signoff extract, then ixw-char at three corners
+openroad        15.8 s       14.1 s       1      placement and routing of the test block
+stream          0.4 s        0.5 s        1      KLayout stream-out of the block
+transient       3.5 s        3.8 s        1      one ngspice transient of the extracted ixw_clkdrv_x4
+signoff         485.9 s      684.5 s      2      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
+total           2108 s       1958 s       2      ``.ci/run`` as a whole
+==============  ===========  ===========  =====  ===============================================
 
-The sign-off ends SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
-are missed and stand in signoff/pending. Against run C5 the characterisation took 14 % longer,
-with larger flip-flops and the pulse searches judged on nodes, and the sign-off 23 % shorter,
-mostly from the longer steps of bench clk_to_q.
+Both sign-offs end SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
+are missed and stand in signoff/pending. C10's sign-off includes bench retention, which C6's
+did not. On six cores C11 took 768 s and C12 754 s, each with SIGNOFF OPEN for the same two
+rows.
 
 3. Simulation budget
 ====================
@@ -106,6 +113,13 @@ The sign-off's own simulations (logic, arcs, and the benches clkdrv_balance, tap
 kit_buf4, clk_to_q and pulse_ratio) are inside the signoff step. Bench clk_to_q holds its steps
 to 10 ps, which gave the delays of 2 ps steps within 0.4 ps in run P5 and shortened that bench
 from 10.0 to 2.4 minutes on six cores. Bench pulse_ratio runs 16 bisections per corner, the two
-flip-flops side by side in each run, in one ngspice session. The critical-charge searches and
-the retention study are not built yet, so the transient counts that the architecture budgets
-for them are not measured here.
+flip-flops side by side in each run, in one ngspice session. The critical-charge searches are
+not built yet, so the transient counts that the architecture budgets for them are not measured
+here.
+
+Bench retention runs at each corner at −40 °C and 125 °C, six runs of ixw-hold. Each writes
+four hold cases and studies 16 gate nodes with a DC sweep, a restore sweep and a 40 ns ramp,
+and 8 storage nodes with one DC point each, plus the three simulations of a node that floats.
+At 125 °C it adds one transient of the whole cell over about 3 to 7 ms of hold. That is 60 decks
+at −40 °C and 85 at 125 °C, 435 in all, most of them DC sweeps under a second. In run R1 on
+eight cores the bench took 70 s of wall time and 7.3 minutes of processor time.
