@@ -49,10 +49,7 @@ Options parse(int argc, char** argv)
             options.second = std::strtod(text.c_str(), &end);
             if (text.empty() || *end) throw std::invalid_argument("--second needs a temperature");
         } else if (word == "-j") {
-            const std::string count = value();
-            if (count.empty() || count.find_first_not_of("0123456789") != std::string::npos || std::stoi(count) < 1)
-                throw std::invalid_argument("-j needs a whole number of workers");
-            options.workers = std::stoi(count);
+            options.workers = parseWorkers(value());
         } else throw std::invalid_argument("unknown option " + word);
     }
     if (options.table.empty() || options.cell.empty() || options.lib.empty()) throw std::invalid_argument("--table, --cell and --lib are required");
@@ -75,21 +72,6 @@ double environmentNumber(const char* name)
     return value;
 }
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw InputError("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // One floating node of a holding latch, with what its sweep needs
 struct Study {
     HoldCase hold;
@@ -97,8 +79,11 @@ struct Study {
     bool storage = false;  // A or C, studied once its gates have come to rest
     bool held = false;     // still held by its own devices then, so not swept
     double start = 0;
+    int level = 0;  // its own stored level
     std::map<std::string, double> pinned;
-    std::map<std::string, int> rails;  // each driven storage node's rail
+    std::map<std::string, double> open;  // the open latch's passed nodes
+    std::map<std::string, int> rails;    // each driven storage node's rail
+    double injected = 0;                 // the ramp's current
     std::string folder;
     Sweep sweep;
     Ramp ramp;
@@ -129,7 +114,7 @@ int main(int argc, char** argv)
         const std::string body = subcircuitBody(netlist, cell.name);
         const std::vector<Device> devices = readDevices(body);
         const std::string libPath = options.lib + "/ixw_" + corner + ".lib";
-        const Pulses pulses = libertyPulses(slurp(libPath), cell.name, cell.flop.clock, libPath);
+        const Pulses pulses = libertyPulses(readFile(libPath), cell.name, cell.flop.clock, libPath);
         const std::string init = spiceInit(pdkRoot);
 
         // Writes of each latch and bit at the stated pulse
@@ -143,6 +128,12 @@ int main(int argc, char** argv)
         }
         runAll(writes, options.workers, init);
 
+        // A node's level in a held state, from its keep line
+        auto heldLevel = [&](const HoldCase& hold, const std::string& node) {
+            const int level = keptLevel(cell, node, 1 - hold.bit, 1 - hold.phase, hold.bit);
+            if (level < 0) throw InputError("node " + node + " has no keep line to give its level");
+            return level;
+        };
         std::vector<std::map<std::string, double>> written(cases.size());
         for (std::size_t c = 0; c < cases.size(); ++c) {
             const HoldCase& hold = cases[c];
@@ -153,8 +144,7 @@ int main(int argc, char** argv)
                 const double level = results.at("level_" + lower(node.node));
                 written[c][node.node] = level;
                 if (node.passed || node.phase != hold.phase) continue;
-                const int kept = keptLevel(cell, node.node, 1 - hold.bit, 1 - hold.phase, hold.bit);
-                if (std::fabs(level - kept * vdd) > band)
+                if (std::fabs(level - heldLevel(hold, node.node) * vdd) > band)
                     throw InputError(writes[c].folder + ": node " + node.node + " is not at its rail 20 ns after the closing edge");
             }
         }
@@ -165,7 +155,7 @@ int main(int argc, char** argv)
             for (const std::string& net : drivenBy(devices, node)) {
                 const auto keep = std::find_if(cell.keeps.begin(), cell.keeps.end(), [&](const Keep& one) { return lower(one.node) == net; });
                 if (keep == cell.keeps.end()) throw InputError("node " + net + ", driven by " + node + ", has no keep line to give its rail");
-                found[net] = keptLevel(cell, keep->node, 1 - hold.bit, 1 - hold.phase, hold.bit);
+                found[net] = heldLevel(hold, keep->node);
             }
             if (found.empty()) throw InputError("node " + node + " gates no device of " + cell.name);
             return found;
@@ -173,6 +163,12 @@ int main(int argc, char** argv)
 
         // The floating gate nodes first, the others held where the write left them
         auto clamped = [&](double level) { return std::clamp(level, 0.0, vdd); };
+        auto openLevels = [&](std::size_t c) {
+            std::map<std::string, double> open;
+            for (const LatchNode& node : cell.latchNodes)
+                if (node.passed && node.phase != cases[c].phase) open[node.node] = clamped(written[c][node.node]);
+            return open;
+        };
         std::vector<Study> studies;
         for (std::size_t c = 0; c < cases.size(); ++c) {
             const HoldCase& hold = cases[c];
@@ -181,7 +177,9 @@ int main(int argc, char** argv)
                 Study study;
                 study.hold = hold;
                 study.node = node.node;
+                study.level = heldLevel(hold, node.node);
                 study.start = written[c][node.node];
+                study.open = openLevels(c);
                 for (const LatchNode& other : cell.latchNodes)
                     if (other.passed && other.phase == hold.phase && other.node != node.node) study.pinned[other.node] = clamped(written[c][other.node]);
                 study.rails = rails(hold, node.node);
@@ -189,11 +187,6 @@ int main(int argc, char** argv)
             }
         }
 
-        auto caseIndex = [&](const HoldCase& hold) {
-            return static_cast<std::size_t>(std::find_if(cases.begin(), cases.end(), [&](const HoldCase& one) {
-                                                return one.phase == hold.phase && one.bit == hold.bit;
-                                            }) - cases.begin());
-        };
         auto runStudies = [&](std::size_t first) {
             std::vector<std::size_t> swept;
             for (std::size_t s = first; s < studies.size(); ++s)
@@ -202,18 +195,10 @@ int main(int argc, char** argv)
             // At the cold corners a sweep can stop where the latch flips,
             // which ngspice reports as a failure; what it wrote is kept.
             std::vector<Run> runs;
-            std::vector<std::map<std::string, double>> opens;
-            std::map<std::size_t, std::size_t> index;
-            for (std::size_t k = 0; k < swept.size(); ++k) index[swept[k]] = k;
             for (std::size_t s : swept) {
                 Study& study = studies[s];
-                const std::size_t c = caseIndex(study.hold);
-                std::map<std::string, double> open;
-                for (const LatchNode& node : cell.latchNodes)
-                    if (node.passed && node.phase != study.hold.phase) open[node.node] = clamped(written[c][node.node]);
-                opens.push_back(open);
                 study.folder = folder + "/" + caseName(study.hold) + "/" + lower(study.node);
-                runs.push_back({study.folder, sweepDeck(cell, study.hold, vdd, header, body, study.node, study.start, study.pinned, open), {"swept"}, {},
+                runs.push_back({study.folder, sweepDeck(cell, study.hold, vdd, header, body, study.node, study.start, study.pinned, study.open), {"swept"}, {},
                                 true});
             }
             runAll(runs, options.workers, init);
@@ -221,10 +206,9 @@ int main(int argc, char** argv)
             // Gmin stepping ends on a true solution, the transient fallback
             // does not, so each sweep ends where ngspice first needed it
             auto read = [&](const std::string& run, const std::string& file) {
-                return cutAt(readColumns(slurp(run + "/" + file), run + "/" + file), fallbackLevel(slurp(run + "/run.out")));
+                return cutAt(readColumns(readFile(run + "/" + file), run + "/" + file), fallbackLevel(readFile(run + "/run.out")));
             };
             runs.clear();
-            std::vector<double> injected;
             for (std::size_t s : swept) {
                 Study& study = studies[s];
                 try {
@@ -237,13 +221,13 @@ int main(int argc, char** argv)
                 std::map<std::string, double> pins;
                 for (const auto& [net, rail] : study.rails) pins[net] = rail ? vdd - band : band;
                 runs.push_back({study.folder + "/restore",
-                                sweepDeck(cell, study.hold, vdd, header, body, study.node, study.start, study.pinned, opens[index[s]], pins, to), {"swept"}, {},
+                                sweepDeck(cell, study.hold, vdd, header, body, study.node, study.start, study.pinned, study.open, pins, to), {"swept"}, {},
                                 true});
                 // The capacitance on the way the node drifts, from a current far above its leakage
-                injected.push_back(down ? -RampCurrent : RampCurrent);
+                study.injected = down ? -RampCurrent : RampCurrent;
                 std::map<std::string, double> floating = study.pinned;
                 floating[study.node] = study.start;
-                runs.push_back({study.folder + "/ramp", rampDeck(cell, study.hold, vdd, header, body, study.node, injected.back(), floating, opens[index[s]]),
+                runs.push_back({study.folder + "/ramp", rampDeck(cell, study.hold, vdd, header, body, study.node, study.injected, floating, study.open),
                                 {"ramped"}, {}, true});
             }
             runAll(runs, options.workers, init);
@@ -253,7 +237,7 @@ int main(int argc, char** argv)
                 try {
                     readRestore(study.sweep, read(study.folder + "/restore", "restore.txt"), study.rails, "restore.txt");
                     const std::string rampFile = study.folder + "/ramp/ramp.txt";
-                    study.ramp = readRamp(readColumns(slurp(rampFile), rampFile), lower(study.node), injected[index[s]], "ramp.txt");
+                    study.ramp = readRamp(readColumns(readFile(rampFile), rampFile), lower(study.node), study.injected, "ramp.txt");
                     study.result = holdOf(study.sweep, study.ramp, study.start);
                 } catch (const InputError& error) {
                     throw InputError(study.folder + ": " + error.what());
@@ -295,7 +279,9 @@ int main(int argc, char** argv)
                 study.hold = hold;
                 study.node = node.node;
                 study.storage = true;
+                study.level = heldLevel(hold, node.node);
                 study.start = written[c][node.node];
+                study.open = openLevels(c);
                 study.pinned = pinned;
                 study.rails = rails(hold, node.node);
                 studies.push_back(study);
@@ -307,20 +293,16 @@ int main(int argc, char** argv)
         // with its gates at rest does not float at this corner
         std::vector<Run> checks;
         for (std::size_t s = gates; s < studies.size(); ++s) {
-            Study& study = studies[s];
-            const int rail = keptLevel(cell, study.node, 1 - study.hold.bit, 1 - study.hold.phase, study.hold.bit);
-            std::map<std::string, double> open;
-            for (const LatchNode& node : cell.latchNodes)
-                if (node.passed && node.phase != study.hold.phase) open[node.node] = clamped(written[caseIndex(study.hold)][node.node]);
+            const Study& study = studies[s];
             checks.push_back({folder + "/" + caseName(study.hold) + "/" + lower(study.node) + "_held",
-                              restoringDeck(cell, study.hold, vdd, header, body, study.node, rail ? vdd - band : band, study.pinned, open), {"restoring"}, {},
+                              restoringDeck(cell, study.hold, vdd, header, body, study.node, study.level ? vdd - band : band, study.pinned, study.open),
+                              {"restoring"}, {},
                               false, true});
         }
         runAll(checks, options.workers, init);
         for (std::size_t s = gates; s < studies.size(); ++s) {
             Study& study = studies[s];
-            const int rail = keptLevel(cell, study.node, 1 - study.hold.bit, 1 - study.hold.phase, study.hold.bit);
-            const double restoring = (rail ? 1 : -1) * checks[s - gates].results.at("restoring");
+            const double restoring = (study.level ? 1 : -1) * checks[s - gates].results.at("restoring");
             if (restoring < HoldCurrent) continue;
             study.held = true;
             study.result.start = study.result.rest = study.start;
@@ -334,8 +316,7 @@ int main(int argc, char** argv)
         report << "# latch holds node level start_v rest_v end_v retention_us reached\n";
         std::vector<Hold> holds;
         for (const Study& study : studies) {
-            const int level = keptLevel(cell, study.node, 1 - study.hold.bit, 1 - study.hold.phase, study.hold.bit);
-            if (level < 0) throw InputError("node " + study.node + " has no keep line to name its level");
+            const int level = study.level;
             const std::string name = lower(study.node) + "_" + (level ? "high" : "low") + "_us";
             const Hold& hold = study.result;
             std::cout << name << " = " << std::setprecision(6) << hold.micros << "\n";

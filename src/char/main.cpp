@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "characterise.hpp"
+#include "spice.hpp"
 #include "lef/lef.hpp"
 
 using namespace ixw::character;
@@ -45,24 +46,12 @@ Options parse(int argc, char** argv)
         else if (word == "--verilog-out") options.verilogOut = value();
         else if (word == "--typical") options.typical = value();
         else if (word == "-j") {
-            const std::string count = value();
-            if (count.empty() || count.find_first_not_of("0123456789") != std::string::npos || std::stoi(count) < 1)
-                throw std::invalid_argument("-j needs a whole number of workers");
-            options.workers = std::stoi(count);
+            options.workers = parseWorkers(value());
         } else throw std::invalid_argument("unknown option " + word);
     }
     if (options.table.empty() || options.limits.empty()) throw std::invalid_argument("--table and --limits are required");
     if (options.verilogIn.empty() != options.verilogOut.empty()) throw std::invalid_argument("--verilog-in and --verilog-out go together");
     return options;
-}
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw InputError("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 }  // namespace
@@ -99,7 +88,7 @@ int main(int argc, char** argv)
             for (const CellFigures& cell : figures) {
                 const std::string source = options.verilogIn + "/" + cell.cell->name + "/" + cell.cell->name + ".v";
                 const std::string target = options.verilogOut + "/" + cell.cell->name + ".v";
-                ixw::writeText(withSpecify(slurp(source), cell, "lib/" + name + ".lib"), target);
+                ixw::writeText(withSpecify(readFile(source), cell, "lib/" + name + ".lib"), target);
                 std::cout << "wrote " << target << "\n";
             }
         }

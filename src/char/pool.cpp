@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 #include <thread>
 
 #include "spice.hpp"
@@ -54,6 +55,13 @@ pid_t start(const Run& run, const std::string& simulator)
 }
 
 }  // namespace
+
+int parseWorkers(const std::string& count)
+{
+    if (count.empty() || count.size() > 6 || count.find_first_not_of("0123456789") != std::string::npos || std::stoi(count) < 1)
+        throw std::invalid_argument("-j needs a whole number of workers");
+    return std::stoi(count);
+}
 
 int defaultWorkers()
 {

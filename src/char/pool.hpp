@@ -31,5 +31,7 @@ struct Run {
 void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator = "ngspice");
 
 int defaultWorkers();
+// The value of -j: a whole number of one or more, else std::invalid_argument
+int parseWorkers(const std::string& count);
 
 }  // namespace ixw::character

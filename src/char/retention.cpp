@@ -4,7 +4,6 @@
 #include "retention.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <limits>
 #include <regex>
@@ -17,34 +16,12 @@ namespace ixw::character {
 
 namespace {
 
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::string number(double value)
-{
-    std::ostringstream text;
-    text.precision(9);
-    text << value;
-    return text.str();
-}
-
-std::string ns(double value) { return number(value * 1e-9); }
-
 bool supply(const std::string& net) { return net == "vdd" || net == "vss"; }
 
 double parsed(const std::string& word, const std::string& where)
 {
-    std::size_t used = 0;
     double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value)) throw InputError(where + ": '" + word + "' is not a number");
+    if (!readNumber(word, value)) throw InputError(where + ": '" + word + "' is not a number");
     return value;
 }
 
@@ -449,43 +426,68 @@ std::string holdWriteDeck(const CellEntry& cell, const HoldCase& hold, double vd
 double sweepLow(double start) { return std::min(start, 0.0) - SweepMargin; }
 double sweepHigh(double start, double vdd) { return std::max(start, vdd) + SweepMargin; }
 
+namespace {
+
+// Title, models, supplies and the flattened cell with its clock and D held
+std::string holdHead(const CellEntry& cell, const HoldCase& hold, double vdd, const std::string& header, const std::string& body,
+                     const std::string& title)
+{
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data);
+    std::ostringstream deck;
+    deck << "* ixw-hold " << cell.name << " " << title << ", " << caseName(hold) << "\n";
+    deck << ".include \"" << header << "\"\n";
+    deck << ".option reltol=1e-4 abstol=1e-15\n";
+    deck << "vvdd vdd 0 " << number(vdd) << "\nvvss vss 0 0\n";
+    deck << "v" << clockPin << " " << clockPin << " 0 " << number((1 - hold.phase) * vdd) << "\n";
+    deck << "v" << dataPin << " " << dataPin << " 0 " << number((1 - hold.bit) * vdd) << "\n";
+    return deck.str() + body;
+}
+
+// Node sets of the held state on every kept node that the deck does not fix
+std::string restNodesets(const CellEntry& cell, const HoldCase& hold, double vdd, std::set<std::string> fixed)
+{
+    for (const Keep& keep : cell.keeps)
+        if (std::any_of(fixed.begin(), fixed.end(), [&](const std::string& name) { return lower(name) == lower(keep.node); })) fixed.insert(keep.node);
+    return nodesets(cell, vdd, 1 - hold.bit, 1 - hold.phase, hold.bit, "", fixed);
+}
+
+// The cell held with the node forced to a level by vforce, the other
+// floating nodes held by sources, and the driven nodes at their pins
+std::string forcedCircuit(const CellEntry& cell, const HoldCase& hold, double vdd, const std::string& header, const std::string& body,
+                          const std::string& title, const std::string& forced, double level, const std::map<std::string, double>& pinned,
+                          const std::map<std::string, double>& open, const std::map<std::string, double>& pins)
+{
+    std::ostringstream deck;
+    deck << holdHead(cell, hold, vdd, header, body, title);
+    std::set<std::string> fixed = {forced};
+    auto sources = [&](const char* prefix, const std::map<std::string, double>& levels) {
+        for (const auto& [name, value] : levels) {
+            deck << prefix << lower(name) << " " << lower(name) << " 0 " << number(value) << "\n";
+            fixed.insert(name);
+        }
+    };
+    sources("vhold_", pinned);
+    sources("vpin_", pins);
+    // The open latch's passed nodes sit behind pass devices that are barely
+    // on at the cold corners, where they would leave no DC solution
+    sources("vopen_", open);
+    deck << "vforce " << lower(forced) << " 0 " << number(level) << "\n";
+    deck << restNodesets(cell, hold, vdd, fixed);
+    return deck.str();
+}
+
+}  // namespace
+
 std::string sweepDeck(const CellEntry& cell, const HoldCase& hold, double vdd, const std::string& header, const std::string& body,
                       const std::string& forced, double start, const std::map<std::string, double>& pinned,
                       const std::map<std::string, double>& open, const std::map<std::string, double>& pins, double to)
 {
-    const int data = 1 - hold.bit, clock = 1 - hold.phase;
     const double low = sweepLow(start), high = sweepHigh(start, vdd);
     const std::string down = number(start) + " " + number(low) + " " + number(-SweepStep), up = number(start) + " " + number(high) + " " + number(SweepStep);
-    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), node = lower(forced);
+    const std::string title = forced + " forced" + (pins.empty() ? "" : ", driven nodes at their band edges");
 
     std::ostringstream deck;
-    deck << "* ixw-hold " << cell.name << " " << forced << " forced, " << caseName(hold) << (pins.empty() ? "" : ", driven nodes at their band edges")
-         << "\n";
-    deck << ".include \"" << header << "\"\n";
-    deck << ".option reltol=1e-4 abstol=1e-15\n";
-    deck << "vvdd vdd 0 " << number(vdd) << "\nvvss vss 0 0\n";
-    deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * vdd) << "\n";
-    deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * vdd) << "\n";
-    deck << body;
-    std::set<std::string> skip = {forced};
-    for (const auto& [name, level] : pinned) {
-        deck << "vhold_" << lower(name) << " " << lower(name) << " 0 " << number(level) << "\n";
-        skip.insert(name);
-    }
-    for (const auto& [name, level] : pins) {
-        deck << "vpin_" << lower(name) << " " << lower(name) << " 0 " << number(level) << "\n";
-        skip.insert(name);
-    }
-    // The open latch's passed nodes sit behind pass devices that are barely
-    // on at the cold corners, where they would leave no DC solution
-    for (const auto& [name, level] : open) {
-        deck << "vopen_" << lower(name) << " " << lower(name) << " 0 " << number(level) << "\n";
-        skip.insert(name);
-    }
-    deck << "vforce " << node << " 0 " << number(start) << "\n";
-    for (const Keep& keep : cell.keeps)
-        if (std::any_of(skip.begin(), skip.end(), [&](const std::string& name) { return lower(name) == lower(keep.node); })) skip.insert(keep.node);
-    deck << nodesets(cell, vdd, data, clock, hold.bit, "", skip);
+    deck << forcedCircuit(cell, hold, vdd, header, body, title, forced, start, pinned, open, pins);
     deck << ".control\nset wr_singlescale\nset wr_vecnames\n";
     // The leakage sweep runs from the start the way the node drifts, the
     // restore sweep over the same levels
@@ -506,42 +508,27 @@ std::string restoringDeck(const CellEntry& cell, const HoldCase& hold, double vd
                           const std::string& forced, double level, const std::map<std::string, double>& pinned,
                           const std::map<std::string, double>& open)
 {
-    std::string deck = sweepDeck(cell, hold, vdd, header, body, forced, level, pinned, open);
-    deck.erase(deck.find(".control"));
-    return deck + ".control\nop\nlet restoring = i(vforce)\necho \"restoring = $&restoring\"\n.endc\n.end\n";
+    return forcedCircuit(cell, hold, vdd, header, body, forced + " forced", forced, level, pinned, open, {}) +
+           ".control\nop\nlet restoring = i(vforce)\necho \"restoring = $&restoring\"\n.endc\n.end\n";
 }
 
 std::string rampDeck(const CellEntry& cell, const HoldCase& hold, double vdd, const std::string& header, const std::string& body,
                      const std::string& forced, double injected, const std::map<std::string, double>& floating,
                      const std::map<std::string, double>& open)
 {
-    const int data = 1 - hold.bit, clock = 1 - hold.phase;
-    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), node = lower(forced);
-
     std::ostringstream deck;
-    deck << "* ixw-hold " << cell.name << " " << forced << " driven by " << number(injected) << " A, " << caseName(hold) << "\n";
-    deck << ".include \"" << header << "\"\n";
-    deck << ".option reltol=1e-4 abstol=1e-15\n";
-    deck << "vvdd vdd 0 " << number(vdd) << "\nvvss vss 0 0\n";
-    deck << "v" << clockPin << " " << clockPin << " 0 " << number(clock * vdd) << "\n";
-    deck << "v" << dataPin << " " << dataPin << " 0 " << number(data * vdd) << "\n";
-    deck << body;
-    std::set<std::string> skip;
-    for (const auto& [name, level] : floating) {
-        deck << ".ic v(" << lower(name) << ")=" << number(level) << "\n";
-        skip.insert(name);
-    }
-    for (const auto& [name, level] : open) {
-        deck << ".ic v(" << lower(name) << ")=" << number(level) << "\n";
-        skip.insert(name);
-    }
-    for (const Keep& keep : cell.keeps)
-        if (std::any_of(skip.begin(), skip.end(), [&](const std::string& name) { return lower(name) == lower(keep.node); })) skip.insert(keep.node);
-    deck << nodesets(cell, vdd, data, clock, hold.bit, "", skip);
-    deck << "iforce 0 " << node << " pwl(0 0 1n 0 1.001n " << number(injected) << ")\n";
+    deck << holdHead(cell, hold, vdd, header, body, forced + " driven by " + number(injected) + " A");
+    std::set<std::string> fixed;
+    for (const auto* levels : {&floating, &open})
+        for (const auto& [name, level] : *levels) {
+            deck << ".ic v(" << lower(name) << ")=" << number(level) << "\n";
+            fixed.insert(name);
+        }
+    deck << restNodesets(cell, hold, vdd, fixed);
+    deck << "iforce 0 " << lower(forced) << " pwl(0 0 1n 0 1.001n " << number(injected) << ")\n";
     deck << ".control\nset wr_singlescale\nset wr_vecnames\n";
     deck << "tran 50p " << ns(1 + RampTime) << "\n";
-    deck << "wrdata ramp.txt v(" << node << ")\n";
+    deck << "wrdata ramp.txt v(" << lower(forced) << ")\n";
     deck << "echo \"ramped = 1\"\n.endc\n.end\n";
     return deck.str();
 }

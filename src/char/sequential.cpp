@@ -17,20 +17,6 @@ namespace ixw::character {
 
 namespace {
 
-std::string number(double value)
-{
-    std::ostringstream text;
-    text.precision(9);
-    text << value;
-    return text.str();
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
 constexpr double QuickSlew = 0.05;  // ns, edges that only set a state up
 
 double rampOf(double slew) { return slew / (SlewUpper - SlewLower); }
@@ -64,8 +50,6 @@ std::string tran(double end, double slew)
     const double step = std::min(slew / 4, 0.02);
     return ".tran " + number(step * 1e-9 / 10) + " " + number((end + 0.137) * 1e-9) + " 0 " + number(step * 1e-9) + "\n";
 }
-
-std::string ns(double value) { return number(value * 1e-9); }
 
 // DC point of a held state: the power drawn from the supply and inputs, and the stored level
 std::string leakageControl(const CellEntry& cell, double vdd, int data, int clock)

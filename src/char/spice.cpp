@@ -12,8 +12,6 @@
 
 namespace ixw::character {
 
-namespace {
-
 std::string lower(std::string text)
 {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
@@ -27,6 +25,19 @@ std::string number(double value)
     text << value;
     return text.str();
 }
+
+std::string ns(double value) { return number(value * 1e-9); }
+
+std::string readFile(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw InputError("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+namespace {
 
 std::string instance(const CellEntry& cell)
 {

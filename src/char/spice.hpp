@@ -11,6 +11,13 @@
 
 namespace ixw::character {
 
+// Deck text: a lower-case name, a number to nine digits, ns as seconds
+std::string lower(std::string text);
+std::string number(double value);
+std::string ns(double value);
+// A whole file; a missing one is an error
+std::string readFile(const std::string& path);
+
 // Thresholds and input edge, written into the Liberty header too
 constexpr double SlewLower = 0.2;
 constexpr double SlewUpper = 0.8;

@@ -12,19 +12,23 @@
 
 namespace ixw::character {
 
+bool readNumber(const std::string& word, double& value)
+{
+    std::size_t used = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        return false;
+    }
+    return used == word.size() && std::isfinite(value);
+}
+
 namespace {
 
 double positive(const std::string& word, const std::string& where)
 {
-    std::size_t used = 0;
     double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value) || value <= 0)
-        throw InputError(where + ": '" + word + "' is not a positive number");
+    if (!readNumber(word, value) || value <= 0) throw InputError(where + ": '" + word + "' is not a positive number");
     return value;
 }
 

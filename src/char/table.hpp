@@ -15,6 +15,9 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// A whole word read as a finite number
+bool readNumber(const std::string& word, double& value);
+
 struct Corner {
     std::string name;
     std::string process;
