@@ -24,7 +24,7 @@ ixw_clkdrv_x4   X = A, clock driver, four times unit drive      5.76 × 5.46    
 ixw_tiehi       HI = 1                                          1.92 × 5.46    10.48
 ixw_tielo       LO = 0                                          1.92 × 5.46    10.48
 ixw_dff_dice    Q = D at the rising edge of CLK, DICE latches   26.88 × 5.46   146.76
-ixw_dff_fb      as ixw_dff_dice, with feedback transistors       34.56 × 5.46   188.70
+ixw_dff_fb      as ixw_dff_dice, with feedback transistors       35.52 × 5.46   193.94
 ixw_tap         NWell and substrate ties, also the endcap       1.92 × 5.46    10.48
 ixw_fill_1      filler                                          0.48 × 5.46    2.62
 ixw_fill_2      filler                                          0.96 × 5.46    5.24

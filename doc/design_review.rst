@@ -74,7 +74,7 @@ covering part is built.
      - high
      - Flipped rows place same-well drains of bits in adjacent rows 0.21 to 1.18 µm apart across a shared rail. A planner that moves cells along x only cannot widen that gap.
      - The template records how far sensitive drains sit from each rail. The bank puts rows of non-sensitive cells between bit rows where that distance is short, the planner constrains both axes and ixw-check measures pairs across rails.
-     - Open. Sensitive-drain distances from each rail in each cell's side file (``build/cells/CELL.json``; ixw_dff_dice lists its sixteen storage drains with their distances from both rails) and ixw-check across rails.
+     - Open. Each cell's side file (``build/cells/CELL.json``) lists its storage drains with their distances from both rails, and ixw-check re-measures them from the GDS for the listed pairs of both flip-flops in benches spacing_fb and spacing_dice ("Drain spacing of the flip-flops", section 5). Across rails and between bits, ixw-check is not built (Release 3).
    * - DR-10
      - high
      - The kit's Magic rules recognise a dantenna only outside ThickGateOx. A diode under the template's full-cell ThickGateOx extracts as nothing and LVS fails.

@@ -102,13 +102,15 @@ kit's DRC deck found no violation in it with a tap at each end (run P1 of doc/ci
 A drain diffusion lies at least 0.34 µm above the ground edge (NMOS) and at least 0.62 µm below
 the supply edge (PMOS). Two cells facing each other across a shared rail therefore have
 same-well drains at least 0.68 µm apart across VSS and 1.24 µm apart across VDD, which is below
-the pair spacing that the bank will need. The bank must separate bit rows by rows of
-non-sensitive cells wherever that happens, and each cell's side file (build/cells/CELL.json)
-records every sensitive drain with its distance from both rails. The latch core drawing records
-its twelve drains the same way. Devices sit against the gap rather than the rails, so narrow
-drains stay far from them. In ixw_dff_dice the storage drains nearest a rail are those of B and
-Q, which the wide write gates share, at 0.40 µm from the ground edge and 0.62 µm from the supply
-edge, and the drains of A and C lie 1.04 µm and 2.38 µm from them.
+the pair spacing of 2.8 µm ("Drain spacing of the flip-flops", section 1). The bank must
+separate bit rows by rows of non-sensitive cells wherever that happens, and each cell's side
+file (build/cells/CELL.json) records every sensitive drain with its distance from both rails.
+The latch core drawing records its twelve drains the same way. Devices sit against the gap
+rather than the rails, so narrow drains stay far from them. In both flip-flops the storage
+drains nearest a rail are those of B and Q, which the wide write gates share, at 0.40 µm from
+the ground edge and 0.62 µm from the supply edge, and the drains of A and C lie 1.04 µm and
+2.38 µm from them. ixw-check measures the same distances from the GDS (benches spacing_fb and
+spacing_dice).
 
 5. Tap policy
 =============

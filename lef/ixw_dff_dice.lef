@@ -52,7 +52,7 @@ MACRO ixw_dff_dice
         RECT 11.88 2.6 12.12 5.46 ;
         RECT 13.8 2.6 14.04 5.46 ;
         RECT 15.72 2.6 15.96 5.46 ;
-        RECT 17.64 2.6 17.88 5.46 ;
+        RECT 18.6 2.6 18.84 5.46 ;
         RECT 22.44 2.6 22.68 5.46 ;
         RECT 25.32 2.6 25.56 5.46 ;
     END
@@ -71,7 +71,7 @@ MACRO ixw_dff_dice
         RECT 11.88 0 12.12 1.32 ;
         RECT 13.8 0 14.04 1.32 ;
         RECT 15.72 0 15.96 1.32 ;
-        RECT 17.64 0 17.88 1.32 ;
+        RECT 18.6 0 18.84 1.32 ;
         RECT 22.44 0 22.68 1.32 ;
         RECT 25.32 0 25.56 1.32 ;
     END
@@ -79,51 +79,51 @@ MACRO ixw_dff_dice
   OBS
     LAYER Metal1 ;
           RECT 12.84 0.44 13.08 4.705 ;
-          RECT 4.67 1.35 4.93 1.71 ;
+          RECT 1.79 1.35 2.05 1.71 ;
           RECT 5.63 1.35 5.89 1.71 ;
           RECT 14.27 1.35 14.53 1.71 ;
           RECT 15.23 1.35 15.49 1.71 ;
-          RECT 19.07 1.89 19.33 2.25 ;
+          RECT 17.15 1.89 17.41 2.25 ;
           RECT 20.99 1.89 21.25 2.25 ;
-          RECT 4.68 0.455 4.92 1.56 ;
+          RECT 1.8 0.455 2.04 1.56 ;
           RECT 5.64 0.455 5.88 1.56 ;
           RECT 14.28 0.875 14.52 1.56 ;
           RECT 15.24 0.875 15.48 2.605 ;
-          RECT 19.08 2.04 19.32 2.605 ;
+          RECT 17.16 2.04 17.4 2.605 ;
           RECT 21 2.04 21.24 2.605 ;
           RECT 14.76 0.44 15 4.705 ;
-          RECT 4.67 1.89 4.93 2.25 ;
+          RECT 1.79 1.89 2.05 2.25 ;
           RECT 5.63 1.89 5.89 2.25 ;
-          RECT 19.07 1.35 19.33 1.71 ;
+          RECT 17.15 1.35 17.41 1.71 ;
           RECT 20.99 1.35 21.25 1.71 ;
-          RECT 4.68 1.895 4.92 2.185 ;
+          RECT 1.8 1.895 2.04 2.185 ;
           RECT 5.64 1.895 5.88 2.185 ;
-          RECT 19.08 0.455 19.32 1.56 ;
+          RECT 17.16 0.455 17.4 1.56 ;
           RECT 21 0.455 21.24 1.56 ;
           RECT 1.32 0.44 1.56 4.705 ;
           RECT 5.16 0.44 5.4 4.705 ;
           RECT 8.04 0.44 8.28 4.705 ;
-          RECT 3.71 1.89 3.97 2.25 ;
+          RECT 2.75 1.89 3.01 2.25 ;
           RECT 6.59 1.35 6.85 1.71 ;
-          RECT 3.72 2.04 3.96 3.025 ;
+          RECT 2.76 2.04 3 3.025 ;
           RECT 6.6 0.455 6.84 1.56 ;
-          RECT 4.2 0.44 4.44 4.705 ;
-          RECT 2.75 1.35 3.01 1.71 ;
-          RECT 7.55 1.89 7.81 2.25 ;
-          RECT 9.47 1.35 9.73 1.71 ;
-          RECT 2.76 0.875 3 1.56 ;
-          RECT 7.56 2.04 7.8 2.605 ;
-          RECT 9.48 1.56 9.72 2.605 ;
           RECT 2.28 0.44 2.52 4.705 ;
           RECT 3.71 1.35 3.97 1.71 ;
+          RECT 7.55 1.89 7.81 2.25 ;
+          RECT 9.47 1.35 9.73 1.71 ;
+          RECT 3.72 0.875 3.96 1.56 ;
+          RECT 7.56 2.04 7.8 2.605 ;
+          RECT 9.48 1.56 9.72 2.605 ;
+          RECT 4.2 0.44 4.44 4.705 ;
+          RECT 2.75 1.35 3.01 1.71 ;
           RECT 6.59 1.89 6.85 2.25 ;
-          RECT 3.72 0.455 3.96 1.56 ;
+          RECT 2.76 1.415 3 1.705 ;
           RECT 6.6 2.04 6.84 3.445 ;
           RECT 6.12 0.44 6.36 4.705 ;
-          RECT 2.75 1.89 3.01 2.25 ;
+          RECT 3.71 1.89 3.97 2.25 ;
           RECT 7.55 1.35 7.81 1.71 ;
           RECT 10.43 1.35 10.69 1.71 ;
-          RECT 2.76 2.04 3 3.865 ;
+          RECT 3.72 2.04 3.96 3.865 ;
           RECT 7.56 1.415 7.8 1.705 ;
           RECT 10.44 1.415 10.68 1.705 ;
           RECT 24.36 0.44 24.6 4.705 ;
@@ -134,62 +134,62 @@ MACRO ixw_dff_dice
           RECT 21.95 1.35 22.21 1.71 ;
           RECT 18.12 1.895 18.36 2.185 ;
           RECT 21.96 0.455 22.2 1.56 ;
-          RECT 18.6 0.44 18.84 4.705 ;
-          RECT 17.15 1.35 17.41 1.71 ;
+          RECT 17.64 0.44 17.88 4.705 ;
+          RECT 19.07 1.35 19.33 1.71 ;
           RECT 22.91 1.89 23.17 2.25 ;
-          RECT 17.16 0.875 17.4 1.56 ;
-          RECT 22.92 2.04 23.16 3.445 ;
-          RECT 16.68 0.44 16.92 4.705 ;
+          RECT 19.08 0.875 19.32 1.56 ;
+          RECT 22.92 2.04 23.16 3.025 ;
+          RECT 19.56 0.44 19.8 4.705 ;
           RECT 18.11 1.35 18.37 1.71 ;
           RECT 21.95 1.89 22.21 2.25 ;
           RECT 18.12 1.415 18.36 1.705 ;
-          RECT 21.96 2.04 22.2 3.025 ;
+          RECT 21.96 2.04 22.2 3.445 ;
           RECT 21.48 0.44 21.72 4.705 ;
-          RECT 17.15 1.89 17.41 2.25 ;
+          RECT 19.07 1.89 19.33 2.25 ;
           RECT 22.91 1.35 23.17 1.71 ;
           RECT 24.83 1.35 25.09 1.71 ;
-          RECT 17.16 2.04 17.4 3.865 ;
+          RECT 19.08 2.04 19.32 3.865 ;
           RECT 22.92 0.875 23.16 1.56 ;
           RECT 24.84 0.875 25.08 1.56 ;
           RECT 9 0.44 9.24 4.705 ;
-          RECT 19.56 0.44 19.8 4.705 ;
+          RECT 16.68 0.44 16.92 4.705 ;
           RECT 10.92 0.44 11.16 4.705 ;
           RECT 20.52 0.44 20.76 4.705 ;
     LAYER Metal2 ;
           RECT 12.335 1.46 13.585 1.66 ;
-          RECT 4.655 0.5 5.905 0.7 ;
+          RECT 1.775 0.5 5.905 0.7 ;
           RECT 5.615 0.92 13.105 1.12 ;
           RECT 12.815 0.92 14.545 1.12 ;
           RECT 14.255 0.92 15.505 1.12 ;
-          RECT 15.215 2.36 19.345 2.56 ;
-          RECT 19.055 2.36 21.265 2.56 ;
-          RECT 14.735 0.5 19.345 0.7 ;
-          RECT 19.055 0.5 21.265 0.7 ;
-          RECT 4.655 1.94 5.905 2.14 ;
+          RECT 15.215 2.36 17.425 2.56 ;
+          RECT 17.135 2.36 21.265 2.56 ;
+          RECT 14.735 0.5 17.425 0.7 ;
+          RECT 17.135 0.5 21.265 0.7 ;
+          RECT 1.775 1.94 5.905 2.14 ;
           RECT 5.615 1.94 15.025 2.14 ;
-          RECT 1.295 1.46 5.425 1.66 ;
+          RECT 1.295 4.04 5.425 4.24 ;
           RECT 6.575 0.5 8.305 0.7 ;
-          RECT 3.695 2.78 8.305 2.98 ;
-          RECT 2.735 0.92 4.465 1.12 ;
-          RECT 4.175 2.36 7.825 2.56 ;
+          RECT 2.735 2.78 8.305 2.98 ;
+          RECT 2.255 0.92 3.985 1.12 ;
+          RECT 2.255 2.36 7.825 2.56 ;
           RECT 7.535 2.36 9.745 2.56 ;
-          RECT 2.255 0.5 3.985 0.7 ;
-          RECT 2.255 3.2 6.865 3.4 ;
+          RECT 2.735 1.46 4.465 1.66 ;
+          RECT 4.175 3.2 6.865 3.4 ;
           RECT 6.095 1.46 7.825 1.66 ;
           RECT 7.535 1.46 10.705 1.66 ;
-          RECT 2.735 3.62 6.385 3.82 ;
+          RECT 3.695 3.62 6.385 3.82 ;
           RECT 24.335 1.46 26.065 1.66 ;
           RECT 21.935 0.5 23.665 0.7 ;
           RECT 18.095 1.94 23.665 2.14 ;
-          RECT 17.135 0.92 18.865 1.12 ;
-          RECT 18.575 3.2 23.185 3.4 ;
-          RECT 16.655 1.46 18.385 1.66 ;
-          RECT 16.655 2.78 22.225 2.98 ;
+          RECT 17.615 0.92 19.345 1.12 ;
+          RECT 17.615 2.78 23.185 2.98 ;
+          RECT 18.095 1.46 19.825 1.66 ;
+          RECT 19.535 3.2 22.225 3.4 ;
           RECT 21.455 0.92 23.185 1.12 ;
           RECT 22.895 0.92 25.105 1.12 ;
-          RECT 17.135 3.62 21.745 3.82 ;
-          RECT 8.975 4.04 19.825 4.24 ;
-          RECT 10.895 4.46 20.785 4.66 ;
+          RECT 19.055 3.62 21.745 3.82 ;
+          RECT 8.975 2.78 16.945 2.98 ;
+          RECT 10.895 4.04 20.785 4.24 ;
   END
 END ixw_dff_dice
 

@@ -7,7 +7,7 @@ MACRO ixw_dff_fb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixw_dff_fb 0 0 ;
-  SIZE 34.56 BY 5.46 ;
+  SIZE 35.52 BY 5.46 ;
   SYMMETRY X Y ;
   SITE ixw_hvsite ;
   PIN D
@@ -24,10 +24,10 @@ MACRO ixw_dff_fb
     USE CLOCK ;
     PORT
       LAYER Metal1 ;
-        RECT 16.19 1.35 16.45 1.71 ;
         RECT 17.15 1.35 17.41 1.71 ;
-        RECT 16.2 0.455 16.44 2.185 ;
+        RECT 18.11 1.35 18.37 1.71 ;
         RECT 17.16 0.455 17.4 2.185 ;
+        RECT 18.12 0.455 18.36 2.185 ;
     END
   END CLK
   PIN Q
@@ -35,7 +35,7 @@ MACRO ixw_dff_fb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 33.96 0.44 34.2 4.705 ;
+        RECT 34.92 0.44 35.16 4.705 ;
     END
   END Q
   PIN VDD
@@ -44,17 +44,17 @@ MACRO ixw_dff_fb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.24 34.56 5.68 ;
+        RECT 0 5.24 35.52 5.68 ;
         RECT 0.36 2.6 0.6 5.46 ;
-        RECT 5.16 2.6 5.4 5.46 ;
-        RECT 9 2.6 9.24 5.46 ;
-        RECT 13.8 2.6 14.04 5.46 ;
-        RECT 15.72 2.6 15.96 5.46 ;
-        RECT 17.64 2.6 17.88 5.46 ;
-        RECT 19.56 2.6 19.8 5.46 ;
-        RECT 23.4 2.6 23.64 5.46 ;
-        RECT 28.2 2.6 28.44 5.46 ;
-        RECT 33 2.6 33.24 5.46 ;
+        RECT 6.12 2.6 6.36 5.46 ;
+        RECT 11.88 2.6 12.12 5.46 ;
+        RECT 14.76 2.6 15 5.46 ;
+        RECT 16.68 2.6 16.92 5.46 ;
+        RECT 18.6 2.6 18.84 5.46 ;
+        RECT 20.52 2.6 20.76 5.46 ;
+        RECT 25.32 2.6 25.56 5.46 ;
+        RECT 31.08 2.6 31.32 5.46 ;
+        RECT 33.96 2.6 34.2 5.46 ;
     END
   END VDD
   PIN VSS
@@ -63,198 +63,200 @@ MACRO ixw_dff_fb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 34.56 0.22 ;
+        RECT 0 -0.22 35.52 0.22 ;
         RECT 0.36 0 0.6 1.32 ;
-        RECT 5.16 0 5.4 1.32 ;
-        RECT 9 0 9.24 1.32 ;
-        RECT 13.8 0 14.04 1.32 ;
-        RECT 15.72 0 15.96 1.32 ;
-        RECT 17.64 0 17.88 1.32 ;
-        RECT 19.56 0 19.8 1.32 ;
-        RECT 23.4 0 23.64 1.32 ;
-        RECT 28.2 0 28.44 1.32 ;
-        RECT 33 0 33.24 1.32 ;
+        RECT 6.12 0 6.36 1.32 ;
+        RECT 11.88 0 12.12 1.32 ;
+        RECT 14.76 0 15 1.32 ;
+        RECT 16.68 0 16.92 1.32 ;
+        RECT 18.6 0 18.84 1.32 ;
+        RECT 20.52 0 20.76 1.32 ;
+        RECT 25.32 0 25.56 1.32 ;
+        RECT 31.08 0 31.32 1.32 ;
+        RECT 33.96 0 34.2 1.32 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-          RECT 16.68 0.44 16.92 4.705 ;
+          RECT 17.64 0.44 17.88 4.705 ;
           RECT 2.75 1.35 3.01 1.71 ;
-          RECT 6.59 1.35 6.85 1.71 ;
-          RECT 7.55 1.35 7.81 1.71 ;
-          RECT 11.39 1.35 11.65 1.71 ;
-          RECT 18.11 1.35 18.37 1.71 ;
-          RECT 19.07 1.35 19.33 1.71 ;
-          RECT 20.99 1.89 21.25 2.25 ;
-          RECT 24.83 1.89 25.09 2.25 ;
-          RECT 26.75 1.89 27.01 2.25 ;
-          RECT 30.59 1.89 30.85 2.25 ;
-          RECT 2.76 0.875 3 1.56 ;
-          RECT 6.6 0.875 6.84 1.56 ;
-          RECT 7.56 0.875 7.8 1.56 ;
-          RECT 11.4 0.875 11.64 1.56 ;
-          RECT 18.12 1.415 18.36 1.705 ;
-          RECT 19.08 1.415 19.32 3.025 ;
-          RECT 21 1.895 21.24 3.025 ;
-          RECT 24.84 1.895 25.08 2.185 ;
-          RECT 26.76 1.895 27 2.185 ;
-          RECT 30.6 1.895 30.84 2.185 ;
-          RECT 18.6 0.44 18.84 4.705 ;
-          RECT 2.75 1.89 3.01 2.25 ;
-          RECT 6.59 1.89 6.85 2.25 ;
-          RECT 7.55 1.89 7.81 2.25 ;
-          RECT 11.39 1.89 11.65 2.25 ;
-          RECT 20.99 1.35 21.25 1.71 ;
-          RECT 24.83 1.35 25.09 1.71 ;
-          RECT 26.75 1.35 27.01 1.71 ;
-          RECT 30.59 1.35 30.85 1.71 ;
-          RECT 2.76 1.895 3 2.185 ;
-          RECT 6.6 1.895 6.84 2.185 ;
-          RECT 7.56 1.895 7.8 2.185 ;
-          RECT 11.4 1.895 11.64 2.185 ;
-          RECT 21 0.875 21.24 1.56 ;
-          RECT 24.84 0.875 25.08 1.56 ;
-          RECT 26.76 0.875 27 1.56 ;
-          RECT 30.6 0.875 30.84 1.56 ;
-          RECT 1.32 0.44 1.56 4.705 ;
-          RECT 7.08 0.44 7.32 4.705 ;
-          RECT 9.96 0.44 10.2 4.705 ;
-          RECT 5.63 1.89 5.89 2.25 ;
-          RECT 8.51 1.35 8.77 1.71 ;
-          RECT 5.64 2.04 5.88 3.445 ;
-          RECT 8.52 0.875 8.76 1.56 ;
-          RECT 3.24 0.44 3.48 4.705 ;
-          RECT 6.12 0.44 6.36 4.705 ;
-          RECT 13.31 1.35 13.57 1.71 ;
-          RECT 13.32 1.415 13.56 1.705 ;
-          RECT 2.28 2.315 2.52 4.705 ;
-          RECT 9.47 1.89 9.73 2.25 ;
-          RECT 9.48 2.04 9.72 2.605 ;
-          RECT 2.28 0.44 2.52 1.32 ;
           RECT 4.67 1.35 4.93 1.71 ;
-          RECT 4.68 0.455 4.92 1.56 ;
-          RECT 4.2 0.44 4.44 4.705 ;
-          RECT 5.63 1.35 5.89 1.71 ;
-          RECT 8.51 1.89 8.77 2.25 ;
-          RECT 5.64 0.875 5.88 1.56 ;
-          RECT 8.52 2.04 8.76 3.865 ;
-          RECT 8.04 0.44 8.28 4.705 ;
-          RECT 10.92 0.44 11.16 4.705 ;
-          RECT 14.27 1.35 14.53 1.71 ;
-          RECT 14.28 1.56 14.52 2.605 ;
-          RECT 11.88 2.315 12.12 4.705 ;
-          RECT 4.67 1.89 4.93 2.25 ;
-          RECT 4.68 2.04 4.92 3.025 ;
-          RECT 11.88 0.44 12.12 1.32 ;
+          RECT 8.51 1.35 8.77 1.71 ;
           RECT 9.47 1.35 9.73 1.71 ;
-          RECT 9.48 0.455 9.72 1.56 ;
-          RECT 32.04 0.44 32.28 4.705 ;
-          RECT 33.47 1.35 33.73 1.71 ;
-          RECT 33.48 0.875 33.72 1.56 ;
-          RECT 29.16 0.44 29.4 4.705 ;
+          RECT 19.07 1.35 19.33 1.71 ;
+          RECT 20.03 1.35 20.29 1.71 ;
+          RECT 21.95 1.89 22.21 2.25 ;
           RECT 23.87 1.89 24.13 2.25 ;
-          RECT 27.71 1.35 27.97 1.71 ;
-          RECT 23.88 2.04 24.12 3.445 ;
-          RECT 27.72 0.875 27.96 1.56 ;
-          RECT 21.48 0.44 21.72 4.705 ;
-          RECT 24.36 0.44 24.6 4.705 ;
-          RECT 20.52 2.315 20.76 4.705 ;
-          RECT 28.67 1.89 28.93 2.25 ;
-          RECT 28.68 2.04 28.92 2.605 ;
-          RECT 20.52 0.44 20.76 1.32 ;
-          RECT 22.91 1.35 23.17 1.71 ;
-          RECT 22.92 0.455 23.16 1.56 ;
-          RECT 22.44 0.44 22.68 4.705 ;
-          RECT 23.87 1.35 24.13 1.71 ;
           RECT 27.71 1.89 27.97 2.25 ;
-          RECT 23.88 0.875 24.12 1.56 ;
-          RECT 27.72 2.04 27.96 3.865 ;
-          RECT 27.24 0.44 27.48 4.705 ;
-          RECT 30.12 0.44 30.36 4.705 ;
-          RECT 32.51 1.35 32.77 1.71 ;
-          RECT 32.52 1.415 32.76 1.705 ;
-          RECT 31.08 2.315 31.32 4.705 ;
-          RECT 22.91 1.89 23.17 2.25 ;
-          RECT 22.92 2.04 23.16 3.025 ;
-          RECT 31.08 0.44 31.32 1.32 ;
+          RECT 28.67 1.89 28.93 2.25 ;
+          RECT 2.76 0.875 3 1.56 ;
+          RECT 4.68 0.875 4.92 1.56 ;
+          RECT 8.52 0.875 8.76 1.56 ;
+          RECT 9.48 0.875 9.72 1.56 ;
+          RECT 19.08 1.415 19.32 1.705 ;
+          RECT 20.04 1.415 20.28 3.025 ;
+          RECT 21.96 2.04 22.2 3.025 ;
+          RECT 23.88 1.895 24.12 3.025 ;
+          RECT 27.72 1.895 27.96 2.185 ;
+          RECT 28.68 1.895 28.92 2.185 ;
+          RECT 19.56 0.44 19.8 4.705 ;
+          RECT 2.75 1.89 3.01 2.25 ;
+          RECT 4.67 1.89 4.93 2.25 ;
+          RECT 8.51 1.89 8.77 2.25 ;
+          RECT 9.47 1.89 9.73 2.25 ;
+          RECT 21.95 1.35 22.21 1.71 ;
+          RECT 23.87 1.35 24.13 1.71 ;
+          RECT 27.71 1.35 27.97 1.71 ;
           RECT 28.67 1.35 28.93 1.71 ;
-          RECT 28.68 0.455 28.92 1.56 ;
+          RECT 2.76 1.895 3 2.185 ;
+          RECT 4.68 1.895 4.92 2.185 ;
+          RECT 8.52 1.895 8.76 2.185 ;
+          RECT 9.48 1.895 9.72 2.185 ;
+          RECT 21.96 0.875 22.2 1.56 ;
+          RECT 23.88 0.875 24.12 1.56 ;
+          RECT 27.72 0.875 27.96 1.56 ;
+          RECT 28.68 0.875 28.92 1.56 ;
+          RECT 1.32 0.44 1.56 4.705 ;
+          RECT 4.2 0.44 4.44 4.705 ;
+          RECT 8.04 0.44 8.28 4.705 ;
           RECT 12.84 0.44 13.08 4.705 ;
-          RECT 25.32 0.44 25.56 4.705 ;
-          RECT 14.76 0.44 15 4.705 ;
+          RECT 5.63 1.89 5.89 2.25 ;
+          RECT 11.39 1.35 11.65 1.71 ;
+          RECT 5.64 2.04 5.88 3.445 ;
+          RECT 11.4 0.875 11.64 1.56 ;
+          RECT 3.24 0.44 3.48 4.705 ;
+          RECT 5.16 0.44 5.4 4.705 ;
+          RECT 14.27 1.35 14.53 1.71 ;
+          RECT 14.28 1.415 14.52 1.705 ;
+          RECT 2.28 2.315 2.52 4.705 ;
+          RECT 12.35 1.89 12.61 2.25 ;
+          RECT 12.36 2.04 12.6 2.605 ;
+          RECT 2.28 0.44 2.52 1.32 ;
+          RECT 6.59 1.35 6.85 1.71 ;
+          RECT 6.6 0.455 6.84 1.56 ;
+          RECT 7.08 0.44 7.32 4.705 ;
+          RECT 5.63 1.35 5.89 1.71 ;
+          RECT 11.39 1.89 11.65 2.25 ;
+          RECT 5.64 0.875 5.88 1.56 ;
+          RECT 11.4 2.04 11.64 3.865 ;
+          RECT 9 0.44 9.24 4.705 ;
+          RECT 10.92 0.44 11.16 4.705 ;
+          RECT 15.23 1.35 15.49 1.71 ;
+          RECT 15.24 1.56 15.48 2.185 ;
+          RECT 9.96 2.315 10.2 4.705 ;
+          RECT 6.59 1.89 6.85 2.25 ;
+          RECT 6.6 2.04 6.84 3.025 ;
+          RECT 9.96 0.44 10.2 1.32 ;
+          RECT 12.35 1.35 12.61 1.71 ;
+          RECT 12.36 0.455 12.6 1.56 ;
+          RECT 33 0.44 33.24 4.705 ;
+          RECT 34.43 1.35 34.69 1.71 ;
+          RECT 34.44 0.875 34.68 1.56 ;
+          RECT 32.04 0.44 32.28 4.705 ;
+          RECT 24.83 1.89 25.09 2.25 ;
+          RECT 30.59 1.35 30.85 1.71 ;
+          RECT 24.84 2.04 25.08 3.445 ;
+          RECT 30.6 0.875 30.84 1.56 ;
+          RECT 22.44 0.44 22.68 4.705 ;
+          RECT 24.36 0.44 24.6 4.705 ;
+          RECT 21.48 2.315 21.72 4.705 ;
+          RECT 31.55 1.89 31.81 2.25 ;
+          RECT 31.56 2.04 31.8 2.605 ;
+          RECT 21.48 0.44 21.72 1.32 ;
+          RECT 25.79 1.35 26.05 1.71 ;
+          RECT 25.8 0.455 26.04 1.56 ;
           RECT 26.28 0.44 26.52 4.705 ;
+          RECT 24.83 1.35 25.09 1.71 ;
+          RECT 30.59 1.89 30.85 2.25 ;
+          RECT 24.84 0.875 25.08 1.56 ;
+          RECT 30.6 2.04 30.84 3.865 ;
+          RECT 28.2 0.44 28.44 4.705 ;
+          RECT 30.12 0.44 30.36 4.705 ;
+          RECT 33.47 1.35 33.73 1.71 ;
+          RECT 33.48 1.415 33.72 1.705 ;
+          RECT 29.16 2.315 29.4 4.705 ;
+          RECT 25.79 1.89 26.05 2.25 ;
+          RECT 25.8 2.04 26.04 3.025 ;
+          RECT 29.16 0.44 29.4 1.32 ;
+          RECT 31.55 1.35 31.81 1.71 ;
+          RECT 31.56 0.455 31.8 1.56 ;
+          RECT 13.8 0.44 14.04 4.705 ;
+          RECT 23.4 0.44 23.64 4.705 ;
+          RECT 15.72 0.44 15.96 4.705 ;
+          RECT 27.24 0.44 27.48 4.705 ;
     LAYER Metal2 ;
-          RECT 16.175 1.94 17.425 2.14 ;
+          RECT 17.135 1.94 18.385 2.14 ;
           RECT 2.52 0.92 3.24 1.12 ;
-          RECT 6.36 0.92 7.08 1.12 ;
-          RECT 7.32 0.92 8.04 1.12 ;
-          RECT 11.16 0.92 11.88 1.12 ;
-          RECT 16.44 0.92 17.16 1.12 ;
-          RECT 16.44 1.46 17.16 1.66 ;
-          RECT 17.88 1.46 18.6 1.66 ;
+          RECT 4.44 0.92 5.16 1.12 ;
+          RECT 8.28 0.92 9 1.12 ;
+          RECT 9.24 0.92 9.96 1.12 ;
+          RECT 17.4 0.92 18.12 1.12 ;
+          RECT 17.4 1.46 18.12 1.66 ;
           RECT 18.84 1.46 19.56 1.66 ;
-          RECT 18.84 2.78 19.56 2.98 ;
-          RECT 20.76 2.78 21.48 2.98 ;
-          RECT 20.76 1.94 21.48 2.14 ;
-          RECT 24.6 1.94 25.32 2.14 ;
-          RECT 26.52 1.94 27.24 2.14 ;
-          RECT 30.36 1.94 31.08 2.14 ;
-          RECT 18.36 0.92 19.08 1.12 ;
-          RECT 20.76 0.92 21.48 1.12 ;
-          RECT 24.6 0.92 25.32 1.12 ;
-          RECT 26.52 0.92 27.24 1.12 ;
-          RECT 30.36 0.92 31.08 1.12 ;
+          RECT 19.8 1.46 20.52 1.66 ;
+          RECT 19.8 2.78 20.52 2.98 ;
+          RECT 21.72 2.78 22.44 2.98 ;
+          RECT 23.64 2.78 24.36 2.98 ;
+          RECT 23.64 1.94 24.36 2.14 ;
+          RECT 27.48 1.94 28.2 2.14 ;
+          RECT 28.44 1.94 29.16 2.14 ;
+          RECT 19.32 0.92 20.04 1.12 ;
+          RECT 21.72 0.92 22.44 1.12 ;
+          RECT 23.64 0.92 24.36 1.12 ;
+          RECT 27.48 0.92 28.2 1.12 ;
+          RECT 28.44 0.92 29.16 1.12 ;
           RECT 2.52 1.94 3.24 2.14 ;
-          RECT 6.36 1.94 7.08 2.14 ;
-          RECT 7.32 1.94 8.04 2.14 ;
-          RECT 11.16 1.94 11.88 2.14 ;
-          RECT 18.36 1.94 19.08 2.14 ;
-          RECT 1.295 4.04 7.345 4.24 ;
-          RECT 8.495 0.92 10.225 1.12 ;
-          RECT 5.615 3.2 10.225 3.4 ;
-          RECT 3.215 1.46 6.385 1.66 ;
-          RECT 6.095 1.46 13.585 1.66 ;
-          RECT 2.255 2.36 9.745 2.56 ;
-          RECT 2.255 0.5 4.945 0.7 ;
-          RECT 4.175 0.92 5.905 1.12 ;
-          RECT 4.175 3.62 8.785 3.82 ;
-          RECT 8.015 4.04 11.185 4.24 ;
-          RECT 10.895 2.36 14.545 2.56 ;
-          RECT 4.655 2.78 12.145 2.98 ;
-          RECT 9.455 0.5 12.145 0.7 ;
-          RECT 32.015 0.92 33.745 1.12 ;
-          RECT 27.695 0.92 29.425 1.12 ;
-          RECT 23.855 3.2 29.425 3.4 ;
-          RECT 21.455 1.46 24.625 1.66 ;
-          RECT 20.495 2.36 28.945 2.56 ;
-          RECT 20.495 0.5 23.185 0.7 ;
-          RECT 22.415 0.92 24.145 1.12 ;
-          RECT 22.415 3.62 27.985 3.82 ;
-          RECT 27.215 1.46 30.385 1.66 ;
-          RECT 30.095 1.46 32.785 1.66 ;
-          RECT 22.895 2.78 31.345 2.98 ;
-          RECT 28.655 0.5 31.345 0.7 ;
-          RECT 12.815 4.04 25.585 4.24 ;
-          RECT 14.735 4.46 26.545 4.66 ;
+          RECT 4.44 1.94 5.16 2.14 ;
+          RECT 8.28 1.94 9 2.14 ;
+          RECT 9.24 1.94 9.96 2.14 ;
+          RECT 19.32 1.94 20.04 2.14 ;
+          RECT 1.295 2.78 4.465 2.98 ;
+          RECT 4.175 4.04 8.305 4.24 ;
+          RECT 11.375 0.92 13.105 1.12 ;
+          RECT 5.615 3.2 13.105 3.4 ;
+          RECT 3.215 1.46 5.425 1.66 ;
+          RECT 5.135 1.46 14.545 1.66 ;
+          RECT 2.255 2.36 12.625 2.56 ;
+          RECT 2.255 0.5 6.865 0.7 ;
+          RECT 5.615 0.92 7.345 1.12 ;
+          RECT 7.055 3.62 11.665 3.82 ;
+          RECT 8.975 4.04 11.185 4.24 ;
+          RECT 10.895 1.94 15.505 2.14 ;
+          RECT 6.575 2.78 10.225 2.98 ;
+          RECT 9.935 0.5 12.625 0.7 ;
+          RECT 32.975 0.92 34.705 1.12 ;
+          RECT 30.575 0.92 32.305 1.12 ;
+          RECT 24.815 3.2 32.305 3.4 ;
+          RECT 22.415 1.46 24.625 1.66 ;
+          RECT 21.455 2.36 31.825 2.56 ;
+          RECT 21.455 0.5 26.065 0.7 ;
+          RECT 24.815 0.92 26.545 1.12 ;
+          RECT 26.255 3.62 30.865 3.82 ;
+          RECT 28.175 1.46 30.385 1.66 ;
+          RECT 30.095 1.46 33.745 1.66 ;
+          RECT 25.775 2.78 29.425 2.98 ;
+          RECT 29.135 0.5 31.825 0.7 ;
+          RECT 13.775 3.2 23.665 3.4 ;
+          RECT 15.695 4.04 27.505 4.24 ;
     LAYER Metal3 ;
-          RECT 2.735 0.92 6.865 1.12 ;
-          RECT 6.575 0.92 7.825 1.12 ;
-          RECT 7.535 0.92 11.665 1.12 ;
-          RECT 11.375 0.92 16.945 1.12 ;
-          RECT 16.655 1.46 18.385 1.66 ;
-          RECT 18.095 1.46 19.345 1.66 ;
-          RECT 19.055 2.78 21.265 2.98 ;
-          RECT 20.975 1.94 25.105 2.14 ;
-          RECT 24.815 1.94 27.025 2.14 ;
-          RECT 26.735 1.94 30.865 2.14 ;
-          RECT 18.575 0.92 21.265 1.12 ;
-          RECT 20.975 0.92 25.105 1.12 ;
-          RECT 24.815 0.92 27.025 1.12 ;
-          RECT 26.735 0.92 30.865 1.12 ;
-          RECT 2.735 1.94 6.865 2.14 ;
-          RECT 6.575 1.94 7.825 2.14 ;
-          RECT 7.535 1.94 11.665 2.14 ;
-          RECT 11.375 1.94 18.865 2.14 ;
+          RECT 2.735 0.92 4.945 1.12 ;
+          RECT 4.655 0.92 8.785 1.12 ;
+          RECT 8.495 0.92 9.745 1.12 ;
+          RECT 9.455 0.92 17.905 1.12 ;
+          RECT 17.615 1.46 19.345 1.66 ;
+          RECT 19.055 1.46 20.305 1.66 ;
+          RECT 20.015 2.78 22.225 2.98 ;
+          RECT 21.935 2.78 24.145 2.98 ;
+          RECT 23.855 1.94 27.985 2.14 ;
+          RECT 27.695 1.94 28.945 2.14 ;
+          RECT 19.535 0.92 22.225 1.12 ;
+          RECT 21.935 0.92 24.145 1.12 ;
+          RECT 23.855 0.92 27.985 1.12 ;
+          RECT 27.695 0.92 28.945 1.12 ;
+          RECT 2.735 1.94 4.945 2.14 ;
+          RECT 4.655 1.94 8.785 2.14 ;
+          RECT 8.495 1.94 9.745 2.14 ;
+          RECT 9.455 1.94 19.825 2.14 ;
   END
 END ixw_dff_fb
 

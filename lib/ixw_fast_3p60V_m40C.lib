@@ -255,35 +255,35 @@ library (ixw_fast_3p60V_m40C) {
     cell_leakage_power : 33.066 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 44.0464 ;
+      value : 44.0462 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 35.3222 ;
+      value : 35.3219 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3818 ;
+      value : 26.3821 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 26.5143 ;
+      value : 26.5145 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 30.917 ;
+      value : 30.9169 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.979 ;
+      value : 21.9788 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7243 ;
+      value : 39.7247 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 39.6427 ;
+      value : 39.643 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00619433 ;
-      rise_capacitance : 0.00619433 ;
-      fall_capacitance : 0.00609431 ;
+      capacitance : 0.00616589 ;
+      rise_capacitance : 0.00616589 ;
+      fall_capacitance : 0.00608792 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -312,8 +312,8 @@ library (ixw_fast_3p60V_m40C) {
           index_2 ("0.05, 0.25, 1") ;
           values ( \
             "0.300781, 0.271484, 0.261719", \
-            "0.378906, 0.349609, 0.339844", \
-            "0.710938, 0.681641, 0.662109" \
+            "0.378906, 0.339844, 0.330078", \
+            "0.710938, 0.671875, 0.662109" \
           ) ;
         }
         fall_constraint (constraint_template) {
@@ -321,7 +321,7 @@ library (ixw_fast_3p60V_m40C) {
           index_2 ("0.05, 0.25, 1") ;
           values ( \
             "0.251953, 0.222656, 0.183594", \
-            "0.349609, 0.320312, 0.28125", \
+            "0.339844, 0.320312, 0.28125", \
             "0.730469, 0.710938, 0.681641" \
           ) ;
         }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.132812, -0.142578, -0.181641", \
-            "-0.210938, -0.220703, -0.25", \
-            "-0.494141, -0.523438, -0.572266" \
+            "-0.132812, -0.142578, -0.171875", \
+            "-0.201172, -0.210938, -0.25", \
+            "-0.494141, -0.523438, -0.5625" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.09375, -0.0644531, -0.0253906", \
-            "-0.191406, -0.171875, -0.142578", \
-            "-0.5625, -0.552734, -0.5625" \
+            "-0.0839844, -0.0546875, -0.015625", \
+            "-0.181641, -0.162109, -0.132812", \
+            "-0.552734, -0.552734, -0.552734" \
           ) ;
         }
       }
@@ -353,9 +353,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0127267 ;
-      rise_capacitance : 0.0126721 ;
-      fall_capacitance : 0.0127267 ;
+      capacitance : 0.0127163 ;
+      rise_capacitance : 0.0127163 ;
+      fall_capacitance : 0.0126854 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
@@ -366,15 +366,15 @@ library (ixw_fast_3p60V_m40C) {
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.275977, 0.4375, 1.75") ;
+          values ("0.2854, 0.4375, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.257633") ;
+          values ("0.256766") ;
         }
         fall_power (scalar) {
-          values ("0.413935") ;
+          values ("0.438257") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.231343, 0.265589, 0.330762, 0.438943, 0.655037", \
-            "0.246489, 0.28085, 0.345946, 0.454117, 0.670233", \
-            "0.276882, 0.311151, 0.376341, 0.484499, 0.700633", \
-            "0.319693, 0.353854, 0.419074, 0.527233, 0.743319", \
-            "0.376699, 0.410917, 0.475974, 0.584189, 0.800306" \
+            "0.236234, 0.270596, 0.335735, 0.443939, 0.660044", \
+            "0.251413, 0.285666, 0.350919, 0.459097, 0.675194", \
+            "0.282295, 0.316551, 0.381805, 0.489982, 0.706085", \
+            "0.326186, 0.360439, 0.425641, 0.533831, 0.749956", \
+            "0.38585, 0.420021, 0.485229, 0.593375, 0.809487" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0302602, 0.0709318, 0.161163, 0.313673, 0.619275", \
-            "0.029864, 0.0714076, 0.161277, 0.313678, 0.619312", \
-            "0.0300204, 0.0710249, 0.161263, 0.3137, 0.619315", \
-            "0.0302227, 0.0708417, 0.161156, 0.313674, 0.619269", \
-            "0.0301274, 0.0713881, 0.161235, 0.313675, 0.619291" \
+            "0.0302255, 0.0713368, 0.16118, 0.3137, 0.619291", \
+            "0.0305817, 0.0713931, 0.161167, 0.313731, 0.619297", \
+            "0.0305567, 0.0713922, 0.161168, 0.313734, 0.6193", \
+            "0.0304501, 0.0713241, 0.161214, 0.313736, 0.61931", \
+            "0.0306272, 0.0713902, 0.161158, 0.313737, 0.619295" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.237952, 0.279432, 0.359148, 0.491478, 0.755867", \
-            "0.252823, 0.294409, 0.374102, 0.506408, 0.770795", \
-            "0.280388, 0.321896, 0.401623, 0.533963, 0.798371", \
-            "0.317824, 0.359358, 0.438999, 0.571327, 0.835718", \
-            "0.363314, 0.404903, 0.484613, 0.616921, 0.881313" \
+            "0.240582, 0.282116, 0.361853, 0.494177, 0.758562", \
+            "0.255615, 0.297198, 0.376876, 0.509171, 0.773556", \
+            "0.283605, 0.325162, 0.404886, 0.537193, 0.801587", \
+            "0.321763, 0.363248, 0.442916, 0.575242, 0.839637", \
+            "0.368673, 0.410166, 0.489785, 0.62212, 0.886508" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0310968, 0.0783923, 0.180242, 0.352421, 0.69729", \
-            "0.0315364, 0.0785368, 0.18034, 0.352439, 0.697291", \
-            "0.0308989, 0.0784186, 0.180283, 0.352431, 0.697308", \
-            "0.0314087, 0.0786325, 0.180353, 0.352449, 0.697297", \
-            "0.0315188, 0.07852, 0.180334, 0.352431, 0.697276" \
+            "0.030947, 0.078245, 0.180219, 0.352421, 0.697289", \
+            "0.031637, 0.0785507, 0.180322, 0.35243, 0.697285", \
+            "0.0315712, 0.0785542, 0.180304, 0.352412, 0.697275", \
+            "0.0311203, 0.0784187, 0.180347, 0.352455, 0.69731", \
+            "0.0316125, 0.0786241, 0.180353, 0.352455, 0.69728" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.804038, 0.802922, 0.803606, 0.804049, 0.804528", \
-            "0.831974, 0.82989, 0.83061, 0.830758, 0.831895", \
-            "0.940594, 0.939053, 0.939719, 0.940464, 0.940871", \
-            "1.21312, 1.2113, 1.21197, 1.21227, 1.21298", \
-            "1.91619, 1.91438, 1.91452, 1.91536, 1.91581" \
+            "0.83732, 0.836662, 0.837187, 0.837655, 0.83822", \
+            "0.864324, 0.862294, 0.862661, 0.862967, 0.86368", \
+            "0.972526, 0.970848, 0.970873, 0.97195, 0.972623", \
+            "1.24531, 1.24336, 1.24396, 1.24437, 1.2451", \
+            "1.95196, 1.94982, 1.94985, 1.95024, 1.95106" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.804668, 0.804661, 0.804694, 0.805572, 0.805504", \
-            "0.830534, 0.830444, 0.830531, 0.831017, 0.831341", \
-            "0.933102, 0.932191, 0.932483, 0.932994, 0.933538", \
-            "1.18864, 1.18818, 1.18871, 1.18916, 1.1895", \
-            "1.85358, 1.85328, 1.85346, 1.85416, 1.8546" \
+            "0.805313, 0.80536, 0.805021, 0.805943, 0.805799", \
+            "0.831215, 0.831294, 0.831236, 0.831643, 0.831956", \
+            "0.933041, 0.932008, 0.932504, 0.933127, 0.933718", \
+            "1.18826, 1.18725, 1.18765, 1.18829, 1.18844", \
+            "1.85149, 1.85108, 1.85099, 1.8515, 1.85188" \
           ) ;
         }
       }
@@ -462,25 +462,25 @@ library (ixw_fast_3p60V_m40C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 188.6976 ;
+    area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
     /* No leakage is given for !D & !CLK & !Q, !D & !CLK & Q, !D & CLK & Q, D & CLK & Q: ngspice found no DC operating point for them. */
-    cell_leakage_power : 30.2488 ;
+    cell_leakage_power : 30.5008 ;
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3935 ;
+      value : 26.3941 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 32.8765 ;
+      value : 32.8794 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.9891 ;
+      value : 21.9886 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7363 ;
+      value : 40.7412 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -498,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616161 ;
-      rise_capacitance : 0.00616161 ;
-      fall_capacitance : 0.00608378 ;
+      capacitance : 0.00616253 ;
+      rise_capacitance : 0.00616253 ;
+      fall_capacitance : 0.00608367 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -508,18 +508,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.408203, 0.369141, 0.359375", \
-            "0.486328, 0.447266, 0.4375", \
-            "0.818359, 0.779297, 0.769531" \
+            "0.398438, 0.369141, 0.359375", \
+            "0.476562, 0.4375, 0.4375", \
+            "0.808594, 0.769531, 0.759766" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.369141, 0.359375, 0.359375", \
-            "0.466797, 0.457031, 0.457031", \
-            "0.867188, 0.857422, 0.857422" \
+            "0.369141, 0.349609, 0.349609", \
+            "0.457031, 0.447266, 0.447266", \
+            "0.857422, 0.847656, 0.847656" \
           ) ;
         }
       }
@@ -530,18 +530,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.181641, -0.191406, -0.220703", \
-            "-0.259766, -0.269531, -0.298828", \
-            "-0.582031, -0.591797, -0.621094" \
+            "-0.181641, -0.191406, -0.210938", \
+            "-0.259766, -0.259766, -0.289062", \
+            "-0.572266, -0.582031, -0.611328" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.103516, -0.0839844, -0.0449219", \
-            "-0.201172, -0.181641, -0.162109", \
-            "-0.582031, -0.582031, -0.591797" \
+            "-0.113281, -0.0839844, -0.0546875", \
+            "-0.210938, -0.181641, -0.162109", \
+            "-0.591797, -0.582031, -0.591797" \
           ) ;
         }
       }
@@ -550,28 +550,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0129762 ;
-      rise_capacitance : 0.0129762 ;
-      fall_capacitance : 0.0129345 ;
+      capacitance : 0.0130604 ;
+      rise_capacitance : 0.0130604 ;
+      fall_capacitance : 0.0129567 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.72832, 0.791992, 1.75") ;
+          values ("0.671777, 0.743652, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.72832, 0.759766, 1.75") ;
+          values ("0.709473, 0.735596, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.323115") ;
+          values ("0.317309") ;
         }
         fall_power (scalar) {
-          values ("0.492469") ;
+          values ("0.495241") ;
         }
       }
     }
@@ -589,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.25027, 0.285303, 0.350852, 0.459244, 0.675387", \
-            "0.265459, 0.300608, 0.366123, 0.474478, 0.690628", \
-            "0.298861, 0.333937, 0.399439, 0.507876, 0.724015", \
-            "0.347487, 0.382568, 0.448081, 0.556428, 0.772588", \
-            "0.415412, 0.450466, 0.515931, 0.624359, 0.840506" \
+            "0.249321, 0.284153, 0.349524, 0.45775, 0.673853", \
+            "0.264503, 0.29942, 0.36472, 0.47296, 0.689076", \
+            "0.29794, 0.332865, 0.398161, 0.50642, 0.722534", \
+            "0.346663, 0.381598, 0.446896, 0.55509, 0.771198", \
+            "0.414713, 0.449614, 0.514864, 0.623113, 0.839225" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0320123, 0.0724995, 0.162164, 0.31434, 0.619642", \
-            "0.0323135, 0.0728236, 0.162282, 0.314361, 0.619671", \
-            "0.0323917, 0.0727183, 0.162227, 0.31437, 0.61965", \
-            "0.0325978, 0.0726524, 0.162269, 0.314373, 0.619676", \
-            "0.0325268, 0.0727975, 0.162292, 0.314411, 0.61967" \
+            "0.0316879, 0.0721342, 0.16181, 0.314035, 0.619537", \
+            "0.0321089, 0.0723109, 0.16176, 0.314102, 0.619576", \
+            "0.0319771, 0.0722648, 0.161807, 0.314093, 0.619567", \
+            "0.0321893, 0.0723931, 0.161906, 0.314057, 0.619572", \
+            "0.0321602, 0.0723835, 0.161856, 0.314118, 0.619577" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.263426, 0.305454, 0.385325, 0.51782, 0.782311", \
-            "0.278578, 0.320592, 0.400414, 0.532916, 0.797389", \
-            "0.308233, 0.350328, 0.430175, 0.56265, 0.827131", \
-            "0.34978, 0.391878, 0.471726, 0.604204, 0.868679", \
-            "0.403347, 0.445505, 0.525358, 0.657858, 0.92235" \
+            "0.259074, 0.300878, 0.380649, 0.513018, 0.777398", \
+            "0.274142, 0.316071, 0.395837, 0.528169, 0.792547", \
+            "0.304178, 0.346022, 0.425753, 0.558118, 0.822486", \
+            "0.345951, 0.387802, 0.467534, 0.599901, 0.864263", \
+            "0.399659, 0.441625, 0.521398, 0.65376, 0.918116" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0327151, 0.0794351, 0.181029, 0.353011, 0.697686", \
-            "0.0328714, 0.0796428, 0.181084, 0.353055, 0.697707", \
-            "0.0327638, 0.0796782, 0.180984, 0.352996, 0.69768", \
-            "0.0327313, 0.0796776, 0.180992, 0.353013, 0.697694", \
-            "0.0330569, 0.079718, 0.181099, 0.353073, 0.697715" \
+            "0.0323631, 0.0792298, 0.180722, 0.352714, 0.697475", \
+            "0.0325475, 0.0793111, 0.180743, 0.352706, 0.697475", \
+            "0.0324995, 0.079326, 0.180812, 0.352754, 0.697504", \
+            "0.0324825, 0.0793221, 0.180822, 0.352759, 0.697504", \
+            "0.0323104, 0.0793109, 0.18073, 0.352714, 0.697495" \
           ) ;
         }
       }
@@ -636,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.04837, 1.04721, 1.04739, 1.04799, 1.04969", \
-            "1.07185, 1.07023, 1.07059, 1.07115, 1.07269", \
-            "1.18164, 1.18038, 1.18023, 1.18098, 1.18228", \
-            "1.46148, 1.45968, 1.45938, 1.46006, 1.46102", \
-            "2.18838, 2.18663, 2.1864, 2.18684, 2.18804" \
+            "1.00949, 1.00849, 1.00867, 1.00929, 1.01077", \
+            "1.03365, 1.03165, 1.03181, 1.03266, 1.03385", \
+            "1.14265, 1.14177, 1.14166, 1.14239, 1.14358", \
+            "1.42237, 1.42018, 1.4204, 1.42126, 1.42186", \
+            "2.1473, 2.14592, 2.14566, 2.14616, 2.14729" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.08915, 1.08862, 1.08851, 1.08957, 1.08953", \
-            "1.11289, 1.11221, 1.11211, 1.11249, 1.11306", \
-            "1.21243, 1.21095, 1.21146, 1.21191, 1.21253", \
-            "1.46895, 1.46769, 1.46822, 1.46859, 1.46899", \
-            "2.15298, 2.15177, 2.15202, 2.15292, 2.1533" \
+            "1.02623, 1.02616, 1.02601, 1.02719, 1.02721", \
+            "1.05086, 1.04996, 1.05019, 1.05075, 1.05162", \
+            "1.15042, 1.14906, 1.14956, 1.15013, 1.15083", \
+            "1.40696, 1.40615, 1.4066, 1.40708, 1.40754", \
+            "2.08954, 2.08836, 2.08877, 2.08922, 2.08965" \
           ) ;
         }
       }

@@ -301,9 +301,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0056348 ;
-      rise_capacitance : 0.0056243 ;
-      fall_capacitance : 0.0056348 ;
+      capacitance : 0.00562863 ;
+      rise_capacitance : 0.00561823 ;
+      fall_capacitance : 0.00562863 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,17 +311,17 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.544922, 0.496094, 0.4375", \
-            "0.623047, 0.574219, 0.505859", \
-            "0.955078, 0.896484, 0.837891" \
+            "0.544922, 0.496094, 0.427734", \
+            "0.613281, 0.564453, 0.496094", \
+            "0.945312, 0.896484, 0.828125" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.730469, 0.671875, 0.603516", \
-            "0.808594, 0.759766, 0.681641", \
+            "0.730469, 0.681641, 0.603516", \
+            "0.808594, 0.759766, 0.691406", \
             "1.19922, 1.15039, 1.07227" \
           ) ;
         }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.210938, -0.210938, -0.25", \
-            "-0.289062, -0.289062, -0.318359", \
-            "-0.591797, -0.601562, -0.640625" \
+            "-0.210938, -0.210938, -0.240234", \
+            "-0.279297, -0.279297, -0.318359", \
+            "-0.582031, -0.591797, -0.630859" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.328125, -0.328125, -0.367188", \
-            "-0.416016, -0.416016, -0.445312", \
-            "-0.806641, -0.796875, -0.835938" \
+            "-0.328125, -0.318359, -0.367188", \
+            "-0.40625, -0.396484, -0.445312", \
+            "-0.796875, -0.787109, -0.826172" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0117251 ;
-      rise_capacitance : 0.0117251 ;
-      fall_capacitance : 0.0116615 ;
+      capacitance : 0.0116733 ;
+      rise_capacitance : 0.0116416 ;
+      fall_capacitance : 0.0116733 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.351367, 0.4375, 1.75") ;
+          values ("0.360791, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.794287, 0.800049, 1.75") ;
+          values ("0.803711, 0.808105, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.17031") ;
+          values ("0.170008") ;
         }
         fall_power (scalar) {
-          values ("0.269394") ;
+          values ("0.287316") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.525195, 0.603094, 0.750609, 0.995047, 1.4831", \
-            "0.543164, 0.62104, 0.768518, 1.01295, 1.501", \
-            "0.589916, 0.667831, 0.815306, 1.05976, 1.5478", \
-            "0.670647, 0.748545, 0.896024, 1.14047, 1.62852", \
-            "0.802069, 0.879935, 1.02746, 1.27189, 1.75995" \
+            "0.537634, 0.615853, 0.76342, 1.00785, 1.49589", \
+            "0.555521, 0.633764, 0.781274, 1.02568, 1.51372", \
+            "0.602356, 0.680622, 0.828124, 1.07256, 1.56059", \
+            "0.684392, 0.762624, 0.910135, 1.15455, 1.64259", \
+            "0.81861, 0.896844, 1.04435, 1.28879, 1.77684" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0673511, 0.163505, 0.372193, 0.724461, 1.43", \
-            "0.0674882, 0.163562, 0.37224, 0.724455, 1.43001", \
-            "0.0676996, 0.163724, 0.372207, 0.72446, 1.43", \
-            "0.0675285, 0.16367, 0.372233, 0.724446, 1.43001", \
-            "0.0675273, 0.163649, 0.372225, 0.724479, 1.42999" \
+            "0.0683038, 0.164044, 0.372315, 0.724489, 1.42999", \
+            "0.0685804, 0.164065, 0.372386, 0.72449, 1.43001", \
+            "0.0686509, 0.164214, 0.372353, 0.724489, 1.43", \
+            "0.0684864, 0.164068, 0.372384, 0.724488, 1.43001", \
+            "0.0685569, 0.16418, 0.372318, 0.724493, 1.43" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.466597, 0.545332, 0.692589, 0.93515, 1.41914", \
-            "0.484334, 0.563086, 0.710327, 0.952878, 1.43686", \
-            "0.529197, 0.607938, 0.755155, 0.997715, 1.48169", \
-            "0.601287, 0.680056, 0.827311, 1.06987, 1.55385", \
-            "0.715251, 0.794032, 0.94129, 1.18385, 1.66783" \
+            "0.472372, 0.551199, 0.698417, 0.940982, 1.42496", \
+            "0.490156, 0.56896, 0.716152, 0.958713, 1.44269", \
+            "0.535304, 0.614117, 0.761341, 1.00389, 1.48787", \
+            "0.608682, 0.687498, 0.834703, 1.07726, 1.56124", \
+            "0.7245, 0.803329, 0.95054, 1.19308, 1.67707" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0606439, 0.152205, 0.34578, 0.672677, 1.32843", \
-            "0.0609021, 0.152412, 0.345788, 0.672707, 1.32843", \
-            "0.0615059, 0.15224, 0.345822, 0.672697, 1.32843", \
-            "0.0610053, 0.152433, 0.345793, 0.67271, 1.32843", \
-            "0.0613839, 0.152476, 0.345783, 0.672711, 1.32844" \
+            "0.0612653, 0.152389, 0.345757, 0.672672, 1.32842", \
+            "0.0617682, 0.152399, 0.345807, 0.672667, 1.32844", \
+            "0.0613202, 0.152526, 0.345768, 0.672686, 1.32844", \
+            "0.0616632, 0.152361, 0.345821, 0.672683, 1.32843", \
+            "0.0611219, 0.152492, 0.345808, 0.672694, 1.32843" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.562962, 0.562614, 0.563058, 0.5634, 0.558135", \
-            "0.56343, 0.562755, 0.563502, 0.563583, 0.559374", \
-            "0.579936, 0.579657, 0.579984, 0.5805, 0.577875", \
-            "0.638643, 0.63831, 0.63882, 0.639258, 0.63861", \
-            "0.799872, 0.799551, 0.800001, 0.800415, 0.800709" \
+            "0.592311, 0.591813, 0.592206, 0.592536, 0.587154", \
+            "0.592383, 0.591618, 0.592308, 0.592362, 0.588045", \
+            "0.607506, 0.607152, 0.607425, 0.607932, 0.605226", \
+            "0.665055, 0.664569, 0.664986, 0.665358, 0.664722", \
+            "0.825987, 0.82548, 0.825855, 0.82626, 0.826554" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.520215, 0.521145, 0.521724, 0.522519, 0.52254", \
-            "0.520221, 0.521082, 0.521661, 0.52215, 0.522492", \
-            "0.534774, 0.535227, 0.536076, 0.536574, 0.537024", \
-            "0.58629, 0.586854, 0.587709, 0.588246, 0.58857", \
-            "0.733428, 0.733998, 0.734832, 0.735333, 0.735657" \
+            "0.519756, 0.520674, 0.521205, 0.521985, 0.522012", \
+            "0.519792, 0.520617, 0.521184, 0.521709, 0.522006", \
+            "0.534339, 0.534813, 0.535662, 0.536169, 0.536607", \
+            "0.585558, 0.586149, 0.587025, 0.587514, 0.587844", \
+            "0.731739, 0.732324, 0.733125, 0.733644, 0.733971" \
           ) ;
         }
       }
@@ -462,40 +462,40 @@ library (ixw_slow_3p00V_125C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 188.6976 ;
+    area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 1225.69 ;
+    cell_leakage_power : 1245.69 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 1162.27 ;
+      value : 1162.72 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 1289.04 ;
+      value : 1289.41 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 1165.24 ;
+      value : 1165.61 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 1100.6 ;
+      value : 1100.65 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 1395.42 ;
+      value : 1397.24 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 1056.64 ;
+      value : 1058.53 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1583.11 ;
+      value : 1735.65 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 1053.19 ;
+      value : 1055.72 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0056243 ;
-      rise_capacitance : 0.00561343 ;
-      fall_capacitance : 0.0056243 ;
+      capacitance : 0.00562527 ;
+      rise_capacitance : 0.00561307 ;
+      fall_capacitance : 0.00562527 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.847656, 0.789062, 0.681641", \
-            "0.925781, 0.867188, 0.75", \
-            "1.23828, 1.17969, 1.07227" \
+            "0.837891, 0.779297, 0.671875", \
+            "0.90625, 0.847656, 0.740234", \
+            "1.22852, 1.16992, 1.0625" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.984375, 0.945312, 0.90625", \
-            "1.0625, 1.02344, 0.994141", \
-            "1.44336, 1.41406, 1.375" \
+            "0.955078, 0.916016, 0.876953", \
+            "1.04297, 1.00391, 0.964844", \
+            "1.42383, 1.38477, 1.3457" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.308594, -0.308594, -0.337891", \
-            "-0.386719, -0.376953, -0.40625", \
-            "-0.708984, -0.699219, -0.728516" \
+            "-0.298828, -0.298828, -0.318359", \
+            "-0.367188, -0.367188, -0.386719", \
+            "-0.699219, -0.689453, -0.708984" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.416016, -0.416016, -0.503906", \
-            "-0.494141, -0.494141, -0.582031", \
-            "-0.875, -0.875, -0.962891" \
+            "-0.435547, -0.425781, -0.494141", \
+            "-0.513672, -0.513672, -0.572266", \
+            "-0.894531, -0.884766, -0.953125" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0119858 ;
-      rise_capacitance : 0.0119858 ;
-      fall_capacitance : 0.0119338 ;
+      capacitance : 0.012008 ;
+      rise_capacitance : 0.012008 ;
+      fall_capacitance : 0.0119569 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.54819, 1.60571, 1.76172") ;
+          values ("1.55762, 1.61377, 1.78516") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.5105, 1.52515, 1.75") ;
+          values ("1.49165, 1.50903, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.215922") ;
+          values ("0.211755") ;
         }
         fall_power (scalar) {
-          values ("0.324144") ;
+          values ("0.326001") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.579077, 0.660278, 0.808907, 1.05386, 1.54215", \
-            "0.596685, 0.677894, 0.826514, 1.07147, 1.55975", \
-            "0.644192, 0.725394, 0.874016, 1.11895, 1.60722", \
-            "0.733135, 0.81432, 0.962911, 1.20782, 1.69606", \
-            "0.880356, 0.961528, 1.11009, 1.35499, 1.84322" \
+            "0.574882, 0.655547, 0.803717, 1.04827, 1.53643", \
+            "0.592516, 0.673196, 0.821328, 1.06585, 1.55401", \
+            "0.639994, 0.720698, 0.868815, 1.11333, 1.60147", \
+            "0.729112, 0.809796, 0.957893, 1.20241, 1.69053", \
+            "0.876607, 0.957207, 1.1053, 1.34981, 1.8379" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0738186, 0.168461, 0.37482, 0.726011, 1.43086", \
-            "0.074547, 0.168621, 0.374811, 0.726014, 1.43087", \
-            "0.0745458, 0.16864, 0.374822, 0.726031, 1.43085", \
-            "0.0741288, 0.168581, 0.374855, 0.72603, 1.43086", \
-            "0.0737252, 0.168496, 0.374858, 0.726021, 1.43087" \
+            "0.0733263, 0.167699, 0.373917, 0.725301, 1.43057", \
+            "0.0736613, 0.167777, 0.373977, 0.725325, 1.43058", \
+            "0.07322, 0.167731, 0.37399, 0.725313, 1.43059", \
+            "0.0733158, 0.167771, 0.373955, 0.725293, 1.43059", \
+            "0.0735868, 0.167718, 0.373894, 0.725315, 1.43058" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.513457, 0.592866, 0.740238, 0.983433, 1.46812", \
-            "0.531029, 0.610425, 0.757777, 1.00096, 1.48564", \
-            "0.576829, 0.656223, 0.803557, 1.04675, 1.53141", \
-            "0.655066, 0.734485, 0.881815, 1.125, 1.60966", \
-            "0.779682, 0.859129, 1.00645, 1.24961, 1.73427" \
+            "0.50579, 0.584888, 0.73209, 0.975011, 1.45903", \
+            "0.523335, 0.602446, 0.749636, 0.992553, 1.47656", \
+            "0.569312, 0.648418, 0.79559, 1.03849, 1.5225", \
+            "0.647999, 0.727116, 0.874283, 1.11718, 1.60117", \
+            "0.773069, 0.85221, 0.999369, 1.24225, 1.72623" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0631598, 0.153602, 0.346899, 0.674325, 1.32998", \
-            "0.0634719, 0.153692, 0.346927, 0.674351, 1.32998", \
-            "0.0637576, 0.153677, 0.346934, 0.674337, 1.32998", \
-            "0.0637433, 0.153733, 0.346929, 0.674332, 1.32999", \
-            "0.0637609, 0.153778, 0.346929, 0.674337, 1.33001" \
+            "0.0622718, 0.15306, 0.346447, 0.673499, 1.32901", \
+            "0.06276, 0.15327, 0.34641, 0.673516, 1.32902", \
+            "0.0626496, 0.15319, 0.346475, 0.673533, 1.32901", \
+            "0.0627609, 0.15318, 0.346485, 0.673537, 1.32901", \
+            "0.0627975, 0.153216, 0.346492, 0.673555, 1.32902" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.764928, 0.76428, 0.764823, 0.765513, 0.76038", \
-            "0.764706, 0.763752, 0.764565, 0.764973, 0.760944", \
-            "0.778365, 0.777798, 0.77817, 0.778977, 0.776628", \
-            "0.835851, 0.83514, 0.835626, 0.836283, 0.836043", \
-            "0.999606, 0.998889, 0.999252, 0.999816, 1.00047" \
+            "0.733557, 0.732897, 0.733422, 0.734085, 0.728967", \
+            "0.733353, 0.73239, 0.733188, 0.733575, 0.729552", \
+            "0.747018, 0.746451, 0.746805, 0.747594, 0.745245", \
+            "0.804504, 0.803787, 0.804249, 0.804885, 0.80463", \
+            "0.968058, 0.967341, 0.967701, 0.968256, 0.968889" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.751464, 0.752328, 0.753039, 0.754053, 0.754383", \
-            "0.750897, 0.751704, 0.752427, 0.753111, 0.753708", \
-            "0.763758, 0.764178, 0.765156, 0.765831, 0.766506", \
-            "0.814203, 0.814743, 0.815649, 0.81627, 0.816765", \
-            "0.963114, 0.963687, 0.964527, 0.9651, 0.96552" \
+            "0.700266, 0.701262, 0.701982, 0.703002, 0.703332", \
+            "0.699801, 0.700665, 0.7014, 0.702123, 0.702741", \
+            "0.712908, 0.7134, 0.714363, 0.715068, 0.715752", \
+            "0.763614, 0.764268, 0.765204, 0.765852, 0.766347", \
+            "0.912678, 0.913374, 0.914223, 0.914802, 0.915228" \
           ) ;
         }
       }

@@ -252,22 +252,22 @@ library (ixw_typ_3p30V_25C) {
 
   cell (ixw_dff_dice) {
     area : 146.7648 ;
-    cell_leakage_power : 9.90472 ;
+    cell_leakage_power : 9.90457 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.0182 ;
+      value : 10.018 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.1503 ;
+      value : 11.1501 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.48984 ;
+      value : 8.48976 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 9.95195 ;
+      value : 9.95177 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
@@ -275,15 +275,15 @@ library (ixw_typ_3p30V_25C) {
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.89685 ;
+      value : 7.89662 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.7519 ;
+      value : 11.7518 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.42471 ;
+      value : 9.42455 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.005899 ;
-      rise_capacitance : 0.005899 ;
-      fall_capacitance : 0.00588942 ;
+      capacitance : 0.00589733 ;
+      rise_capacitance : 0.00589733 ;
+      fall_capacitance : 0.00588318 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,8 +311,8 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.378906, 0.339844, 0.320312", \
-            "0.457031, 0.417969, 0.388672", \
+            "0.378906, 0.339844, 0.310547", \
+            "0.447266, 0.408203, 0.388672", \
             "0.779297, 0.740234, 0.710938" \
           ) ;
         }
@@ -334,17 +334,17 @@ library (ixw_typ_3p30V_25C) {
           index_2 ("0.05, 0.25, 1") ;
           values ( \
             "-0.162109, -0.171875, -0.210938", \
-            "-0.240234, -0.25, -0.289062", \
-            "-0.533203, -0.552734, -0.601562" \
+            "-0.230469, -0.240234, -0.279297", \
+            "-0.523438, -0.542969, -0.591797" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.171875, -0.162109, -0.171875", \
-            "-0.259766, -0.25, -0.259766", \
-            "-0.660156, -0.660156, -0.669922" \
+            "-0.162109, -0.152344, -0.152344", \
+            "-0.259766, -0.25, -0.25", \
+            "-0.660156, -0.650391, -0.669922" \
           ) ;
         }
       }
@@ -353,16 +353,16 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0121163 ;
-      rise_capacitance : 0.0121163 ;
-      fall_capacitance : 0.0121086 ;
+      capacitance : 0.0121267 ;
+      rise_capacitance : 0.0121267 ;
+      fall_capacitance : 0.0121188 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.21001, 0.4375, 1.75") ;
+          values ("0.219434, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
@@ -371,10 +371,10 @@ library (ixw_typ_3p30V_25C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.208805") ;
+          values ("0.207573") ;
         }
         fall_power (scalar) {
-          values ("0.333373") ;
+          values ("0.355123") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.32998, 0.379912, 0.474801, 0.632141, 0.946269", \
-            "0.346514, 0.396454, 0.491306, 0.648634, 0.962748", \
-            "0.383825, 0.433763, 0.528614, 0.685946, 1.00006", \
-            "0.438516, 0.488445, 0.583301, 0.74063, 1.05475", \
-            "0.519969, 0.5698, 0.664692, 0.822002, 1.13613" \
+            "0.337392, 0.387466, 0.482384, 0.639709, 0.95382", \
+            "0.353866, 0.403918, 0.498826, 0.656129, 0.97024", \
+            "0.391542, 0.441591, 0.536495, 0.693801, 1.00791", \
+            "0.447448, 0.497436, 0.592358, 0.749687, 1.0638", \
+            "0.531424, 0.581426, 0.67636, 0.833651, 1.14777" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0433991, 0.104079, 0.236833, 0.46094, 0.909985", \
-            "0.0439084, 0.104229, 0.236797, 0.460985, 0.91001", \
-            "0.0439263, 0.104225, 0.236805, 0.460987, 0.910009", \
-            "0.0437691, 0.104184, 0.236782, 0.460982, 0.910011", \
-            "0.0435635, 0.10427, 0.236882, 0.460981, 0.910002" \
+            "0.0439126, 0.104367, 0.236913, 0.46097, 0.909994", \
+            "0.0440969, 0.10454, 0.236974, 0.461008, 0.909995", \
+            "0.0441313, 0.104524, 0.236973, 0.461009, 0.909993", \
+            "0.0444674, 0.104373, 0.236953, 0.461015, 0.909991", \
+            "0.0439925, 0.104562, 0.236963, 0.460992, 0.910008" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.318021, 0.372417, 0.475286, 0.645397, 0.985039", \
-            "0.334312, 0.388742, 0.491613, 0.661714, 1.00134", \
-            "0.368625, 0.423043, 0.52588, 0.695991, 1.03562", \
-            "0.416778, 0.471239, 0.574096, 0.744181, 1.08382", \
-            "0.483578, 0.538002, 0.640843, 0.810946, 1.15058" \
+            "0.321731, 0.376179, 0.47905, 0.649158, 0.988796", \
+            "0.338103, 0.39258, 0.495408, 0.665493, 1.00513", \
+            "0.372872, 0.427337, 0.530193, 0.700285, 1.03991", \
+            "0.421989, 0.476429, 0.57924, 0.749345, 1.08898", \
+            "0.490204, 0.54468, 0.647527, 0.817615, 1.15725" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0411043, 0.10316, 0.236059, 0.460495, 0.910425", \
-            "0.0415413, 0.103355, 0.236121, 0.460531, 0.910447", \
-            "0.0417053, 0.103255, 0.236058, 0.46054, 0.910431", \
-            "0.0418182, 0.103424, 0.236125, 0.460492, 0.910448", \
-            "0.0415795, 0.103306, 0.236038, 0.460537, 0.910426" \
+            "0.0416077, 0.103297, 0.236001, 0.460495, 0.910434", \
+            "0.0419529, 0.103488, 0.236108, 0.460481, 0.910447", \
+            "0.041454, 0.103458, 0.236123, 0.460518, 0.910449", \
+            "0.041688, 0.103232, 0.236023, 0.460533, 0.910424", \
+            "0.0416845, 0.103473, 0.236122, 0.46051, 0.910449" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.671005, 0.670293, 0.670768, 0.671339, 0.671883", \
-            "0.679582, 0.678536, 0.679417, 0.679582, 0.680298", \
-            "0.726924, 0.726673, 0.727003, 0.727617, 0.728023", \
-            "0.856505, 0.855914, 0.856528, 0.857264, 0.857406", \
-            "1.20157, 1.20123, 1.20169, 1.20222, 1.20265" \
+            "0.702115, 0.701207, 0.70163, 0.702138, 0.702732", \
+            "0.710048, 0.708919, 0.709715, 0.70984, 0.710546", \
+            "0.756063, 0.755304, 0.755561, 0.756251, 0.756584", \
+            "0.88541, 0.884377, 0.884895, 0.885086, 0.885723", \
+            "1.23098, 1.23029, 1.23064, 1.23112, 1.23153" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.645133, 0.645685, 0.646077, 0.646995, 0.647001", \
-            "0.652179, 0.652938, 0.653426, 0.654017, 0.654327", \
-            "0.695732, 0.695851, 0.696716, 0.697227, 0.697798", \
-            "0.814836, 0.815202, 0.816097, 0.816674, 0.817047", \
-            "1.13702, 1.13724, 1.13804, 1.1386, 1.13897" \
+            "0.644879, 0.645325, 0.645794, 0.646622, 0.646727", \
+            "0.652189, 0.652839, 0.653288, 0.653783, 0.654159", \
+            "0.69533, 0.695534, 0.696399, 0.696894, 0.697462", \
+            "0.813932, 0.81439, 0.815255, 0.815816, 0.816172", \
+            "1.13462, 1.13504, 1.13578, 1.13636, 1.13673" \
           ) ;
         }
       }
@@ -462,40 +462,40 @@ library (ixw_typ_3p30V_25C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 188.6976 ;
+    area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 10.0159 ;
+    cell_leakage_power : 10.474 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.2117 ;
+      value : 10.2259 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.1942 ;
+      value : 11.2084 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.51886 ;
+      value : 8.53218 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 10.1462 ;
+      value : 10.1602 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.7317 ;
+      value : 10.7339 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.92432 ;
+      value : 7.92595 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.7805 ;
+      value : 15.384 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.61936 ;
+      value : 9.62118 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00589336 ;
-      rise_capacitance : 0.00589336 ;
-      fall_capacitance : 0.00587912 ;
+      capacitance : 0.0058953 ;
+      rise_capacitance : 0.0058953 ;
+      fall_capacitance : 0.00588055 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.544922, 0.505859, 0.457031", \
-            "0.623047, 0.574219, 0.525391", \
-            "0.945312, 0.896484, 0.847656" \
+            "0.544922, 0.496094, 0.457031", \
+            "0.613281, 0.564453, 0.525391", \
+            "0.935547, 0.886719, 0.847656" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.59375, 0.574219, 0.574219", \
-            "0.681641, 0.662109, 0.662109", \
-            "1.0918, 1.07227, 1.07227" \
+            "0.574219, 0.554688, 0.554688", \
+            "0.662109, 0.642578, 0.642578", \
+            "1.07227, 1.05273, 1.05273" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.230469, -0.240234, -0.279297", \
-            "-0.308594, -0.308594, -0.347656", \
-            "-0.621094, -0.630859, -0.669922" \
+            "-0.230469, -0.230469, -0.259766", \
+            "-0.298828, -0.308594, -0.337891", \
+            "-0.621094, -0.621094, -0.660156" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.201172, -0.201172, -0.230469", \
-            "-0.289062, -0.289062, -0.318359", \
-            "-0.699219, -0.689453, -0.738281" \
+            "-0.210938, -0.210938, -0.230469", \
+            "-0.308594, -0.298828, -0.318359", \
+            "-0.708984, -0.699219, -0.738281" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.012381 ;
-      rise_capacitance : 0.012381 ;
-      fall_capacitance : 0.0123712 ;
+      capacitance : 0.0124037 ;
+      rise_capacitance : 0.0124037 ;
+      fall_capacitance : 0.0123935 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.04873, 1.11426, 1.75") ;
+          values ("0.97334, 1.04175, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.02988, 1.0498, 1.75") ;
+          values ("1.00161, 1.02563, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.263476") ;
+          values ("0.25866") ;
         }
         fall_power (scalar) {
-          values ("0.400079") ;
+          values ("0.402329") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.359094, 0.410563, 0.506081, 0.663729, 0.977973", \
-            "0.375299, 0.426777, 0.522324, 0.679954, 0.994179", \
-            "0.415099, 0.466559, 0.562051, 0.719698, 1.03392", \
-            "0.476827, 0.528277, 0.62379, 0.781405, 1.09563", \
-            "0.571112, 0.622515, 0.717936, 0.875601, 1.18982" \
+            "0.357158, 0.408331, 0.503532, 0.660946, 0.975108", \
+            "0.373304, 0.424539, 0.519748, 0.677111, 0.991279", \
+            "0.413101, 0.464294, 0.559538, 0.71691, 1.03107", \
+            "0.475071, 0.526235, 0.621408, 0.778793, 1.09294", \
+            "0.569465, 0.620588, 0.715746, 0.873128, 1.18728" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0464393, 0.106615, 0.238343, 0.461946, 0.910546", \
-            "0.0467712, 0.106807, 0.238427, 0.461966, 0.910552", \
-            "0.0467536, 0.106746, 0.23842, 0.461978, 0.910536", \
-            "0.0465601, 0.106728, 0.238391, 0.46193, 0.910563", \
-            "0.0468938, 0.106697, 0.238399, 0.46199, 0.910557" \
+            "0.0460578, 0.10621, 0.237809, 0.461487, 0.910382", \
+            "0.046803, 0.106316, 0.237829, 0.461488, 0.910405", \
+            "0.0464218, 0.106345, 0.237861, 0.46152, 0.910398", \
+            "0.0465015, 0.106332, 0.23775, 0.461515, 0.910404", \
+            "0.0463861, 0.106287, 0.237866, 0.461543, 0.910385" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.350798, 0.405727, 0.508746, 0.679242, 1.01917", \
-            "0.366951, 0.421895, 0.524883, 0.695368, 1.03528", \
-            "0.403408, 0.458345, 0.561332, 0.731809, 1.07172", \
-            "0.45639, 0.511305, 0.61432, 0.784788, 1.1247", \
-            "0.532046, 0.587017, 0.690001, 0.860468, 1.20038" \
+            "0.345143, 0.399859, 0.502772, 0.673072, 1.01268", \
+            "0.361249, 0.416032, 0.518941, 0.689216, 1.02882", \
+            "0.397919, 0.452693, 0.555607, 0.725885, 1.06549", \
+            "0.45122, 0.505984, 0.608904, 0.779184, 1.11877", \
+            "0.527198, 0.582011, 0.684917, 0.855195, 1.19478" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0427654, 0.10436, 0.236918, 0.461459, 0.911186", \
-            "0.0431625, 0.104377, 0.236911, 0.461522, 0.911182", \
-            "0.0432181, 0.104454, 0.236893, 0.461517, 0.911174", \
-            "0.0432477, 0.104512, 0.236933, 0.46151, 0.911189", \
-            "0.0432426, 0.104503, 0.236908, 0.461528, 0.911212" \
+            "0.0422318, 0.103902, 0.236615, 0.460973, 0.910727", \
+            "0.0427518, 0.10418, 0.236682, 0.460981, 0.910748", \
+            "0.0428514, 0.104163, 0.236686, 0.460993, 0.910748", \
+            "0.0429674, 0.104127, 0.236678, 0.461005, 0.91075", \
+            "0.0428604, 0.104192, 0.236693, 0.461009, 0.910764" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.889617, 0.888607, 0.889126, 0.889918, 0.891026", \
-            "0.896386, 0.894795, 0.895666, 0.896089, 0.897306", \
-            "0.940394, 0.939517, 0.939827, 0.940728, 0.941533", \
-            "1.07203, 1.0708, 1.07136, 1.07206, 1.07283", \
-            "1.42662, 1.42547, 1.4258, 1.42644, 1.42718" \
+            "0.854812, 0.853822, 0.854344, 0.855112, 0.856122", \
+            "0.861303, 0.859666, 0.860511, 0.860907, 0.862102", \
+            "0.905032, 0.904444, 0.904768, 0.905642, 0.906427", \
+            "1.03689, 1.03559, 1.03613, 1.03691, 1.03757", \
+            "1.39047, 1.38967, 1.39, 1.39062, 1.39135" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.908833, 0.909226, 0.909846, 0.910932, 0.911183", \
-            "0.914278, 0.9148, 0.91541, 0.916146, 0.916723", \
-            "0.95506, 0.954928, 0.955726, 0.956416, 0.957119", \
-            "1.07401, 1.07412, 1.07501, 1.07569, 1.07621", \
-            "1.40436, 1.40457, 1.40536, 1.40599, 1.40646" \
+            "0.850212, 0.850816, 0.851344, 0.852423, 0.852654", \
+            "0.855736, 0.856251, 0.856868, 0.857706, 0.858244", \
+            "0.896851, 0.896825, 0.897656, 0.898257, 0.899006", \
+            "1.01613, 1.01626, 1.01718, 1.01786, 1.0184", \
+            "1.34598, 1.34627, 1.34711, 1.34774, 1.34822" \
           ) ;
         }
       }

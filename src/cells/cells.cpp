@@ -287,33 +287,30 @@ Stack flipFlop(bool feedback)
     // than Metal2 holds, so the local clocks of ixw_dff_fb run on Metal3.
     if (feedback) stack.upper = {"clkn", "clkp"};
 
-    // One latch: l is m or s, written from two nets while its clocks on and off are high and low
-    auto latchPairs = [&](const std::string& l, const std::string& name, const std::string& fromB, const std::string& fromQ,
-                          const std::string& on, const std::string& off) {
-        return std::vector<Pair>{
-            node(name + "_c", l + "C", via(l, "BR"), via(l, "QL"), true),
-            node(name + "_b", l + "B", l + "C", l + "A", false),
-            gate(name + "_write_b", fromB, l + "B", on, off, true),
-            gate(name + "_write_q", fromQ, l + "Q", on, off, false),
-            node(name + "_q", l + "Q", l + "A", l + "C", true),
-            node(name + "_a", l + "A", via(l, "QR"), via(l, "BL"), false),
-        };
-    };
-    const std::vector<Pair> master = latchPairs("m", "master", "dn", "dn", "clkn", "clkp");
-    const std::vector<Pair> slave = latchPairs("s", "slave", "wB", "wQ", "clkp", "clkn");
-    // Each pair of feedback devices sits beside the DICE node whose NMOS gate it feeds
-    auto latch = [&](const std::vector<Pair>& pairs, const std::string& l, const std::string& on, const std::string& off) {
+    // One latch: l is m or s, written from two nets while its clocks on and off are high and low.
+    // B's devices sit at the left end and Q's towards the right, with C between
+    // them and A at the right end, so that the drains of every pair listed in
+    // cells/ixw_pairs.txt are four gate pitches apart or more (doc/spacing.rst).
+    // Each NMOS gate net then spans at most two others, which the two free low
+    // Metal2 tracks carry.
+    auto latch = [&](const std::string& l, const std::string& fromB, const std::string& fromQ, const std::string& on, const std::string& off) {
         if (feedback) {
             Pair before = passes(l == "m" ? "master_feedback_b" : "slave_feedback_b", l + "B", l + "BR", l + "BL", on, off);
             std::swap(before.n.left, before.n.right);
             std::swap(before.p.left, before.p.right);
             stack.pairs.push_back(before);
         }
-        stack.pairs.insert(stack.pairs.end(), pairs.begin(), pairs.end());
-        if (feedback) stack.pairs.push_back(passes(l == "m" ? "master_feedback_q" : "slave_feedback_q", l + "Q", l + "QR", l + "QL", on, off));
+        const std::string name = l == "m" ? "master" : "slave";
+        stack.pairs.push_back(gate(name + "_write_b", fromB, l + "B", on, off, false));
+        stack.pairs.push_back(node(name + "_b", l + "B", l + "C", l + "A", true));
+        stack.pairs.push_back(node(name + "_c", l + "C", via(l, "BR"), via(l, "QL"), false));
+        stack.pairs.push_back(gate(name + "_write_q", fromQ, l + "Q", on, off, false));
+        if (feedback) stack.pairs.push_back(passes(name + "_feedback_q", l + "Q", l + "QR", l + "QL", on, off));
+        stack.pairs.push_back(node(name + "_q", l + "Q", l + "A", l + "C", true));
+        stack.pairs.push_back(node(name + "_a", l + "A", via(l, "QR"), via(l, "BL"), false));
     };
     stack.pairs.push_back(inverter("data", "D", "dn", false));
-    latch(master, "m", "clkn", "clkp");
+    latch("m", "dn", "dn", "clkn", "clkp");
     stack.pairs.push_back(inverter("transfer_b", "mB", "wB", true));
     stack.pairs.push_back(inverter("transfer_q", "mQ", "wQ", false));
     // Clock inverters of two fingers each, on shared output columns
@@ -321,7 +318,7 @@ Stack flipFlop(bool feedback)
     stack.pairs.push_back(inverter("clock_1b", "CLK", "clkn", true));
     stack.pairs.push_back(inverter("clock_2a", "clkn", "clkp", false));
     stack.pairs.push_back(inverter("clock_2b", "clkn", "clkp", true));
-    latch(slave, "s", "clkp", "clkn");
+    latch("s", "wB", "wQ", "clkp", "clkn");
     // Output buffer from the slave's write node Q
     stack.pairs.push_back(inverter("output_1", "sQ", "qn", true));
     stack.pairs.push_back(inverter("output_2", "qn", "Q", false));

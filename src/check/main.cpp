@@ -1,22 +1,24 @@
 // ---------------------------------------------------------------------------
 // main.cpp -- ixw-check: drain spacing of listed net pairs from GDS
 // ---------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <optional>
 
+#include "netlist.hpp"
 #include "pairs.hpp"
 
 using namespace ixw::check;
 
 namespace {
 
-const char* usage = "usage: ixw-check --pairs FILE --gds DIR [--report FILE] [--spacing UM]\n";
+const char* usage = "usage: ixw-check --pairs FILE --gds DIR [--cell NAME] [--netlist FILE] [--report FILE] [--spacing UM]\n";
 
 struct Options {
-    std::string pairs, gds, report;
+    std::string pairs, gds, cell, netlist, report;
     std::optional<double> spacing;
 };
 
@@ -31,6 +33,8 @@ Options parse(int argc, char** argv)
         };
         if (word == "--pairs") options.pairs = value();
         else if (word == "--gds") options.gds = value();
+        else if (word == "--cell") options.cell = value();
+        else if (word == "--netlist") options.netlist = value();
         else if (word == "--report") options.report = value();
         else if (word == "--spacing") {
             const std::string text = value();
@@ -57,7 +61,14 @@ int main(int argc, char** argv)
     }
 
     try {
-        const Measurement measurement = measure(readPairs(options.pairs), options.gds);
+        std::vector<Pair> pairs = readPairs(options.pairs);
+        if (!options.cell.empty()) {
+            pairs.erase(std::remove_if(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pair.cell != options.cell; }), pairs.end());
+            if (pairs.empty()) throw InputError(options.pairs + " lists no pairs of " + options.cell);
+        }
+        if (!options.netlist.empty()) confirmDrains(pairs, options.netlist);
+
+        const Measurement measurement = measure(pairs, options.gds);
         if (!options.report.empty()) {
             std::ofstream file(options.report);
             file << report(measurement);

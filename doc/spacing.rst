@@ -1,0 +1,156 @@
+..
+   ==========================================================================
+   spacing.rst
+   Drain spacing of the flip-flops' sensitive pairs
+   ==========================================================================
+
+=====================================
+Drain spacing of the flip-flops
+=====================================
+
+A DICE latch keeps its bit when one node is struck, and loses it when one ion reaches the off
+drains of two nodes that hold the same level. ixw_dff_fb and ixw_dff_dice are therefore drawn
+so that the drains of every sensitive pair lie at least the pair spacing apart, and ixw-check
+measures that distance on the GDS of each cell. Every figure below comes from run S1, the
+benches spacing_fb and spacing_dice of ``signoff sim signoff/ixw_cells.toml`` on commit
+@COMMIT@. CI runs the same benches in ``signoff run``.
+
+1. Pair spacing
+===============
+
+The pair spacing is 2.8 µm, measured edge to edge between the drain diffusions of the two nodes
+of a pair.
+
+"DICE-based test structure to measure the strength of charge sharing effect" found on a 65 nm
+bulk process, by TCAD and with heavy ions of up to 30 MeV·cm²/mg, that no strike upsets a DICE
+flip-flop whose sensitive transistors are 2.0 µm apart, and it takes half of that, 1.0 µm, as
+the reach of one ion (Sections 2.2 and 3). Its TCAD track has a 1/e radius of 0.1 µm
+(Section 2.1). The track of a galactic cosmic ray can be 0.5 µm wide in radius ("Study of
+Single-Event Effects on Digital Systems", Section 2.1), which adds 0.4 µm to the reach. The
+library is meant for space, so the reach is taken as 1.4 µm and the pair spacing as twice that.
+
+A 130 nm bulk process does not collect charge over a shorter distance than a 65 nm one. At
+130 nm a PMOS neighbour at 0.9 µm still shares half of the charge that it shares at 0.18 µm
+(the same thesis, Section 1.2). The figure is therefore an estimate for SG13G2 and not a
+measurement of it, and the 2.0 µm of the 65 nm test chip is context rather than a pass mark.
+The spacing-sweep array of bits planned after Release 3 is the way to measure the figure on
+this process.
+
+The thesis's two pairs pair an NMOS drain with a PMOS drain across the well boundary. They are
+held to the same spacing, because a strike near the boundary reaches both wells and the thesis
+names the separation of these pairs as the remedy (Section 3.3.3).
+
+2. Sensitive pairs
+==================
+
+The pairs are listed in cells/ixw_pairs.txt with the source of each. The well of a pair is the
+well of the drains that a strike must reach: a pair that holds low is raised through off PMOS
+drains in the NWell, and a pair that holds high is pulled down through off NMOS drains in the
+substrate. The pairs of each latch (m for the master, s for the slave) are given in the table
+below.
+
+=================  =============  ============  ===================================================================
+Pair               Wells          Cells         Source
+=================  =============  ============  ===================================================================
+[A, C]             both           both          alternate DICE nodes, "DICE-based test structure to measure the
+                                                strength of charge sharing effect", Section 2.1
+[B, Q]             both           both          the same, kept for ixw_dff_fb although the thesis's Figure III-4
+                                                shows its latch recover from this pair
+[BL, A]            NWell, PWell   ixw_dff_fb    the thesis's sensitive pair with A high, Section 3.3.3
+[BR, C]            PWell, NWell   ixw_dff_fb    the thesis's sensitive pair with C low, Section 3.3.3
+=================  =============  ============  ===================================================================
+
+With A and C high, a probe of "Design review of the architecture" (DR-04) upset ixw_dff_fb
+through [A, C] between 190 and 475 fC. The critical-charge study has not been run yet. Each
+same-well pair that it upsets below its ceiling joins the list.
+
+3. Measurement
+==============
+
+ixw-check (src/check) reads the GDS with its own reader and shares no code with ixw-cells. It
+flattens the cell, splits Activ by GatPoly into diffusion pieces and joins nets through Cont,
+GatPoly, Metal1, Via1, Metal2, Via2 and Metal3 from the labels on Metal1. A piece inside NWell
+is an NWell drain and a piece outside it a substrate drain. For each pair it prints the
+shortest Euclidean distance between the drains of the two nets in their wells, and for every
+drain of a listed net its distance from the cell's bottom and top edges, taken from the
+prBoundary.
+
+Before it measures, ixw-check confirms from the netlist that the sign-off extracts that each
+listed net is the drain or source of a device of its well's polarity, so the labels that it
+follows are nets of the extracted circuit. A missing, truncated or garbled GDS or netlist, an
+unknown label and a listed net without a drain in its well stop it with an error.
+
+The ctest spacing_second measures three pairs again with KLayout's own net extraction and
+separation check (tests/unit/spacing_second.py) on the same GDS, and the two must agree to the
+manufacturing grid of 5 nm. In run S1 they agreed within 0.4 nm, on the closest pair of each
+cell and on [BR, C] of the slave of ixw_dff_fb, whose distance is a diagonal.
+
+4. Results
+==========
+
+The distances of every pair are given in the table below, from run S1. The spec rows
+dff_fb_pair_spacing and dff_dice_pair_spacing hold every pair of their cell to the pair spacing.
+
+==========  ====================  =================  =================
+Latch       Pair (wells)          ixw_dff_fb (µm)    ixw_dff_dice (µm)
+==========  ====================  =================  =================
+master      [A, C] NWell          5.330              3.410
+master      [A, C] PWell          5.355              3.435
+master      [B, Q] NWell          3.280              3.280
+master      [B, Q] PWell          3.330              3.330
+master      [BL, A] NWell, PWell  10.101             --
+master      [BR, C] PWell, NWell  4.442              --
+slave       [A, C] NWell          5.330              3.410
+slave       [A, C] PWell          5.355              3.435
+slave       [B, Q] NWell          3.280              3.280
+slave       [B, Q] PWell          3.330              3.330
+slave       [BL, A] NWell, PWell  10.101             --
+slave       [BR, C] PWell, NWell  4.442              --
+==========  ====================  =================  =================
+
+The smallest pair distance is 3.280 µm in both cells, [B, Q] in the NWell, 0.48 µm above the
+pair spacing.
+
+5. Distance from the rails
+==========================
+
+In a block, flipped rows share their rails, so the drains of two flip-flops in neighbouring
+rows face each other across the rail (DR-09). The distance of each listed net's drains from
+the edge on the side of its well is given in the table below, from run S1. NWell drains face
+the supply edge and substrate drains the ground edge. Both cells give the same figures.
+
+=================  ======================  ======================
+Nets               NWell drain from        Substrate drain from
+                   supply edge (µm)        ground edge (µm)
+=================  ======================  ======================
+A, C               2.38                    1.04
+B, Q               0.62                    0.40
+BL                 2.38                    --
+BR                 --                      1.04
+=================  ======================  ======================
+
+B and Q carry the drains of the wide write gates, which reach the edge of their device region.
+Two flip-flops in rows that share VSS therefore have same-well drains 0.80 µm apart across the
+rail, and across VDD 1.24 µm, both below the pair spacing. The bank of Release 3 must separate
+bit rows by rows of non-sensitive cells where two bits would face each other, and its checker
+measures pairs across rails. The benches print the least of these distances as rail_distance_um
+(0.40 µm in both cells in run S1).
+
+6. Layout
+=========
+
+Each latch is one run of devices along the row. B's feedback device and write gate and its
+DICE device sit at the left end, then C, then Q's write gate, feedback device and DICE device,
+and A at the right end, so the drains of every pair are four gate pitches (3.84 µm between
+centres) or more apart. Each NMOS gate net then spans at most two others, which the two low
+Metal2 tracks that the clocks leave free can carry. ixw_dff_dice uses the same order without
+the feedback devices.
+
+Before this order, ixw-check measured [B, Q] of the master at 1.360 µm in both cells, the write
+gates of B and Q then sharing their input, and [BR, C] at 1.958 µm in ixw_dff_fb, on the views
+of commit 8f89b89. The new order costs ixw_dff_fb two sites, from 34.56 to 35.52 µm wide, and
+leaves ixw_dff_dice at 26.88 µm.
+
+The fault close_drains (tests/faults/close_drains.patch) draws Q's DICE device beside B's in
+ixw_dff_fb. [B, Q] then measures 1.49 µm in the NWell and 1.52 µm in the substrate, and the
+sign-off must see dff_fb_pair_spacing fail on the patched copy.

@@ -16,20 +16,22 @@ three corners (lib/).
 | ixw_tielo     | constant 0                          | 1.92 × 5.46   |
 | ixw_clkdrv_x4 | non-inverting clock driver, 4× unit | 5.76 × 5.46   |
 | ixw_dff_dice  | D flip-flop, rising edge, DICE latches | 26.88 × 5.46 |
-| ixw_dff_fb    | as ixw_dff_dice, with feedback transistors | 34.56 × 5.46 |
+| ixw_dff_fb    | as ixw_dff_dice, with feedback transistors | 35.52 × 5.46 |
 | ixw_fill_1    | filler                              | 0.48 × 5.46   |
 | ixw_fill_2    | filler                              | 0.96 × 5.46   |
 
 The row template is described in doc/template.rst, the cells and their comparison with the
 kit in doc/datasheet.rst, the hold time of ixw_dff_fb's floating nodes in doc/retention.rst,
-the review findings in doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is listed in signoff/pending.
+the drain spacing of the flip-flops' sensitive pairs in doc/spacing.rst, the review findings in
+doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is
+listed in signoff/pending.
 
 ## Tools
 
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
-| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), all C++17, and the unit tests (ctest) |
+| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
 | OpenROAD | placement and routing of the test block (block/) |
 | Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
 | ngspice with the kit's OSDI models | benches and the timing run |
