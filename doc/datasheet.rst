@@ -108,9 +108,9 @@ with Q steady. A setup or hold is the time at which clock-to-Q has grown by 10 %
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      529 / 526     379 / 408    -162 / -172   210          446         542           9.9
-slow_3p00V_125C    815 / 755     545 / 730    -211 / -328   351          794         440           1200
-fast_3p60V_m40C    376 / 402     301 / 252    -133 / -94    144          276         672           33.1
+typ_3p30V_25C      536 / 530     379 / 408    -162 / -162   219          446         563           9.9
+slow_3p00V_125C    828 / 761     545 / 730    -211 / -328   361          804         457           1195
+fast_3p60V_m40C    382 / 405     301 / 252    -133 / -84    144          285         695           33.1
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
 For ixw_dff_dice both pulse criteria give nearly the same width, and the output sets the longer
@@ -132,12 +132,12 @@ Clock-to-Q, Q rising (ps)    399.5          209.6            1.91     C6, clk_to
 Clock-to-Q, Q falling (ps)   387.0          208.0            1.86     C6, clk_to_q
 Setup, D rising (ps)         379            112              3.4      Liberty
 Hold, D rising (ps)          -162           -56              --       Liberty
-Clock energy, rise + fall    542 fJ         31.8 fJ          17.0     Liberty
+Clock energy, rise + fall    563 fJ         31.8 fJ          17.7     Liberty
 Leakage (pW)                 9.9            567              0.017    Liberty
 ===========================  =============  ===============  =======  =================
 
 The thick-oxide cell is about three times larger and twice as slow from clock to Q as the kit's
-thin-oxide flip-flop, and it draws seventeen times its clock energy, mostly the square of the
+thin-oxide flip-flop, and it draws eighteen times its clock energy, mostly the square of the
 supply ratio and its two-finger clock inverters. It leaks sixty times less. The spec row
 dff_dice_clk_to_q holds the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every
 corner. In run C6 it was 399.5 ps at the typical, 620.9 ps at the slow and 295.6 ps at the
@@ -160,9 +160,9 @@ ixw_dff_dice.
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      562 / 561     545 / 594    -230 / -201   1049         1030        664           10.0
-slow_3p00V_125C    874 / 804     848 / 984    -309 / -416   1548         1510        540           1230
-fast_3p60V_m40C    399 / 430     408 / 369    -182 / -104   728          728         816           30.2
+typ_3p30V_25C      571 / 569     545 / 584    -221 / -211   983          1011        662           10.0
+slow_3p00V_125C    890 / 816     838 / 965    -299 / -436   1463         1501        539           1227
+fast_3p60V_m40C    406 / 435     408 / 369    -172 / -113   691          719         814           30.3
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
 Because Q is taken from a node that the write gates drive, clock-to-Q of ixw_dff_fb no longer

@@ -155,3 +155,16 @@ and just past the hold current, a rest level just short of and just past the end
 time just past the ceiling, the nearer of two driven nodes and the shorter of two hold times in
 both orders, sweeps cut short by ngspice, and missing or garbled Liberty, sweep and ramp files,
 which must fail.
+
+Each sweep deck first finds the direction of the drift by an operating point. Where that point
+needs ngspice's transient fallback, the fallback belongs to no level of the sweep, and the sweep
+is read whole unless it needs the fallback itself. In run C16 this happened at the fast corner
+at −40 °C for sQR of the slave holding a 0, and near its start level that sweep agreed within
+3 to 10 % with the sweep of the layout before the latch order changed, in which the operating
+point needed no fallback. The ramp is read from 10 ps after its current turns on, so the range
+of levels that it covers is taken from the first step it reads and not from that step's middle.
+
+A sweep can also carry a conductance of 1e-12 S on the forced node from a level where ngspice
+notes no fallback. In run C16 the sweep of sQR above shows it from 1.1 V, past the node's rest
+level, where it changes no figure. ixw-hold cuts a sweep only at a noted fallback, so a sweep
+that carried it before its end point would be read wrongly. This stands in signoff/pending.

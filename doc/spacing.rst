@@ -11,9 +11,10 @@ Drain spacing of the flip-flops
 A DICE latch keeps its bit when one node is struck, and loses it when one ion reaches the off
 drains of two nodes that hold the same level. ixw_dff_fb and ixw_dff_dice are therefore drawn
 so that the drains of every sensitive pair lie at least the pair spacing apart, and ixw-check
-measures that distance on the GDS of each cell. Every figure below comes from run S1, the
-benches spacing_fb and spacing_dice of ``signoff sim signoff/ixw_cells.toml`` on commit
-@COMMIT@. CI runs the same benches in ``signoff run``.
+measures that distance on the GDS of each cell. The figures below come from run S1 unless
+another run is named. S1 is the benches spacing_fb and spacing_dice of
+``signoff sim signoff/ixw_cells.toml`` on the tree of commit 9eb4e31, and CI runs the same
+benches in ``signoff run``. The runs are listed in doc/ci.rst.
 
 1. Pair spacing
 ===============
@@ -82,8 +83,9 @@ unknown label and a listed net without a drain in its well stop it with an error
 
 The ctest spacing_second measures three pairs again with KLayout's own net extraction and
 separation check (tests/unit/spacing_second.py) on the same GDS, and the two must agree to the
-manufacturing grid of 5 nm. In run S1 they agreed within 0.4 nm, on the closest pair of each
-cell and on [BR, C] of the slave of ixw_dff_fb, whose distance is a diagonal.
+manufacturing grid of 5 nm. In run S2 they agreed within 0.4 nm, on the closest pair of each
+cell and on [BR, C] of the slave of ixw_dff_fb, whose distance is a diagonal. KLayout rounds
+that diagonal to the database unit of 1 nm.
 
 4. Results
 ==========
@@ -94,18 +96,18 @@ dff_fb_pair_spacing and dff_dice_pair_spacing hold every pair of their cell to t
 ==========  ====================  =================  =================
 Latch       Pair (wells)          ixw_dff_fb (µm)    ixw_dff_dice (µm)
 ==========  ====================  =================  =================
-master      [A, C] NWell          5.330              3.410
-master      [A, C] PWell          5.355              3.435
+master      [A, C] NWell          3.410              3.410
+master      [A, C] PWell          3.435              3.435
 master      [B, Q] NWell          3.280              3.280
 master      [B, Q] PWell          3.330              3.330
-master      [BL, A] NWell, PWell  10.101             --
-master      [BR, C] PWell, NWell  4.442              --
-slave       [A, C] NWell          5.330              3.410
-slave       [A, C] PWell          5.355              3.435
+master      [BL, A] NWell, PWell  7.380              --
+master      [BR, C] PWell, NWell  3.629              --
+slave       [A, C] NWell          3.410              3.410
+slave       [A, C] PWell          3.435              3.435
 slave       [B, Q] NWell          3.280              3.280
 slave       [B, Q] PWell          3.330              3.330
-slave       [BL, A] NWell, PWell  10.101             --
-slave       [BR, C] PWell, NWell  4.442              --
+slave       [BL, A] NWell, PWell  7.380              --
+slave       [BR, C] PWell, NWell  3.629              --
 ==========  ====================  =================  =================
 
 The smallest pair distance is 3.280 µm in both cells, [B, Q] in the NWell, 0.48 µm above the
@@ -115,42 +117,72 @@ pair spacing.
 ==========================
 
 In a block, flipped rows share their rails, so the drains of two flip-flops in neighbouring
-rows face each other across the rail (DR-09). The distance of each listed net's drains from
-the edge on the side of its well is given in the table below, from run S1. NWell drains face
-the supply edge and substrate drains the ground edge. Both cells give the same figures.
+rows face each other across the rail (DR-09). Every drain of a listed net is given in the table
+below with its distance from the cell's ground edge (bottom) and supply edge (top), from run
+S1. The master and the slave give the same figures. A drain that two devices share is one
+diffusion and one row.
 
-=================  ======================  ======================
-Nets               NWell drain from        Substrate drain from
-                   supply edge (µm)        ground edge (µm)
-=================  ======================  ======================
-A, C               2.38                    1.04
-B, Q               0.62                    0.40
-BL                 2.38                    --
-BR                 --                      1.04
-=================  ======================  ======================
+============  ====  =====  ============================  ===========  ===========
+Cell          Net   Well   Devices on the drain          Ground (µm)  Supply (µm)
+============  ====  =====  ============================  ===========  ===========
+ixw_dff_dice  A     PWell  DICE pull-down                1.04         4.12
+ixw_dff_dice  A     NWell  DICE pull-up                  2.58         2.38
+ixw_dff_dice  C     PWell  DICE pull-down                1.04         4.12
+ixw_dff_dice  C     NWell  DICE pull-up                  2.58         2.38
+ixw_dff_dice  B     PWell  write gate, DICE pull-down    0.40         4.12
+ixw_dff_dice  B     NWell  write gate, DICE pull-up      2.58         0.62
+ixw_dff_dice  Q     PWell  write gate, DICE pull-down    0.40         4.12
+ixw_dff_dice  Q     NWell  write gate, DICE pull-up      2.58         0.62
+ixw_dff_fb    A     PWell  DICE pull-down                1.04         4.12
+ixw_dff_fb    A     NWell  DICE pull-up                  2.58         2.38
+ixw_dff_fb    C     PWell  DICE pull-down                1.04         4.12
+ixw_dff_fb    C     NWell  DICE pull-up                  2.58         2.38
+ixw_dff_fb    B     PWell  feedback N23                  1.04         4.12
+ixw_dff_fb    B     PWell  write gate, DICE pull-down    0.40         4.12
+ixw_dff_fb    B     NWell  feedback P12                  2.58         2.38
+ixw_dff_fb    B     NWell  write gate, DICE pull-up      2.58         0.62
+ixw_dff_fb    Q     PWell  write gate, DICE pull-down    0.40         4.12
+ixw_dff_fb    Q     PWell  feedback N41                  1.04         4.12
+ixw_dff_fb    Q     NWell  write gate, DICE pull-up      2.58         0.62
+ixw_dff_fb    Q     NWell  feedback P34                  2.58         2.38
+ixw_dff_fb    BL    NWell  feedback P12                  2.58         2.38
+ixw_dff_fb    BR    PWell  feedback N23                  1.04         4.12
+============  ====  =====  ============================  ===========  ===========
 
-B and Q carry the drains of the wide write gates, which reach the edge of their device region.
-Two flip-flops in rows that share VSS therefore have same-well drains 0.80 µm apart across the
-rail, and across VDD 1.24 µm, both below the pair spacing. The bank of Release 3 must separate
-bit rows by rows of non-sensitive cells where two bits would face each other, and its checker
-measures pairs across rails. The benches print the least of these distances as rail_distance_um
-(0.40 µm in both cells in run S1).
+NWell drains face the supply edge and substrate drains the ground edge. The drains that the
+wide write gates share reach the edge of their device region, 0.40 µm from the ground edge
+and 0.62 µm from the supply edge. Two flip-flops in rows that share VSS therefore have
+same-well drains 0.80 µm apart across the rail, and across VDD 1.24 µm, both below the pair
+spacing. The bank of Release 3 must separate bit rows by rows of non-sensitive cells where two
+bits would face each other, and its checker must measure pairs across rails. The benches print
+the least of these distances as rail_distance_um, 0.40 µm in both cells in run S1.
 
 6. Layout
 =========
 
-Each latch is one run of devices along the row. B's feedback device and write gate and its
-DICE device sit at the left end, then C, then Q's write gate, feedback device and DICE device,
-and A at the right end, so the drains of every pair are four gate pitches (3.84 µm between
-centres) or more apart. Each NMOS gate net then spans at most two others, which the two low
-Metal2 tracks that the clocks leave free can carry. ixw_dff_dice uses the same order without
-the feedback devices.
+Each latch is one run of devices along the row. In ixw_dff_dice, B's write gate and DICE
+device sit at the left end of a latch, then C, Q's write gate and DICE device, and A at the
+right end. ixw_dff_fb takes the mirror order and puts its feedback devices at both ends, Q's
+at the left and B's at the right. In both cells the drains of every pair are four gate pitches
+(3.84 µm between centres) or more apart, and each NMOS gate net spans at most two others, which
+the two low Metal2 tracks that the clocks leave free can carry.
 
 Before this order, ixw-check measured [B, Q] of the master at 1.360 µm in both cells, the write
-gates of B and Q then sharing their input, and [BR, C] at 1.958 µm in ixw_dff_fb, on the views
-of commit 8f89b89. The new order costs ixw_dff_fb two sites, from 34.56 to 35.52 µm wide, and
-leaves ixw_dff_dice at 26.88 µm.
+gates of B and Q then sharing their input, and [BR, C] at 1.958 µm in ixw_dff_fb (run S0, on
+the views of commit 8f89b89). The new order costs ixw_dff_fb two sites, from 34.56 to 35.52 µm
+wide, and leaves ixw_dff_dice at 26.88 µm.
+
+The order of ixw_dff_fb was chosen among the 60 orders of its latch that meet the spacing in
+12 columns and leave the low tracks routable, by the share of the clock in the wiring
+capacitance of BL and QL, which sets the kick of the closing edge on them (run S3). It is 0.14
+for sBL and mBL and at most 0.04 for sQL and mQL, against 0.25 and 0.19 for sBL and mBL before.
+The first order tried, the dice order with B's feedback device at its left end and Q's between
+Q's write gate and DICE device, gave 0.29 for sBL, and its shortest hold at 125 °C fell to
+796 µs at the slow corner (run R2), below the 800 µs that the datasheet states. The floating
+nodes of the chosen order start their hold further from their end points, and the shortest hold
+time at 125 °C grew from 1,182 µs to @HOLD@ µs at the slow corner ("Retention of ixw_dff_fb",
+section 3).
 
 The fault close_drains (tests/faults/close_drains.patch) draws Q's DICE device beside B's in
-ixw_dff_fb. [B, Q] then measures 1.49 µm in the NWell and 1.52 µm in the substrate, and the
-sign-off must see dff_fb_pair_spacing fail on the patched copy.
+ixw_dff_fb. In run F1 the sign-off planted it in a copy, and [B, Q] measured @FAULT@ µm there,
+so dff_fb_pair_spacing failed and the fault was caught.

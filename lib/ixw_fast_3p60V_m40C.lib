@@ -465,22 +465,22 @@ library (ixw_fast_3p60V_m40C) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
     /* No leakage is given for !D & !CLK & !Q, !D & !CLK & Q, !D & CLK & Q, D & CLK & Q: ngspice found no DC operating point for them. */
-    cell_leakage_power : 30.5008 ;
+    cell_leakage_power : 30.2495 ;
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3941 ;
+      value : 26.3938 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 32.8794 ;
+      value : 32.8806 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.9886 ;
+      value : 21.9885 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 40.7412 ;
+      value : 39.7353 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -498,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616253 ;
-      rise_capacitance : 0.00616253 ;
-      fall_capacitance : 0.00608367 ;
+      capacitance : 0.00617006 ;
+      rise_capacitance : 0.00617006 ;
+      fall_capacitance : 0.00608611 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -508,18 +508,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.398438, 0.369141, 0.359375", \
-            "0.476562, 0.4375, 0.4375", \
-            "0.808594, 0.769531, 0.759766" \
+            "0.408203, 0.369141, 0.369141", \
+            "0.486328, 0.447266, 0.4375", \
+            "0.818359, 0.779297, 0.769531" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.369141, 0.349609, 0.349609", \
-            "0.457031, 0.447266, 0.447266", \
-            "0.857422, 0.847656, 0.847656" \
+            "0.369141, 0.359375, 0.349609", \
+            "0.466797, 0.447266, 0.447266", \
+            "0.867188, 0.847656, 0.857422" \
           ) ;
         }
       }
@@ -530,16 +530,16 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.181641, -0.191406, -0.210938", \
-            "-0.259766, -0.259766, -0.289062", \
-            "-0.572266, -0.582031, -0.611328" \
+            "-0.171875, -0.181641, -0.220703", \
+            "-0.25, -0.259766, -0.298828", \
+            "-0.5625, -0.582031, -0.621094" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.113281, -0.0839844, -0.0546875", \
+            "-0.113281, -0.09375, -0.0449219", \
             "-0.210938, -0.181641, -0.162109", \
             "-0.591797, -0.582031, -0.591797" \
           ) ;
@@ -550,28 +550,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0130604 ;
-      rise_capacitance : 0.0130604 ;
-      fall_capacitance : 0.0129567 ;
+      capacitance : 0.0129756 ;
+      rise_capacitance : 0.0129756 ;
+      fall_capacitance : 0.012934 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.671777, 0.743652, 1.75") ;
+          values ("0.690625, 0.759766, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.709473, 0.735596, 1.75") ;
+          values ("0.718896, 0.751709, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.317309") ;
+          values ("0.319956") ;
         }
         fall_power (scalar) {
-          values ("0.495241") ;
+          values ("0.493654") ;
         }
       }
     }
@@ -589,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.249321, 0.284153, 0.349524, 0.45775, 0.673853", \
-            "0.264503, 0.29942, 0.36472, 0.47296, 0.689076", \
-            "0.29794, 0.332865, 0.398161, 0.50642, 0.722534", \
-            "0.346663, 0.381598, 0.446896, 0.55509, 0.771198", \
-            "0.414713, 0.449614, 0.514864, 0.623113, 0.839225" \
+            "0.256732, 0.291672, 0.357131, 0.465461, 0.681594", \
+            "0.271773, 0.306864, 0.372299, 0.480603, 0.696729", \
+            "0.305023, 0.340085, 0.405525, 0.513819, 0.729951", \
+            "0.35356, 0.388547, 0.453954, 0.562322, 0.778439", \
+            "0.42161, 0.456621, 0.521995, 0.630277, 0.846408" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0316879, 0.0721342, 0.16181, 0.314035, 0.619537", \
-            "0.0321089, 0.0723109, 0.16176, 0.314102, 0.619576", \
-            "0.0319771, 0.0722648, 0.161807, 0.314093, 0.619567", \
-            "0.0321893, 0.0723931, 0.161906, 0.314057, 0.619572", \
-            "0.0321602, 0.0723835, 0.161856, 0.314118, 0.619577" \
+            "0.0324045, 0.0726263, 0.162107, 0.314221, 0.619601", \
+            "0.0323513, 0.0727912, 0.162191, 0.314263, 0.619624", \
+            "0.0324382, 0.0726965, 0.162174, 0.314271, 0.619627", \
+            "0.0324643, 0.0727255, 0.162082, 0.314283, 0.619617", \
+            "0.0325168, 0.0727294, 0.162186, 0.31428, 0.619633" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.259074, 0.300878, 0.380649, 0.513018, 0.777398", \
-            "0.274142, 0.316071, 0.395837, 0.528169, 0.792547", \
-            "0.304178, 0.346022, 0.425753, 0.558118, 0.822486", \
-            "0.345951, 0.387802, 0.467534, 0.599901, 0.864263", \
-            "0.399659, 0.441625, 0.521398, 0.65376, 0.918116" \
+            "0.268742, 0.310684, 0.390545, 0.523033, 0.787483", \
+            "0.283856, 0.325878, 0.405705, 0.538181, 0.802622", \
+            "0.313509, 0.355529, 0.435358, 0.567829, 0.832273", \
+            "0.354945, 0.396987, 0.476818, 0.609288, 0.873731", \
+            "0.408759, 0.450777, 0.53061, 0.663115, 0.927561" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0323631, 0.0792298, 0.180722, 0.352714, 0.697475", \
-            "0.0325475, 0.0793111, 0.180743, 0.352706, 0.697475", \
-            "0.0324995, 0.079326, 0.180812, 0.352754, 0.697504", \
-            "0.0324825, 0.0793221, 0.180822, 0.352759, 0.697504", \
-            "0.0323104, 0.0793109, 0.18073, 0.352714, 0.697495" \
+            "0.0327296, 0.0795984, 0.180972, 0.352994, 0.697637", \
+            "0.0326482, 0.0795506, 0.18107, 0.353015, 0.697656", \
+            "0.0331005, 0.079771, 0.181113, 0.353032, 0.697654", \
+            "0.0331185, 0.079774, 0.18111, 0.353034, 0.697655", \
+            "0.032873, 0.0796483, 0.181105, 0.353059, 0.697683" \
           ) ;
         }
       }
@@ -636,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.00949, 1.00849, 1.00867, 1.00929, 1.01077", \
-            "1.03365, 1.03165, 1.03181, 1.03266, 1.03385", \
-            "1.14265, 1.14177, 1.14166, 1.14239, 1.14358", \
-            "1.42237, 1.42018, 1.4204, 1.42126, 1.42186", \
-            "2.1473, 2.14592, 2.14566, 2.14616, 2.14729" \
+            "1.03159, 1.03032, 1.03035, 1.03089, 1.03234", \
+            "1.05565, 1.05389, 1.05408, 1.05459, 1.05606", \
+            "1.16439, 1.16244, 1.16209, 1.16312, 1.16446", \
+            "1.44107, 1.43922, 1.43927, 1.43997, 1.44086", \
+            "2.1641, 2.16169, 2.16128, 2.16207, 2.16335" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.02623, 1.02616, 1.02601, 1.02719, 1.02721", \
-            "1.05086, 1.04996, 1.05019, 1.05075, 1.05162", \
-            "1.15042, 1.14906, 1.14956, 1.15013, 1.15083", \
-            "1.40696, 1.40615, 1.4066, 1.40708, 1.40754", \
-            "2.08954, 2.08836, 2.08877, 2.08922, 2.08965" \
+            "1.06769, 1.06692, 1.06655, 1.06758, 1.06758", \
+            "1.09194, 1.09074, 1.09089, 1.0916, 1.09222", \
+            "1.19157, 1.18986, 1.19013, 1.19072, 1.19129", \
+            "1.4481, 1.44654, 1.44686, 1.44731, 1.44775", \
+            "2.13042, 2.12935, 2.12985, 2.13008, 2.13053" \
           ) ;
         }
       }

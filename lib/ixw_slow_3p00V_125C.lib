@@ -464,10 +464,10 @@ library (ixw_slow_3p00V_125C) {
   cell (ixw_dff_fb) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 1245.69 ;
+    cell_leakage_power : 1227.27 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 1162.72 ;
+      value : 1163.84 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
@@ -479,11 +479,11 @@ library (ixw_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 1100.65 ;
+      value : 1101.69 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 1397.24 ;
+      value : 1398.28 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
@@ -491,11 +491,11 @@ library (ixw_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1735.65 ;
+      value : 1585.01 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 1055.72 ;
+      value : 1055.77 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00562527 ;
-      rise_capacitance : 0.00561307 ;
-      fall_capacitance : 0.00562527 ;
+      capacitance : 0.00562797 ;
+      rise_capacitance : 0.0056155 ;
+      fall_capacitance : 0.00562797 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -524,17 +524,17 @@ library (ixw_slow_3p00V_125C) {
           index_2 ("0.05, 0.25, 1") ;
           values ( \
             "0.837891, 0.779297, 0.671875", \
-            "0.90625, 0.847656, 0.740234", \
-            "1.22852, 1.16992, 1.0625" \
+            "0.90625, 0.857422, 0.75", \
+            "1.22852, 1.16992, 1.07227" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.955078, 0.916016, 0.876953", \
-            "1.04297, 1.00391, 0.964844", \
-            "1.42383, 1.38477, 1.3457" \
+            "0.964844, 0.935547, 0.896484", \
+            "1.05273, 1.01367, 0.974609", \
+            "1.43359, 1.39453, 1.35547" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.298828, -0.298828, -0.318359", \
-            "-0.367188, -0.367188, -0.386719", \
-            "-0.699219, -0.689453, -0.708984" \
+            "-0.298828, -0.298828, -0.328125", \
+            "-0.367188, -0.367188, -0.396484", \
+            "-0.689453, -0.689453, -0.71875" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.435547, -0.425781, -0.494141", \
-            "-0.513672, -0.513672, -0.572266", \
-            "-0.894531, -0.884766, -0.953125" \
+            "-0.435547, -0.435547, -0.494141", \
+            "-0.513672, -0.513672, -0.582031", \
+            "-0.904297, -0.894531, -0.953125" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.012008 ;
-      rise_capacitance : 0.012008 ;
-      fall_capacitance : 0.0119569 ;
+      capacitance : 0.0119333 ;
+      rise_capacitance : 0.011897 ;
+      fall_capacitance : 0.0119333 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.55762, 1.61377, 1.78516") ;
+          values ("1.46338, 1.52515, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.49165, 1.50903, 1.75") ;
+          values ("1.50107, 1.51709, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.211755") ;
+          values ("0.214291") ;
         }
         fall_power (scalar) {
-          values ("0.326001") ;
+          values ("0.325035") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.574882, 0.655547, 0.803717, 1.04827, 1.53643", \
-            "0.592516, 0.673196, 0.821328, 1.06585, 1.55401", \
-            "0.639994, 0.720698, 0.868815, 1.11333, 1.60147", \
-            "0.729112, 0.809796, 0.957893, 1.20241, 1.69053", \
-            "0.876607, 0.957207, 1.1053, 1.34981, 1.8379" \
+            "0.596042, 0.6769, 0.825363, 1.07024, 1.55851", \
+            "0.613628, 0.694544, 0.842961, 1.08781, 1.57607", \
+            "0.660853, 0.741759, 0.890171, 1.13503, 1.62328", \
+            "0.749408, 0.830224, 0.97864, 1.22347, 1.71168", \
+            "0.896497, 0.977225, 1.12558, 1.37036, 1.85855" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0733263, 0.167699, 0.373917, 0.725301, 1.43057", \
-            "0.0736613, 0.167777, 0.373977, 0.725325, 1.43058", \
-            "0.07322, 0.167731, 0.37399, 0.725313, 1.43059", \
-            "0.0733158, 0.167771, 0.373955, 0.725293, 1.43059", \
-            "0.0735868, 0.167718, 0.373894, 0.725315, 1.43058" \
+            "0.0737537, 0.168173, 0.374532, 0.725783, 1.43076", \
+            "0.0736331, 0.168221, 0.374577, 0.725806, 1.43077", \
+            "0.0741289, 0.168274, 0.374549, 0.725801, 1.43077", \
+            "0.0741885, 0.168159, 0.374498, 0.725815, 1.43075", \
+            "0.0737666, 0.168052, 0.374506, 0.725805, 1.43076" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.50579, 0.584888, 0.73209, 0.975011, 1.45903", \
-            "0.523335, 0.602446, 0.749636, 0.992553, 1.47656", \
-            "0.569312, 0.648418, 0.79559, 1.03849, 1.5225", \
-            "0.647999, 0.727116, 0.874283, 1.11718, 1.60117", \
-            "0.773069, 0.85221, 0.999369, 1.24225, 1.72623" \
+            "0.525378, 0.60474, 0.752153, 0.995431, 1.48002", \
+            "0.542955, 0.622321, 0.769704, 1.01297, 1.49755", \
+            "0.58879, 0.668167, 0.815534, 1.05881, 1.54339", \
+            "0.666949, 0.746344, 0.893708, 1.13698, 1.62155", \
+            "0.79145, 0.87087, 1.01823, 1.26148, 1.74605" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0622718, 0.15306, 0.346447, 0.673499, 1.32901", \
-            "0.06276, 0.15327, 0.34641, 0.673516, 1.32902", \
-            "0.0626496, 0.15319, 0.346475, 0.673533, 1.32901", \
-            "0.0627609, 0.15318, 0.346485, 0.673537, 1.32901", \
-            "0.0627975, 0.153216, 0.346492, 0.673555, 1.32902" \
+            "0.0630734, 0.153618, 0.34703, 0.674375, 1.32983", \
+            "0.0636541, 0.153728, 0.347066, 0.674415, 1.32983", \
+            "0.0638404, 0.153741, 0.347064, 0.674397, 1.32984", \
+            "0.0638037, 0.153796, 0.347057, 0.674393, 1.32985", \
+            "0.0638068, 0.153842, 0.347052, 0.674401, 1.32988" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.733557, 0.732897, 0.733422, 0.734085, 0.728967", \
-            "0.733353, 0.73239, 0.733188, 0.733575, 0.729552", \
-            "0.747018, 0.746451, 0.746805, 0.747594, 0.745245", \
-            "0.804504, 0.803787, 0.804249, 0.804885, 0.80463", \
-            "0.968058, 0.967341, 0.967701, 0.968256, 0.968889" \
+            "0.752373, 0.751617, 0.75207, 0.752682, 0.747264", \
+            "0.7521, 0.751026, 0.751743, 0.752082, 0.747822", \
+            "0.765459, 0.764784, 0.765051, 0.765795, 0.763284", \
+            "0.821958, 0.821175, 0.821592, 0.822195, 0.821835", \
+            "0.983877, 0.98307, 0.983388, 0.983925, 0.984525" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.700266, 0.701262, 0.701982, 0.703002, 0.703332", \
-            "0.699801, 0.700665, 0.7014, 0.702123, 0.702741", \
-            "0.712908, 0.7134, 0.714363, 0.715068, 0.715752", \
-            "0.763614, 0.764268, 0.765204, 0.765852, 0.766347", \
-            "0.912678, 0.913374, 0.914223, 0.914802, 0.915228" \
+            "0.728847, 0.729666, 0.730368, 0.731373, 0.731682", \
+            "0.728277, 0.729129, 0.729762, 0.730458, 0.73104", \
+            "0.741369, 0.741804, 0.74271, 0.743373, 0.744027", \
+            "0.792204, 0.792681, 0.793542, 0.794169, 0.794667", \
+            "0.94137, 0.941805, 0.942642, 0.943224, 0.943659" \
           ) ;
         }
       }

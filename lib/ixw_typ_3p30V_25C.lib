@@ -464,38 +464,38 @@ library (ixw_typ_3p30V_25C) {
   cell (ixw_dff_fb) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 10.474 ;
+    cell_leakage_power : 10.0235 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.2259 ;
+      value : 10.226 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.2084 ;
+      value : 11.2076 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.53218 ;
+      value : 8.53179 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 10.1602 ;
+      value : 10.1599 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.7339 ;
+      value : 10.7343 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.92595 ;
+      value : 7.92562 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 15.384 ;
+      value : 11.7818 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.62118 ;
+      value : 9.62101 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0058953 ;
-      rise_capacitance : 0.0058953 ;
-      fall_capacitance : 0.00588055 ;
+      capacitance : 0.00589348 ;
+      rise_capacitance : 0.00589348 ;
+      fall_capacitance : 0.00588339 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -524,17 +524,17 @@ library (ixw_typ_3p30V_25C) {
           index_2 ("0.05, 0.25, 1") ;
           values ( \
             "0.544922, 0.496094, 0.457031", \
-            "0.613281, 0.564453, 0.525391", \
-            "0.935547, 0.886719, 0.847656" \
+            "0.613281, 0.574219, 0.535156", \
+            "0.935547, 0.896484, 0.857422" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.574219, 0.554688, 0.554688", \
-            "0.662109, 0.642578, 0.642578", \
-            "1.07227, 1.05273, 1.05273" \
+            "0.583984, 0.564453, 0.564453", \
+            "0.681641, 0.652344, 0.652344", \
+            "1.08203, 1.0625, 1.0625" \
           ) ;
         }
       }
@@ -545,9 +545,9 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.230469, -0.230469, -0.259766", \
-            "-0.298828, -0.308594, -0.337891", \
-            "-0.621094, -0.621094, -0.660156" \
+            "-0.220703, -0.230469, -0.269531", \
+            "-0.289062, -0.298828, -0.337891", \
+            "-0.611328, -0.621094, -0.660156" \
           ) ;
         }
         fall_constraint (constraint_template) {
@@ -565,28 +565,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0124037 ;
-      rise_capacitance : 0.0124037 ;
-      fall_capacitance : 0.0123935 ;
+      capacitance : 0.0123804 ;
+      rise_capacitance : 0.0123804 ;
+      fall_capacitance : 0.0123707 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.97334, 1.04175, 1.75") ;
+          values ("0.982764, 1.05786, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.00161, 1.02563, 1.75") ;
+          values ("1.01104, 1.03369, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.25866") ;
+          values ("0.260816") ;
         }
         fall_power (scalar) {
-          values ("0.402329") ;
+          values ("0.401105") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.357158, 0.408331, 0.503532, 0.660946, 0.975108", \
-            "0.373304, 0.424539, 0.519748, 0.677111, 0.991279", \
-            "0.413101, 0.464294, 0.559538, 0.71691, 1.03107", \
-            "0.475071, 0.526235, 0.621408, 0.778793, 1.09294", \
-            "0.569465, 0.620588, 0.715746, 0.873128, 1.18728" \
+            "0.369029, 0.42037, 0.515763, 0.673355, 0.987574", \
+            "0.385149, 0.436538, 0.531933, 0.68948, 1.00369", \
+            "0.424629, 0.475995, 0.571418, 0.728969, 1.04317", \
+            "0.486312, 0.53759, 0.632933, 0.790507, 1.10469", \
+            "0.58057, 0.631809, 0.727169, 0.884713, 1.1989" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0460578, 0.10621, 0.237809, 0.461487, 0.910382", \
-            "0.046803, 0.106316, 0.237829, 0.461488, 0.910405", \
-            "0.0464218, 0.106345, 0.237861, 0.46152, 0.910398", \
-            "0.0465015, 0.106332, 0.23775, 0.461515, 0.910404", \
-            "0.0463861, 0.106287, 0.237866, 0.461543, 0.910385" \
+            "0.0464686, 0.106562, 0.238213, 0.461803, 0.910475", \
+            "0.0473552, 0.10668, 0.238234, 0.461794, 0.910498", \
+            "0.04683, 0.106685, 0.238265, 0.461822, 0.910492", \
+            "0.0467573, 0.106661, 0.238158, 0.461825, 0.910493", \
+            "0.0466685, 0.106591, 0.238234, 0.461828, 0.910482" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.345143, 0.399859, 0.502772, 0.673072, 1.01268", \
-            "0.361249, 0.416032, 0.518941, 0.689216, 1.02882", \
-            "0.397919, 0.452693, 0.555607, 0.725885, 1.06549", \
-            "0.45122, 0.505984, 0.608904, 0.779184, 1.11877", \
-            "0.527198, 0.582011, 0.684917, 0.855195, 1.19478" \
+            "0.358398, 0.413325, 0.516396, 0.686891, 1.02675", \
+            "0.374554, 0.429528, 0.532563, 0.703034, 1.0429", \
+            "0.410983, 0.465956, 0.568997, 0.739465, 1.07933", \
+            "0.463894, 0.51884, 0.621902, 0.792375, 1.13223", \
+            "0.539646, 0.594645, 0.697678, 0.868151, 1.20801" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0422318, 0.103902, 0.236615, 0.460973, 0.910727", \
-            "0.0427518, 0.10418, 0.236682, 0.460981, 0.910748", \
-            "0.0428514, 0.104163, 0.236686, 0.460993, 0.910748", \
-            "0.0429674, 0.104127, 0.236678, 0.461005, 0.91075", \
-            "0.0428604, 0.104192, 0.236693, 0.461009, 0.910764" \
+            "0.0431531, 0.104391, 0.236967, 0.461489, 0.911094", \
+            "0.0431902, 0.104587, 0.237044, 0.461472, 0.911109", \
+            "0.043278, 0.10458, 0.237057, 0.461475, 0.911112", \
+            "0.0436068, 0.104543, 0.237064, 0.461498, 0.911119", \
+            "0.0435325, 0.10459, 0.237062, 0.461507, 0.911148" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.854812, 0.853822, 0.854344, 0.855112, 0.856122", \
-            "0.861303, 0.859666, 0.860511, 0.860907, 0.862102", \
-            "0.905032, 0.904444, 0.904768, 0.905642, 0.906427", \
-            "1.03689, 1.03559, 1.03613, 1.03691, 1.03757", \
-            "1.39047, 1.38967, 1.39, 1.39062, 1.39135" \
+            "0.875579, 0.874388, 0.874817, 0.875566, 0.876529", \
+            "0.881757, 0.880239, 0.881041, 0.8814, 0.882532", \
+            "0.925406, 0.924224, 0.924449, 0.9253, 0.926059", \
+            "1.05521, 1.05413, 1.05459, 1.05501, 1.05592", \
+            "1.40711, 1.40579, 1.40608, 1.40669, 1.40742" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.850212, 0.850816, 0.851344, 0.852423, 0.852654", \
-            "0.855736, 0.856251, 0.856868, 0.857706, 0.858244", \
-            "0.896851, 0.896825, 0.897656, 0.898257, 0.899006", \
-            "1.01613, 1.01626, 1.01718, 1.01786, 1.0184", \
-            "1.34598, 1.34627, 1.34711, 1.34774, 1.34822" \
+            "0.885156, 0.885413, 0.886139, 0.887202, 0.887433", \
+            "0.89063, 0.89131, 0.891772, 0.892402, 0.892954", \
+            "0.931676, 0.931524, 0.932405, 0.933167, 0.933841", \
+            "1.05106, 1.05111, 1.05193, 1.05254, 1.05303", \
+            "1.38119, 1.38131, 1.38209, 1.38266, 1.3831" \
           ) ;
         }
       }

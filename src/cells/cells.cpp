@@ -272,9 +272,6 @@ Stack flipFlop(bool feedback)
     auto passes = [&](const std::string& name, const std::string& from, const std::string& toN, const std::string& toP, const std::string& nGate,
                       const std::string& pGate) { return Pair{name, {from, nGate, toN, fn}, {from, pGate, toP, fp}}; };
 
-    // In ixw_dff_fb, A and C see B and Q only through the feedback devices
-    auto via = [&](const std::string& latch, const std::string& node) { return feedback ? latch + node : latch + node.substr(0, 1); };
-
     Stack stack;
     stack.pins = {"D", "CLK", "Q", "VDD", "VSS"};
     for (const char* latch : {"m", "s"})
@@ -288,26 +285,35 @@ Stack flipFlop(bool feedback)
     if (feedback) stack.upper = {"clkn", "clkp"};
 
     // One latch: l is m or s, written from two nets while its clocks on and off are high and low.
-    // B's devices sit at the left end and Q's towards the right, with C between
-    // them and A at the right end, so that the drains of every pair listed in
-    // cells/ixw_pairs.txt are four gate pitches apart or more (doc/spacing.rst).
-    // Each NMOS gate net then spans at most two others, which the two free low
-    // Metal2 tracks carry.
+    // The drains of every pair in cells/ixw_pairs.txt must lie four gate
+    // pitches apart or more (doc/spacing.rst). In ixw_dff_dice B's devices sit
+    // at the left end, then C, Q's devices and A. ixw_dff_fb takes the mirror
+    // order with its feedback devices at both ends, which keeps BL and QL
+    // short and away from the clock gates: the closing edge then kicks them
+    // less, and they hold longer (doc/retention.rst). Each NMOS gate net spans
+    // at most two others, which the two free low Metal2 tracks carry.
     auto latch = [&](const std::string& l, const std::string& fromB, const std::string& fromQ, const std::string& on, const std::string& off) {
-        if (feedback) {
-            Pair before = passes(l == "m" ? "master_feedback_b" : "slave_feedback_b", l + "B", l + "BR", l + "BL", on, off);
-            std::swap(before.n.left, before.n.right);
-            std::swap(before.p.left, before.p.right);
-            stack.pairs.push_back(before);
-        }
         const std::string name = l == "m" ? "master" : "slave";
-        stack.pairs.push_back(gate(name + "_write_b", fromB, l + "B", on, off, false));
-        stack.pairs.push_back(node(name + "_b", l + "B", l + "C", l + "A", true));
-        stack.pairs.push_back(node(name + "_c", l + "C", via(l, "BR"), via(l, "QL"), false));
-        stack.pairs.push_back(gate(name + "_write_q", fromQ, l + "Q", on, off, false));
-        if (feedback) stack.pairs.push_back(passes(name + "_feedback_q", l + "Q", l + "QR", l + "QL", on, off));
-        stack.pairs.push_back(node(name + "_q", l + "Q", l + "A", l + "C", true));
-        stack.pairs.push_back(node(name + "_a", l + "A", via(l, "QR"), via(l, "BL"), false));
+        if (!feedback) {
+            stack.pairs.push_back(gate(name + "_write_b", fromB, l + "B", on, off, false));
+            stack.pairs.push_back(node(name + "_b", l + "B", l + "C", l + "A", true));
+            stack.pairs.push_back(node(name + "_c", l + "C", l + "B", l + "Q", false));
+            stack.pairs.push_back(gate(name + "_write_q", fromQ, l + "Q", on, off, false));
+            stack.pairs.push_back(node(name + "_q", l + "Q", l + "A", l + "C", true));
+            stack.pairs.push_back(node(name + "_a", l + "A", l + "Q", l + "B", false));
+            return;
+        }
+        Pair feedbackB = passes(name + "_feedback_b", l + "B", l + "BR", l + "BL", on, off);
+        std::swap(feedbackB.n.left, feedbackB.n.right);
+        std::swap(feedbackB.p.left, feedbackB.p.right);
+        stack.pairs.push_back(passes(name + "_feedback_q", l + "Q", l + "QR", l + "QL", on, off));
+        stack.pairs.push_back(node(name + "_a", l + "A", l + "QR", l + "BL", true));
+        stack.pairs.push_back(node(name + "_q", l + "Q", l + "A", l + "C", false));
+        stack.pairs.push_back(gate(name + "_write_q", l + "Q", fromQ, on, off, false));
+        stack.pairs.push_back(node(name + "_c", l + "C", l + "BR", l + "QL", true));
+        stack.pairs.push_back(node(name + "_b", l + "B", l + "C", l + "A", false));
+        stack.pairs.push_back(gate(name + "_write_b", l + "B", fromB, on, off, false));
+        stack.pairs.push_back(feedbackB);
     };
     stack.pairs.push_back(inverter("data", "D", "dn", false));
     latch("m", "dn", "dn", "clkn", "clkp");

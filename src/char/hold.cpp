@@ -244,7 +244,7 @@ int main(int argc, char** argv)
                 }
                 const double far = std::isnan(study.result.end) ? study.result.rest : study.result.end;
                 const double least = std::min(study.start, far), most = std::max(study.start, far);
-                if (study.ramp.volts.front() > least + SweepStep || study.ramp.volts.back() < most - SweepStep)
+                if (study.ramp.from > least + SweepStep || study.ramp.to < most - SweepStep)
                     throw InputError(study.folder + ": the ramp stops before the node's end point or rest level");
                 for (std::size_t k = 0; k < study.sweep.volts.size(); ++k)
                     if (study.sweep.volts[k] >= least && study.sweep.volts[k] <= most && std::fabs(study.sweep.current[k]) > 0.01 * RampCurrent)

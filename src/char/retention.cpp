@@ -181,11 +181,16 @@ Sweep readSweep(const Columns& columns, const std::string& forced, double low, d
 
 double fallbackLevel(const std::string& log)
 {
-    const std::size_t fallback = log.find("Transient op started");
+    // The decks find the direction of the drift by an op before the sweep,
+    // and a fallback there belongs to no level of the sweep. Its own levels
+    // are read after the op's single row.
+    const std::size_t opEnd = log.find("No. of Data Rows : 1\n");
+    const std::string sweep = opEnd == std::string::npos ? log : log.substr(opEnd);
+    const std::size_t fallback = sweep.find("Transient op started");
     if (fallback == std::string::npos) return std::numeric_limits<double>::infinity();
     static const std::regex progress(R"(Reference value\s*:\s*([-+0-9.eE]+))");
     double level = -std::numeric_limits<double>::infinity();
-    const std::string before = log.substr(0, fallback);
+    const std::string before = sweep.substr(0, fallback);
     for (auto it = std::sregex_iterator(before.begin(), before.end(), progress); it != std::sregex_iterator(); ++it) level = parsed((*it)[1], "sweep log");
     return level;
 }
@@ -250,16 +255,21 @@ Ramp readRamp(const Columns& columns, const std::string& forced, double injected
     // capacitance at its middle level. The ramp is read up to where the
     // node first turns back, as a latch that flips makes it.
     Ramp ramp;
+    double first = 0, last = 0;
     for (std::size_t i = 1; i < time.size(); ++i) {
         if (time[i - 1] < 1.01e-9) continue;
         const double step = volts[i] - volts[i - 1];
         if (std::fabs(step) < 1e-4) continue;
         const double farads = injected * (time[i] - time[i - 1]) / step;
         if (!(farads > 0) || !std::isfinite(farads)) break;
+        if (ramp.volts.empty()) first = volts[i - 1];
+        last = volts[i];
         ramp.volts.push_back((volts[i] + volts[i - 1]) / 2);
         ramp.farads.push_back(farads);
     }
     if (ramp.volts.size() < 3) throw InputError(where + ": the ramp of " + forced + " gives fewer than three positive capacitances");
+    ramp.from = std::min(first, last);
+    ramp.to = std::max(first, last);
     if (injected < 0) {
         std::reverse(ramp.volts.begin(), ramp.volts.end());
         std::reverse(ramp.farads.begin(), ramp.farads.end());

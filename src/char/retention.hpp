@@ -71,8 +71,9 @@ void readRestore(Sweep& sweep, const Columns& columns, const std::map<std::strin
 // drives it from its start with the latch in hold and its other floating
 // nodes free
 struct Ramp {
-    std::vector<double> volts;
+    std::vector<double> volts;   // middle level of each step
     std::vector<double> farads;
+    double from = 0, to = 0;     // lowest and highest level the steps cover
 };
 Ramp readRamp(const Columns& columns, const std::string& forced, double injected, const std::string& where);
 

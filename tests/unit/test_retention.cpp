@@ -248,6 +248,11 @@ CASE(a_sweep_ends_where_ngspice_needed_its_fallback)
                              "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
                              " Reference value :  3.17000e+00\n";
     EXPECT(fallbackLevel(late) == 2.61);
+    // A fallback in the op that decides the direction, before the sweep
+    const std::string op = " Reference value :  0.00000e+00Note: Starting dynamic gmin stepping\nNote: Transient op started\n"
+                           "Note: Transient op finished successfully\n\nNo. of Data Rows : 1\n";
+    EXPECT(std::isinf(fallbackLevel(op + clean)) && fallbackLevel(op + clean) > 0);
+    EXPECT(fallbackLevel(op + late) == 2.61);
     const std::string first = "Note: Transient op started\n Reference value :  3.17000e+00\n";
     EXPECT(std::isinf(fallbackLevel(first)) && fallbackLevel(first) < 0);
     const Columns columns = readColumns("v-sweep i(vforce)\n2.59 1\n2.60 1\n2.61 1\n2.62 1\n", "case");
@@ -281,6 +286,10 @@ CASE(ramp_gives_the_capacitance_and_rejects_a_turn)
     const Ramp ramp = readRamp(readColumns(text.str(), "case"), "sbl", 1e-6, "case");
     EXPECT(ramp.volts.size() == 5);
     for (double farads : ramp.farads) EXPECT_NEAR(farads, 3e-15, 3e-18);
+    // The steps cover from the start of the first to the end of the last,
+    // to the six digits that the text carries
+    EXPECT_NEAR(ramp.from, 2.0 + 0.5 / 3, 1e-5);
+    EXPECT_NEAR(ramp.to, 3.0, 1e-12);
     // Driven down, the same capacitance and rising levels
     std::ostringstream down;
     down << "time v(sbl)\n0 2.0\n1e-9 2.0\n";
@@ -288,6 +297,8 @@ CASE(ramp_gives_the_capacitance_and_rejects_a_turn)
     const Ramp again = readRamp(readColumns(down.str(), "case"), "sbl", -1e-6, "case");
     EXPECT(again.volts.front() < again.volts.back());
     EXPECT_NEAR(again.farads.front(), 3e-15, 3e-18);
+    EXPECT_NEAR(again.from, 1.0, 1e-12);
+    EXPECT_NEAR(again.to, 2.0 - 0.5 / 3, 1e-5);
     // A current into the node that lowers it gives nothing
     EXPECT_THROW(readRamp(readColumns(down.str(), "case"), "sbl", 1e-6, "case"), InputError, "fewer than three positive capacitances");
     // A node that turns back is read up to the turn
