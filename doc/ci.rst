@@ -44,6 +44,22 @@ C10    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 935523
                     machine held to two cores while C11 and C12 ran on the other six
 C11    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 935523b
 C12    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 263dbf5
+S0     2026-12-20   ixw-check on the views of ixw_dff_fb and ixw_dff_dice that ixw-cells writes at
+                    commit 8f89b89, before the latch order changed
+S1     2026-12-20   ``signoff sim signoff/ixw_cells.toml spacing_fb`` and ``spacing_dice`` on the
+                    tree of commit 1ee0a58
+S2     2026-12-20   ``ctest -R spacing_second -V`` on the tree of commit 1ee0a58
+S3     2026-12-20   the 60 latch orders of ixw_dff_fb that meet the pair spacing in 12 columns, each
+                    drawn by a scratch copy of ixw-cells that reads the order from the environment
+                    and extracted by ``signoff extract``, on the tree of commit 9eb4e31; the copy
+                    and the loop were not kept
+R2     2026-12-20   ``signoff sim signoff/ixw_cells.toml retention`` on the tree of commit 9eb4e31
+                    with ixw-hold as in commit 1ee0a58
+C16    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 9eb4e31; failed in bench
+                    retention at the fast corner
+C17    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 1ee0a58, on an 8-core
+                    machine held to two cores while C18 ran on the other six
+C18    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 1ee0a58
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -53,29 +69,33 @@ B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced
 2. Steps and wall times
 =======================
 
-The steps of ``make test`` and their wall times in runs C6 and C10 are given in the table below.
-apt takes a further few seconds where the packages are installed already. C10 ran beside C11 and
-C12 on the other cores of the same machine.
+The steps of ``make test`` and their wall times in runs C10 and C17, on two cores, and C18, on
+six, are given in the table below. apt takes a further few seconds where the packages are installed already. C10 ran beside
+C11 and C12, and C17 beside C18, on the other cores of the same machine.
 
-==============  ===========  ===========  =====  ===============================================
-Step            C6           C10          Cores  Content
-==============  ===========  ===========  =====  ===============================================
-tools           50.8 s       44.5 s       2      CMake build of ixw-cells, ixw-char, ixw-hold, tests
-unit            1.9 s        1.9 s        1      ctest, 26 tests in C10
-views           0.7 s        0.5 s        1      GDS, LEF and side files of eight cells
-probe           18.7 s       16.5 s       2      dantenna extraction and DRC of the template probes
-char            1529.8 s     1191.8 s     2      signoff extract, then ixw-char at three corners
-openroad        15.8 s       14.1 s       1      placement and routing of the test block
-stream          0.4 s        0.5 s        1      KLayout stream-out of the block
-transient       3.5 s        3.8 s        1      one ngspice transient of the extracted ixw_clkdrv_x4
-signoff         485.9 s      684.5 s      2      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
-total           2108 s       1958 s       2      ``.ci/run`` as a whole
-==============  ===========  ===========  =====  ===============================================
+==============  ===========  ===========  ===========  ===============================================
+Step            C10          C17          C18          Content
+==============  ===========  ===========  ===========  ===============================================
+tools           44.5 s       65.3 s       25.0 s       CMake build of ixw-cells, ixw-char, ixw-hold,
+                                                       ixw-check and the tests
+unit            1.9 s        2.4 s        2.1 s        ctest, 26 tests in C10 and 37 in C17
+views           0.5 s        0.9 s        0.5 s        GDS, LEF and side files of eight cells
+probe           16.5 s       15.7 s       11.7 s       dantenna extraction and DRC of the template probes
+char            1191.8 s     1297.7 s     503.0 s      signoff extract, then ixw-char at three corners
+openroad        14.1 s       9.3 s        9.2 s        placement and routing of the test block
+stream          0.5 s        0.3 s        0.3 s        KLayout stream-out of the block
+transient       3.8 s        2.4 s        2.1 s        one ngspice transient of the extracted ixw_clkdrv_x4
+signoff         684.5 s      731.2 s      375.1 s      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
+total           1958 s       2125 s       929 s        ``.ci/run`` as a whole
+==============  ===========  ===========  ===========  ===============================================
 
-Both sign-offs end SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
-are missed and stand in signoff/pending. C10's sign-off includes bench retention, which C6's
-did not. On six cores C11 took 768 s and C12 754 s, each with SIGNOFF OPEN for the same two
-rows.
+Every sign-off ends SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
+are missed and stand in signoff/pending. The sign-offs of C17 and C18 include the benches
+spacing_fb and spacing_dice, a few seconds in all, and the planted fault close_drains, 125 s in
+C17. For the fault, the sign-off copies the project, applies the patch, builds a fresh ixw-cells
+and the views in the copy (``make views CMAKE_DIR=build/fault-cmake``), extracts the patched
+ixw_dff_fb and runs the spacing row alone. C16, on the commit before, failed in bench retention
+(doc/retention.rst, section 6).
 
 3. Simulation budget
 ====================

@@ -37,14 +37,14 @@ the table's input transition, delays run from 50 % to 50 %, and output transitio
 fastest edge into the lightest load, and internal energy is the supply energy of each edge less
 the load's CV² on the rising output. Leakage is the DC power of every input state, and for
 ixw_dff_fb that of every held state as a write leaves it (section 3). The sign-off simulates
-these entries again (check arcs), and in run C6 every compared entry passed.
+these entries again (check arcs), and in run C18 every compared entry passed.
 
 No deck of ixw-char carries a node shunt. The clock-to-Q decks of a flip-flop start with the
 supply and every node at 0 V, ramp the supply up in 0.5 ns and write the starting state with
 their first clock edges, so the floating nodes of ixw_dff_fb need neither node sets nor a shunt.
 The trials of the setup, hold and pulse searches start from a DC point with node sets (section
 3), and where ngspice finds none at the fast corner it settles the circuit by its transient
-fallback instead. In run C6 every deck at the fast corner ran without a shunt.
+fallback instead. In run C18 every deck at the fast corner ran without a shunt.
 
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
 0.06 pF) are given in the table below, from run C5. Its circuit and layout have not changed
@@ -128,8 +128,8 @@ Quantity                     ixw_dff_dice   sg13g2_dfrbp_1   Ratio    Source
 ===========================  =============  ===============  =======  =================
 Transistors                  42             34               1.24     schematics
 Area (µm²)                   146.76         52.62            2.79     LEF
-Clock-to-Q, Q rising (ps)    399.5          209.6            1.91     C6, clk_to_q
-Clock-to-Q, Q falling (ps)   387.0          208.0            1.86     C6, clk_to_q
+Clock-to-Q, Q rising (ps)    407.0          209.6            1.94     C18, clk_to_q
+Clock-to-Q, Q falling (ps)   390.9          208.0            1.88     C18, clk_to_q
 Setup, D rising (ps)         379            112              3.4      Liberty
 Hold, D rising (ps)          -162           -56              --       Liberty
 Clock energy, rise + fall    563 fJ         31.8 fJ          17.7     Liberty
@@ -140,7 +140,7 @@ The thick-oxide cell is about three times larger and twice as slow from clock to
 thin-oxide flip-flop, and it draws eighteen times its clock energy, mostly the square of the
 supply ratio and its two-finger clock inverters. It leaks sixty times less. The spec row
 dff_dice_clk_to_q holds the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every
-corner. In run C6 it was 399.5 ps at the typical, 620.9 ps at the slow and 295.6 ps at the
+corner. In run C18 it was 407.0 ps at the typical, 633.7 ps at the slow and 298.4 ps at the
 fast corner.
 
 3. ixw_dff_fb
@@ -167,42 +167,42 @@ fast_3p60V_m40C    406 / 435     408 / 369    -172 / -113   691          719    
 
 Because Q is taken from a node that the write gates drive, clock-to-Q of ixw_dff_fb no longer
 waits for its slow node A. The spec row dff_fb_clk_to_q_ratio holds its slower edge in bench
-clk_to_q within 1.10 times that of ixw_dff_dice at every corner. The ratios in run C6 are given
+clk_to_q within 1.10 times that of ixw_dff_dice at every corner. The ratios in run C18 are given
 in the table below.
 
 =================  =================  =================  =====
 Corner             ixw_dff_dice (ps)  ixw_dff_fb (ps)    Ratio
                    rise / fall        rise / fall
 =================  =================  =================  =====
-typ_3p30V_25C      399.5 / 387.0      430.5 / 420.3      1.078
-slow_3p00V_125C    620.9 / 557.1      678.1 / 604.7      1.092
-fast_3p60V_m40C    285.5 / 295.6      305.0 / 321.8      1.088
+typ_3p30V_25C      407.0 / 390.9      439.9 / 427.9      1.081
+slow_3p00V_125C    633.7 / 563.0      694.9 / 616.6      1.097
+fast_3p60V_m40C    290.4 / 298.4      311.4 / 327.1      1.096
 =================  =================  =================  =====
 
 The minimum pulses of ixw_dff_fb are set by the nodes. Its feedback devices pass a low only to
 about the threshold of their PMOS and a high only to about a threshold below the supply, and
 after a short pulse the floating nodes are left further from those levels, since a node behind
 one pass device approaches its level slowly near the device's threshold. The widths by each
-criterion, from bench pulse_ratio with a 50 ps clock edge in run C6, are given in the table
+criterion, from bench pulse_ratio with a 50 ps clock edge in run C18, are given in the table
 below.
 
 =================  ======  ==========================  ==========================
 Corner             Pulse   ixw_dff_dice (ps)           ixw_dff_fb (ps)
                            output / nodes              output / nodes
 =================  ======  ==========================  ==========================
-typ_3p30V_25C      high    219 / 219                   398 / 1039
-typ_3p30V_25C      low     446 / 380                   530 / 1011
-slow_3p00V_125C    high    351 / 351                   662 / 1548
-slow_3p00V_125C    low     794 / 681                   945 / 1492
+typ_3p30V_25C      high    219 / 210                   333 / 983
+typ_3p30V_25C      low     446 / 389                   512 / 992
+slow_3p00V_125C    high    370 / 342                   549 / 1463
+slow_3p00V_125C    low     804 / 691                   907 / 1492
 =================  ======  ==========================  ==========================
 
 The bench starts each trial from a supply ramp and ixw-char from a DC point. At the typical and
 slow corners their widths judged on the nodes agree within 20 ps, two steps of the bisection.
-Judged on the output, ixw-char gives ixw_dff_fb's clock-low pulse up to 100 ps longer (625 ps at
-the typical corner), because its master starts more settled. The
+Judged on the output, ixw-char gave ixw_dff_fb's clock-low pulse up to 100 ps longer in run C6
+(625 ps at the typical corner), because its master starts more settled. The
 spec rows dff_fb_pulse_high_ratio and dff_fb_pulse_low_ratio ask for at most 1.5 times the
-pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.4 to 5.1 times and the
-clock-low pulse 1.9 to 2.6 times, so both rows stand in signoff/pending. The level that a
+pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.0 to 4.7 times and the
+clock-low pulse 1.9 to 2.5 times in run C18, so both rows stand in signoff/pending. The level that a
 floating node is held to is its level 20 ns after a 2.5 ns pulse. That level is itself still
 moving, so a longer reference pulse would lengthen the stated pulses of ixw_dff_fb further.
 Feedback devices two and three times as wide shortened the typical clock-high pulse by only 7
@@ -227,15 +227,16 @@ other four.
 
 ixw_dff_fb needs its clock, because BL, BR, QL and QR drift by leakage while a latch holds.
 Bench retention finds, for each floating node and stored level, the time until the transistor
-that it drives no longer restores its storage node ("Retention of ixw_dff_fb", section 2). The shortest is that of
-BL holding a low, and the slave holds while CLK is low and the master while CLK is high. The
-hold times of run R1 at 125 °C and the clock limits that follow are given in the table below.
+that it drives no longer restores its storage node ("Retention of ixw_dff_fb", section 2). The
+shortest is that of QL holding a low in the slave, which holds while CLK is low, and the master
+holds while CLK is high. The hold times of run C18 at 125 °C and the clock limits that follow are
+given in the table below.
 
 ==============================================  ==============  ==================
 Quantity                                        Value           Source
 ==============================================  ==============  ==================
-Shortest hold time, integral, slow corner       1,182 µs        run R1, sBL low
-Same node, transient of the whole cell          871 µs          run R1
+Shortest hold time, integral, slow corner       1,926 µs        run C18, sQL low
+Same node, transient of the whole cell          1,570 µs        run C18
 Stated hold time at 125 °C                      0.8 ms          row dff_fb_retention
 Margin                                          4               this section
 Longest clock-high or clock-low time            200 µs          hold over margin
@@ -308,9 +309,11 @@ ixw_tielo   10.48       sg13g2_tielo  7.26        1.44   LEF
 The figures of this datasheet come from runs of doc/ci.rst. Those of ixw_clkdrv_x4 and the tie
 cells, and the kit comparison of section 4 (bench kit_buf4 in signoff/ixw_compare.toml, whose
 rows are stretch rows at the typical corner), come from run C5 of 2026-12-19. Those of both
-flip-flops come from run C6 of 2026-12-20, ``make test`` on two cores: the Liberty figures from
-its characterisation step, which the sign-off's rebuilt check found equal to the committed
-``lib/*.lib``, and the bench figures from its sign-off. Run P4 is a set of probes on the
+flip-flops come from run C18 of 2026-12-20, ``.ci/run`` on a clean clone of commit 1ee0a58: the
+Liberty figures from its characterisation step, which the sign-off's rebuilt check found equal
+to the committed ``lib/*.lib``, and the bench figures from its sign-off. A figure that names C6 is
+from the layout before the latch order changed for the pair spacing ("Drain spacing of the
+flip-flops", section 6). Run P4 is a set of probes on the
 schematic and extracted netlists, and the transistor counts are those of the schematics.
 Figures marked LEF come from no run. They are the SIZE of each macro in the library's LEF
 abstracts and in the kit's sg13g2_stdcell LEF.

@@ -11,10 +11,10 @@ Retention of ixw_dff_fb
 In each latch of ixw_dff_fb the feedback devices P12, N23, P34 and N41 are off while the latch
 holds, so the gate nodes BL, BR, QL and QR float and drift by leakage. The hold time of a
 floating node is the time from the level that a write leaves it at to the level at which the
-transistor it drives no longer holds its storage node. Every figure below comes from bench
-retention (ixw-hold) on the netlist that the sign-off extracts, in run R1, which is
-``signoff sim signoff/ixw_cells.toml retention`` on commit 935523b. CI runs the same bench in
-``signoff run``.
+transistor it drives no longer holds its storage node. The figures below come from bench
+retention (ixw-hold) on the netlist that the sign-off extracts, in the sign-off of run C18 on
+commit 1ee0a58, unless another run is named. Run R1 is the same bench on commit 935523b, before
+the latch order changed for the pair spacing. CI runs the bench in ``signoff run``.
 
 1. Method
 =========
@@ -59,7 +59,7 @@ near threshold of the latch's hv devices (W/L from 0.67 to 1.25) by the usual co
 criterion of 100 nA times W/L, so past the end point the driven transistor is off, and the
 storage node keeps its level by leakage alone. The band of 10 % of the supply is the one that
 the minimum-pulse criterion of ixw-char uses. Past the end point the bit is not yet lost. In
-every case of run R1 at 125 °C, A and C rest within 10 mV of their rails with their gates at
+every case of run C18 at 125 °C, A and C rest within 10 mV of their rails with their gates at
 their end states, but a strike on them is no longer restored (DR-01).
 
 The end point is not VDD/2. For sBL holding a low at the slow corner it is 2.45 V, where the
@@ -74,14 +74,14 @@ table below. Every other node and level, and every node at −40 °C, prints the
 ============  ========  =====  ===============  ===============  ===============
 Latch holds   Node      Level  typ (µs)         slow (µs)        fast (µs)
 ============  ========  =====  ===============  ===============  ===============
-slave, 0      sBL       low    1,942            1,182            2,481
-slave, 0      sQL       low    2,610            1,973            2,906
-slave, 1      sBR       high   208,801          150,418          271,382
-slave, 1      sQR       high   209,177          150,971          271,418
-master, 0     mBR       high   187,739          132,404          242,206
-master, 0     mQR       high   195,376          139,421          251,130
-master, 1     mBL       low    2,046            1,418            2,500
-master, 1     mQL       low    2,756            2,235            3,029
+slave, 0      sBL       low    2,677            2,017            3,195
+slave, 0      sQL       low    2,396            1,926            2,653
+slave, 1      sBR       high   220,929          157,385          289,121
+slave, 1      sQR       high   202,512          150,352          258,838
+master, 0     mBR       high   204,678          145,077          264,869
+master, 0     mQR       high   191,397          142,112          241,936
+master, 1     mBL       low    2,785            2,150            3,260
+master, 1     mQL       low    2,388            2,021            2,543
 ============  ========  =====  ===============  ===============  ===============
 
 The levels behind these figures at the slow corner and 125 °C are given in the table below.
@@ -90,19 +90,22 @@ The levels behind these figures at the slow corner and 125 °C are given in the 
 Node      Level  Start (V)   End point    Rest (V)
                              (V)
 ========  =====  ==========  ===========  ==========
-sBL       low    2.15        2.45         2.87
-sQL       low    1.93        2.45         2.87
-sBR       high   1.61        0.61         0.23
-mBL       low    2.02        2.45         2.87
-mBR       high   1.45        0.61         0.23
+sBL       low    1.84        2.45         2.87
+sQL       low    1.85        2.45         2.87
+sBR       high   1.54        0.61         0.23
+mBL       low    1.79        2.45         2.87
+mBR       high   1.44        0.61         0.23
 ========  =====  ==========  ===========  ==========
 
-The shortest hold time is that of BL holding a low. A PMOS passes the low only to about its
-threshold, and the closing edge then lifts BL further, at the slow corner from 1.32 V to
-2.15 V. In the extracted netlist sBL has 0.90 fF to clkn and 1.33 fF to sQL, so BL starts near
-its end point, and the junction of its PMOS drain leaks it up from there. The rest levels agree with DR-01 (2.87 V
-and 0.23 V at the slow corner). Sizing and wiring that lower this kick were not tried, and that
-work stands in signoff/pending.
+The shortest hold times are those of BL and QL holding a low. A PMOS passes the low only to
+about its threshold, and the closing edge then lifts the node further through the clock's
+capacitance to it, and the junction of its PMOS drain leaks it up from there. In run R1, before
+the latch order changed, sBL started at 2.15 V at the slow corner and held for 1,182 µs. Its
+wiring then had 0.90 fF to clkn in 3.55 fF. The present order keeps BL and QL short and away
+from the clock gates, so sBL has 0.46 fF to clkn in 3.23 fF of wiring, starts at 1.84 V and
+holds for 2,017 µs ("Drain spacing of the flip-flops", section 6). The rest levels agree with
+DR-01 (2.87 V and 0.23 V at the slow corner). Device sizes that lower the kick further were not
+tried, and that work stands in signoff/pending.
 
 At −40 °C every node holds. There the current into a floating node is set by the fixed
 1e-15 S that the kit's PSP models place between drain and source, which pulls each node toward
@@ -111,7 +114,7 @@ property of the model ("Kit notes for benches", section 1).
 
 The net current into sBL and the restoring current of sA against the level of sBL, at the slow
 corner and 125 °C, are shown in the figure below. The figure was drawn by
-``doc/plot_retention.py`` from the run folder of run R1.
+``doc/plot_retention.py`` from the run folder of run C18.
 
 .. image:: retention_iv.png
 
@@ -121,19 +124,21 @@ corner and 125 °C, are shown in the figure below. The figure was drawn by
 At 125 °C the bench also runs one transient of the whole cell, from the same write to three
 times the integral's hold time, on the gate node that reaches its end point first. Every
 floating node drifts in it at once. The ratio of the transient's hold time to the integral's is
-bounded by spec row dff_fb_retention_second to between 0.667 and 1.5. The results of run R1 are
-given in the table below.
+bounded by spec row dff_fb_retention_second to between 0.667 and 1.5. The results of run C18
+are given in the table below.
 
 =================  ========  =============  ==============  =====
 Corner             Node      Integral (µs)  Transient (µs)  Ratio
 =================  ========  =============  ==============  =====
-typ_3p30V_25C      sBL       1,942          1,457           0.750
-slow_3p00V_125C    sBL       1,182          871             0.737
-fast_3p60V_m40C    sBL       2,481          1,899           0.765
+typ_3p30V_25C      mQL       2,388          1,916           0.802
+slow_3p00V_125C    sQL       1,926          1,570           0.815
+fast_3p60V_m40C    mQL       2,543          1,995           0.785
 =================  ========  =============  ==============  =====
 
-The transient is 24 to 26 % shorter, because sQL drifts up beside sBL and the 1.33 fF between
-them then carries no charge. The capacitance of the integral leaves sQL free but not drifting.
+The transient is 18 to 22 % shorter, because BL and QL of a latch drift up side by side and
+the 0.92 fF between them then carries no charge. The capacitance of the integral leaves the
+other node free but not drifting. In run R1, with 1.33 fF between sBL and sQL, it was 24 to 26 %
+shorter.
 An earlier version of the bench, which ramped the node by a source with the other floating
 nodes held, gave 0.66 at the slow corner.
 
@@ -141,7 +146,7 @@ nodes held, gave 0.66 at the slow corner.
 ===================
 
 The hold time stated for ixw_dff_fb is 0.8 ms at 125 °C. It lies below the shortest transient
-figure (871 µs, slow corner), and spec row dff_fb_retention holds the shortest integral figure
+figure (1,570 µs, slow corner), and spec row dff_fb_retention holds the shortest integral figure
 at every corner and temperature to at least 800 µs. The minimum clock frequency that follows is
 given in the "ixw cell datasheet", section 3.
 

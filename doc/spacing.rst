@@ -13,7 +13,7 @@ drains of two nodes that hold the same level. ixw_dff_fb and ixw_dff_dice are th
 so that the drains of every sensitive pair lie at least the pair spacing apart, and ixw-check
 measures that distance on the GDS of each cell. The figures below come from run S1 unless
 another run is named. S1 is the benches spacing_fb and spacing_dice of
-``signoff sim signoff/ixw_cells.toml`` on the tree of commit 9eb4e31, and CI runs the same
+``signoff sim signoff/ixw_cells.toml`` on the tree of commit 1ee0a58, and CI runs the same
 benches in ``signoff run``. The runs are listed in doc/ci.rst.
 
 1. Pair spacing
@@ -23,9 +23,9 @@ The pair spacing is 2.8 µm, measured edge to edge between the drain diffusions 
 of a pair.
 
 "DICE-based test structure to measure the strength of charge sharing effect" found on a 65 nm
-bulk process, by TCAD and with heavy ions of up to 30 MeV·cm²/mg, that no strike upsets a DICE
-flip-flop whose sensitive transistors are 2.0 µm apart, and it takes half of that, 1.0 µm, as
-the reach of one ion (Sections 2.2 and 3). Its TCAD track has a 1/e radius of 0.1 µm
+bulk process, by TCAD for ions of 10 to 30 MeV·cm²/mg and on a heavy-ion test chip, that no
+strike upsets a DICE flip-flop whose sensitive transistors are 2.0 µm apart, and it takes half
+of that, 1.0 µm, as the reach of one ion (Sections 2.1, 2.2 and 3). Its TCAD track has a 1/e radius of 0.1 µm
 (Section 2.1). The track of a galactic cosmic ray can be 0.5 µm wide in radius ("Study of
 Single-Event Effects on Digital Systems", Section 2.1), which adds 0.4 µm to the reach. The
 library is meant for space, so the reach is taken as 1.4 µm and the pair spacing as twice that.
@@ -83,7 +83,7 @@ unknown label and a listed net without a drain in its well stop it with an error
 
 The ctest spacing_second measures three pairs again with KLayout's own net extraction and
 separation check (tests/unit/spacing_second.py) on the same GDS, and the two must agree to the
-manufacturing grid of 5 nm. In run S2 they agreed within 0.4 nm, on the closest pair of each
+manufacturing grid of 5 nm. In run S2 they agreed within 0.5 nm, on the closest pair of each
 cell and on [BR, C] of the slave of ixw_dff_fb, whose distance is a diagonal. KLayout rounds
 that diagonal to the database unit of 1 nm.
 
@@ -180,9 +180,9 @@ The first order tried, the dice order with B's feedback device at its left end a
 Q's write gate and DICE device, gave 0.29 for sBL, and its shortest hold at 125 °C fell to
 796 µs at the slow corner (run R2), below the 800 µs that the datasheet states. The floating
 nodes of the chosen order start their hold further from their end points, and the shortest hold
-time at 125 °C grew from 1,182 µs to @HOLD@ µs at the slow corner ("Retention of ixw_dff_fb",
-section 3).
+time at 125 °C at the slow corner grew from 1,182 µs (sBL, run R1) to 1,926 µs (sQL, run C18),
+as "Retention of ixw_dff_fb", section 3, gives in full.
 
 The fault close_drains (tests/faults/close_drains.patch) draws Q's DICE device beside B's in
-ixw_dff_fb. In run F1 the sign-off planted it in a copy, and [B, Q] measured @FAULT@ µm there,
-so dff_fb_pair_spacing failed and the fault was caught.
+ixw_dff_fb. In the sign-off of run C18 it was planted in a copy, [B, Q] measured 0.660 µm
+there, and dff_fb_pair_spacing failed, so the fault was caught.
