@@ -66,9 +66,9 @@ through [A, C] between 190 and 475 fC. The critical-charge study has not been ru
 same-well pair that it upsets below its ceiling joins the list.
 
 The mirror pairs of the thesis's two, [QR, A] and [QL, C], are not listed, because the thesis
-names only [BL, A] and [BR, C] as sensitive (Section 3.3.3). In ixw_dff_fb as drawn, [QR, A] lies 1.40 µm apart across the
-wells, since Q's feedback device sits beside A, and [QL, C] 4.67 µm (ixw-check on the views of
-commit 1ee0a58). The critical-charge study must strike [QR, A] as well, and the pair joins the
+names only [BL, A] and [BR, C] as sensitive (Section 3.3.3). In ixw_dff_fb as drawn, [QR, A]
+lies 1.40 µm apart across the wells, since Q's feedback device sits beside A, and [QL, C]
+4.67 µm (ixw-check on the views of commit 1ee0a58). The critical-charge study must strike [QR, A] as well, and the pair joins the
 list if it upsets.
 
 3. Measurement
