@@ -6,9 +6,10 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <regex>
 #include <set>
 #include <sstream>
+
+#include <toml++/toml.hpp>
 
 namespace ixw::character {
 
@@ -192,54 +193,99 @@ Table readTable(const std::string& path)
     return parseTable(file, path);
 }
 
+namespace {
+
+std::string cornerLabel(const toml::table& table, std::size_t number, const std::string& source)
+{
+    std::string label = source;
+    if (table.source().begin) label += ":" + std::to_string(table.source().begin.line);
+    label += ": corner " + std::to_string(number);
+    if (const auto name = table["name"].value_exact<std::string>()) label += " (" + *name + ")";
+    return label;
+}
+
+const toml::node& cornerKey(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const toml::node* node = table.get(key);
+    if (!node) throw InputError(where + ": " + key + " is missing, a [[corner]] needs name, process, vdd and temp");
+    return *node;
+}
+
+std::string typeName(const toml::node& node)
+{
+    std::ostringstream name;
+    name << node.type();
+    return name.str();
+}
+
+std::string cornerText(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const toml::node& node = cornerKey(table, key, where);
+    if (!node.is_string()) throw InputError(where + ": " + key + " must be a string, not " + typeName(node));
+    return node.as_string()->get();
+}
+
+// TOML keeps integers and floats apart, so both are taken (vdd = 3, temp = 25).
+double cornerNumber(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const toml::node& node = cornerKey(table, key, where);
+    double value = 0;
+    if (node.is_integer()) value = static_cast<double>(node.as_integer()->get());
+    else if (node.is_floating_point()) value = node.as_floating_point()->get();
+    else throw InputError(where + ": " + key + " must be a number, not " + typeName(node));
+    if (!std::isfinite(value)) throw InputError(where + ": " + key + " is not a finite number");
+    return value;
+}
+
+}  // namespace
+
 std::vector<Corner> parseCorners(std::istream& in, const std::string& source)
 {
-    // Only the [[corner]] tables of the limits file are read.
-    static const std::regex assignment(R"(^\s*(\w+)\s*=\s*(\"([^\"]*)\"|[-+0-9.eE]+)\s*(#.*)?$)");
-    std::vector<Corner> corners;
-    std::string line;
-    int number = 0;
-    bool inCorner = false;
-    std::set<std::string> seen;
-    auto finish = [&](const std::string& where) {
-        if (!inCorner) return;
-        if (seen != std::set<std::string>{"name", "process", "vdd", "temp"})
-            throw InputError(where + ": a [[corner]] needs name, process, vdd and temp");
-    };
-    while (std::getline(in, line)) {
-        ++number;
-        const std::string where = source + ":" + std::to_string(number);
-        const std::string trimmed = std::regex_replace(line, std::regex(R"(^\s+|\s+$)"), "");
-        if (trimmed.empty() || trimmed[0] == '#') continue;
-        if (trimmed[0] == '[') {
-            finish(where);
-            inCorner = trimmed == "[[corner]]";
-            if (inCorner) {
-                corners.push_back({});
-                seen.clear();
-            }
-            continue;
-        }
-        std::smatch match;
-        if (!std::regex_match(line, match, assignment)) {
-            if (inCorner) throw InputError(where + ": cannot read '" + line + "'");
-            continue;
-        }
-        if (!inCorner) continue;
-        const std::string key = match[1], value = match[3].matched ? std::string(match[3]) : std::string(match[2]);
-        Corner& corner = corners.back();
-        if (key == "name") corner.name = value;
-        else if (key == "process") corner.process = value;
-        else if (key == "vdd") corner.vdd = positive(value, where);
-        else if (key == "temp") corner.temp = std::stod(value);
-        else throw InputError(where + ": unknown corner key " + key);
-        seen.insert(key);
+    toml::table limits;
+    try {
+        limits = toml::parse(in, source);
+    } catch (const toml::parse_error& error) {
+        const toml::source_position& at = error.source().begin;
+        throw InputError(source + ":" + std::to_string(at.line) + ":" + std::to_string(at.column) + ": not valid TOML, " +
+                         std::string(error.description()));
     }
-    finish(source);
-    if (corners.empty()) throw InputError(source + ": no [[corner]]");
-    for (const Corner& corner : corners)
+    if (in.bad()) throw InputError(source + ": read failed");
+
+    const toml::node* entry = limits.get("corner");
+    if (!entry) throw InputError(source + ": no [[corner]]");
+    const toml::array* list = entry->as_array();
+    if (!list) throw InputError(source + ": corner must be an array of tables, not " + typeName(*entry));
+    if (list->empty()) throw InputError(source + ": no [[corner]]");
+
+    static const std::set<std::string> keys = {"name", "process", "vdd", "temp"};
+    std::vector<Corner> corners;
+    std::set<std::string> names;
+    for (std::size_t i = 0; i < list->size(); ++i) {
+        const toml::node& item = *list->get(i);
+        const toml::table* table = item.as_table();
+        if (!table) throw InputError(source + ": corner " + std::to_string(i + 1) + " must be a table, not " + typeName(item));
+        const std::string where = cornerLabel(*table, i + 1, source);
+
+        for (const auto& [key, value] : *table)
+            if (!keys.count(std::string(key.str()))) throw InputError(where + ": unknown corner key " + std::string(key.str()));
+
+        Corner corner;
+        corner.name = cornerText(*table, "name", where);
+        corner.process = cornerText(*table, "process", where);
+        corner.vdd = cornerNumber(*table, "vdd", where);
+        corner.temp = cornerNumber(*table, "temp", where);
+
+        if (corner.name.empty()) throw InputError(where + ": name is empty");
+        if (!names.insert(corner.name).second) throw InputError(where + ": name " + corner.name + " is given twice");
         if (corner.process != "tt" && corner.process != "ss" && corner.process != "ff")
-            throw InputError(source + ": corner " + corner.name + " has process " + corner.process + ", not tt, ss or ff");
+            throw InputError(where + ": process " + corner.process + " is not tt, ss or ff");
+        if (corner.vdd <= 0) {
+            std::ostringstream value;
+            value << corner.vdd;
+            throw InputError(where + ": vdd " + value.str() + " is not a positive number");
+        }
+        corners.push_back(corner);
+    }
     return corners;
 }
 

@@ -36,7 +36,8 @@ CASE(committed_table_and_corners_read)
     const auto corners = readCorners(IXW_SOURCE_DIR "/signoff/ixw_cells.limits.toml");
     EXPECT(corners.size() == 3);
     EXPECT(corners[1].name == "slow_3p00V_125C" && corners[1].process == "ss" && corners[1].vdd == 3.0 && corners[1].temp == 125);
-    EXPECT(corners[2].temp == -40);
+    EXPECT(corners[0].name == "typ_3p30V_25C" && corners[0].process == "tt" && corners[0].vdd == 3.3 && corners[0].temp == 25);
+    EXPECT(corners[2].name == "fast_3p60V_m40C" && corners[2].process == "ff" && corners[2].vdd == 3.6 && corners[2].temp == -40);
 }
 
 CASE(missing_and_garbled_inputs_fail)
@@ -53,6 +54,61 @@ CASE(missing_and_garbled_inputs_fail)
     EXPECT_THROW(parseCorners(cut, "cut"), InputError, "needs name, process, vdd and temp");
     std::istringstream other("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\nvdd = 3.3\ntemp = 25\n");
     EXPECT_THROW(parseCorners(other, "other"), InputError, "not tt, ss or ff");
+}
+
+CASE(corners_read_with_toml)
+{
+    const std::string whole = "kind = \"cells\"\n\n[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n";
+    const auto read = [](const std::string& text) {
+        std::istringstream in(text);
+        return parseCorners(in, "limits");
+    };
+    const auto typ = read(whole);
+    EXPECT(typ.size() == 1 && typ[0].name == "typ" && typ[0].process == "tt" && typ[0].vdd == 3.3 && typ[0].temp == 25);
+
+    // Integers and floats alike
+    const auto integral = read("[[corner]]\nname = \"fast\"\nprocess = \"ff\"\nvdd = 4\ntemp = -40.0\n");
+    EXPECT(integral.size() == 1 && integral[0].vdd == 4 && integral[0].temp == -40);
+    const auto inlined = read("corner = [{name = \"slow\", process = \"ss\", vdd = 3.0, temp = 125}]\n");
+    EXPECT(inlined.size() == 1 && inlined[0].name == "slow" && inlined[0].temp == 125);
+
+    // Garbled text, in memory and in a file
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\nprocess = \"tt\"\n"), InputError, "limits:2:");
+    EXPECT_THROW(read(whole + "vdd = 3.0\n"), InputError, "limits:8:7: not valid TOML, Error while parsing key-value pair: cannot redefine");
+    EXPECT_THROW(readCorners(IXW_SOURCE_DIR "/tests/cases/garbled_limits.toml"), InputError, "garbled_limits.toml:11:");
+
+    // Each key missing in turn
+    for (const std::string key : {"name", "process", "vdd", "temp"}) {
+        std::string text = whole;
+        const auto at = text.find("\n" + key + " = ");
+        text.erase(at + 1, text.find('\n', at + 1) - at);
+        EXPECT_THROW(read(text), InputError, "corner 1");
+        EXPECT_THROW(read(text), InputError, key + " is missing");
+    }
+
+    // Wrong types and unknown keys
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = \"3.3\"\ntemp = 25\n"), InputError,
+                 "limits:1: corner 1 (typ): vdd must be a number, not string");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = true\n"), InputError, "temp must be a number, not boolean");
+    EXPECT_THROW(read("[[corner]]\nname = 7\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n"), InputError, "corner 1: name must be a string, not integer");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = [\"tt\"]\nvdd = 3.3\ntemp = 25\n"), InputError, "process must be a string, not array");
+    EXPECT_THROW(read(whole + "vnw = 3.3\n"), InputError, "corner 1 (typ): unknown corner key vnw");
+    EXPECT_THROW(read("corner = 3\n"), InputError, "corner must be an array of tables, not integer");
+    EXPECT_THROW(read("corner = [1]\n"), InputError, "corner 1 must be a table, not integer");
+
+    // Values out of range, and corners missing altogether
+    EXPECT_THROW(read(whole + "[[corner]]\nname = \"low\"\nprocess = \"tt\"\nvdd = 0\ntemp = 25\n"), InputError,
+                 "limits:8: corner 2 (low): vdd 0 is not a positive number");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = -3.3\ntemp = 25\n"), InputError, "vdd -3.3 is not a positive number");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = inf\ntemp = 25\n"), InputError, "vdd is not a finite number");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = nan\n"), InputError, "temp is not a finite number");
+    EXPECT_THROW(read("[[corner]]\nname = \"typ\"\nprocess = \"TT\"\nvdd = 3.3\ntemp = 25\n"), InputError, "process TT is not tt, ss or ff");
+    EXPECT_THROW(read(whole + "[[corner]]\nname = \"typ\"\nprocess = \"ss\"\nvdd = 3.0\ntemp = 125\n"), InputError, "name typ is given twice");
+    EXPECT_THROW(read("[[corner]]\nname = \"\"\nprocess = \"tt\"\nvdd = 3.3\ntemp = 25\n"), InputError, "name is empty");
+    EXPECT_THROW(read("kind = \"cells\"\n"), InputError, "limits: no [[corner]]");
+    EXPECT_THROW(read(""), InputError, "limits: no [[corner]]");
+    EXPECT_THROW(read("corner = []\n"), InputError, "limits: no [[corner]]");
+    EXPECT_THROW(readCorners(IXW_SOURCE_DIR "/tests/cases"), InputError, "tests/cases: read failed");
 }
 
 CASE(index_limits_just_past)
