@@ -26,8 +26,8 @@ MACRO ixw_dff_dice
       LAYER Metal1 ;
         RECT 12.35 1.35 12.61 1.71 ;
         RECT 13.31 1.35 13.57 1.71 ;
-        RECT 12.36 0.455 12.6 1.705 ;
-        RECT 13.32 0.455 13.56 1.705 ;
+        RECT 12.36 0.455 12.6 2.605 ;
+        RECT 13.32 0.455 13.56 2.605 ;
     END
   END CLK
   PIN Q
@@ -86,7 +86,7 @@ MACRO ixw_dff_dice
           RECT 17.15 1.89 17.41 2.25 ;
           RECT 20.99 1.89 21.25 2.25 ;
           RECT 1.8 0.455 2.04 1.56 ;
-          RECT 5.64 0.455 5.88 1.56 ;
+          RECT 5.64 0.455 5.88 1.705 ;
           RECT 14.28 0.875 14.52 1.56 ;
           RECT 15.24 0.875 15.48 2.605 ;
           RECT 17.16 2.04 17.4 2.605 ;
@@ -110,10 +110,10 @@ MACRO ixw_dff_dice
           RECT 2.28 0.44 2.52 4.705 ;
           RECT 3.71 1.35 3.97 1.71 ;
           RECT 7.55 1.89 7.81 2.25 ;
-          RECT 9.47 1.35 9.73 1.71 ;
+          RECT 10.43 1.35 10.69 1.71 ;
           RECT 3.72 0.875 3.96 1.56 ;
           RECT 7.56 2.04 7.8 2.605 ;
-          RECT 9.48 1.56 9.72 2.605 ;
+          RECT 10.44 1.56 10.68 2.605 ;
           RECT 4.2 0.44 4.44 4.705 ;
           RECT 2.75 1.35 3.01 1.71 ;
           RECT 6.59 1.89 6.85 2.25 ;
@@ -122,10 +122,10 @@ MACRO ixw_dff_dice
           RECT 6.12 0.44 6.36 4.705 ;
           RECT 3.71 1.89 3.97 2.25 ;
           RECT 7.55 1.35 7.81 1.71 ;
-          RECT 10.43 1.35 10.69 1.71 ;
+          RECT 9.47 1.35 9.73 1.71 ;
           RECT 3.72 2.04 3.96 3.865 ;
-          RECT 7.56 1.415 7.8 1.705 ;
-          RECT 10.44 1.415 10.68 1.705 ;
+          RECT 7.56 0.875 7.8 1.56 ;
+          RECT 9.48 0.875 9.72 1.56 ;
           RECT 24.36 0.44 24.6 4.705 ;
           RECT 25.79 1.35 26.05 1.71 ;
           RECT 25.8 1.415 26.04 1.705 ;
@@ -151,14 +151,14 @@ MACRO ixw_dff_dice
           RECT 19.08 2.04 19.32 3.865 ;
           RECT 22.92 0.875 23.16 1.56 ;
           RECT 24.84 0.875 25.08 1.56 ;
-          RECT 9 0.44 9.24 4.705 ;
-          RECT 16.68 0.44 16.92 4.705 ;
           RECT 10.92 0.44 11.16 4.705 ;
+          RECT 16.68 0.44 16.92 4.705 ;
+          RECT 9 0.44 9.24 4.705 ;
           RECT 20.52 0.44 20.76 4.705 ;
     LAYER Metal2 ;
-          RECT 12.335 1.46 13.585 1.66 ;
+          RECT 12.335 2.36 13.585 2.56 ;
           RECT 1.775 0.5 5.905 0.7 ;
-          RECT 5.615 0.92 13.105 1.12 ;
+          RECT 5.615 1.46 13.105 1.66 ;
           RECT 12.815 0.92 14.545 1.12 ;
           RECT 14.255 0.92 15.505 1.12 ;
           RECT 15.215 2.36 17.425 2.56 ;
@@ -172,11 +172,11 @@ MACRO ixw_dff_dice
           RECT 2.735 2.78 8.305 2.98 ;
           RECT 2.255 0.92 3.985 1.12 ;
           RECT 2.255 2.36 7.825 2.56 ;
-          RECT 7.535 2.36 9.745 2.56 ;
+          RECT 7.535 2.36 10.705 2.56 ;
           RECT 2.735 1.46 4.465 1.66 ;
           RECT 4.175 3.2 6.865 3.4 ;
-          RECT 6.095 1.46 7.825 1.66 ;
-          RECT 7.535 1.46 10.705 1.66 ;
+          RECT 6.095 0.92 7.825 1.12 ;
+          RECT 7.535 0.92 9.745 1.12 ;
           RECT 3.695 3.62 6.385 3.82 ;
           RECT 24.335 1.46 26.065 1.66 ;
           RECT 21.935 0.5 23.665 0.7 ;
@@ -188,8 +188,8 @@ MACRO ixw_dff_dice
           RECT 21.455 0.92 23.185 1.12 ;
           RECT 22.895 0.92 25.105 1.12 ;
           RECT 19.055 3.62 21.745 3.82 ;
-          RECT 8.975 2.78 16.945 2.98 ;
-          RECT 10.895 4.04 20.785 4.24 ;
+          RECT 10.895 2.78 16.945 2.98 ;
+          RECT 8.975 4.04 20.785 4.24 ;
   END
 END ixw_dff_dice
 

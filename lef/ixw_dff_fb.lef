@@ -92,7 +92,7 @@ MACRO ixw_dff_fb
           RECT 2.76 0.875 3 1.56 ;
           RECT 6.6 0.875 6.84 1.56 ;
           RECT 10.44 0.875 10.68 1.56 ;
-          RECT 12.36 0.875 12.6 1.56 ;
+          RECT 12.36 0.875 12.6 1.705 ;
           RECT 19.08 1.415 19.32 1.705 ;
           RECT 20.04 1.415 20.28 2.605 ;
           RECT 21.96 1.895 22.2 2.605 ;
@@ -126,8 +126,8 @@ MACRO ixw_dff_fb
           RECT 9.48 2.04 9.72 3.445 ;
           RECT 9.96 0.44 10.2 4.705 ;
           RECT 12.84 0.44 13.08 4.705 ;
-          RECT 14.27 1.35 14.53 1.71 ;
-          RECT 14.28 1.56 14.52 3.025 ;
+          RECT 15.23 1.35 15.49 1.71 ;
+          RECT 15.24 1.56 15.48 3.025 ;
           RECT 11.88 2.315 12.12 4.705 ;
           RECT 4.67 1.89 4.93 2.25 ;
           RECT 4.68 2.04 4.92 2.605 ;
@@ -141,8 +141,8 @@ MACRO ixw_dff_fb
           RECT 9.48 0.875 9.72 1.56 ;
           RECT 2.28 0.44 2.52 4.705 ;
           RECT 6.12 0.44 6.36 4.705 ;
-          RECT 15.23 1.35 15.49 1.71 ;
-          RECT 15.24 1.415 15.48 1.705 ;
+          RECT 14.27 1.35 14.53 1.71 ;
+          RECT 14.28 1.56 14.52 4.285 ;
           RECT 3.24 2.315 3.48 4.705 ;
           RECT 8.51 1.89 8.77 2.25 ;
           RECT 8.52 2.04 8.76 3.025 ;
@@ -180,9 +180,9 @@ MACRO ixw_dff_fb
           RECT 22.44 0.44 22.68 1.32 ;
           RECT 23.87 1.35 24.13 1.71 ;
           RECT 23.88 0.455 24.12 1.56 ;
-          RECT 13.8 0.44 14.04 4.705 ;
-          RECT 30.12 0.44 30.36 4.705 ;
           RECT 15.72 0.44 15.96 4.705 ;
+          RECT 30.12 0.44 30.36 4.705 ;
+          RECT 13.8 0.44 14.04 4.705 ;
           RECT 26.28 0.44 26.52 4.705 ;
     LAYER Metal2 ;
           RECT 17.135 1.94 18.385 2.14 ;
@@ -190,7 +190,7 @@ MACRO ixw_dff_fb
           RECT 6.36 0.92 7.08 1.12 ;
           RECT 10.2 0.92 10.92 1.12 ;
           RECT 12.12 0.92 12.84 1.12 ;
-          RECT 17.4 0.92 18.12 1.12 ;
+          RECT 12.12 1.46 12.84 1.66 ;
           RECT 17.4 1.46 18.12 1.66 ;
           RECT 18.84 1.46 19.56 1.66 ;
           RECT 19.8 1.46 20.52 1.66 ;
@@ -210,18 +210,18 @@ MACRO ixw_dff_fb
           RECT 10.2 1.94 10.92 2.14 ;
           RECT 12.12 1.94 12.84 2.14 ;
           RECT 19.32 1.94 20.04 2.14 ;
-          RECT 1.295 4.04 7.345 4.24 ;
-          RECT 7.055 4.04 11.185 4.24 ;
+          RECT 1.295 4.46 7.345 4.66 ;
+          RECT 7.055 4.46 11.185 4.66 ;
           RECT 4.175 0.92 5.905 1.12 ;
           RECT 4.175 3.2 9.745 3.4 ;
           RECT 9.935 2.78 13.105 2.98 ;
-          RECT 12.815 2.78 14.545 2.98 ;
+          RECT 12.815 2.78 15.505 2.98 ;
           RECT 4.655 2.36 12.145 2.56 ;
           RECT 8.495 0.5 12.145 0.7 ;
           RECT 8.015 0.92 9.745 1.12 ;
           RECT 5.615 3.62 8.305 3.82 ;
           RECT 2.255 1.46 6.385 1.66 ;
-          RECT 6.095 1.46 15.505 1.66 ;
+          RECT 6.095 4.04 14.545 4.24 ;
           RECT 3.215 2.78 8.785 2.98 ;
           RECT 3.215 0.5 4.945 0.7 ;
           RECT 32.975 0.92 34.705 1.12 ;
@@ -236,13 +236,13 @@ MACRO ixw_dff_fb
           RECT 25.295 1.46 33.745 1.66 ;
           RECT 22.415 2.78 27.985 2.98 ;
           RECT 22.415 0.5 24.145 0.7 ;
-          RECT 13.775 4.04 30.385 4.24 ;
-          RECT 15.695 4.46 26.545 4.66 ;
+          RECT 15.695 4.04 30.385 4.24 ;
+          RECT 13.775 4.46 26.545 4.66 ;
     LAYER Metal3 ;
           RECT 2.735 0.92 6.865 1.12 ;
           RECT 6.575 0.92 10.705 1.12 ;
           RECT 10.415 0.92 12.625 1.12 ;
-          RECT 12.335 0.92 17.905 1.12 ;
+          RECT 12.335 1.46 17.905 1.66 ;
           RECT 17.615 1.46 19.345 1.66 ;
           RECT 19.055 1.46 20.305 1.66 ;
           RECT 20.015 2.36 22.225 2.56 ;

@@ -15,7 +15,7 @@ MACRO ixw_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.34 3.87 1.54 4.81 ;
+        RECT 1.31 3.87 1.57 4.81 ;
     END
   END HI
   PIN VDD

@@ -15,7 +15,7 @@ MACRO ixw_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.34 0.58 1.54 1.18 ;
+        RECT 1.31 0.58 1.57 1.18 ;
     END
   END LO
   PIN VDD

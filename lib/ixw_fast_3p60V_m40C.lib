@@ -255,15 +255,15 @@ library (ixw_fast_3p60V_m40C) {
     cell_leakage_power : 33.066 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 44.0462 ;
+      value : 44.046 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 35.3219 ;
+      value : 35.3217 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3821 ;
+      value : 26.3823 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
@@ -279,7 +279,7 @@ library (ixw_fast_3p60V_m40C) {
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7247 ;
+      value : 39.7246 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616589 ;
-      rise_capacitance : 0.00616589 ;
-      fall_capacitance : 0.00608792 ;
+      capacitance : 0.00616661 ;
+      rise_capacitance : 0.00616661 ;
+      fall_capacitance : 0.00607892 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.300781, 0.271484, 0.261719", \
-            "0.378906, 0.339844, 0.330078", \
-            "0.710938, 0.671875, 0.662109" \
+            "0.291016, 0.261719, 0.251953", \
+            "0.369141, 0.339844, 0.330078", \
+            "0.701172, 0.671875, 0.652344" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.251953, 0.222656, 0.183594", \
-            "0.339844, 0.320312, 0.28125", \
-            "0.730469, 0.710938, 0.681641" \
+            "0.261719, 0.232422, 0.193359", \
+            "0.349609, 0.330078, 0.291016", \
+            "0.740234, 0.710938, 0.681641" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.132812, -0.142578, -0.171875", \
-            "-0.201172, -0.210938, -0.25", \
-            "-0.494141, -0.523438, -0.5625" \
+            "-0.113281, -0.132812, -0.162109", \
+            "-0.191406, -0.210938, -0.240234", \
+            "-0.474609, -0.503906, -0.552734" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.0839844, -0.0546875, -0.015625", \
-            "-0.181641, -0.162109, -0.132812", \
-            "-0.552734, -0.552734, -0.552734" \
+            "-0.103516, -0.0839844, -0.0449219", \
+            "-0.201172, -0.181641, -0.162109", \
+            "-0.582031, -0.572266, -0.582031" \
           ) ;
         }
       }
@@ -353,16 +353,16 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0127163 ;
-      rise_capacitance : 0.0127163 ;
-      fall_capacitance : 0.0126854 ;
+      capacitance : 0.0132103 ;
+      rise_capacitance : 0.013209 ;
+      fall_capacitance : 0.0132103 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.144043, 0.4375, 1.75") ;
+          values ("0.153467, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
@@ -371,10 +371,10 @@ library (ixw_fast_3p60V_m40C) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.256766") ;
+          values ("0.276543") ;
         }
         fall_power (scalar) {
-          values ("0.438257") ;
+          values ("0.452513") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.236234, 0.270596, 0.335735, 0.443939, 0.660044", \
-            "0.251413, 0.285666, 0.350919, 0.459097, 0.675194", \
-            "0.282295, 0.316551, 0.381805, 0.489982, 0.706085", \
-            "0.326186, 0.360439, 0.425641, 0.533831, 0.749956", \
-            "0.38585, 0.420021, 0.485229, 0.593375, 0.809487" \
+            "0.23879, 0.273112, 0.33833, 0.446497, 0.66259", \
+            "0.253972, 0.28831, 0.353492, 0.461706, 0.677812", \
+            "0.285723, 0.320054, 0.385231, 0.493455, 0.709546", \
+            "0.33145, 0.365773, 0.430953, 0.539121, 0.755203", \
+            "0.394787, 0.429023, 0.494183, 0.602309, 0.818422" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0302255, 0.0713368, 0.16118, 0.3137, 0.619291", \
-            "0.0305817, 0.0713931, 0.161167, 0.313731, 0.619297", \
-            "0.0305567, 0.0713922, 0.161168, 0.313734, 0.6193", \
-            "0.0304501, 0.0713241, 0.161214, 0.313736, 0.61931", \
-            "0.0306272, 0.0713902, 0.161158, 0.313737, 0.619295" \
+            "0.0301803, 0.0711955, 0.161252, 0.313649, 0.619277", \
+            "0.030536, 0.0714665, 0.161315, 0.313676, 0.619293", \
+            "0.0306369, 0.0713905, 0.161291, 0.313689, 0.619272", \
+            "0.0303195, 0.0711541, 0.161295, 0.313704, 0.619276", \
+            "0.0306141, 0.0710938, 0.161314, 0.31371, 0.619307" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.240582, 0.282116, 0.361853, 0.494177, 0.758562", \
-            "0.255615, 0.297198, 0.376876, 0.509171, 0.773556", \
-            "0.283605, 0.325162, 0.404886, 0.537193, 0.801587", \
-            "0.321763, 0.363248, 0.442916, 0.575242, 0.839637", \
-            "0.368673, 0.410166, 0.489785, 0.62212, 0.886508" \
+            "0.24503, 0.286505, 0.366184, 0.498513, 0.762899", \
+            "0.260153, 0.30166, 0.381303, 0.513598, 0.77798", \
+            "0.288752, 0.330251, 0.409878, 0.542208, 0.806596", \
+            "0.328134, 0.369713, 0.449368, 0.581666, 0.846056", \
+            "0.377764, 0.419351, 0.49901, 0.631324, 0.895714" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.030947, 0.078245, 0.180219, 0.352421, 0.697289", \
-            "0.031637, 0.0785507, 0.180322, 0.35243, 0.697285", \
-            "0.0315712, 0.0785542, 0.180304, 0.352412, 0.697275", \
-            "0.0311203, 0.0784187, 0.180347, 0.352455, 0.69731", \
-            "0.0316125, 0.0786241, 0.180353, 0.352455, 0.69728" \
+            "0.031183, 0.0784738, 0.180261, 0.352414, 0.697279", \
+            "0.0316466, 0.078662, 0.180369, 0.35246, 0.697307", \
+            "0.0317028, 0.0786778, 0.180367, 0.352459, 0.697308", \
+            "0.0316383, 0.0786223, 0.180302, 0.352419, 0.697277", \
+            "0.0315926, 0.0785907, 0.180357, 0.352446, 0.697273" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.83732, 0.836662, 0.837187, 0.837655, 0.83822", \
-            "0.864324, 0.862294, 0.862661, 0.862967, 0.86368", \
-            "0.972526, 0.970848, 0.970873, 0.97195, 0.972623", \
-            "1.24531, 1.24336, 1.24396, 1.24437, 1.2451", \
-            "1.95196, 1.94982, 1.94985, 1.95024, 1.95106" \
+            "0.847861, 0.846637, 0.846961, 0.847332, 0.848498", \
+            "0.873342, 0.871564, 0.872035, 0.872269, 0.87304", \
+            "0.981396, 0.979816, 0.980003, 0.980669, 0.981605", \
+            "1.25704, 1.25523, 1.25575, 1.25639, 1.25647", \
+            "1.97077, 1.96855, 1.96876, 1.96961, 1.97003" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.805313, 0.80536, 0.805021, 0.805943, 0.805799", \
-            "0.831215, 0.831294, 0.831236, 0.831643, 0.831956", \
-            "0.933041, 0.932008, 0.932504, 0.933127, 0.933718", \
-            "1.18826, 1.18725, 1.18765, 1.18829, 1.18844", \
-            "1.85149, 1.85108, 1.85099, 1.8515, 1.85188" \
+            "0.828029, 0.828605, 0.828266, 0.829357, 0.829044", \
+            "0.854284, 0.853592, 0.853632, 0.854021, 0.854359", \
+            "0.954835, 0.95387, 0.954342, 0.954857, 0.955321", \
+            "1.21049, 1.21, 1.21064, 1.21118, 1.21157", \
+            "1.87767, 1.8777, 1.87789, 1.87842, 1.87879" \
           ) ;
         }
       }
@@ -465,22 +465,22 @@ library (ixw_fast_3p60V_m40C) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
     /* No leakage is given for !D & !CLK & !Q, !D & !CLK & Q, !D & CLK & Q, D & CLK & Q: ngspice found no DC operating point for them. */
-    cell_leakage_power : 30.2495 ;
+    cell_leakage_power : 30.2496 ;
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3938 ;
+      value : 26.3937 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 32.8806 ;
+      value : 32.8807 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.9885 ;
+      value : 21.9884 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7353 ;
+      value : 39.7355 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -498,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00617006 ;
-      rise_capacitance : 0.00617006 ;
-      fall_capacitance : 0.00608611 ;
+      capacitance : 0.00617056 ;
+      rise_capacitance : 0.00617056 ;
+      fall_capacitance : 0.00608608 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -508,9 +508,9 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.408203, 0.369141, 0.369141", \
-            "0.486328, 0.447266, 0.4375", \
-            "0.818359, 0.779297, 0.769531" \
+            "0.398438, 0.369141, 0.369141", \
+            "0.476562, 0.447266, 0.4375", \
+            "0.808594, 0.779297, 0.769531" \
           ) ;
         }
         fall_constraint (constraint_template) {
@@ -519,7 +519,7 @@ library (ixw_fast_3p60V_m40C) {
           values ( \
             "0.369141, 0.359375, 0.349609", \
             "0.466797, 0.447266, 0.447266", \
-            "0.867188, 0.847656, 0.857422" \
+            "0.867188, 0.857422, 0.857422" \
           ) ;
         }
       }
@@ -530,18 +530,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.171875, -0.181641, -0.220703", \
-            "-0.25, -0.259766, -0.298828", \
-            "-0.5625, -0.582031, -0.621094" \
+            "-0.152344, -0.162109, -0.201172", \
+            "-0.230469, -0.240234, -0.279297", \
+            "-0.533203, -0.552734, -0.601562" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.113281, -0.09375, -0.0449219", \
-            "-0.210938, -0.181641, -0.162109", \
-            "-0.591797, -0.582031, -0.591797" \
+            "-0.09375, -0.0644531, -0.0351562", \
+            "-0.191406, -0.171875, -0.142578", \
+            "-0.572266, -0.572266, -0.572266" \
           ) ;
         }
       }
@@ -550,9 +550,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0129756 ;
-      rise_capacitance : 0.0129756 ;
-      fall_capacitance : 0.012934 ;
+      capacitance : 0.0130229 ;
+      rise_capacitance : 0.0130229 ;
+      fall_capacitance : 0.0129189 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
@@ -563,15 +563,15 @@ library (ixw_fast_3p60V_m40C) {
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.718896, 0.751709, 1.75") ;
+          values ("0.72832, 0.759766, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.319956") ;
+          values ("0.331175") ;
         }
         fall_power (scalar) {
-          values ("0.493654") ;
+          values ("0.504414") ;
         }
       }
     }
@@ -589,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.256732, 0.291672, 0.357131, 0.465461, 0.681594", \
-            "0.271773, 0.306864, 0.372299, 0.480603, 0.696729", \
-            "0.305023, 0.340085, 0.405525, 0.513819, 0.729951", \
-            "0.35356, 0.388547, 0.453954, 0.562322, 0.778439", \
-            "0.42161, 0.456621, 0.521995, 0.630277, 0.846408" \
+            "0.258219, 0.29318, 0.358678, 0.46701, 0.683133", \
+            "0.273289, 0.308326, 0.373756, 0.482151, 0.698262", \
+            "0.307033, 0.342131, 0.407549, 0.515861, 0.731991", \
+            "0.35669, 0.391781, 0.457151, 0.565497, 0.7816", \
+            "0.427066, 0.462055, 0.527413, 0.63576, 0.851888" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0324045, 0.0726263, 0.162107, 0.314221, 0.619601", \
-            "0.0323513, 0.0727912, 0.162191, 0.314263, 0.619624", \
-            "0.0324382, 0.0726965, 0.162174, 0.314271, 0.619627", \
-            "0.0324643, 0.0727255, 0.162082, 0.314283, 0.619617", \
-            "0.0325168, 0.0727294, 0.162186, 0.31428, 0.619633" \
+            "0.0323152, 0.0725186, 0.162114, 0.314226, 0.619591", \
+            "0.0324957, 0.072831, 0.162174, 0.314279, 0.6196", \
+            "0.032252, 0.0728282, 0.162103, 0.3143, 0.619636", \
+            "0.0319877, 0.0729484, 0.162179, 0.314232, 0.619601", \
+            "0.0323132, 0.0725783, 0.162136, 0.314311, 0.619631" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.268742, 0.310684, 0.390545, 0.523033, 0.787483", \
-            "0.283856, 0.325878, 0.405705, 0.538181, 0.802622", \
-            "0.313509, 0.355529, 0.435358, 0.567829, 0.832273", \
-            "0.354945, 0.396987, 0.476818, 0.609288, 0.873731", \
-            "0.408759, 0.450777, 0.53061, 0.663115, 0.927561" \
+            "0.27121, 0.313208, 0.393076, 0.525555, 0.790009", \
+            "0.286268, 0.328364, 0.408217, 0.540671, 0.805102", \
+            "0.316404, 0.358379, 0.438202, 0.570683, 0.835122", \
+            "0.35855, 0.400625, 0.480471, 0.612938, 0.877379", \
+            "0.413988, 0.456053, 0.535897, 0.66839, 0.932843" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0327296, 0.0795984, 0.180972, 0.352994, 0.697637", \
-            "0.0326482, 0.0795506, 0.18107, 0.353015, 0.697656", \
-            "0.0331005, 0.079771, 0.181113, 0.353032, 0.697654", \
-            "0.0331185, 0.079774, 0.18111, 0.353034, 0.697655", \
-            "0.032873, 0.0796483, 0.181105, 0.353059, 0.697683" \
+            "0.0327923, 0.0794939, 0.181026, 0.352989, 0.697641", \
+            "0.0329944, 0.0796959, 0.181039, 0.35299, 0.697655", \
+            "0.0330301, 0.0797091, 0.181104, 0.353033, 0.697661", \
+            "0.0327419, 0.0796912, 0.181109, 0.353037, 0.697664", \
+            "0.033071, 0.0797741, 0.181133, 0.353066, 0.697651" \
           ) ;
         }
       }
@@ -636,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.03159, 1.03032, 1.03035, 1.03089, 1.03234", \
-            "1.05565, 1.05389, 1.05408, 1.05459, 1.05606", \
-            "1.16439, 1.16244, 1.16209, 1.16312, 1.16446", \
-            "1.44107, 1.43922, 1.43927, 1.43997, 1.44086", \
-            "2.1641, 2.16169, 2.16128, 2.16207, 2.16335" \
+            "1.0442, 1.04289, 1.04291, 1.0435, 1.04486", \
+            "1.06782, 1.06543, 1.06573, 1.06617, 1.06783", \
+            "1.17589, 1.17438, 1.17418, 1.1753, 1.17662", \
+            "1.45519, 1.45317, 1.45328, 1.45372, 1.45512", \
+            "2.18188, 2.18021, 2.18005, 2.18051, 2.18164" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.06769, 1.06692, 1.06655, 1.06758, 1.06758", \
-            "1.09194, 1.09074, 1.09089, 1.0916, 1.09222", \
-            "1.19157, 1.18986, 1.19013, 1.19072, 1.19129", \
-            "1.4481, 1.44654, 1.44686, 1.44731, 1.44775", \
-            "2.13042, 2.12935, 2.12985, 2.13008, 2.13053" \
+            "1.08153, 1.0805, 1.08023, 1.08129, 1.08131", \
+            "1.10538, 1.10433, 1.10438, 1.10471, 1.10504", \
+            "1.20463, 1.20288, 1.20306, 1.20369, 1.20415", \
+            "1.46069, 1.45963, 1.45956, 1.46007, 1.46055", \
+            "2.14644, 2.14482, 2.1453, 2.14578, 2.14616" \
           ) ;
         }
       }

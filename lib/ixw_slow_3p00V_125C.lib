@@ -302,7 +302,7 @@ library (ixw_slow_3p00V_125C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       capacitance : 0.00562863 ;
-      rise_capacitance : 0.00561823 ;
+      rise_capacitance : 0.0056182 ;
       fall_capacitance : 0.00562863 ;
       timing () {
         related_pin : "CLK" ;
@@ -311,18 +311,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.544922, 0.496094, 0.427734", \
-            "0.613281, 0.564453, 0.496094", \
-            "0.945312, 0.896484, 0.828125" \
+            "0.525391, 0.476562, 0.417969", \
+            "0.603516, 0.554688, 0.486328", \
+            "0.935547, 0.876953, 0.818359" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.730469, 0.681641, 0.603516", \
-            "0.808594, 0.759766, 0.691406", \
-            "1.19922, 1.15039, 1.07227" \
+            "0.75, 0.701172, 0.623047", \
+            "0.837891, 0.779297, 0.710938", \
+            "1.22852, 1.16992, 1.0918" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.210938, -0.210938, -0.240234", \
-            "-0.279297, -0.279297, -0.318359", \
-            "-0.582031, -0.591797, -0.630859" \
+            "-0.181641, -0.181641, -0.220703", \
+            "-0.25, -0.259766, -0.298828", \
+            "-0.542969, -0.572266, -0.611328" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.328125, -0.318359, -0.367188", \
-            "-0.40625, -0.396484, -0.445312", \
-            "-0.796875, -0.787109, -0.826172" \
+            "-0.386719, -0.386719, -0.435547", \
+            "-0.464844, -0.474609, -0.513672", \
+            "-0.845703, -0.845703, -0.904297" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0116733 ;
-      rise_capacitance : 0.0116416 ;
-      fall_capacitance : 0.0116733 ;
+      capacitance : 0.0122046 ;
+      rise_capacitance : 0.0121715 ;
+      fall_capacitance : 0.0122046 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.360791, 0.4375, 1.75") ;
+          values ("0.370215, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.803711, 0.808105, 1.75") ;
+          values ("0.822559, 0.832275, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.170008") ;
+          values ("0.184636") ;
         }
         fall_power (scalar) {
-          values ("0.287316") ;
+          values ("0.297355") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.537634, 0.615853, 0.76342, 1.00785, 1.49589", \
-            "0.555521, 0.633764, 0.781274, 1.02568, 1.51372", \
-            "0.602356, 0.680622, 0.828124, 1.07256, 1.56059", \
-            "0.684392, 0.762624, 0.910135, 1.15455, 1.64259", \
-            "0.81861, 0.896844, 1.04435, 1.28879, 1.77684" \
+            "0.542963, 0.621273, 0.768823, 1.01326, 1.5013", \
+            "0.56076, 0.639043, 0.786611, 1.03104, 1.51907", \
+            "0.607875, 0.686163, 0.833702, 1.07811, 1.56615", \
+            "0.692195, 0.770481, 0.918015, 1.16246, 1.6505", \
+            "0.831379, 0.909644, 1.05716, 1.3016, 1.78964" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0683038, 0.164044, 0.372315, 0.724489, 1.42999", \
-            "0.0685804, 0.164065, 0.372386, 0.72449, 1.43001", \
-            "0.0686509, 0.164214, 0.372353, 0.724489, 1.43", \
-            "0.0684864, 0.164068, 0.372384, 0.724488, 1.43001", \
-            "0.0685569, 0.16418, 0.372318, 0.724493, 1.43" \
+            "0.0683313, 0.164104, 0.372369, 0.724496, 1.43", \
+            "0.0686439, 0.164237, 0.372366, 0.724518, 1.42999", \
+            "0.0687568, 0.164083, 0.3724, 0.724513, 1.43", \
+            "0.0686831, 0.164244, 0.372328, 0.724508, 1.43", \
+            "0.0685805, 0.164202, 0.372365, 0.724498, 1.43001" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.472372, 0.551199, 0.698417, 0.940982, 1.42496", \
-            "0.490156, 0.56896, 0.716152, 0.958713, 1.44269", \
-            "0.535304, 0.614117, 0.761341, 1.00389, 1.48787", \
-            "0.608682, 0.687498, 0.834703, 1.07726, 1.56124", \
-            "0.7245, 0.803329, 0.95054, 1.19308, 1.67707" \
+            "0.482481, 0.561322, 0.70854, 0.951106, 1.43509", \
+            "0.500151, 0.578987, 0.726189, 0.968754, 1.45273", \
+            "0.545521, 0.624351, 0.771563, 1.01411, 1.4981", \
+            "0.620544, 0.699374, 0.846577, 1.08914, 1.57312", \
+            "0.739896, 0.818731, 0.965958, 1.20851, 1.69249" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0612653, 0.152389, 0.345757, 0.672672, 1.32842", \
-            "0.0617682, 0.152399, 0.345807, 0.672667, 1.32844", \
-            "0.0613202, 0.152526, 0.345768, 0.672686, 1.32844", \
-            "0.0616632, 0.152361, 0.345821, 0.672683, 1.32843", \
-            "0.0611219, 0.152492, 0.345808, 0.672694, 1.32843" \
+            "0.0613454, 0.152426, 0.345772, 0.672677, 1.32842", \
+            "0.0617641, 0.15254, 0.34578, 0.672671, 1.32844", \
+            "0.0611638, 0.15252, 0.345814, 0.672697, 1.32843", \
+            "0.0618065, 0.152376, 0.345832, 0.672684, 1.32844", \
+            "0.0615259, 0.152582, 0.345776, 0.672689, 1.32844" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.592311, 0.591813, 0.592206, 0.592536, 0.587154", \
-            "0.592383, 0.591618, 0.592308, 0.592362, 0.588045", \
-            "0.607506, 0.607152, 0.607425, 0.607932, 0.605226", \
-            "0.665055, 0.664569, 0.664986, 0.665358, 0.664722", \
-            "0.825987, 0.82548, 0.825855, 0.82626, 0.826554" \
+            "0.599967, 0.599493, 0.599895, 0.600234, 0.594816", \
+            "0.599841, 0.599067, 0.599766, 0.599796, 0.595452", \
+            "0.614298, 0.613962, 0.614223, 0.61473, 0.611994", \
+            "0.671757, 0.671256, 0.671688, 0.672081, 0.671421", \
+            "0.834228, 0.833766, 0.834162, 0.834564, 0.834855" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.519756, 0.520674, 0.521205, 0.521985, 0.522012", \
-            "0.519792, 0.520617, 0.521184, 0.521709, 0.522006", \
-            "0.534339, 0.534813, 0.535662, 0.536169, 0.536607", \
-            "0.585558, 0.586149, 0.587025, 0.587514, 0.587844", \
-            "0.731739, 0.732324, 0.733125, 0.733644, 0.733971" \
+            "0.536613, 0.537504, 0.538005, 0.538827, 0.538833", \
+            "0.536289, 0.537183, 0.537708, 0.538224, 0.538515", \
+            "0.550119, 0.550608, 0.551442, 0.551958, 0.552381", \
+            "0.600927, 0.601539, 0.602316, 0.602823, 0.603132", \
+            "0.747231, 0.747879, 0.748671, 0.749163, 0.749481" \
           ) ;
         }
       }
@@ -464,7 +464,7 @@ library (ixw_slow_3p00V_125C) {
   cell (ixw_dff_fb) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 1227.27 ;
+    cell_leakage_power : 1227.24 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
       value : 1163.84 ;
@@ -479,7 +479,7 @@ library (ixw_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 1101.69 ;
+      value : 1101.6 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
@@ -495,7 +495,7 @@ library (ixw_slow_3p00V_125C) {
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 1055.77 ;
+      value : 1055.66 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00562797 ;
-      rise_capacitance : 0.0056155 ;
-      fall_capacitance : 0.00562797 ;
+      capacitance : 0.00562817 ;
+      rise_capacitance : 0.00561557 ;
+      fall_capacitance : 0.00562817 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.837891, 0.779297, 0.671875", \
-            "0.90625, 0.857422, 0.75", \
-            "1.22852, 1.16992, 1.07227" \
+            "0.828125, 0.769531, 0.671875", \
+            "0.896484, 0.837891, 0.740234", \
+            "1.21875, 1.16016, 1.0625" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.964844, 0.935547, 0.896484", \
+            "0.974609, 0.935547, 0.896484", \
             "1.05273, 1.01367, 0.974609", \
-            "1.43359, 1.39453, 1.35547" \
+            "1.44336, 1.4043, 1.35547" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.298828, -0.298828, -0.328125", \
-            "-0.367188, -0.367188, -0.396484", \
-            "-0.689453, -0.689453, -0.71875" \
+            "-0.25, -0.25, -0.298828", \
+            "-0.318359, -0.328125, -0.367188", \
+            "-0.630859, -0.640625, -0.689453" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.435547, -0.435547, -0.494141", \
-            "-0.513672, -0.513672, -0.582031", \
-            "-0.904297, -0.894531, -0.953125" \
+            "-0.367188, -0.367188, -0.445312", \
+            "-0.455078, -0.445312, -0.523438", \
+            "-0.835938, -0.826172, -0.904297" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0119333 ;
-      rise_capacitance : 0.011897 ;
-      fall_capacitance : 0.0119333 ;
+      capacitance : 0.0119708 ;
+      rise_capacitance : 0.0119708 ;
+      fall_capacitance : 0.0119188 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.46338, 1.52515, 1.75") ;
+          values ("1.4728, 1.5332, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.50107, 1.51709, 1.75") ;
+          values ("1.52935, 1.54932, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.214291") ;
+          values ("0.222084") ;
         }
         fall_power (scalar) {
-          values ("0.325035") ;
+          values ("0.332511") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.596042, 0.6769, 0.825363, 1.07024, 1.55851", \
-            "0.613628, 0.694544, 0.842961, 1.08781, 1.57607", \
-            "0.660853, 0.741759, 0.890171, 1.13503, 1.62328", \
-            "0.749408, 0.830224, 0.97864, 1.22347, 1.71168", \
-            "0.896497, 0.977225, 1.12558, 1.37036, 1.85855" \
+            "0.599265, 0.680183, 0.828643, 1.07352, 1.56179", \
+            "0.616865, 0.697793, 0.846236, 1.09108, 1.57934", \
+            "0.664177, 0.745134, 0.89356, 1.1384, 1.62664", \
+            "0.754066, 0.834973, 0.983371, 1.2282, 1.71642", \
+            "0.904268, 0.985067, 1.13342, 1.37822, 1.8664" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0737537, 0.168173, 0.374532, 0.725783, 1.43076", \
-            "0.0736331, 0.168221, 0.374577, 0.725806, 1.43077", \
-            "0.0741289, 0.168274, 0.374549, 0.725801, 1.43077", \
-            "0.0741885, 0.168159, 0.374498, 0.725815, 1.43075", \
-            "0.0737666, 0.168052, 0.374506, 0.725805, 1.43076" \
+            "0.0736011, 0.168149, 0.374565, 0.725818, 1.43077", \
+            "0.074066, 0.168298, 0.374603, 0.725838, 1.43077", \
+            "0.0736984, 0.168264, 0.374614, 0.725826, 1.43078", \
+            "0.0738197, 0.168244, 0.374573, 0.725799, 1.43078", \
+            "0.0735673, 0.168114, 0.374525, 0.725785, 1.43077" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.525378, 0.60474, 0.752153, 0.995431, 1.48002", \
-            "0.542955, 0.622321, 0.769704, 1.01297, 1.49755", \
-            "0.58879, 0.668167, 0.815534, 1.05881, 1.54339", \
-            "0.666949, 0.746344, 0.893708, 1.13698, 1.62155", \
-            "0.79145, 0.87087, 1.01823, 1.26148, 1.74605" \
+            "0.531243, 0.61063, 0.758029, 1.00132, 1.4859", \
+            "0.54877, 0.628164, 0.775554, 1.01883, 1.50341", \
+            "0.594671, 0.674054, 0.821442, 1.0647, 1.54928", \
+            "0.673691, 0.753084, 0.900466, 1.14372, 1.62829", \
+            "0.800127, 0.879546, 1.02693, 1.27017, 1.75474" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0630734, 0.153618, 0.34703, 0.674375, 1.32983", \
-            "0.0636541, 0.153728, 0.347066, 0.674415, 1.32983", \
-            "0.0638404, 0.153741, 0.347064, 0.674397, 1.32984", \
-            "0.0638037, 0.153796, 0.347057, 0.674393, 1.32985", \
-            "0.0638068, 0.153842, 0.347052, 0.674401, 1.32988" \
+            "0.0633647, 0.153703, 0.347025, 0.674401, 1.32982", \
+            "0.0636263, 0.15383, 0.347031, 0.674387, 1.32984", \
+            "0.0634164, 0.153783, 0.347053, 0.674418, 1.32984", \
+            "0.0634719, 0.153793, 0.34706, 0.674423, 1.32984", \
+            "0.0632241, 0.153868, 0.347041, 0.67443, 1.32988" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.752373, 0.751617, 0.75207, 0.752682, 0.747264", \
-            "0.7521, 0.751026, 0.751743, 0.752082, 0.747822", \
-            "0.765459, 0.764784, 0.765051, 0.765795, 0.763284", \
-            "0.821958, 0.821175, 0.821592, 0.822195, 0.821835", \
-            "0.983877, 0.98307, 0.983388, 0.983925, 0.984525" \
+            "0.761751, 0.760989, 0.761439, 0.762048, 0.756591", \
+            "0.761436, 0.760353, 0.761073, 0.761406, 0.757116", \
+            "0.774441, 0.773757, 0.774027, 0.774768, 0.772239", \
+            "0.830904, 0.830112, 0.830517, 0.831105, 0.830745", \
+            "0.993633, 0.992835, 0.993156, 0.99369, 0.994287" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.728847, 0.729666, 0.730368, 0.731373, 0.731682", \
-            "0.728277, 0.729129, 0.729762, 0.730458, 0.73104", \
-            "0.741369, 0.741804, 0.74271, 0.743373, 0.744027", \
-            "0.792204, 0.792681, 0.793542, 0.794169, 0.794667", \
-            "0.94137, 0.941805, 0.942642, 0.943224, 0.943659" \
+            "0.738741, 0.739584, 0.740253, 0.741249, 0.741555", \
+            "0.738123, 0.738936, 0.739581, 0.740262, 0.740868", \
+            "0.750822, 0.751209, 0.752094, 0.752769, 0.753426", \
+            "0.801261, 0.801696, 0.802578, 0.803232, 0.803727", \
+            "0.950523, 0.950976, 0.95181, 0.952404, 0.952839" \
           ) ;
         }
       }

@@ -252,7 +252,7 @@ library (ixw_typ_3p30V_25C) {
 
   cell (ixw_dff_dice) {
     area : 146.7648 ;
-    cell_leakage_power : 9.90457 ;
+    cell_leakage_power : 9.9046 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
       value : 10.018 ;
@@ -263,7 +263,7 @@ library (ixw_typ_3p30V_25C) {
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.48976 ;
+      value : 8.48992 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
@@ -301,9 +301,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00589733 ;
-      rise_capacitance : 0.00589733 ;
-      fall_capacitance : 0.00588318 ;
+      capacitance : 0.00589767 ;
+      rise_capacitance : 0.00589767 ;
+      fall_capacitance : 0.00588312 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.378906, 0.339844, 0.310547", \
-            "0.447266, 0.408203, 0.388672", \
-            "0.779297, 0.740234, 0.710938" \
+            "0.369141, 0.330078, 0.310547", \
+            "0.4375, 0.398438, 0.378906", \
+            "0.769531, 0.730469, 0.701172" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.408203, 0.369141, 0.330078", \
-            "0.496094, 0.457031, 0.427734", \
-            "0.896484, 0.857422, 0.828125" \
+            "0.417969, 0.378906, 0.349609", \
+            "0.505859, 0.476562, 0.4375", \
+            "0.90625, 0.876953, 0.847656" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.162109, -0.171875, -0.210938", \
-            "-0.230469, -0.240234, -0.279297", \
-            "-0.523438, -0.542969, -0.591797" \
+            "-0.142578, -0.152344, -0.201172", \
+            "-0.220703, -0.230469, -0.269531", \
+            "-0.494141, -0.523438, -0.582031" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.162109, -0.152344, -0.152344", \
-            "-0.259766, -0.25, -0.25", \
-            "-0.660156, -0.650391, -0.669922" \
+            "-0.191406, -0.191406, -0.201172", \
+            "-0.289062, -0.279297, -0.289062", \
+            "-0.689453, -0.689453, -0.708984" \
           ) ;
         }
       }
@@ -353,9 +353,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0121267 ;
-      rise_capacitance : 0.0121267 ;
-      fall_capacitance : 0.0121188 ;
+      capacitance : 0.012656 ;
+      rise_capacitance : 0.012656 ;
+      fall_capacitance : 0.0126458 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
@@ -366,15 +366,15 @@ library (ixw_typ_3p30V_25C) {
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.445605, 0.469727, 1.75") ;
+          values ("0.464453, 0.48584, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.207573") ;
+          values ("0.224769") ;
         }
         fall_power (scalar) {
-          values ("0.355123") ;
+          values ("0.36728") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.337392, 0.387466, 0.482384, 0.639709, 0.95382", \
-            "0.353866, 0.403918, 0.498826, 0.656129, 0.97024", \
-            "0.391542, 0.441591, 0.536495, 0.693801, 1.00791", \
-            "0.447448, 0.497436, 0.592358, 0.749687, 1.0638", \
-            "0.531424, 0.581426, 0.67636, 0.833651, 1.14777" \
+            "0.340749, 0.390884, 0.485826, 0.643144, 0.957272", \
+            "0.35722, 0.407333, 0.50219, 0.659533, 0.97364", \
+            "0.395551, 0.44567, 0.54054, 0.697872, 1.01198", \
+            "0.453471, 0.503538, 0.598525, 0.755813, 1.06993", \
+            "0.541724, 0.591801, 0.686712, 0.843993, 1.15812" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0439126, 0.104367, 0.236913, 0.46097, 0.909994", \
-            "0.0440969, 0.10454, 0.236974, 0.461008, 0.909995", \
-            "0.0441313, 0.104524, 0.236973, 0.461009, 0.909993", \
-            "0.0444674, 0.104373, 0.236953, 0.461015, 0.909991", \
-            "0.0439925, 0.104562, 0.236963, 0.460992, 0.910008" \
+            "0.0437164, 0.104396, 0.236914, 0.460982, 0.909994", \
+            "0.0446199, 0.104482, 0.236938, 0.461018, 0.910003", \
+            "0.0445599, 0.104502, 0.236913, 0.461014, 0.910007", \
+            "0.0440898, 0.104524, 0.236924, 0.460967, 0.910015", \
+            "0.0441396, 0.10456, 0.236937, 0.460965, 0.910015" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.321731, 0.376179, 0.47905, 0.649158, 0.988796", \
-            "0.338103, 0.39258, 0.495408, 0.665493, 1.00513", \
-            "0.372872, 0.427337, 0.530193, 0.700285, 1.03991", \
-            "0.421989, 0.476429, 0.57924, 0.749345, 1.08898", \
-            "0.490204, 0.54468, 0.647527, 0.817615, 1.15725" \
+            "0.328131, 0.382557, 0.485398, 0.655507, 0.995148", \
+            "0.344432, 0.398884, 0.501696, 0.67181, 1.01144", \
+            "0.37976, 0.434197, 0.537005, 0.707106, 1.04674", \
+            "0.430294, 0.484764, 0.587583, 0.757669, 1.0973", \
+            "0.501575, 0.556038, 0.65889, 0.828985, 1.16861" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0416077, 0.103297, 0.236001, 0.460495, 0.910434", \
-            "0.0419529, 0.103488, 0.236108, 0.460481, 0.910447", \
-            "0.041454, 0.103458, 0.236123, 0.460518, 0.910449", \
-            "0.041688, 0.103232, 0.236023, 0.460533, 0.910424", \
-            "0.0416845, 0.103473, 0.236122, 0.46051, 0.910449" \
+            "0.0413025, 0.103238, 0.236057, 0.460491, 0.910426", \
+            "0.0419037, 0.103359, 0.236078, 0.460538, 0.910436", \
+            "0.0416513, 0.103323, 0.236013, 0.460532, 0.910423", \
+            "0.0418557, 0.103477, 0.236104, 0.460491, 0.910445", \
+            "0.0416082, 0.10345, 0.236123, 0.460523, 0.910448" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.702115, 0.701207, 0.70163, 0.702138, 0.702732", \
-            "0.710048, 0.708919, 0.709715, 0.70984, 0.710546", \
-            "0.756063, 0.755304, 0.755561, 0.756251, 0.756584", \
-            "0.88541, 0.884377, 0.884895, 0.885086, 0.885723", \
-            "1.23098, 1.23029, 1.23064, 1.23112, 1.23153" \
+            "0.710609, 0.709751, 0.710203, 0.710691, 0.711282", \
+            "0.718073, 0.717001, 0.717826, 0.717938, 0.718661", \
+            "0.763359, 0.762742, 0.763016, 0.763742, 0.764069", \
+            "0.893627, 0.892703, 0.893227, 0.893396, 0.894026", \
+            "1.24325, 1.24216, 1.24253, 1.24303, 1.24344" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.644879, 0.645325, 0.645794, 0.646622, 0.646727", \
-            "0.652189, 0.652839, 0.653288, 0.653783, 0.654159", \
-            "0.69533, 0.695534, 0.696399, 0.696894, 0.697462", \
-            "0.813932, 0.81439, 0.815255, 0.815816, 0.816172", \
-            "1.13462, 1.13504, 1.13578, 1.13636, 1.13673" \
+            "0.66458, 0.665333, 0.665693, 0.66655, 0.66663", \
+            "0.671672, 0.672266, 0.672642, 0.673005, 0.6735", \
+            "0.713701, 0.713938, 0.714763, 0.715364, 0.715826", \
+            "0.832639, 0.832847, 0.833603, 0.834108, 0.834445", \
+            "1.15424, 1.15471, 1.15548, 1.15601, 1.15635" \
           ) ;
         }
       }
@@ -464,18 +464,18 @@ library (ixw_typ_3p30V_25C) {
   cell (ixw_dff_fb) {
     area : 193.9392 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 10.0235 ;
+    cell_leakage_power : 10.0236 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
       value : 10.226 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.2076 ;
+      value : 11.2082 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.53179 ;
+      value : 8.53172 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
@@ -483,19 +483,19 @@ library (ixw_typ_3p30V_25C) {
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.7343 ;
+      value : 10.7342 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.92562 ;
+      value : 7.92564 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.7818 ;
+      value : 11.782 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.62101 ;
+      value : 9.62099 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00589348 ;
-      rise_capacitance : 0.00589348 ;
-      fall_capacitance : 0.00588339 ;
+      capacitance : 0.00589385 ;
+      rise_capacitance : 0.00589385 ;
+      fall_capacitance : 0.00588348 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.544922, 0.496094, 0.457031", \
-            "0.613281, 0.574219, 0.535156", \
-            "0.935547, 0.896484, 0.857422" \
+            "0.535156, 0.496094, 0.457031", \
+            "0.603516, 0.564453, 0.525391", \
+            "0.935547, 0.886719, 0.847656" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.583984, 0.564453, 0.564453", \
-            "0.681641, 0.652344, 0.652344", \
-            "1.08203, 1.0625, 1.0625" \
+            "0.59375, 0.564453, 0.564453", \
+            "0.681641, 0.662109, 0.652344", \
+            "1.0918, 1.0625, 1.0625" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.220703, -0.230469, -0.269531", \
-            "-0.289062, -0.298828, -0.337891", \
-            "-0.611328, -0.621094, -0.660156" \
+            "-0.191406, -0.201172, -0.25", \
+            "-0.259766, -0.269531, -0.318359", \
+            "-0.5625, -0.582031, -0.640625" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.210938, -0.210938, -0.230469", \
-            "-0.308594, -0.298828, -0.318359", \
-            "-0.708984, -0.699219, -0.738281" \
+            "-0.181641, -0.171875, -0.191406", \
+            "-0.269531, -0.259766, -0.289062", \
+            "-0.669922, -0.669922, -0.699219" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0123804 ;
-      rise_capacitance : 0.0123804 ;
-      fall_capacitance : 0.0123707 ;
+      capacitance : 0.0123663 ;
+      rise_capacitance : 0.0123663 ;
+      fall_capacitance : 0.012356 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.982764, 1.05786, 1.75") ;
+          values ("0.992188, 1.05786, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.01104, 1.03369, 1.75") ;
+          values ("1.02988, 1.0498, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.260816") ;
+          values ("0.270744") ;
         }
         fall_power (scalar) {
-          values ("0.401105") ;
+          values ("0.41019") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.369029, 0.42037, 0.515763, 0.673355, 0.987574", \
-            "0.385149, 0.436538, 0.531933, 0.68948, 1.00369", \
-            "0.424629, 0.475995, 0.571418, 0.728969, 1.04317", \
-            "0.486312, 0.53759, 0.632933, 0.790507, 1.10469", \
-            "0.58057, 0.631809, 0.727169, 0.884713, 1.1989" \
+            "0.371034, 0.422405, 0.517837, 0.675419, 0.98964", \
+            "0.387151, 0.438547, 0.533986, 0.691544, 1.00575", \
+            "0.427022, 0.478386, 0.573798, 0.731369, 1.04557", \
+            "0.48994, 0.541257, 0.636664, 0.794205, 1.1084", \
+            "0.586935, 0.638209, 0.733505, 0.891063, 1.20524" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0464686, 0.106562, 0.238213, 0.461803, 0.910475", \
-            "0.0473552, 0.10668, 0.238234, 0.461794, 0.910498", \
-            "0.04683, 0.106685, 0.238265, 0.461822, 0.910492", \
-            "0.0467573, 0.106661, 0.238158, 0.461825, 0.910493", \
-            "0.0466685, 0.106591, 0.238234, 0.461828, 0.910482" \
+            "0.0464111, 0.106507, 0.238196, 0.461827, 0.910486", \
+            "0.0468775, 0.106724, 0.238287, 0.461834, 0.910495", \
+            "0.0467998, 0.106687, 0.23829, 0.461852, 0.910478", \
+            "0.0467632, 0.106586, 0.238246, 0.461805, 0.910498", \
+            "0.0473947, 0.106678, 0.238121, 0.461821, 0.910499" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.358398, 0.413325, 0.516396, 0.686891, 1.02675", \
-            "0.374554, 0.429528, 0.532563, 0.703034, 1.0429", \
-            "0.410983, 0.465956, 0.568997, 0.739465, 1.07933", \
-            "0.463894, 0.51884, 0.621902, 0.792375, 1.13223", \
-            "0.539646, 0.594645, 0.697678, 0.868151, 1.20801" \
+            "0.362081, 0.417022, 0.520088, 0.690582, 1.03045", \
+            "0.37829, 0.433204, 0.53622, 0.706705, 1.04656", \
+            "0.414974, 0.46989, 0.572907, 0.743386, 1.08324", \
+            "0.468685, 0.523598, 0.626622, 0.797099, 1.13695", \
+            "0.546172, 0.601126, 0.704127, 0.874619, 1.21447" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0431531, 0.104391, 0.236967, 0.461489, 0.911094", \
-            "0.0431902, 0.104587, 0.237044, 0.461472, 0.911109", \
-            "0.043278, 0.10458, 0.237057, 0.461475, 0.911112", \
-            "0.0436068, 0.104543, 0.237064, 0.461498, 0.911119", \
-            "0.0435325, 0.10459, 0.237062, 0.461507, 0.911148" \
+            "0.0431679, 0.104407, 0.236978, 0.461492, 0.911095", \
+            "0.0432861, 0.104488, 0.236955, 0.461516, 0.911088", \
+            "0.043306, 0.104535, 0.236983, 0.461511, 0.911096", \
+            "0.0433192, 0.104552, 0.237003, 0.461512, 0.911105", \
+            "0.0432514, 0.104424, 0.236977, 0.461547, 0.911131" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.875579, 0.874388, 0.874817, 0.875566, 0.876529", \
-            "0.881757, 0.880239, 0.881041, 0.8814, 0.882532", \
-            "0.925406, 0.924224, 0.924449, 0.9253, 0.926059", \
-            "1.05521, 1.05413, 1.05459, 1.05501, 1.05592", \
-            "1.40711, 1.40579, 1.40608, 1.40669, 1.40742" \
+            "0.886367, 0.885192, 0.885631, 0.886396, 0.887344", \
+            "0.892363, 0.890908, 0.891709, 0.892063, 0.893191", \
+            "0.935596, 0.934504, 0.934748, 0.935586, 0.936359", \
+            "1.06596, 1.06494, 1.06539, 1.06586, 1.06669", \
+            "1.42016, 1.41886, 1.41917, 1.4198, 1.42052" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.885156, 0.885413, 0.886139, 0.887202, 0.887433", \
-            "0.89063, 0.89131, 0.891772, 0.892402, 0.892954", \
-            "0.931676, 0.931524, 0.932405, 0.933167, 0.933841", \
-            "1.05106, 1.05111, 1.05193, 1.05254, 1.05303", \
-            "1.38119, 1.38131, 1.38209, 1.38266, 1.3831" \
+            "0.896996, 0.897376, 0.897851, 0.898884, 0.899105", \
+            "0.9022, 0.902801, 0.903187, 0.903893, 0.904372", \
+            "0.942642, 0.942523, 0.943434, 0.944133, 0.944843", \
+            "1.062, 1.06201, 1.06275, 1.06335, 1.06384", \
+            "1.39289, 1.3928, 1.39357, 1.39413, 1.39458" \
           ) ;
         }
       }

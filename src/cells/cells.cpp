@@ -126,7 +126,9 @@ Cell drawTie(const Template& tpl, bool high)
     kit.wire(cell, held.unionWith(Rect(held.x0, pad.y0, held.x1, pad.y1)));
     kit.wire(cell, Rect(pad.x0, pad.y0, held.x1, pad.y1));
 
-    const Rect driven = high ? p.columns[1] : n.columns[1];
+    // The output strip is wider than its contacts, so that a Via1 lands on it
+    const Rect column = high ? p.columns[1] : n.columns[1];
+    const Rect driven(column.x0 - 30, column.y0, column.x1 + 30, column.y1);
     kit.wire(cell, driven, output);
     kit.pinLabel(cell, output, driven);
     return cell;
@@ -317,8 +319,8 @@ Stack flipFlop(bool feedback)
     };
     stack.pairs.push_back(inverter("data", "D", "dn", false));
     latch("m", "dn", "dn", "clkn", "clkp");
-    stack.pairs.push_back(inverter("transfer_b", "mB", "wB", true));
-    stack.pairs.push_back(inverter("transfer_q", "mQ", "wQ", false));
+    stack.pairs.push_back(inverter("transfer_q", "mQ", "wQ", true));
+    stack.pairs.push_back(inverter("transfer_b", "mB", "wB", false));
     // Clock inverters of two fingers each, on shared output columns
     stack.pairs.push_back(inverter("clock_1a", "CLK", "clkn", false));
     stack.pairs.push_back(inverter("clock_1b", "CLK", "clkn", true));

@@ -311,14 +311,24 @@ void drawStack(Cell& cell, const Template& tpl, const Stack& stack, int sites)
         Coord from, to;
     };
     std::vector<std::vector<Taken>> taken(tracks.size()), above(tracks.size());
-    // Keep track 0 clear under each signal pin, for the router's access from below
+    // Room for a Via1, Metal2 and Via2 stack over each signal pin, so that the
+    // router can leave the pin upwards: track 0 clear for a pad along it at
+    // every spot of the pin, and at its first spot track 1 clear for a pad
+    // across it in Metal2's preferred direction and Metal3 clear over the pad.
+    const Coord padHalf = Metal2Area / Metal2Width / 2;
     for (const auto& pin : stack.pins) {
         if (isRail(pin)) continue;
-        for (const PinSpot& spot : spots)
-            if (spot.net == pin) taken[0].push_back({"", spot.x - pitch / 2, spot.x + pitch / 2});
+        const PinSpot* last = nullptr;
+        for (const PinSpot& spot : spots) {
+            if (spot.net != pin) continue;
+            taken[0].push_back({"", spot.x - pitch / 2, spot.x + pitch / 2});
+            if (!last) last = &spot;
+        }
+        if (!last) continue;
+        taken[1].push_back({"", last->x - Metal2Width / 2, last->x + Metal2Width / 2});
+        above[0].push_back({"", last->x - padHalf, last->x + padHalf});
     }
     // An upper net lands on Metal2 only in a pad at each of its pins
-    const Coord padHalf = Metal2Area / Metal2Width / 2;
     auto clear = [&](const std::vector<Taken>& busy, const std::string& net, Coord a, Coord b) {
         for (const Taken& other : busy)
             if (other.net != net && a < other.to + Metal2Space && other.from < b + Metal2Space) return false;
