@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # block.mk -- routed test block of the ixw row cells
 # ---------------------------------------------------------------------------
-# Needs the views of 'make views' in build/.
+# Needs the views of 'make views' in build/. OpenROAD runs on JOBS threads.
 SHELL       := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
@@ -20,6 +20,7 @@ timed_step = start=$$(date +%s.%N); \
 
 block:
 	@mkdir -p $(BLOCK_DIR)
-	@$(call timed_step,openroad,openroad -exit -no_init block/ixw_block.tcl)
+	@$(call timed_step,openroad,IXW_JOBS=$(JOBS) openroad -exit -no_init block/ixw_block.tcl)
 	@$(call timed_step,stream,$(PYTHON_EXE) block/stream.py)
 	@tail -n 1 $(BLOCK_DIR)/stream.log
+	@cat $(BLOCK_DIR)/ixw_block.report.txt

@@ -1,10 +1,20 @@
 # ---------------------------------------------------------------------------
 # ixw_block.tcl -- place and route of the ixw test block
 # ---------------------------------------------------------------------------
-set_thread_count 1
+if {![info exists ::env(IXW_JOBS)] || ![string is integer -strict $::env(IXW_JOBS)] || $::env(IXW_JOBS) < 1} {
+    error "IXW_JOBS must give the number of threads; run the block through make"
+}
+set_thread_count $::env(IXW_JOBS)
+set start_ms [clock milliseconds]
 
-set out_dir   build/block
-set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set out_dir     build/block
+set report_file $out_dir/ixw_block.report.txt
+set tech_lef    $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set liberty     lib/ixw_typ_3p30V_25C.lib
+
+set block_rows    8
+set clock_period  20.0
+set route_iters   64
 
 proc template_value {key} {
     set file [open cells/ixw_template.txt]
@@ -22,9 +32,139 @@ set site_width   [template_value site_width]
 set track_pitch  [template_value track_pitch]
 set row_height   [expr {[template_value row_tracks] * $track_pitch}]
 set rail_width   [template_value rail_width]
+set tap_pitch    [template_value tap_pitch]
 set tap_distance [template_value tapcell_distance]
 
 file mkdir $out_dir
+set report [list]
+
+proc note {line} {
+    lappend ::report $line
+    puts $line
+}
+
+# ---------------------------------------------------------------------------
+# Segments of a row
+# ---------------------------------------------------------------------------
+# Lengths below are in sites. A row holds an endcap at each end and taps on
+# the checkerboard of tapcell: rows in R0 start at one distance, flipped rows
+# at two, and the pitch is two distances in whole tap widths.
+
+proc tap_pitch_sites {distance tap} {
+    return [expr {$tap * int(floor(2.0 * $distance / $tap))}]
+}
+
+# Left edges of the endcaps and taps of one row, as tapcell places them
+proc row_taps {length flipped distance tap} {
+    set pitch [tap_pitch_sites $distance $tap]
+    set right [expr {$length - $tap}]
+    set taps [list 0]
+    for {set x [expr {$flipped ? $pitch : $pitch / 2}]} {$x < $length} {incr x $pitch} {
+        if {$x + $tap <= $right} {
+            lappend taps $x
+        } elseif {$x < $right && $right - $tap >= [lindex $taps end] + $tap} {
+            lappend taps [expr {$right - $tap}]
+        }
+    }
+    lappend taps $right
+    return $taps
+}
+
+proc row_segments {taps tap} {
+    set segments [list]
+    foreach left [lrange $taps 0 end-1] right [lrange $taps 1 end] {
+        if {$right - $left > $tap} {
+            lappend segments [expr {$right - $left - $tap}]
+        }
+    }
+    return $segments
+}
+
+# First fit of the cells, widest first, into the rows' segments
+proc cells_fit {widths segments} {
+    foreach width [lsort -integer -decreasing $widths] {
+        set placed 0
+        for {set i 0} {$i < [llength $segments]} {incr i} {
+            set room [lindex $segments $i]
+            if {$room >= $width} {
+                lset segments $i [expr {$room - $width}]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Taps and endcaps of rows of the given length, or -1 where the rows'
+# segments cannot hold every cell
+proc rows_fit {widths rows length distance tap} {
+    set segments [list]
+    set taps 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set places [row_taps $length [expr {$row % 2}] $distance $tap]
+        incr taps [llength $places]
+        lappend segments {*}[row_segments $places $tap]
+    }
+    return [expr {[cells_fit $widths $segments] ? $taps : -1}]
+}
+
+proc shortest_rows {widths rows distance tap} {
+    set area 0
+    foreach width $widths {
+        incr area $width
+    }
+    set pitch  [tap_pitch_sites $distance $tap]
+    set widest [tcl::mathfunc::max {*}$widths]
+    if {$widest > $pitch - $tap} {
+        error "a cell of $widest sites is wider than the $pitch-site tap pitch less one tap"
+    }
+    for {set length [expr {max(2 * $tap, $area / $rows)}]} {1} {incr length} {
+        set taps [rows_fit $widths $rows $length $distance $tap]
+        if {$taps >= 0} {
+            return [dict create length $length taps $taps area $area]
+        }
+    }
+}
+
+# Highest utilisation of rows that hold every cell, with taps and endcaps
+# counted as cells. A row that ends just past a tap can score higher than
+# the shortest one, so lengths up to one tap pitch longer are tried too.
+proc utilisation_bound {widths rows distance tap} {
+    set shortest [shortest_rows $widths $rows $distance $tap]
+    set area     [dict get $shortest area]
+    set first    [dict get $shortest length]
+    set best     [dict create utilisation 0]
+    for {set length $first} {$length < $first + [tap_pitch_sites $distance $tap]} {incr length} {
+        set taps [rows_fit $widths $rows $length $distance $tap]
+        if {$taps < 0} {
+            continue
+        }
+        set utilisation [expr {double($area + $taps * $tap) / ($rows * $length)}]
+        if {$utilisation > [dict get $best utilisation]} {
+            set best [dict create length $length taps $taps utilisation $utilisation]
+        }
+    }
+    return $best
+}
+
+proc master_sites {master} {
+    return [expr {[$master getWidth] / [[$master getSite] getWidth]}]
+}
+
+proc row_cell_widths {} {
+    set widths [list]
+    foreach inst [[ord::get_db_block] getInsts] {
+        set master [$inst getMaster]
+        if {[$master getName] ni {ixw_tap ixw_fill_1 ixw_fill_2}} {
+            lappend widths [master_sites $master]
+        }
+    }
+    return $widths
+}
 
 # ---------------------------------------------------------------------------
 # Design
@@ -36,20 +176,53 @@ foreach lef [lsort [glob build/lef/ixw_*.lef]] {
         read_lef $lef
     }
 }
+read_liberty $liberty
 read_verilog block/ixw_block.v
 link_design ixw_block
+
+create_clock -name clk -period $clock_period [get_ports clk]
+set_wire_rc -clock  -layer Metal3
+set_wire_rc -signal -layer Metal2
 
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
+set db         [ord::get_db]
+set tap_master [$db findMaster ixw_tap]
+set tap_sites  [master_sites $tap_master]
+set distance   [expr {int(round($tap_distance / $site_width))}]
+if {[tap_pitch_sites $distance $tap_sites] != int(round($tap_pitch / $site_width))} {
+    error "tapcell's pitch of [tap_pitch_sites $distance $tap_sites] sites differs from the template's tap_pitch $tap_pitch"
+}
+
+# The rows are planned a little longer than the bound. A cell narrower than
+# half a segment can land mid-segment and leave no room for a flip-flop, so
+# each one placed before CTS is given a flip-flop place of its own. Room is
+# also kept for one clock driver per four flip-flops, about what CTS builds
+# here with its dummy loads.
+set segment_sites [expr {[tap_pitch_sites $distance $tap_sites] - $tap_sites}]
+set wide   [list]
+set narrow [list]
+foreach width [row_cell_widths] {
+    if {2 * $width > $segment_sites} {
+        lappend wide $width
+    } else {
+        lappend narrow $width
+    }
+}
+set clock_sites [master_sites [$db findMaster ixw_clkdrv_x4]]
+set planned [concat $wide $narrow \
+    [lrepeat [llength $narrow] [tcl::mathfunc::min {*}$wide]] \
+    [lrepeat [expr {([llength $wide] + 3) / 4}] $clock_sites]]
+set plan [shortest_rows $planned $block_rows $distance $tap_sites]
+set core_sites [dict get $plan length]
+
 # The core origin is kept on the site and row grid, so that the vertical
 # tracks at x = k * 0.48 run over the cells' Metal1 pins.
-set core_sites   252
-set core_rows    6
 set margin_x     [expr {10 * $site_width}]
 set margin_y     $row_height
 set core_width   [expr {$core_sites * $site_width}]
-set core_height  [expr {$core_rows * $row_height}]
+set core_height  [expr {$block_rows * $row_height}]
 set die_width    [expr {$core_width + 2 * $margin_x}]
 set die_height   [expr {$core_height + 2 * $margin_y}]
 
@@ -64,8 +237,50 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 make_tracks TopMetal2 -x_offset 2.00 -x_pitch 4.00 -y_offset 2.00 -y_pitch 4.00
 
-# taps and endcaps
+# ---------------------------------------------------------------------------
+# Taps and endcaps
+# ---------------------------------------------------------------------------
 tapcell -tapcell_master ixw_tap -endcap_master ixw_tap -distance $tap_distance
+
+# tapcell halves the pitch in the bottom and top rows, in case the rows
+# beyond the core are needed to tie them. The template's pitch ties every
+# row on its own, so those two rows are given the pattern of the rows inside.
+proc retap_boundary_rows {master distance} {
+    set block [ord::get_db_block]
+    set rows  [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
+    set site  [[$master getSite] getWidth]
+    set tap   [$master getWidth]
+    foreach row [list [lindex $rows 0] [lindex $rows end]] {
+        set box [$row getBBox]
+        set y   [$box yMin]
+        foreach inst [$block getInsts] {
+            if {[string match TAP_* [$inst getName]] && [lindex [$inst getLocation] 1] == $y} {
+                odb::dbInst_destroy $inst
+            }
+        }
+        set flipped [expr {[$row getOrient] ne "R0"}]
+        set length  [expr {([$box xMax] - [$box xMin]) / $site}]
+        set places  [row_taps $length $flipped $distance [expr {$tap / $site}]]
+        foreach x [lrange $places 1 end-1] {
+            set inst [odb::dbInst_create $block $master "TAP_[$row getName]_$x"]
+            $inst setOrient [$row getOrient]
+            $inst setLocation [expr {[$box xMin] + $x * $site}] $y
+            $inst setPlacementStatus LOCKED
+            $inst setSourceType DIST
+        }
+    }
+}
+retap_boundary_rows $tap_master $distance
+
+set taps_placed 0
+foreach inst [[ord::get_db_block] getInsts] {
+    if {[[$inst getMaster] getName] eq "ixw_tap"} {
+        incr taps_placed
+    }
+}
+if {$taps_placed != [dict get $plan taps]} {
+    error "the rows hold $taps_placed taps and endcaps, and the bound counted [dict get $plan taps]"
+}
 
 # ---------------------------------------------------------------------------
 # Power grid
@@ -85,9 +300,41 @@ pdngen
 # Placement
 # ---------------------------------------------------------------------------
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2.88
-global_placement -density 0.4
+
+# target density 5 points above the least that fits between the taps
+set free_area  0.0
+set place_area 0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set area   [expr {double([$master getWidth]) * [$master getHeight]}]
+    if {[$master getName] eq "ixw_tap"} {
+        set free_area [expr {$free_area - $area}]
+    } else {
+        set place_area [expr {$place_area + $area}]
+    }
+}
+set core [[ord::get_db_block] getCoreArea]
+set free_area [expr {$free_area + double([$core dx]) * [$core dy]}]
+global_placement -density [expr {min(1.0, $place_area / $free_area + 0.05)}]
 detailed_placement
+check_placement -verbose
+
+# ---------------------------------------------------------------------------
+# Clock tree
+# ---------------------------------------------------------------------------
+estimate_parasitics -placement
+clock_tree_synthesis -buf_list ixw_clkdrv_x4 -root_buf ixw_clkdrv_x4
+detailed_placement
+global_connect
+check_placement -verbose
+estimate_parasitics -placement
+
+tee -variable cts_text report_cts
+tee -variable skew_text {report_clock_skew -setup -digits 3}
+tee -variable latency_text {report_clock_latency -digits 3}
+
 filler_placement {ixw_fill_2 ixw_fill_1}
+global_connect
 check_placement -verbose
 
 # ---------------------------------------------------------------------------
@@ -95,7 +342,113 @@ check_placement -verbose
 # ---------------------------------------------------------------------------
 set_routing_layers -signal Metal2-Metal5
 global_route
-detailed_route -output_drc $out_dir/ixw_block.route.rpt
+# a DRC report after every iteration, for the report below
+set_debug_level DRT report 1
+tee -variable route_text [list detailed_route -droute_end_iter $route_iters -output_drc $out_dir/ixw_block.route.rpt]
+set violations [detailed_route_num_drvs]
 
 write_db  $out_dir/ixw_block.odb
 write_def $out_dir/ixw_block.def
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+set core      [[ord::get_db_block] getCoreArea]
+set core_area [expr {double([$core dx]) * [$core dy]}]
+set cell_area 0.0
+set tap_area  0.0
+foreach inst [[ord::get_db_block] getInsts] {
+    set master [$inst getMaster]
+    set area   [expr {double([$master getWidth]) * [$master getHeight]}]
+    switch -- [$master getName] {
+        ixw_fill_1 - ixw_fill_2 {}
+        ixw_tap { set tap_area  [expr {$tap_area + $area}] }
+        default { set cell_area [expr {$cell_area + $area}] }
+    }
+}
+set bound [utilisation_bound [row_cell_widths] $block_rows $distance $tap_sites]
+
+proc percent {fraction} {
+    return [format "%6.2f %%" [expr {100.0 * $fraction}]]
+}
+
+proc note_lines {text} {
+    foreach line [split [string trimright $text] "\n"] {
+        if {[string trim $line] ne ""} {
+            note "  $line"
+        }
+    }
+}
+
+# Markers of one iteration, counted by type, layer and the masters they name
+proc marker_summary {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set counts [dict create]
+    foreach {- type sources layer} [regexp -all -inline {violation type: ([^\n]+)\n\s*srcs: ([^\n]*)\n\s*bbox = [^\n]* on Layer (\S+)} $text] {
+        set masters [list]
+        foreach {- name} [regexp -all -inline {inst:(\S+)} $sources] {
+            lappend masters [[[[ord::get_db_block] findInst $name] getMaster] getName]
+        }
+        set masters [lsort -unique $masters]
+        dict incr counts [list $layer $type [expr {$masters eq "" ? "wires only" : [join $masters ", "]}]]
+    }
+    set lines [list]
+    dict for {key count} $counts {
+        lappend lines [format "%4d  %-8s %-15s %s" $count {*}$key]
+    }
+    return [lsort -decreasing -integer -index 0 $lines]
+}
+
+note "ixw_block: [llength [[ord::get_db_block] getInsts]] instances in $block_rows rows of $core_sites sites ([format %.2f $core_width] um)"
+note ""
+note "utilisation with taps and endcaps     [percent [expr {($cell_area + $tap_area) / $core_area}]]"
+note "utilisation without taps and endcaps  [percent [expr {$cell_area / $core_area}]]"
+note "bound of the placed cells             [percent [dict get $bound utilisation]] at [dict get $bound length] sites a row"
+note ""
+note "clock tree (placement parasitics, [file rootname [file tail $liberty]])"
+note_lines $cts_text
+note_lines $skew_text
+note_lines $latency_text
+note ""
+note "detailed route"
+# The router repeats its totals after the last iteration, so later lines
+# replace earlier ones of the same item.
+set iteration -1
+set totals [dict create]
+foreach line [split $route_text "\n"] {
+    if {[regexp {Start (\d+)\w* optimization iteration} $line -> iteration]} {
+        continue
+    } elseif {[regexp {Number of violations = (\d+)} $line -> count]} {
+        note "  iteration $iteration: $count violations"
+    } elseif {[regexp {^Total wire length = (\d+)} $line -> value]} {
+        dict set totals "wire length (um)" $value
+    } elseif {[regexp {^Total wire length on LAYER (\S+) = (\d+)} $line -> layer value]} {
+        dict set totals "  on $layer" $value
+    } elseif {[regexp {^Total number of vias = (\d+)} $line -> value]} {
+        dict set totals "vias" $value
+    }
+}
+note "  violations at the end: $violations"
+dict for {item value} $totals {
+    note [format "  %-20s %8d" $item $value]
+}
+set first_markers $out_dir/ixw_block.route.rpt-0.rpt
+if {![file exists $first_markers]} {
+    error "detailed_route wrote no $first_markers"
+}
+note "  markers after iteration 0, by layer, type and the cells they name:"
+foreach line [marker_summary $first_markers] {
+    note "  $line"
+}
+note ""
+note "OpenROAD wall time  [format %.1f [expr {([clock milliseconds] - $start_ms) / 1000.0}]] s on $::env(IXW_JOBS) threads"
+
+set file [open $report_file w]
+puts $file [join $report "\n"]
+close $file
+
+if {$violations > 0} {
+    error "detailed_route left $violations violations (see $out_dir/ixw_block.route.rpt)"
+}

@@ -138,13 +138,21 @@ tied. No diffusion is then more than one pitch of ties away from a tie in its ow
 block flow and the planner use these two numbers (tap_pitch and tapcell_distance of the
 template). A tighter pitch may be chosen for latch-up margin, never a looser one.
 
-The kit's LU.a and LU.b rules on the routed block are the check of these figures. In run B1 the
-block of block/ixw_block.tcl (four rows of 100.8 µm) placed its interior taps at the 40.32 µm
-pitch, staggered by 20.16 µm between rows, with ixw_tap at both row ends, and the kit's deck
-found no violation. A scratch copy of that block with its interior taps replaced by fillers,
-leaving the endcaps alone, gave LU.a and LU.b violations (run B2), so the rows rely on the
-taps. In the top
-and bottom rows tapcell placed taps every 19.20 µm, which is tighter than needed.
+In the bottom and top rows of a core, tapcell places a tap every distance, rounded down to
+whole taps (19.20 µm), as if those rows could not be tied from their own taps alone. The
+template's pitch ties every row by its own taps, so the block flow removes tapcell's taps from
+those two rows and places them again with the pitch and offset of the inner rows of the same
+orientation. The shorter pitch was not needed by the kit's LU.a and LU.b, which find no
+violation in the block without it (section 8). It cut those rows into segments of 17.28 µm,
+which hold no flip-flop, and in the former block of 120.96 µm rows its last tap began
+3.84 µm before the right endcap.
+
+The kit's LU.a and LU.b rules on the routed block check these figures. Without its interior
+taps an earlier block failed both (run B2), so the rows rely on the taps. The deck is looser
+than the rules' text, however. LU.a grows each NWell tie by 20 µm inside its NWell, which two
+rows facing each other across VDD share, and LU.b flags an N+ diffusion only where no part of
+it lies within 20 µm of a substrate tie. The pitch is therefore derived from the rules' text
+for each row on its own, and the deck is not relied on to find a single missing tap.
 
 6. ThickGateOx opening over an antenna diode
 ============================================
@@ -167,3 +175,106 @@ P2    make probe (signoff extract                 ``X0 VSS A dantenna l=0.78u w=
 
 Both runs are part of every CI run (step probe in doc/ci.rst), so the opening is confirmed on
 each change of the generator. The opening is drawn by the generator that will draw ixw_antenna.
+
+7. Utilisation bound
+====================
+
+Taps cut every row into segments, and a cell must lie wholly within one segment. The
+utilisation that a block can reach, with taps and endcaps counted as cells, is therefore set by
+how whole cells fill the segments and not by the cell area alone. The widths that the bound is
+derived from are given in the table below, in sites of 0.48 µm. The cell widths are those of
+build/lef and may change with the cells' layouts.
+
+==============================  =====  =======  ==============================================
+Item                            Sites  µm       Source
+==============================  =====  =======  ==============================================
+Tap and endcap (ixw_tap)        4      1.92     LEF
+Tapcell distance                42     20.16    tapcell_distance
+Tap pitch                       84     40.32    tap_pitch, two distances
+Segment between two taps        80     38.40    pitch less one tap
+Segment at an R0 row's start    38     18.24    distance less one tap
+ixw_dff_fb                      74     35.52    LEF
+ixw_dff_dice                    56     26.88    LEF
+ixw_clkdrv_x4                   12     5.76     LEF
+ixw_tiehi, ixw_tielo            4      1.92     LEF
+==============================  =====  =======  ==============================================
+
+A row in R0 holds the endcap, a segment of 38 sites, then full segments of 80 sites between
+taps, and whatever its length leaves after the last tap. A flipped row begins with a full
+segment, because its first tap lies two distances from the row's start. Two flip-flops need at
+least 112 sites, so every flip-flop takes a segment of its own. The room that it leaves holds
+narrow cells only, namely one tie beside ixw_dff_fb (6 sites) and two ixw_clkdrv_x4 or six ties
+beside ixw_dff_dice (24 sites). The segments at the row starts hold narrow cells only.
+
+For R rows of S sites that hold N taps and endcaps, the utilisation is
+
+    U = (A + 4 N) / (R S)
+
+where A is the summed width of the row cells in sites. The bound is the highest U over the row
+lengths at which the rows' segments hold every cell. It is found by trying each length from
+the shortest that fits to one tap pitch beyond it, since a row that ends just past a tap counts
+that tap as cell area. In long rows every flip-flop costs a full segment and its tap, 84 sites,
+and each row adds two endcaps and the room left at its ends, so fewer and longer rows raise the
+bound.
+
+The test block of section 8 holds 64 ixw_dff_fb, 64 ixw_dff_dice, one tie of each kind and,
+after CTS, 33 ixw_clkdrv_x4, in 8 rows, so A = 4,736 + 3,584 + 8 + 396 = 8,724 sites. The
+shortest row that holds them is 1,366 sites (655.68 µm). A row in R0 then holds its segment of
+38 sites, 15 full segments and a last segment of 56 sites for one ixw_dff_dice, and a flipped
+row holds 16 full segments and 14 sites before its endcap. The 8 rows give 128 places for
+flip-flops and carry 144 taps and endcaps, and no longer row scores higher, so the bound is
+
+    U = (8,724 + 4 × 144) / (8 × 1,366) = 85.10 %
+
+Without the clock drivers it is 81.48 %. The block flow computes the bound from the views.
+block/ixw_block.tcl reads every width from the LEF, places a candidate row's taps as tapcell
+does, and fits the cells into the segments widest first at each length. First fit by
+decreasing width is exact for these cells, because no segment holds two flip-flops.
+
+8. Test block
+=============
+
+The test block exercises every row cell in a placed and routed layout, which the sign-off's
+routed check runs through the kit's DRC deck and LVS. Its netlist, block/ixw_block.v, is
+written by block/ixw_block.py and holds a 64-bit shift register of ixw_dff_fb and one of
+ixw_dff_dice on a common clock. Its ports are given in the table below.
+
+========  =========  ==================================================================
+Port      Direction  Function
+========  =========  ==================================================================
+clk       input      clock of both registers, through the tree that CTS builds
+fb_in     input      D of the first ixw_dff_fb
+dice_in   input      D of the first ixw_dff_dice
+fb_out    output     Q of the last ixw_dff_fb
+dice_out  output     Q of the last ixw_dff_dice
+hi_out    output     driven by ixw_tiehi
+lo_out    output     driven by ixw_tielo
+========  =========  ==================================================================
+
+``make block`` runs block/ixw_block.tcl in OpenROAD on JOBS threads and streams the GDS with
+block/stream.py. The netlist holds no clock driver. clock_tree_synthesis builds the tree from
+ixw_clkdrv_x4 alone, with its dummy loads, against a 20 ns clock and the typical Liberty. The
+core has 8 rows, and their length is the shortest at which the segments hold the netlist's
+cells, one clock driver per four flip-flops and one spare place for a flip-flop per narrow cell
+in the netlist. A narrow cell can land in the middle of a segment during placement and leave
+room for no flip-flop, so the legaliser needs the spare places. Taps and endcaps follow section
+5, fillers ixw_fill_2 and ixw_fill_1 close the rows, and detailed_route works on Metal2 to
+Metal5 for at most 64 iterations. The flow stops with an error if a violation remains, and it
+writes its figures to build/block/ixw_block.report.txt.
+
+The block's figures at the views of this revision are given in the table below.
+
+======================================  ==================================================
+Item                                    Value
+======================================  ==================================================
+Rows                                    8 of 1,408 sites (675.84 µm)
+Utilisation with taps and endcaps       82.71 %, 2.39 points under the bound of section 7
+Utilisation without taps and endcaps    77.45 %
+Clock drivers                           25 in the tree, 8 dummy loads
+Insertion delay, rising clock           0.593 to 0.640 ns (placement parasitics)
+Clock skew, rising and falling clock    0.047 ns and 0.051 ns
+Detailed route                          17 violations after iteration 0, none after 1
+Wire length                             8,891 µm, of which 6,871 on Metal3
+Routed check                            LVS matches 6,024 devices, and the kit's DRC deck,
+                                        LU.a and LU.b included, finds no violation
+======================================  ==================================================

@@ -20,7 +20,7 @@ MACRO ixw_clkdrv_x4
   END A
   PIN X
     DIRECTION OUTPUT ;
-    USE CLOCK ;
+    USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 2.3 0.55 2.5 4.69 ;

@@ -140,8 +140,10 @@ Cell drawClkdrvX4(const Template& tpl)
 {
     Kit kit(tpl);
     Cell cell("ixw_clkdrv_x4");
+    // TritonCTS takes a buffer's output only as USE SIGNAL, so X is declared
+    // as a signal although it drives clock nets.
     cell.pin("A", Direction::Input, Use::Clock);
-    cell.pin("X", Direction::Output, Use::Clock);
+    cell.pin("X", Direction::Output, Use::Signal);
     kit.frame(cell, 12);
 
     // First stage shares its source column with the output stage
