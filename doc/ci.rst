@@ -60,8 +60,14 @@ C16    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 9eb4e3
 C17    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 1ee0a58, on an 8-core
                     machine held to two cores while C18 ran on the other six
 C18    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 1ee0a58
+P7     2026-12-20   tests/unit/pin_access.py on the views of commits 57ce47b and 5708a48, and a
+                    count of the vertical Metal2 tracks that run free over each cell by a scratch
+                    KLayout script on the views of commit 5708a48, not kept
+C21    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 5708a48, on an 8-core
+                    machine held to two cores while C22 ran on the other six
+C22    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 5708a48
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
-                    check of its sign-off
+                    check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
                     checked with the kit's DRC deck; the copy is not kept
 =====  ===========  =============================================================================
@@ -69,33 +75,35 @@ B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced
 2. Steps and wall times
 =======================
 
-The steps of ``make test`` and their wall times in runs C10 and C17, on two cores, and C18, on
-six, are given in the table below. apt takes a further few seconds where the packages are installed already. C10 ran beside
-C11 and C12, and C17 beside C18, on the other cores of the same machine.
+The steps of ``make test`` and their wall times in runs C17 and C21, on two cores, and C22, on
+six, are given in the table below. apt takes a further few seconds where the packages are
+installed already. C17 ran beside C18, and C21 beside C22, on the other cores of the same
+machine.
 
 ==============  ===========  ===========  ===========  ===============================================
-Step            C10          C17          C18          Content
+Step            C17          C21          C22          Content
 ==============  ===========  ===========  ===========  ===============================================
-tools           44.5 s       65.3 s       25.0 s       CMake build of ixw-cells, ixw-char, ixw-hold,
+tools           65.3 s       52.2 s       30.0 s       CMake build of ixw-cells, ixw-char, ixw-hold,
                                                        ixw-check and the tests
-unit            1.9 s        2.4 s        2.1 s        ctest, 26 tests in C10 and 37 in C17
-views           0.5 s        0.9 s        0.5 s        GDS, LEF and side files of eight cells
-probe           16.5 s       15.7 s       11.7 s       dantenna extraction and DRC of the template probes
-char            1191.8 s     1297.7 s     503.0 s      signoff extract, then ixw-char at three corners
-openroad        14.1 s       9.3 s        9.2 s        placement and routing of the test block
-stream          0.5 s        0.3 s        0.3 s        KLayout stream-out of the block
-transient       3.8 s        2.4 s        2.1 s        one ngspice transient of the extracted ixw_clkdrv_x4
-signoff         684.5 s      731.2 s      375.1 s      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
-total           1958 s       2125 s       929 s        ``.ci/run`` as a whole
+unit            2.4 s        10.3 s       10.0 s       ctest, 37 tests in C17 and 40 in C21
+views           0.9 s        1.4 s        1.0 s        GDS, LEF and side files of eight cells
+probe           15.7 s       18.5 s       12.7 s       dantenna extraction and DRC of the template probes
+char            1297.7 s     1279.0 s     459.3 s      signoff extract, then ixw-char at three corners
+openroad        9.3 s        18.3 s       12.7 s       CTS, placement and routing of the test block on
+                                                       JOBS threads (the former block in C17)
+stream          0.3 s        0.4 s        0.4 s        KLayout stream-out of the block
+transient       2.4 s        3.2 s        3.3 s        one ngspice transient of the extracted ixw_clkdrv_x4
+signoff         731.2 s      808.1 s      339.2 s      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
+total           2125 s       2192 s       869 s        ``.ci/run`` as a whole
 ==============  ===========  ===========  ===========  ===============================================
 
 Every sign-off ends SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
-are missed and stand in signoff/pending. The sign-offs of C17 and C18 include the benches
-spacing_fb and spacing_dice, a few seconds in all, and the planted fault close_drains, 125 s in
-C17. For the fault, the sign-off copies the project, applies the patch, builds a fresh ixw-cells
-and the views in the copy (``make views CMAKE_DIR=build/fault-cmake``), extracts the patched
-ixw_dff_fb and runs the spacing row alone. C16, on the commit before, failed in bench retention
-(doc/retention.rst, section 6).
+are missed and stand in signoff/pending. The sign-offs include the benches spacing_fb and
+spacing_dice, a few seconds in all, and the planted fault close_drains, 126 s in C21. For the
+fault, the sign-off copies the project, applies the patch, builds a fresh ixw-cells and the
+views in the copy (``make views CMAKE_DIR=build/fault-cmake``), extracts the patched ixw_dff_fb
+and runs the spacing row alone. The routed check of the larger block took 95 s in C21. C16, on
+an earlier commit, failed in bench retention (doc/retention.rst, section 6).
 
 3. Simulation budget
 ====================

@@ -37,14 +37,14 @@ the table's input transition, delays run from 50 % to 50 %, and output transitio
 fastest edge into the lightest load, and internal energy is the supply energy of each edge less
 the load's CV² on the rising output. Leakage is the DC power of every input state, and for
 ixw_dff_fb that of every held state as a write leaves it (section 3). The sign-off simulates
-these entries again (check arcs), and in run C18 every compared entry passed.
+these entries again (check arcs), and in run C22 every compared entry passed.
 
 No deck of ixw-char carries a node shunt. The clock-to-Q decks of a flip-flop start with the
 supply and every node at 0 V, ramp the supply up in 0.5 ns and write the starting state with
 their first clock edges, so the floating nodes of ixw_dff_fb need neither node sets nor a shunt.
 The trials of the setup, hold and pulse searches start from a DC point with node sets (section
 3), and where ngspice finds none at the fast corner it settles the circuit by its transient
-fallback instead. In run C18 every deck at the fast corner ran without a shunt.
+fallback instead. In run C22 every deck at the fast corner ran without a shunt.
 
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
 0.06 pF) are given in the table below, from run C5. Its circuit and layout have not changed
@@ -85,9 +85,14 @@ CLK    input      clock, two inverter fingers inside the cell
 Q      output     stored data
 =====  =========  ===========================================================
 
-The cell uses Metal2 for its inner wiring on tracks of 0.42 µm pitch, and its abstract
-declares that Metal2 as obstruction. Each signal pin keeps the lowest inner track free over
-it, so that the router reaches the pin from below.
+The cell uses Metal2 for its inner wiring on horizontal tracks of 0.42 µm pitch, and its
+abstract declares that Metal2 as obstruction. Of the 55 vertical Metal2 tracks inside the cell
+(x = k × 0.48 µm), 3 run over the full height free of it, against every track of
+sg13g2_dfrbp_1, which has no Metal2 (ixw_dff_fb: 3 of 73, run P7). Over each
+signal pin a Via1, a Metal2 pad of 0.20 × 0.72 µm along Metal2's vertical direction, a Via2
+and a Metal3 pad along Metal3 land clear of the cell's own metal and of the obstructions by the
+layers' spacing, so the router can leave every pin upwards. The ctest pin_access checks this on
+every library cell at each build, and the landing points are given in section 5.
 
 A minimum clock pulse is judged in two ways, and Liberty states the longer. On the output, the
 pulse must leave Q at the new level with clock-to-Q no more than 10 % longer than after a 2.5 ns
@@ -108,13 +113,13 @@ with Q steady. A setup or hold is the time at which clock-to-Q has grown by 10 %
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      536 / 530     379 / 408    -162 / -162   219          446         563           9.9
-slow_3p00V_125C    828 / 761     545 / 730    -211 / -328   361          804         457           1195
-fast_3p60V_m40C    382 / 405     301 / 252    -133 / -84    144          285         695           33.1
+typ_3p30V_25C      541 / 537     369 / 418    -143 / -191   219          464         592           9.9
+slow_3p00V_125C    834 / 772     525 / 750    -182 / -387   370          823         482           1195
+fast_3p60V_m40C    385 / 410     291 / 262    -113 / -104   153          285         729           33.1
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
 For ixw_dff_dice both pulse criteria give nearly the same width, and the output sets the longer
-one. Pin capacitance at the typical corner is 5.9 fF on D and 12.1 fF on CLK.
+one. Pin capacitance at the typical corner is 5.9 fF on D and 12.7 fF on CLK.
 
 ixw_dff_dice is compared with sg13g2_dfrbp_1, the kit's flip-flop, in the table below. The
 clock-to-Q figures come from bench clk_to_q of signoff/ixw_cells.toml, in which each cell sees a
@@ -128,19 +133,19 @@ Quantity                     ixw_dff_dice   sg13g2_dfrbp_1   Ratio    Source
 ===========================  =============  ===============  =======  =================
 Transistors                  42             34               1.24     schematics
 Area (µm²)                   146.76         52.62            2.79     LEF
-Clock-to-Q, Q rising (ps)    407.0          209.6            1.94     C18, clk_to_q
-Clock-to-Q, Q falling (ps)   390.9          208.0            1.88     C18, clk_to_q
-Setup, D rising (ps)         379            112              3.4      Liberty
-Hold, D rising (ps)          -162           -56              --       Liberty
-Clock energy, rise + fall    563 fJ         31.8 fJ          17.7     Liberty
+Clock-to-Q, Q rising (ps)    410.4          209.6            1.96     C22, clk_to_q
+Clock-to-Q, Q falling (ps)   397.2          208.0            1.91     C22, clk_to_q
+Setup, D rising (ps)         369            112              3.3      Liberty
+Hold, D rising (ps)          -143           -56              --       Liberty
+Clock energy, rise + fall    592 fJ         31.8 fJ          18.6     Liberty
 Leakage (pW)                 9.9            567              0.017    Liberty
 ===========================  =============  ===============  =======  =================
 
 The thick-oxide cell is about three times larger and twice as slow from clock to Q as the kit's
-thin-oxide flip-flop, and it draws eighteen times its clock energy, mostly the square of the
+thin-oxide flip-flop, and it draws nineteen times its clock energy, mostly the square of the
 supply ratio and its two-finger clock inverters. It leaks sixty times less. The spec row
 dff_dice_clk_to_q holds the slower clock-to-Q edge of ixw_dff_dice under 1.2 ns at every
-corner. In run C18 it was 407.0 ps at the typical, 633.7 ps at the slow and 298.4 ps at the
+corner. In run C22 it was 410.4 ps at the typical, 639.0 ps at the slow and 302.9 ps at the
 fast corner.
 
 3. ixw_dff_fb
@@ -160,40 +165,40 @@ ixw_dff_dice.
 Corner             Clock-to-Q    Setup        Hold          Pulse high   Pulse low   Clock         Leakage
                    r / f (ps)    r / f (ps)   r / f (ps)    (ps)         (ps)        energy (fJ)   (pW)
 =================  ============  ===========  ============  ===========  ==========  ============  ========
-typ_3p30V_25C      571 / 569     545 / 584    -221 / -211   983          1011        662           10.0
-slow_3p00V_125C    890 / 816     838 / 965    -299 / -436   1463         1501        539           1227
-fast_3p60V_m40C    406 / 435     408 / 369    -172 / -113   691          719         814           30.3
+typ_3p30V_25C      574 / 573     535 / 594    -191 / -182   992          1030        681           10.0
+slow_3p00V_125C    894 / 821     828 / 975    -250 / -367   1473         1529        555           1227
+fast_3p60V_m40C    408 / 438     398 / 369    -152 / -94    691          728         836           30.3
 =================  ============  ===========  ============  ===========  ==========  ============  ========
 
 Because Q is taken from a node that the write gates drive, clock-to-Q of ixw_dff_fb no longer
 waits for its slow node A. The spec row dff_fb_clk_to_q_ratio holds its slower edge in bench
-clk_to_q within 1.10 times that of ixw_dff_dice at every corner. The ratios in run C18 are given
+clk_to_q within 1.10 times that of ixw_dff_dice at every corner. The ratios in run C22 are given
 in the table below.
 
 =================  =================  =================  =====
 Corner             ixw_dff_dice (ps)  ixw_dff_fb (ps)    Ratio
                    rise / fall        rise / fall
 =================  =================  =================  =====
-typ_3p30V_25C      407.0 / 390.9      439.9 / 427.9      1.081
-slow_3p00V_125C    633.7 / 563.0      694.9 / 616.6      1.097
-fast_3p60V_m40C    290.4 / 298.4      311.4 / 327.1      1.096
+typ_3p30V_25C      410.4 / 397.2      442.0 / 431.6      1.077
+slow_3p00V_125C    639.0 / 573.0      698.2 / 622.5      1.093
+fast_3p60V_m40C    293.0 / 302.9      313.0 / 329.6      1.088
 =================  =================  =================  =====
 
 The minimum pulses of ixw_dff_fb are set by the nodes. Its feedback devices pass a low only to
 about the threshold of their PMOS and a high only to about a threshold below the supply, and
 after a short pulse the floating nodes are left further from those levels, since a node behind
 one pass device approaches its level slowly near the device's threshold. The widths by each
-criterion, from bench pulse_ratio with a 50 ps clock edge in run C18, are given in the table
+criterion, from bench pulse_ratio with a 50 ps clock edge in run C22, are given in the table
 below.
 
 =================  ======  ==========================  ==========================
 Corner             Pulse   ixw_dff_dice (ps)           ixw_dff_fb (ps)
                            output / nodes              output / nodes
 =================  ======  ==========================  ==========================
-typ_3p30V_25C      high    219 / 210                   333 / 983
-typ_3p30V_25C      low     446 / 389                   512 / 992
-slow_3p00V_125C    high    370 / 342                   549 / 1463
-slow_3p00V_125C    low     804 / 691                   907 / 1492
+typ_3p30V_25C      high    219 / 219                   333 / 992
+typ_3p30V_25C      low     464 / 398                   521 / 1011
+slow_3p00V_125C    high    370 / 351                   549 / 1473
+slow_3p00V_125C    low     823 / 709                   926 / 1510
 =================  ======  ==========================  ==========================
 
 The bench starts each trial from a supply ramp and ixw-char from a DC point. At the typical and
@@ -201,8 +206,8 @@ slow corners their widths judged on the nodes agree within 20 ps, two steps of t
 Judged on the output, ixw-char gave ixw_dff_fb's clock-low pulse up to 100 ps longer in run C6
 (625 ps at the typical corner), because its master starts more settled. The
 spec rows dff_fb_pulse_high_ratio and dff_fb_pulse_low_ratio ask for at most 1.5 times the
-pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.0 to 4.7 times and the
-clock-low pulse 1.9 to 2.5 times in run C18, so both rows stand in signoff/pending. The level that a
+pulses of ixw_dff_dice. Over the three corners the clock-high pulse is 4.0 to 4.5 times and the
+clock-low pulse 1.8 to 2.5 times in run C22, so both rows stand in signoff/pending. The level that a
 floating node is held to is its level 20 ns after a 2.5 ns pulse. That level is itself still
 moving, so a longer reference pulse would lengthen the stated pulses of ixw_dff_fb further.
 Feedback devices two and three times as wide shortened the typical clock-high pulse by only 7
@@ -229,14 +234,14 @@ ixw_dff_fb needs its clock, because BL, BR, QL and QR drift by leakage while a l
 Bench retention finds, for each floating node and stored level, the time until the transistor
 that it drives no longer restores its storage node ("Retention of ixw_dff_fb", section 2). The
 shortest is that of QL holding a low in the slave, which holds while CLK is low, and the master
-holds while CLK is high. The hold times of run C18 at 125 °C and the clock limits that follow are
+holds while CLK is high. The hold times of run C22 at 125 °C and the clock limits that follow are
 given in the table below.
 
 ==============================================  ==============  ==================
 Quantity                                        Value           Source
 ==============================================  ==============  ==================
-Shortest hold time, integral, slow corner       1,926 µs        run C18, sQL low
-Same node, transient of the whole cell          1,570 µs        run C18
+Shortest hold time, integral, slow corner       1,932 µs        run C22, sQL low
+Same node, transient of the whole cell          1,576 µs        run C22
 Stated hold time at 125 °C                      0.8 ms          row dff_fb_retention
 Margin                                          4               this section
 Longest clock-high or clock-low time            200 µs          hold over margin
@@ -303,13 +308,65 @@ ixw_tiehi   10.48       sg13g2_tiehi  7.26        1.44   LEF
 ixw_tielo   10.48       sg13g2_tielo  7.26        1.44   LEF
 ==========  ==========  ============  ==========  =====  ====
 
-5. Runs
+5. Pin access and test block
+============================
+
+A Via1, a vertical Metal2 pad of 0.20 × 0.72 µm, a Via2 and a horizontal Metal3 pad land over
+every signal pin of the library, clear of the cell's own Metal2 and Metal3 and of its
+obstructions by 0.21 µm. The ctest pin_access finds the first such point on each pin, given in
+the table below for the views of commit 5708a48 (run P7). On the views of commit 57ce47b the CLK
+pins of both flip-flops and the outputs of both tie cells had none.
+
+===============  =====  ==================  =======================================
+Cell             Pin    Stack at (µm)       Vertical Metal2 tracks free inside
+===============  =====  ==================  =======================================
+ixw_clkdrv_x4    A      0.935, 1.245        11 of 11
+ixw_clkdrv_x4    X      2.445, 2.015
+ixw_dff_dice     D      0.935, 1.495        3 of 55
+ixw_dff_dice     CLK    12.465, 0.600
+ixw_dff_dice     Q      26.385, 0.585
+ixw_dff_fb       D      0.935, 1.495        3 of 73
+ixw_dff_fb       CLK    17.265, 0.600
+ixw_dff_fb       Q      35.025, 0.585
+ixw_tiehi        HI     1.415, 4.015        3 of 3
+ixw_tielo        LO     1.415, 0.725        3 of 3
+===============  =====  ==================  =======================================
+
+The test block of the "ixw row template datasheet", section 8, holds a 64-bit shift register of ixw_dff_fb
+and one of ixw_dff_dice, ties and a clock tree that OpenROAD's clock_tree_synthesis builds from
+ixw_clkdrv_x4 alone. Its figures in run C22 (step block, on six threads) are given in the table
+below. The clock figures use the typical Liberty and the parasitics of the placement.
+
+=========================================  ===============================================
+Quantity                                   Value
+=========================================  ===============================================
+Rows                                       8 of 1,408 sites (675.84 µm)
+Utilisation, taps and endcaps counted      82.71 %
+Bound for the placed cells                 85.10 %, at 1,366 sites a row
+Utilisation of the row cells alone         77.45 %
+Clock drivers from CTS                     25 in the tree, 8 dummy loads, 128 sinks
+Insertion delay, rising / falling clock    0.578 to 0.636 ns / 0.587 to 0.650 ns
+Clock skew, rising / falling clock         0.058 ns / 0.063 ns
+Wire length                                8,598 µm: Metal2 517, Metal3 6,671, Metal4 1,389,
+                                           Metal5 19
+Vias                                       1,220
+Detailed route                             64 violations after iteration 0, none after
+                                           iteration 1
+OpenROAD wall time                         12.4 s on 6 threads
+Routed check                               DRC, LU.a and LU.b included, and LVS pass
+=========================================  ===============================================
+
+The block sits 2.39 points under its bound. Of the markers after the first detailed-route
+iteration, 57 lie on Metal3, 21 of them shorts against the Metal3 clock wiring of ixw_dff_fb,
+and 6 on Metal2. The router clears them all in the second iteration.
+
+6. Runs
 =======
 
 The figures of this datasheet come from runs of doc/ci.rst. Those of ixw_clkdrv_x4 and the tie
 cells, and the kit comparison of section 4 (bench kit_buf4 in signoff/ixw_compare.toml, whose
 rows are stretch rows at the typical corner), come from run C5 of 2026-12-19. Those of both
-flip-flops come from run C18 of 2026-12-20, ``.ci/run`` on a clean clone of commit 1ee0a58: the
+flip-flops come from run C22 of 2026-12-20, ``.ci/run`` on a clean clone of commit 5708a48: the
 Liberty figures from its characterisation step, which the sign-off's rebuilt check found equal
 to the committed ``lib/*.lib``, and the bench figures from its sign-off. A figure that names C6 is
 from the layout before the latch order changed for the pair spacing ("Drain spacing of the

@@ -84,7 +84,7 @@ covering part is built.
      - medium
      - Tapcell with -distance 38 places taps in a checkerboard, so interior rows see twice the distance and the first tap sits 37 to 75 µm from the row start. An NMOS near a row end is then more than 20 µm from a pSD tie (LU.b).
      - ixw_tap is also the endcap, and the distance handed to tapcell is derived for the checkerboard rather than taken as the in-row pitch.
-     - Covered. doc/template.rst, section 5: tap pitch 40.32 µm and tapcell distance 20.16 µm with ixw_tap as endcap. ixw-cells refuses a larger pitch, the unit test tap_pitch_by_hand holds the figure to the hand calculation, and the routed block of every CI run passes the kit's LU.a and LU.b (run B1). Without its interior taps the same block fails them (run B2).
+     - Covered. doc/template.rst, section 5: tap pitch 40.32 µm and tapcell distance 20.16 µm with ixw_tap as endcap. ixw-cells refuses a larger pitch, the unit test tap_pitch_by_hand holds the figure to the hand calculation, and the routed block of every CI run passes the kit's LU.a and LU.b (run B1, and the block of run C22). Without its interior taps the earlier block fails them (run B2). The kit's deck does not flag a single missing tap (doc/template.rst, section 5), so the derivation is the check of the pitch.
    * - DR-12
      - medium
      - The hv PMOS drives 0.25 mA/µm against 0.53 mA/µm for NMOS. With Wn 1.0 µm, Wp 2.1 µm and 1.24 µm between N and P active, unfolded devices need about 5.4 µm, more than 12 tracks.
@@ -122,7 +122,7 @@ table below in the same form.
      - high
      - A 46-transistor flip-flop cannot be 19.20 µm wide in the template, because the NMOS band holds one gate per column.
      - The width cap is dropped. Each flip-flop's width is set by its drawn column count, and a block is judged against a utilisation bound from the tap pitch and the cell widths.
-     - Open. The column count sets both widths today (doc/template.rst). The utilisation bound and the block that meets it are not built.
+     - Covered. The column count sets both widths (doc/template.rst). Section 7 of doc/template.rst derives the utilisation bound from the tap pitch and the cell widths, and the block flow computes it from the views. The routed block of every CI run places two 64-bit shift registers within 5 points of it ("ixw cell datasheet", section 5).
    * - DR-17
      - high
      - Counting a moved floating node as an upset makes every row with a feedback gate node a loss against ixw_dff_dice.

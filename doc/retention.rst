@@ -12,8 +12,8 @@ In each latch of ixw_dff_fb the feedback devices P12, N23, P34 and N41 are off w
 holds, so the gate nodes BL, BR, QL and QR float and drift by leakage. The hold time of a
 floating node is the time from the level that a write leaves it at to the level at which the
 transistor it drives no longer holds its storage node. The figures below come from bench
-retention (ixw-hold) on the netlist that the sign-off extracts, in the sign-off of run C18 on
-commit 1ee0a58, unless another run is named. Run R1 is the same bench on commit 935523b, before
+retention (ixw-hold) on the netlist that the sign-off extracts, in the sign-off of run C22 on
+commit 5708a48, unless another run is named. Run R1 is the same bench on commit 935523b, before
 the latch order changed for the pair spacing. CI runs the bench in ``signoff run``.
 
 1. Method
@@ -59,7 +59,7 @@ near threshold of the latch's hv devices (W/L from 0.67 to 1.25) by the usual co
 criterion of 100 nA times W/L, so past the end point the driven transistor is off, and the
 storage node keeps its level by leakage alone. The band of 10 % of the supply is the one that
 the minimum-pulse criterion of ixw-char uses. Past the end point the bit is not yet lost. In
-every case of run C18 at 125 °C, A and C rest within 10 mV of their rails with their gates at
+every case of run C22 at 125 °C, A and C rest within 10 mV of their rails with their gates at
 their end states, but a strike on them is no longer restored (DR-01).
 
 The end point is not VDD/2. For sBL holding a low at the slow corner it is 2.45 V, where the
@@ -74,14 +74,14 @@ table below. Every other node and level, and every node at −40 °C, prints the
 ============  ========  =====  ===============  ===============  ===============
 Latch holds   Node      Level  typ (µs)         slow (µs)        fast (µs)
 ============  ========  =====  ===============  ===============  ===============
-slave, 0      sBL       low    2,677            2,017            3,195
-slave, 0      sQL       low    2,396            1,926            2,653
-slave, 1      sBR       high   220,929          157,385          289,121
-slave, 1      sQR       high   202,512          150,352          258,838
-master, 0     mBR       high   204,678          145,077          264,869
-master, 0     mQR       high   191,397          142,112          241,936
-master, 1     mBL       low    2,785            2,150            3,260
-master, 1     mQL       low    2,388            2,021            2,543
+slave, 0      sBL       low    2,681            2,019            3,187
+slave, 0      sQL       low    2,411            1,932            2,631
+slave, 1      sBR       high   221,484          157,844          289,470
+slave, 1      sQR       high   203,036          150,774          259,160
+master, 0     mBR       high   200,137          141,710          258,241
+master, 0     mQR       high   191,186          141,943          240,986
+master, 1     mBL       low    2,557            1,954            2,992
+master, 1     mQL       low    2,376            2,029            2,477
 ============  ========  =====  ===============  ===============  ===============
 
 The levels behind these figures at the slow corner and 125 °C are given in the table below.
@@ -92,8 +92,8 @@ Node      Level  Start (V)   End point    Rest (V)
 ========  =====  ==========  ===========  ==========
 sBL       low    1.84        2.45         2.87
 sQL       low    1.85        2.45         2.87
-sBR       high   1.54        0.61         0.23
-mBL       low    1.79        2.45         2.87
+sBR       high   1.55        0.61         0.23
+mBL       low    1.84        2.45         2.87
 mBR       high   1.44        0.61         0.23
 ========  =====  ==========  ===========  ==========
 
@@ -103,7 +103,7 @@ capacitance to it, and the junction of its PMOS drain leaks it up from there. In
 the latch order changed, sBL started at 2.15 V at the slow corner and held for 1,182 µs. Its
 wiring then had 0.90 fF to clkn in 3.55 fF. The present order keeps BL and QL short and away
 from the clock gates, so sBL has 0.46 fF to clkn in 3.23 fF of wiring, starts at 1.84 V and
-holds for 2,017 µs ("Drain spacing of the flip-flops", section 6). The rest levels agree with
+holds for 2,019 µs ("Drain spacing of the flip-flops", section 6). The rest levels agree with
 DR-01 (2.87 V and 0.23 V at the slow corner). Device sizes that lower the kick further were not
 tried, and that work stands in signoff/pending.
 
@@ -114,7 +114,7 @@ property of the model ("Kit notes for benches", section 1).
 
 The net current into sBL and the restoring current of sA against the level of sBL, at the slow
 corner and 125 °C, are shown in the figure below. The figure was drawn by
-``doc/plot_retention.py`` from the run folder of run C18.
+``doc/plot_retention.py`` from the run folder of run C22.
 
 .. image:: retention_iv.png
 
@@ -124,18 +124,18 @@ corner and 125 °C, are shown in the figure below. The figure was drawn by
 At 125 °C the bench also runs one transient of the whole cell, from the same write to three
 times the integral's hold time, on the gate node that reaches its end point first. Every
 floating node drifts in it at once. The ratio of the transient's hold time to the integral's is
-bounded by spec row dff_fb_retention_second to between 0.667 and 1.5. The results of run C18
+bounded by spec row dff_fb_retention_second to between 0.667 and 1.5. The results of run C22
 are given in the table below.
 
 =================  ========  =============  ==============  =====
 Corner             Node      Integral (µs)  Transient (µs)  Ratio
 =================  ========  =============  ==============  =====
-typ_3p30V_25C      mQL       2,388          1,916           0.802
-slow_3p00V_125C    sQL       1,926          1,570           0.815
-fast_3p60V_m40C    mQL       2,543          1,995           0.785
+typ_3p30V_25C      mQL       2,376          1,922           0.809
+slow_3p00V_125C    sQL       1,932          1,576           0.815
+fast_3p60V_m40C    mQL       2,477          1,962           0.792
 =================  ========  =============  ==============  =====
 
-The transient is 18 to 22 % shorter, because BL and QL of a latch drift up side by side and
+The transient is 18 to 21 % shorter, because BL and QL of a latch drift up side by side and
 the 0.92 fF between them then carries no charge. The capacitance of the integral leaves the
 other node free but not drifting. In run R1, with 1.33 fF between sBL and sQL, it was 24 to 26 %
 shorter.
@@ -146,7 +146,7 @@ nodes held, gave 0.66 at the slow corner.
 ===================
 
 The hold time stated for ixw_dff_fb is 0.8 ms at 125 °C. It lies below the shortest transient
-figure (1,570 µs, slow corner), and spec row dff_fb_retention holds the shortest integral figure
+figure (1,576 µs, slow corner), and spec row dff_fb_retention holds the shortest integral figure
 at every corner and temperature to at least 800 µs. The minimum clock frequency that follows is
 given in the "ixw cell datasheet", section 3.
 

@@ -186,9 +186,9 @@ The first order tried, the dice order with B's feedback device at its left end a
 Q's write gate and DICE device, gave 0.29 for sBL, and its shortest hold at 125 °C fell to
 796 µs at the slow corner (run R2), below the 800 µs that the datasheet states. The floating
 nodes of the chosen order start their hold further from their end points, and the shortest hold
-time at 125 °C at the slow corner grew from 1,182 µs (sBL, run R1) to 1,926 µs (sQL, run C18),
+time at 125 °C at the slow corner grew from 1,182 µs (sBL, run R1) to 1,932 µs (sQL, run C22),
 as "Retention of ixw_dff_fb", section 3, gives in full.
 
 The fault close_drains (tests/faults/close_drains.patch) draws Q's DICE device beside B's in
-ixw_dff_fb. In the sign-off of run C18 it was planted in a copy, [B, Q] measured 0.660 µm
+ixw_dff_fb. In the sign-off of run C22 it was planted in a copy, [B, Q] measured 0.660 µm
 there, and dff_fb_pair_spacing failed, so the fault was caught.

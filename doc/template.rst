@@ -262,19 +262,5 @@ room for no flip-flop, so the legaliser needs the spare places. Taps and endcaps
 Metal5 for at most 64 iterations. The flow stops with an error if a violation remains, and it
 writes its figures to build/block/ixw_block.report.txt.
 
-The block's figures at the views of this revision are given in the table below.
-
-======================================  ==================================================
-Item                                    Value
-======================================  ==================================================
-Rows                                    8 of 1,408 sites (675.84 µm)
-Utilisation with taps and endcaps       82.71 %, 2.39 points under the bound of section 7
-Utilisation without taps and endcaps    77.45 %
-Clock drivers                           25 in the tree, 8 dummy loads
-Insertion delay, rising clock           0.593 to 0.640 ns (placement parasitics)
-Clock skew, rising and falling clock    0.047 ns and 0.051 ns
-Detailed route                          17 violations after iteration 0, none after 1
-Wire length                             8,891 µm, of which 6,871 on Metal3
-Routed check                            LVS matches 6,024 devices, and the kit's DRC deck,
-                                        LU.a and LU.b included, finds no violation
-======================================  ==================================================
+The block's utilisation against its bound, its clock tree, wire length, vias and routing
+figures, from one named run, are given in the "ixw cell datasheet", section 5.

@@ -32,7 +32,8 @@ listed in signoff/pending.
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
 | g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
-| OpenROAD | placement and routing of the test block (block/) |
+| toml++ (Debian libtomlplusplus-dev) | ixw-char's reader of the corners in the limits file |
+| OpenROAD | clock-tree synthesis, placement and routing of the test block (block/) |
 | Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
 | ngspice with the kit's OSDI models | benches and the timing run |
 | matplotlib (PyPI) | doc/plot_retention.py, which draws doc/retention_iv.png; not run in CI |
