@@ -63,6 +63,10 @@ C18    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 1ee0a5
 P7     2026-12-20   tests/unit/pin_access.py on the views of commits 57ce47b and 5708a48, and a
                     count of the vertical Metal2 tracks that run free over each cell by a scratch
                     KLayout script on the views of commit 5708a48, not kept
+P8     2026-12-20   single decks of build/char from the characterisation of the working tree that
+                    became commit 2853aea, run by ``taskset -c 7 ngspice -b`` in copies of their
+                    run folders, whole and with the analysis removed, with ngspice's ``rusage``;
+                    the scripts were not kept
 C21    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 5708a48, on an 8-core
                     machine held to two cores while C22 ran on the other six
 C22    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 5708a48
@@ -112,6 +116,33 @@ One ngspice transient of the extracted ixw_clkdrv_x4 (40 ns, 2 ps step limit, 10
 thread, benches/clkdrv_transient.sp) took 3.44 s of wall time in run C6. A setup trial of the
 extracted ixw_dff_fb took 0.86 s on one core in run P3, of which ngspice reported 0.60 s in the
 transient and the rest in reading and expanding the models and the netlist.
+
+The time of one deck of each kind, split into loading the models and the netlist and the
+simulation itself, is given in the table below from run P8, on one core, as medians of 11 to 32
+runs. Loading is the wall time of the same deck with its analysis removed, and for the DC decks
+it is ngspice's own elapsed time before the analysis.
+
+==========================  ==========================================  ======  =======  =======  =====
+Deck kind                   Deck (typical corner)                       Wall s  Load s   Sim s    Load
+==========================  ==========================================  ======  =======  =======  =====
+delay and slew point        ixw_clkdrv_x4/A_X_s2_l2                     0.958   0.109    0.848    11 %
+clock-to-Q point            ixw_dff_fb/clock_s2_l2                      3.083   0.181    2.901    6 %
+clock-to-Q point            ixw_dff_dice/clock_s2_l2                    2.385   0.184    2.202    7 %
+bisection step, hold        ixw_dff_fb/hold0_0_0/step3                  0.630   0.209    0.421    34 %
+bisection step, setup       ixw_dff_fb/setup0_1_1/step3                 0.553   0.217    0.336    39 %
+bisection step, pulse       ixw_dff_fb/high0_0_0/step3                  0.653   0.213    0.440    33 %
+bisection step, setup       ixw_dff_dice/setup0_1_1/step3               0.461   0.192    0.269    39 %
+leakage point (DC)          ixw_dff_fb/leakage000                       0.232   0.209    0.023    92 %
+leakage point (DC)          ixw_clkdrv_x4/leakage0                      0.108   0.104    0.004    97 %
+==========================  ==========================================  ======  =======  =======  =====
+
+Loading takes 0.10 to 0.22 s a deck. Of that, 0.07 s is the kit's model cards, the OSDI files
+take about 2 ms, and the rest is the expansion of the extracted netlist, about 0.13 s for
+ixw_dff_fb. ngspice's listing shows that each hv transistor gets its own set of model cards,
+because the device subcircuits include their parameter file inside the subcircuit, which fits
+a cost of about 2.6 ms a transistor. The simulation outweighs the loading in every transient
+deck, and loading is about a third of a bisection step. The machine's speed drifted by up to
+30 % during P8, so the shares are firmer than the seconds.
 
 Characterisation ran 3,325 ngspice decks in run C6, in a pool of single-thread runs as wide as
 the cores. They are given by kind in the table below, summed over the three corners.
