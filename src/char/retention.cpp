@@ -132,7 +132,7 @@ std::vector<Device> readDevices(const std::string& body)
         if (fields.size() < 6 || (fields[0][0] != 'x' && fields[0][0] != 'm')) continue;
         const std::string& model = fields[5];
         if (model.size() < 3 || model.compare(model.size() - 3, 3, "mos") != 0) continue;
-        devices.push_back({fields[1], fields[2], fields[3]});
+        devices.push_back({fields[1], fields[2], fields[3], model});
     }
     if (devices.empty()) throw InputError("the subcircuit holds no MOS device");
     return devices;

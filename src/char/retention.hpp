@@ -39,6 +39,7 @@ Pulses libertyPulses(const std::string& text, const std::string& cell, const std
 // Devices of a flattened subcircuit body
 struct Device {
     std::string drain, gate, source;
+    std::string model;  // lower case, as sg13_hv_pmos
 };
 std::vector<Device> readDevices(const std::string& body);
 // The diffusion ends, other than the supplies, of every device that a net gates

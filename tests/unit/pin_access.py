@@ -148,6 +148,13 @@ def self_test():
         if not condition:
             failures.append(label)
 
+    def expect_error(label, error, name):
+        try:
+            check_cell(f"{folder}/{name}.gds", f"{folder}/{name}.lef")
+            expect(label, False)
+        except error:
+            expect(label, True)
+
     with tempfile.TemporaryDirectory() as folder:
         write_case(folder, "clear", None)
         expect("a pin with no metal near lands", check_cell(f"{folder}/clear.gds", f"{folder}/clear.lef")["A"] is not None)
@@ -166,24 +173,10 @@ def self_test():
                check_cell(f"{folder}/obstructed.gds", f"{folder}/obstructed.lef")["A"] is None)
 
         write_case(folder, "cut", None, lef_text="MACRO cut\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.87 0.4 1.13 ;\n    END\n  END A\nEND cut\n")
-        try:
-            check_cell(f"{folder}/cut.gds", f"{folder}/cut.lef")
-            expect("a garbled RECT fails", False)
-        except Garbled:
-            expect("a garbled RECT fails", True)
-
+        expect_error("a garbled RECT fails", Garbled, "cut")
         write_case(folder, "open", None, lef_text="MACRO open\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.87 0.4 1.13 1.6 ;\nEND open\n")
-        try:
-            check_cell(f"{folder}/open.gds", f"{folder}/open.lef")
-            expect("a PIN without its END fails", False)
-        except Garbled:
-            expect("a PIN without its END fails", True)
-
-        try:
-            check_cell(f"{folder}/missing.gds", f"{folder}/missing.lef")
-            expect("a missing cell fails", False)
-        except FileNotFoundError:
-            expect("a missing cell fails", True)
+        expect_error("a PIN without its END fails", Garbled, "open")
+        expect_error("a missing cell fails", FileNotFoundError, "missing")
 
         # A pin strip 0.20 um wide cannot enclose a Via1
         narrow = "MACRO narrow\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.9 0.4 1.1 1.6 ;\n    END\n  END A\nEND narrow\n"

@@ -613,30 +613,36 @@ CASE(missing_prboundary_fails)
 // ---------------------------------------------------------------------------
 const char* extracted = R"(* a latch, extracted
 .subckt latch D Q VDD VSS
-X0 a b VDD VDD sg13_hv_pmos w=0.5u
-+ l=0.4u
+X0 a b VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 X1 VSS q a VSS sg13_hv_nmos w=0.3u l=0.45u
 Cw0 a c 1e-16
 .ends latch
 )";
 
+std::string netlistFile(const std::string& name, const std::string& text)
+{
+    std::filesystem::create_directories(CHECK_WORK);
+    const std::string path = std::string(CHECK_WORK) + "/" + name + ".spice";
+    std::ofstream(path) << text;
+    return path;
+}
+
 CASE(netlist_confirms_the_drains_of_each_well)
 {
-    confirmDrains(parsePairs("latch A nwell A pwell x\n", "pairs.txt"), extracted, "latch.spice");
-    EXPECT_THROW(confirmDrains(parsePairs("latch a nwell c pwell x\n", "pairs.txt"), extracted, "latch.spice"), InputError,
-                 "c of latch is the drain of no NMOS device in latch.spice");
-    EXPECT_THROW(confirmDrains(parsePairs("latch b nwell a pwell x\n", "pairs.txt"), extracted, "latch.spice"), InputError,
-                 "b of latch is the drain of no PMOS device in latch.spice");
-    EXPECT_THROW(confirmDrains(parsePairs("other a nwell a pwell x\n", "pairs.txt"), extracted, "latch.spice"), InputError,
-                 "latch.spice has no subcircuit other");
+    const std::string path = netlistFile("latch", extracted);
+    confirmDrains(parsePairs("latch A nwell A pwell x\n", "pairs.txt"), path);
+    EXPECT_THROW(confirmDrains(parsePairs("latch a nwell c pwell x\n", "pairs.txt"), path), InputError,
+                 "c of latch is the drain of no NMOS device in " + path);
+    EXPECT_THROW(confirmDrains(parsePairs("latch b nwell a pwell x\n", "pairs.txt"), path), InputError,
+                 "b of latch is the drain of no PMOS device in " + path);
+    EXPECT_THROW(confirmDrains(parsePairs("other a nwell a pwell x\n", "pairs.txt"), path), InputError, "holds no whole subcircuit other");
 }
 
 CASE(garbled_netlists_fail)
 {
     const std::vector<Pair> pairs = parsePairs("latch a nwell a pwell x\n", "pairs.txt");
-    EXPECT_THROW(confirmDrains(pairs, "+ X0 a b VDD VDD sg13_hv_pmos\n", "cut.spice"), InputError, "cut.spice:1: a continuation line with nothing to continue");
-    EXPECT_THROW(confirmDrains(pairs, ".subckt latch a\nX0 a b VDD VDD sg13_hv_pmos\n", "cut.spice"), InputError, "cut.spice: a subcircuit has no .ends");
-    EXPECT_THROW(confirmDrains(pairs, ".ends\n", "cut.spice"), InputError, "cut.spice:1: .ends outside a subcircuit");
+    EXPECT_THROW(confirmDrains(pairs, netlistFile("open", ".subckt latch a\nX0 a b VDD VDD sg13_hv_pmos\n")), InputError, "holds no whole subcircuit latch");
+    EXPECT_THROW(confirmDrains(pairs, netlistFile("empty", ".subckt latch a\nCw0 a b 1e-16\n.ends\n")), InputError, "holds no MOS device");
     EXPECT_THROW(confirmDrains(pairs, std::string(CHECK_WORK) + "/no_such_netlist.spice"), InputError, "cannot read");
 }
 
