@@ -229,7 +229,10 @@ flip-flops and carry 144 taps and endcaps, and no longer row scores higher, so t
 Without the clock drivers it is 81.48 %. The block flow computes the bound from the views.
 block/ixw_block.tcl reads every width from the LEF, places a candidate row's taps as tapcell
 does, and fits the cells into the segments widest first at each length. First fit by
-decreasing width is exact for these cells, because no segment holds two flip-flops.
+decreasing width is exact for these cells, because no segment holds two flip-flops. The
+procedures are in block/rows.tcl, and the ctest block_rows holds them to the hand calculation
+above, to a cell one site too wide for its segment, and to both orders of a wide and a narrow
+cell.
 
 8. Test block
 =============

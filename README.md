@@ -34,6 +34,7 @@ listed in signoff/pending.
 | g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
 | toml++ (Debian libtomlplusplus-dev) | ixw-char's reader of the corners in the limits file |
 | OpenROAD | clock-tree synthesis, placement and routing of the test block (block/) |
+| tclsh (Debian tcl) | the unit test of the block flow's row and bound arithmetic (block/rows.tcl) |
 | Magic, Netgen, KLayout with its Python module | extraction and rule decks, called by `signoff` |
 | ngspice with the kit's OSDI models | benches and the timing run |
 | matplotlib (PyPI) | doc/plot_retention.py, which draws doc/retention_iv.png; not run in CI |
