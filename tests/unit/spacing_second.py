@@ -6,7 +6,6 @@
 # KLayout's own net extraction. They must agree to the manufacturing grid.
 import subprocess
 import sys
-import tempfile
 
 import klayout.db as db
 
@@ -15,10 +14,9 @@ GRID_UM = 0.005
 checker, gds_dir, pairs_file = sys.argv[1:4]
 
 # ixw-check, one figure per pair in file order
-with tempfile.NamedTemporaryFile("r", suffix=".txt") as report:
-    run = subprocess.run([checker, "--pairs", pairs_file, "--gds", gds_dir, "--report", report.name], capture_output=True, text=True)
-    if run.returncode != 0:
-        sys.exit(f"ixw-check failed: {run.stderr.strip()}")
+run = subprocess.run([checker, "--pairs", pairs_file, "--gds", gds_dir], capture_output=True, text=True)
+if run.returncode != 0:
+    sys.exit(f"ixw-check failed: {run.stderr.strip()}")
 checked = [float(line.split("=")[1]) for line in run.stdout.splitlines() if line.startswith("pair_spacing_um")]
 
 pairs = []
