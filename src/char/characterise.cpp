@@ -6,6 +6,7 @@
 #include <cmath>
 #include <filesystem>
 #include <iostream>
+#include <memory>
 
 #include "lef/lef.hpp"
 #include "sequential.hpp"
@@ -51,13 +52,17 @@ EdgeFigures edgeFigures(const std::map<std::string, double>& results, double vdd
     return figures;
 }
 
-std::vector<CellFigures> characterise(const Table& table, const Corner& corner, const Setup& setup)
+std::vector<CellFigures> characterise(const Table& table, const Corner& corner, const Setup& setup, std::map<std::string, std::map<std::string, double>>& answers)
 {
+    struct Row {
+        std::size_t cell, arc, slew;
+        std::vector<std::map<std::string, double>> points;
+    };
     struct Slot {
-        std::size_t cell, arc, slew, load;
-        bool leakage;
+        std::size_t cell;
         std::string when;
     };
+    std::vector<Row> rows;
     std::vector<Run> runs;
     std::vector<Slot> slots;
     std::vector<CellFigures> cells(table.cells.size());
@@ -75,58 +80,73 @@ std::vector<CellFigures> characterise(const Table& table, const Corner& corner, 
             for (Grid* grid : {&figures.delayRise, &figures.delayFall, &figures.slewRise, &figures.slewFall, &figures.energyRise, &figures.energyFall})
                 grid->assign(table.slews.size(), std::vector<double>(cell.loads.size(), 0.0));
             cells[c].arcs.push_back(figures);
-            for (std::size_t s = 0; s < table.slews.size(); ++s)
-                for (std::size_t l = 0; l < cell.loads.size(); ++l) {
-                    const std::string folder = base + "/" + cell.arcs[a].from + "_" + cell.arcs[a].to + "_s" + std::to_string(s) + "_l" + std::to_string(l);
-                    runs.push_back({folder, arcDeck(cell, cell.arcs[a], corner, {table.slews[s], cell.loads[l]}, netlist, setup.pdkRoot),
-                                    {"delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_out_rise", "charge_out_fall", "charge_in_rise",
-                                     "charge_in_fall"},
-                                    {}});
-                    slots.push_back({c, a, s, l, false, ""});
-                }
+            for (std::size_t s = 0; s < table.slews.size(); ++s) rows.push_back({c, a, s, {}});
         }
         if (cell.physical || cell.hasFlop) continue;
         int index = 0;
         for (const auto& state : inputStates(cell)) {
             runs.push_back({base + "/leakage" + std::to_string(index++), leakageDeck(cell, corner, state, netlist, setup.pdkRoot), {"leakage_w"}, {}, false,
                             true});
-            slots.push_back({c, 0, 0, 0, true, condition(state)});
+            slots.push_back({c, condition(state)});
         }
     }
 
-    runAll(runs, setup.workers, spiceInit(setup.pdkRoot));
+    // Each row of a delay table in one session, the searches and the hold
+    // states of the flops and the leakage points, all in one pool, and the
+    // longest tasks first
+    std::vector<Task> tasks;
+    for (Row& row : rows)
+        tasks.push_back({[&row, &table, &corner, &setup] {
+                             const CellEntry& cell = table.cells[row.cell];
+                             const Arc& arc = cell.arcs[row.arc];
+                             const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.name + ".spice").string();
+                             row.points = arcRow(cell, arc, corner, table.slews[row.slew], netlist,
+                                                 setup.runs + "/" + corner.name + "/" + cell.name + "/" + arc.from + "_" + arc.to, setup.pdkRoot);
+                         },
+                         {}});
+    std::vector<std::unique_ptr<FlopRun>> flops(cells.size());
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        const CellEntry& cell = *cells[c].cell;
+        if (!cell.hasFlop) continue;
+        const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.name + ".spice").string();
+        flops[c] = std::make_unique<FlopRun>(cell, corner, table.slews, netlist, setup.runs + "/" + corner.name + "/" + cell.name, setup.pdkRoot,
+                                             answers[cell.name]);
+    }
+    for (auto plan : {&FlopRun::planRows, &FlopRun::planSearches, &FlopRun::planStates})
+        for (auto& flop : flops)
+            if (flop) ((*flop).*plan)(tasks);
+    for (Run& run : runs) tasks.push_back(deckTask(run, spiceInit(setup.pdkRoot)));
+    runTasks(tasks, setup.workers);
+    failures(runs);
 
-    for (std::size_t r = 0; r < runs.size(); ++r) {
-        const Slot& slot = slots[r];
-        CellFigures& cell = cells[slot.cell];
-        if (slot.leakage) {
-            cell.leakage.emplace_back(slot.when, runs[r].results.at("leakage_w") * 1e12);
-            continue;
-        }
-        ArcFigures& arc = cell.arcs[slot.arc];
-        const EdgeFigures edge = edgeFigures(runs[r].results, corner.vdd, arc.loads[slot.load]);
-        arc.delayRise[slot.slew][slot.load] = edge.delayRise;
-        arc.delayFall[slot.slew][slot.load] = edge.delayFall;
-        arc.slewRise[slot.slew][slot.load] = edge.slewRise;
-        arc.slewFall[slot.slew][slot.load] = edge.slewFall;
-        arc.energyRise[slot.slew][slot.load] = edge.energyRise;
-        arc.energyFall[slot.slew][slot.load] = edge.energyFall;
+    for (std::size_t r = 0; r < runs.size(); ++r) cells[slots[r].cell].leakage.emplace_back(slots[r].when, runs[r].results.at("leakage_w") * 1e12);
+    for (const Row& row : rows) {
+        CellFigures& cell = cells[row.cell];
+        ArcFigures& arc = cell.arcs[row.arc];
+        for (std::size_t l = 0; l < row.points.size(); ++l) {
+            const EdgeFigures edge = edgeFigures(row.points[l], corner.vdd, arc.loads[l]);
+            arc.delayRise[row.slew][l] = edge.delayRise;
+            arc.delayFall[row.slew][l] = edge.delayFall;
+            arc.slewRise[row.slew][l] = edge.slewRise;
+            arc.slewFall[row.slew][l] = edge.slewFall;
+            arc.energyRise[row.slew][l] = edge.energyRise;
+            arc.energyFall[row.slew][l] = edge.energyFall;
 
-        // Pin capacitance from the quickest edge into the lightest load
-        if (slot.slew == 0 && slot.load == 0) {
-            cell.capRise[arc.arc.from] = edge.capRise;
-            cell.capFall[arc.arc.from] = edge.capFall;
+            // Pin capacitance from the quickest edge into the lightest load
+            if (row.slew == 0 && l == 0) {
+                cell.capRise[arc.arc.from] = edge.capRise;
+                cell.capFall[arc.arc.from] = edge.capFall;
+            }
         }
     }
-    // Flip-flops search step by step, each round over the whole pool
-    for (CellFigures& cell : cells) {
-        if (!cell.cell->hasFlop) continue;
-        const std::string netlist = std::filesystem::absolute(setup.netlists + "/" + cell.cell->name + ".spice").string();
-        cell.flop = true;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        if (!flops[c]) continue;
+        CellFigures& cell = cells[c];
         const std::string folder = setup.runs + "/" + corner.name + "/" + cell.cell->name;
         std::string report;
-        cell.flopFigures = characteriseFlop(*cell.cell, corner, table.slews, netlist, folder, setup.pdkRoot, setup.workers, cell.capRise, cell.capFall,
-                                            cell.leakage, cell.unsolved, report);
+        cell.flop = true;
+        cell.flopFigures = flops[c]->finish(cell.capRise, cell.capFall, cell.leakage, cell.unsolved, report, answers[cell.cell->name]);
+        std::cout << flops[c]->trialSummary() << "\n";
         for (const auto& when : cell.unsolved)
             std::cerr << "ixw-char: " << cell.cell->name << " at " << corner.name << ": no leakage for " << when << ", which has no DC operating point\n";
         ixw::writeText(report, folder + "/pulses.txt");

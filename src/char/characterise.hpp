@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,9 @@ struct EdgeFigures {
 };
 EdgeFigures edgeFigures(const std::map<std::string, double>& results, double vdd, double load);
 
-std::vector<CellFigures> characterise(const Table& table, const Corner& corner, const Setup& setup);
+// Answers of the flops' searches by cell and search, from the last corner
+// on the way in and of this one on the way out
+std::vector<CellFigures> characterise(const Table& table, const Corner& corner, const Setup& setup,
+                                      std::map<std::string, std::map<std::string, double>>& answers);
 
 }  // namespace ixw::character

@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "characterise.hpp"
+#include "session.hpp"
 #include "spice.hpp"
 #include "lef/lef.hpp"
 
@@ -75,8 +76,12 @@ int main(int argc, char** argv)
         std::filesystem::create_directories(options.lib);
 
         bool typicalSeen = false;
+        std::map<std::string, std::map<std::string, double>> answers;
         for (const Corner& corner : corners) {
-            const std::vector<CellFigures> figures = characterise(table, corner, setup);
+            const long processes = tally().processes, transients = tally().transients, points = tally().points;
+            const std::vector<CellFigures> figures = characterise(table, corner, setup, answers);
+            std::cout << corner.name << ": " << tally().processes - processes << " ngspice processes, " << tally().transients - transients
+                      << " transient analyses, " << tally().points - points << " operating points\n";
             const std::string name = "ixw_" + corner.name;
             const std::string path = options.lib + "/" + name + ".lib";
             ixw::writeText(libertyText(name, corner, table.slews, figures), path);
@@ -93,6 +98,8 @@ int main(int argc, char** argv)
             }
         }
         if (!options.verilogIn.empty() && !typicalSeen) throw InputError("no corner is named " + options.typical + " for the Verilog delays");
+        std::cout << "every corner: " << tally().processes << " ngspice processes, " << tally().transients << " transient analyses, " << tally().points
+                  << " operating points\n";
     } catch (const std::exception& error) {
         std::cerr << "ixw-char: " << error.what() << "\n";
         return 1;

@@ -7,12 +7,17 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
+#include <condition_variable>
 #include <filesystem>
 #include <fstream>
+#include <mutex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <thread>
 
+#include "session.hpp"
 #include "spice.hpp"
 
 namespace ixw::character {
@@ -36,22 +41,61 @@ std::string slurp(const std::string& path)
     return text.str();
 }
 
-pid_t start(const Run& run, const std::string& simulator)
+// One batch run to its end; the exit status as waitpid gives it
+int simulate(const Run& run, const std::string& simulator)
 {
+    const char* program = simulator.c_str();
+    const char* folder = run.folder.c_str();
     const pid_t child = fork();
     if (child < 0) throw InputError("cannot start " + simulator);
     if (child == 0) {
-        if (chdir(run.folder.c_str()) != 0) _exit(126);
-        const int out = open("run.out", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        if (chdir(folder) != 0) _exit(126);
+        const int out = open("run.out", O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
         if (out < 0) _exit(126);
         dup2(out, 1);
         dup2(out, 2);
-        const int none = open("/dev/null", O_RDONLY);
+        const int none = open("/dev/null", O_RDONLY | O_CLOEXEC);
         if (none >= 0) dup2(none, 0);
-        execlp(simulator.c_str(), simulator.c_str(), "-b", "deck.sp", static_cast<char*>(nullptr));
+        execlp(program, program, "-b", "deck.sp", static_cast<char*>(nullptr));
         _exit(127);
     }
-    return child;
+    ++tally().processes;
+    ++(run.dcPoint ? tally().points : tally().transients);
+    int status = 0;
+    while (waitpid(child, &status, 0) < 0)
+        if (errno != EINTR) throw InputError("lost track of " + run.folder);
+    return status;
+}
+
+// Runs one deck and keeps its results, or the reason it has none
+void runOne(Run& run, const std::string& simulator)
+{
+    int status = simulate(run, simulator);
+    std::string text = slurp(run.folder + "/run.out");
+    bool failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+
+    // A run that lost its time step is tried once more with Gear
+    // integration, as a stiff edge can trip the trapezoidal rule.
+    if (failed && text.find("Timestep too small") != std::string::npos && run.deck.find(RetryOption) == std::string::npos) {
+        run.deck.insert(run.deck.find('\n') + 1, std::string(RetryOption) + "\n");
+        write(run.folder + "/deck.sp", run.deck);
+        status = simulate(run, simulator);
+        text = slurp(run.folder + "/run.out");
+        failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    }
+    if (failed)
+        run.failure = run.folder + ": " + simulator + " exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status));
+    // ngspice falls back to a 10 us transient when it finds no operating
+    // point. That is a fair start for a transient, but no DC solution.
+    else if (run.dcPoint && text.find("Transient op started") != std::string::npos)
+        run.failure = run.folder + ": no operating point without ngspice's transient fallback";
+    else
+        try {
+            run.results = readResults(text, run.wanted, run.folder);
+        } catch (const InputError& error) {
+            run.failure = error.what();
+        }
+    if (!run.failure.empty()) run.results.clear();
 }
 
 }  // namespace
@@ -69,69 +113,95 @@ int defaultWorkers()
     return cores ? static_cast<int>(cores) : 1;
 }
 
-void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator)
+void runTasks(std::vector<Task>& tasks, int workers)
 {
-    if (workers < 1) workers = 1;
-    for (Run& run : runs) {
-        std::filesystem::create_directories(run.folder);
-        write(run.folder + "/.spiceinit", spiceInit);
-        write(run.folder + "/deck.sp", run.deck);
-        std::filesystem::remove(run.folder + "/run.out");
+    std::vector<std::size_t> waiting(tasks.size());
+    std::vector<std::vector<std::size_t>> followers(tasks.size());
+    std::set<std::size_t> ready;  // the first listed runs first
+    for (std::size_t i = 0; i < tasks.size(); ++i) {
+        for (std::size_t before : tasks[i].after) {
+            if (before >= i) throw InputError("a task may only wait for one listed before it");
+            followers[before].push_back(i);
+        }
+        waiting[i] = tasks[i].after.size();
+        if (waiting[i] == 0) ready.insert(i);
     }
 
-    std::map<pid_t, std::size_t> running;
+    std::mutex lock;
+    std::condition_variable wake;
+    std::size_t running = 0, ended = 0;
     std::vector<std::string> failures;
-    std::size_t next = 0;
-    while (next < runs.size() || !running.empty()) {
-        while (next < runs.size() && static_cast<int>(running.size()) < workers) {
-            running[start(runs[next], simulator)] = next;
-            ++next;
-        }
-        int status = 0;
-        const pid_t done = waitpid(-1, &status, 0);
-        if (done < 0) throw InputError("lost track of the ngspice runs");
-        const auto found = running.find(done);
-        if (found == running.end()) continue;
-        Run& run = runs[found->second];
-        const std::size_t index = found->second;
-        running.erase(found);
-
-        const std::string text = slurp(run.folder + "/run.out");
-        const bool failed = !WIFEXITED(status) || WEXITSTATUS(status) != 0;
-
-        // A run that lost its time step is tried once more with Gear
-        // integration, as a stiff edge can trip the trapezoidal rule.
-        if (failed && text.find("Timestep too small") != std::string::npos && run.deck.find(RetryOption) == std::string::npos) {
-            run.deck.insert(run.deck.find('\n') + 1, std::string(RetryOption) + "\n");
-            write(run.folder + "/deck.sp", run.deck);
-            running[start(run, simulator)] = index;
-            continue;
-        }
-        std::string failure;
-        if (failed)
-            failure = run.folder + ": " + simulator + " exited with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status));
-        // ngspice falls back to a 10 us transient when it finds no operating
-        // point. That is a fair start for a transient, but no DC solution.
-        else if (run.dcPoint && text.find("Transient op started") != std::string::npos)
-            failure = run.folder + ": no operating point without ngspice's transient fallback";
-        else
+    auto worker = [&] {
+        std::unique_lock<std::mutex> hold(lock);
+        for (;;) {
+            wake.wait(hold, [&] { return !ready.empty() || ended == tasks.size() || (running == 0 && (!failures.empty() || ready.empty())); });
+            if (ready.empty() || !failures.empty()) break;
+            const std::size_t index = *ready.begin();
+            ready.erase(ready.begin());
+            ++running;
+            hold.unlock();
+            std::string failure;
             try {
-                run.results = readResults(text, run.wanted, run.folder);
-            } catch (const InputError& error) {
+                tasks[index].work();
+            } catch (const std::exception& error) {
                 failure = error.what();
             }
-        if (failure.empty()) continue;
-        run.results.clear();
-        if (run.mayFail)
-            run.failure = failure;
-        else
-            failures.push_back(failure);
-    }
+            hold.lock();
+            --running;
+            ++ended;
+            if (!failure.empty())
+                failures.push_back(failure);
+            else
+                for (std::size_t next : followers[index])
+                    if (--waiting[next] == 0) ready.insert(next);
+            wake.notify_all();
+        }
+        wake.notify_all();
+    };
+
+    const std::size_t count = std::min<std::size_t>(static_cast<std::size_t>(std::max(workers, 1)), std::max<std::size_t>(tasks.size(), 1));
+    std::vector<std::thread> threads;
+    for (std::size_t i = 0; i < count; ++i) threads.emplace_back(worker);
+    for (std::thread& thread : threads) thread.join();
+
     if (!failures.empty()) {
         std::string list;
         for (std::size_t i = 0; i < failures.size() && i < 5; ++i) list += "\n  " + failures[i];
-        throw InputError(std::to_string(failures.size()) + " of " + std::to_string(runs.size()) + " simulations failed:" + list);
+        throw InputError(std::to_string(failures.size()) + " of " + std::to_string(tasks.size()) + " simulation tasks failed:" + list);
     }
+    if (ended != tasks.size()) throw InputError("a task waits for one that never ends");
+}
+
+Task deckTask(Run& run, const std::string& spiceInit, const std::string& simulator)
+{
+    return {[&run, spiceInit, simulator] {
+                std::filesystem::create_directories(run.folder);
+                write(run.folder + "/.spiceinit", spiceInit);
+                write(run.folder + "/deck.sp", run.deck);
+                std::filesystem::remove(run.folder + "/run.out");
+                run.failure.clear();
+                runOne(run, simulator);
+            },
+            {}};
+}
+
+void failures(const std::vector<Run>& runs)
+{
+    std::vector<std::string> failed;
+    for (const Run& run : runs)
+        if (!run.failure.empty() && !run.mayFail) failed.push_back(run.failure);
+    if (failed.empty()) return;
+    std::string list;
+    for (std::size_t i = 0; i < failed.size() && i < 5; ++i) list += "\n  " + failed[i];
+    throw InputError(std::to_string(failed.size()) + " of " + std::to_string(runs.size()) + " simulations failed:" + list);
+}
+
+void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator)
+{
+    std::vector<Task> tasks;
+    for (Run& run : runs) tasks.push_back(deckTask(run, spiceInit, simulator));
+    runTasks(tasks, workers);
+    failures(runs);
 }
 
 }  // namespace ixw::character

@@ -3,6 +3,8 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cstddef>
+#include <functional>
 #include <map>
 #include <string>
 #include <utility>
@@ -29,6 +31,21 @@ struct Run {
 // if any run exits non-zero or lacks a wanted measure; no result is kept
 // from a failed run.
 void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator = "ngspice");
+
+// Runs each task once every task that it names in `after` has ended, on
+// at most `workers` threads, the first listed of the ready tasks first.
+// After a failure no further task starts; the ones running finish, and the
+// first failure is thrown with a count.
+struct Task {
+    std::function<void()> work;
+    std::vector<std::size_t> after;
+};
+void runTasks(std::vector<Task>& tasks, int workers);
+
+// One batch run as a task, whose failure is kept in the run; failures
+// then throws for every failed run that may not fail
+Task deckTask(Run& run, const std::string& spiceInit, const std::string& simulator = "ngspice");
+void failures(const std::vector<Run>& runs);
 
 int defaultWorkers();
 // The value of -j: a whole number of one or more, else std::invalid_argument

@@ -10,6 +10,8 @@
 #include <regex>
 #include <sstream>
 
+#include "session.hpp"
+
 namespace ixw::character {
 
 std::string lower(std::string text)
@@ -85,11 +87,15 @@ void checkNetlist(const std::string& path, const CellEntry& cell)
     if (!cell.physical && devices == 0) throw InputError(path + " holds no device");
 }
 
+double loadStep(double load) { return std::clamp(load / StepLoad, 1.0, 4.0); }
+
 Edges edgesFor(const Point& point)
 {
-    // A straight rail-to-rail ramp whose 20 to 80 percent part lasts the slew
+    // A straight rail-to-rail ramp whose 20 to 80 percent part lasts the
+    // slew; the output has 2 ns and 20 ns per pF of its load to settle
+    // before the next edge.
     const double ramp = point.slew / (SlewUpper - SlewLower);
-    const double settle = 10.0 + 20.0 * point.load;
+    const double settle = 2.0 + 20.0 * point.load;
     const double rise = 1.0 + ramp / 2;
     const double fall = rise + ramp + settle;
     return {ramp, rise, fall, fall + ramp / 2 + settle};
@@ -108,15 +114,53 @@ std::string spiceInit(const std::string& pdkRoot)
     return text;
 }
 
-std::string arcDeck(const CellEntry& cell, const Arc& arc, const Corner& corner, const Point& point, const std::string& netlist,
-                    const std::string& pdkRoot)
+namespace {
+
+// An arc's run at one point: the input's waveform, the analysis and the measures
+struct ArcRun {
+    std::string input;  // PWL points
+    std::string analysis;
+    std::vector<std::string> measures;
+};
+
+ArcRun arcRun(const Arc& arc, const Corner& corner, const Point& point)
 {
     const Edges e = edgesFor(point);
     const double v = corner.vdd;
     const std::string in = lower(arc.from), out = lower(arc.to);
+    ArcRun run;
+    run.input = "0 0 " + number((e.rise - e.ramp / 2) * 1e-9) + " 0 " + number((e.rise + e.ramp / 2) * 1e-9) + " " + number(v) + " " +
+                number((e.fall - e.ramp / 2) * 1e-9) + " " + number(v) + " " + number((e.fall + e.ramp / 2) * 1e-9) + " 0";
+    const double step = std::min(point.slew / 40, 0.005) * loadStep(point.load);
+    run.analysis = "tran " + number(step * 1e-9 / 5) + " " + number(e.end * 1e-9) + " 0 " + number(step * 1e-9);
+
+    // Output rise follows the input rise where the arc is positive
+    const char* outRise = arc.positive ? "rise" : "fall";
+    const char* outFall = arc.positive ? "fall" : "rise";
+    const std::string mid = number(Threshold * v), low = number(SlewLower * v), high = number(SlewUpper * v);
+    auto& m = run.measures;
+    m.push_back("meas tran delay_rise trig v(" + in + ") val=" + mid + " " + outRise + "=1 targ v(" + out + ") val=" + mid + " rise=1");
+    m.push_back("meas tran delay_fall trig v(" + in + ") val=" + mid + " " + outFall + "=1 targ v(" + out + ") val=" + mid + " fall=1");
+    m.push_back("meas tran slew_rise trig v(" + out + ") val=" + low + " rise=1 targ v(" + out + ") val=" + high + " rise=1");
+    m.push_back("meas tran slew_fall trig v(" + out + ") val=" + high + " fall=1 targ v(" + out + ") val=" + low + " fall=1");
+
+    // Charge from the supply and into the input over each half of the run
+    const std::string first = number((e.rise - e.ramp / 2) * 1e-9), second = number((e.fall - e.ramp / 2) * 1e-9), last = number(e.end * 1e-9);
+    const std::string inFirst = arc.positive ? "charge_out_rise" : "charge_out_fall";
+    const std::string inSecond = arc.positive ? "charge_out_fall" : "charge_out_rise";
+    m.push_back("meas tran " + inFirst + " integ i(vvdd) from=" + first + " to=" + second);
+    m.push_back("meas tran " + inSecond + " integ i(vvdd) from=" + second + " to=" + last);
+    m.push_back("meas tran charge_in_rise integ i(v" + in + ") from=" + first + " to=" + second);
+    m.push_back("meas tran charge_in_fall integ i(v" + in + ") from=" + second + " to=" + last);
+    return run;
+}
+
+// The circuit of an arc's runs, with the input's waveform at one point
+std::string arcCircuit(const CellEntry& cell, const Arc& arc, const Corner& corner, const Point& point, const std::string& netlist,
+                       const std::string& pdkRoot, const std::string& title, const std::string& input)
+{
     std::ostringstream deck;
-    deck << "* ixw-char " << cell.name << " " << arc.from << " to " << arc.to << ", slew " << point.slew << " ns, load " << point.load
-         << " pF, " << corner.name << "\n";
+    deck << "* ixw-char " << cell.name << " " << arc.from << " to " << arc.to << ", " << title << ", " << corner.name << "\n";
     deck << modelLines(corner, pdkRoot) << ".include \"" << netlist << "\"\n";
     deck << ".temp " << number(corner.temp) << "\n.option reltol=1e-4\n" << supplies(corner);
 
@@ -127,35 +171,42 @@ std::string arcDeck(const CellEntry& cell, const Arc& arc, const Corner& corner,
             deck << "v" << node << " " << node << " 0 0\n";
             continue;
         }
-        deck << "v" << node << " " << node << " 0 pwl(0 0 " << number((e.rise - e.ramp / 2) * 1e-9) << " 0 " << number((e.rise + e.ramp / 2) * 1e-9)
-             << " " << number(v) << " " << number((e.fall - e.ramp / 2) * 1e-9) << " " << number(v) << " "
-             << number((e.fall + e.ramp / 2) * 1e-9) << " 0)\n";
+        deck << "v" << node << " " << node << " 0 pwl(" << input << ")\n";
     }
     deck << instance(cell);
     for (const auto& [pin, function] : cell.outputs) deck << "cload_" << lower(pin) << " " << lower(pin) << " 0 " << number(point.load * 1e-12) << "\n";
-
-    const double step = std::min(point.slew / 40, 0.005);
-    deck << ".tran " << number(step * 1e-9 / 5) << " " << number(e.end * 1e-9) << " 0 " << number(step * 1e-9) << "\n";
-
-    // Output rise follows the input rise where the arc is positive
-    const char* outRise = arc.positive ? "rise" : "fall";
-    const char* outFall = arc.positive ? "fall" : "rise";
-    const std::string mid = number(Threshold * v), low = number(SlewLower * v), high = number(SlewUpper * v);
-    deck << ".meas tran delay_rise trig v(" << in << ") val=" << mid << " " << outRise << "=1 targ v(" << out << ") val=" << mid << " rise=1\n";
-    deck << ".meas tran delay_fall trig v(" << in << ") val=" << mid << " " << outFall << "=1 targ v(" << out << ") val=" << mid << " fall=1\n";
-    deck << ".meas tran slew_rise trig v(" << out << ") val=" << low << " rise=1 targ v(" << out << ") val=" << high << " rise=1\n";
-    deck << ".meas tran slew_fall trig v(" << out << ") val=" << high << " fall=1 targ v(" << out << ") val=" << low << " fall=1\n";
-
-    // Charge from the supply and into the input over each half of the run
-    const std::string first = number((e.rise - e.ramp / 2) * 1e-9), second = number((e.fall - e.ramp / 2) * 1e-9), last = number(e.end * 1e-9);
-    const std::string inFirst = arc.positive ? "charge_out_rise" : "charge_out_fall";
-    const std::string inSecond = arc.positive ? "charge_out_fall" : "charge_out_rise";
-    deck << ".meas tran " << inFirst << " integ i(vvdd) from=" << first << " to=" << second << "\n";
-    deck << ".meas tran " << inSecond << " integ i(vvdd) from=" << second << " to=" << last << "\n";
-    deck << ".meas tran charge_in_rise integ i(v" << in << ") from=" << first << " to=" << second << "\n";
-    deck << ".meas tran charge_in_fall integ i(v" << in << ") from=" << second << " to=" << last << "\n";
-    deck << ".end\n";
     return deck.str();
+}
+
+std::vector<std::string> arcMeasures()
+{
+    return {"delay_rise", "delay_fall", "slew_rise", "slew_fall", "charge_out_rise", "charge_out_fall", "charge_in_rise", "charge_in_fall"};
+}
+
+}  // namespace
+
+std::vector<std::map<std::string, double>> arcRow(const CellEntry& cell, const Arc& arc, const Corner& corner, double slew,
+                                                  const std::string& netlist, const std::string& folder, const std::string& pdkRoot,
+                                                  const std::string& simulator)
+{
+    // The rows of an arc share a circuit
+    const Point first{slew, cell.loads.front()};
+    Session& session = workerSession(cell.name + " " + arc.from + " " + arc.to + " " + corner.name + " " + netlist, folder,
+                                     arcCircuit(cell, arc, corner, first, netlist, pdkRoot, "rows", arcRun(arc, corner, first).input) + ".end\n",
+                                     spiceInit(pdkRoot), simulator);
+    std::vector<std::map<std::string, double>> points;
+    for (double load : cell.loads) {
+        const ArcRun run = arcRun(arc, corner, {slew, load});
+        std::ostringstream point;
+        point << "echo slew " << slew << " ns, load " << load << " pF";
+        std::vector<std::string> commands = {"destroy all", point.str()};
+        for (const auto& [pin, function] : cell.outputs) commands.push_back("alter cload_" + lower(pin) + " " + number(load * 1e-12));
+        commands.push_back("alter @v" + lower(arc.from) + "[pwl] = [ " + run.input + " ]");
+        commands.push_back(run.analysis);
+        commands.insert(commands.end(), run.measures.begin(), run.measures.end());
+        points.push_back(session.step(commands, arcMeasures()));
+    }
+    return points;
 }
 
 std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::map<std::string, int>& state, const std::string& netlist,

@@ -23,6 +23,11 @@ constexpr double SlewLower = 0.2;
 constexpr double SlewUpper = 0.8;
 constexpr double Threshold = 0.5;
 
+// A table point's longest time step grows with its load past this, up to
+// four times, since the output's edges slow down with the load
+constexpr double StepLoad = 0.03;  // pF
+double loadStep(double load);
+
 // Checks that the file is the sign-off extraction of the cell, with its ports
 void checkNetlist(const std::string& path, const CellEntry& cell);
 
@@ -43,8 +48,10 @@ Edges edgesFor(const Point& point);
 std::string modelLines(const Corner& corner, const std::string& pdkRoot);
 std::string spiceInit(const std::string& pdkRoot);
 
-std::string arcDeck(const CellEntry& cell, const Arc& arc, const Corner& corner, const Point& point, const std::string& netlist,
-                    const std::string& pdkRoot);
+// A row of an arc's table, one point per load, in one session
+std::vector<std::map<std::string, double>> arcRow(const CellEntry& cell, const Arc& arc, const Corner& corner, double slew,
+                                                  const std::string& netlist, const std::string& folder, const std::string& pdkRoot,
+                                                  const std::string& simulator = "ngspice");
 std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::map<std::string, int>& state, const std::string& netlist,
                         const std::string& pdkRoot);
 

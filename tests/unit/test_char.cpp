@@ -24,6 +24,15 @@ const std::string buffer =
     "  loads_pf 0.005 0.02 0.06 0.15 0.4\n";
 
 const Corner typical{"typ_3p30V_25C", "tt", 3.3, 25};
+const std::string fakeSession = IXW_SOURCE_DIR "/tests/unit/fake_session.sh";
+
+// A file of a worker's session, named FOLDER/PREFIX_wN
+std::string sessionText(const std::string& folder, const std::string& prefix, const std::string& file = "session.log")
+{
+    for (const auto& entry : std::filesystem::directory_iterator(folder))
+        if (entry.path().filename().string().rfind(prefix + "_w", 0) == 0) return readFile(entry.path().string() + "/" + file);
+    return "";
+}
 
 }  // namespace
 
@@ -171,27 +180,38 @@ CASE(edge_figures_by_hand)
     edgeFigures(zero, 3.3, 0.01);
 }
 
-CASE(decks_trigger_on_the_right_edges)
+CASE(rows_trigger_on_the_right_edges)
 {
+    // Each load of a row in one session, whose log holds every command
     const Table table = parsed(buffer);
     const CellEntry& cell = table.cell("ixw_case_buffer");
-    const std::string positive = arcDeck(cell, cell.arcs[0], typical, {0.06, 0.02}, "/n.spice", "/pdk");
-    EXPECT(positive.find("delay_rise trig v(a) val=1.65 rise=1 targ v(x) val=1.65 rise=1") != std::string::npos);
-    EXPECT(positive.find("delay_fall trig v(a) val=1.65 fall=1 targ v(x) val=1.65 fall=1") != std::string::npos);
-    EXPECT(positive.find("slew_rise trig v(x) val=0.66 rise=1 targ v(x) val=2.64 rise=1") != std::string::npos);
-    EXPECT(positive.find("mos_tt") != std::string::npos);
-    EXPECT(positive.find("cload_x x 0 2e-14") != std::string::npos);
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_arcs";
+    std::filesystem::remove_all(folder);
+    const auto points = arcRow(cell, cell.arcs[0], typical, 0.06, "/n.spice", folder + "/positive", "/pdk", fakeSession);
+    EXPECT(points.size() == cell.loads.size() && points.front().count("charge_in_fall"));
+    const std::string positive = sessionText(folder, "positive");
+    EXPECT(positive.find("meas tran delay_rise trig v(a) val=1.65 rise=1 targ v(x) val=1.65 rise=1") != std::string::npos);
+    EXPECT(positive.find("meas tran delay_fall trig v(a) val=1.65 fall=1 targ v(x) val=1.65 fall=1") != std::string::npos);
+    EXPECT(positive.find("meas tran slew_rise trig v(x) val=0.66 rise=1 targ v(x) val=2.64 rise=1") != std::string::npos);
+    EXPECT(positive.find("alter cload_x 2e-14") != std::string::npos && positive.find("alter cload_x 4e-13") != std::string::npos);
+    const std::string circuit = sessionText(folder, "positive", "circuit.sp");
+    EXPECT(circuit.find("mos_tt") != std::string::npos && circuit.find("cload_x x 0 5e-15") != std::string::npos);
 
-    Arc inverted = cell.arcs[0];
-    inverted.positive = false;
-    const std::string negative = arcDeck(cell, inverted, typical, {0.06, 0.02}, "/n.spice", "/pdk");
-    EXPECT(negative.find("delay_rise trig v(a) val=1.65 fall=1 targ v(x) val=1.65 rise=1") != std::string::npos);
+    CellEntry inverter = cell;
+    inverter.name = "ixw_case_inverter";
+    inverter.arcs[0].positive = false;
+    arcRow(inverter, inverter.arcs[0], typical, 0.06, "/n.spice", folder + "/negative", "/pdk", fakeSession);
+    const std::string negative = sessionText(folder, "negative");
+    EXPECT(negative.find("meas tran delay_rise trig v(a) val=1.65 fall=1 targ v(x) val=1.65 rise=1") != std::string::npos);
     EXPECT(negative.find("charge_out_fall integ i(vvdd) from=") < negative.find("charge_out_rise integ i(vvdd) from="));
 
-    // The ramp's 20 to 80 percent part lasts the slew
+    // The ramp's 20 to 80 percent part lasts the slew, and the step grows with a heavy load
     const Edges edges = edgesFor({0.06, 0.02});
     EXPECT_NEAR(edges.ramp * (SlewUpper - SlewLower), 0.06, 1e-12);
     EXPECT(edges.fall > edges.rise + edges.ramp && edges.end > edges.fall);
+    EXPECT(loadStep(0.02) == 1 && loadStep(0.06) == 2 && loadStep(0.4) == 4);
+    EXPECT(positive.find("tran 3e-13 ") != std::string::npos && positive.find(" 0 6e-12\n") != std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 CASE(states_and_conditions)

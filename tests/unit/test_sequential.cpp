@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #include <cmath>
 #include <filesystem>
+#include <map>
 #include <sstream>
 
 #include "char/sequential.hpp"
@@ -27,6 +28,18 @@ Table parsed(const std::string& text)
 }
 
 const Corner typical{"typ_3p30V_25C", "tt", 3.3, 25};
+
+// The folder of a worker's session, named FOLDER/PREFIX_wN
+std::string sessionFolder(const std::string& folder, const std::string& prefix)
+{
+    for (const auto& entry : std::filesystem::directory_iterator(folder))
+        if (entry.path().filename().string().rfind(prefix + "_w", 0) == 0) return entry.path().string();
+    return "";
+}
+
+const std::string fakeSession = IXW_SOURCE_DIR "/tests/unit/fake_session.sh";
+// The last bisection steps of a setup over its range and of a pulse from 0.1 ns
+const double setupStep = 2.5 / ResolutionSteps, pulseStep = 2.4 / ResolutionSteps;
 
 }  // namespace
 
@@ -82,16 +95,37 @@ CASE(longer_pulse_in_both_orders)
 
 CASE(search_converges_on_a_known_limit)
 {
-    // The stand-in stores from 0.3 ns on, but pushes clock-to-Q out by
-    // 20 % below 0.4 ns, so the limit at 10 % push-out is 0.4 ns.
+    // The stand-in stores from 0.3 ns on, with clock-to-Q pushed out by
+    // 10 % exactly at 0.4 ns
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
     const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_search";
-    std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}};
-    runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, IXW_SOURCE_DIR "/tests/unit/fake_ngspice.sh");
-    EXPECT_NEAR(searches[0].reference, 0.5, 1e-12);
-    EXPECT(searches[0].pass > 0.4 && searches[0].pass <= 0.4 + 2.5 / 256 + 1e-9);
-    EXPECT(searches[0].fail <= 0.4);
+    for (bool warm : {false, true}) {
+        std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}};
+        std::map<std::string, double> previous;
+        if (warm) previous["setup1_0_0"] = 0.43;
+        runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession, previous);
+        EXPECT_NEAR(searches[0].reference, 0.5, 1e-6);
+        EXPECT(searches[0].pass >= 0.4 && searches[0].pass <= 0.4 + setupStep + 1e-9);
+        EXPECT(searches[0].fail < 0.4 && searches[0].fail >= 0.4 - setupStep - 1e-9);
+        EXPECT(searches[0].trials.size() <= (warm ? 5u : 10u));
+        EXPECT(searches[0].trials.front().setting == 2.0 && searches[0].trials.front().passed);
+    }
+    std::filesystem::remove_all(folder);
+}
+
+CASE(neighbours_start_from_each_others_answers)
+{
+    // Two data slews of one clock slew: the second starts from the first's answer
+    const Table table = parsed(flop);
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_neighbours";
+    std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}, {"setup", 1, 1, 0, 2.0, -0.5, 0, false}};
+    runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession);
+    EXPECT(std::isnan(searches[0].guess));
+    EXPECT_NEAR(searches[1].guess, searches[0].pass, 1e-12);
+    EXPECT(searches[1].trials.size() < searches[0].trials.size());
+    EXPECT(searches[1].pass >= 0.4 && searches[1].pass <= 0.4 + setupStep + 1e-9);
     std::filesystem::remove_all(folder);
 }
 
@@ -179,7 +213,10 @@ CASE(decks_start_without_a_shunt)
 {
     const Table table = parsed(flop + "  dynamic\n");
     const CellEntry& cell = table.cell("ixw_case_flop");
-    const std::string clock = clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk");
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_shunt";
+    std::filesystem::remove_all(folder);
+    clockRow(cell, typical, 0.25, {0.005}, false, "/n.spice", folder + "/clock", "/pdk", fakeSession);
+    const std::string clock = readFile(sessionFolder(folder, "clock") + "/circuit.sp");
     const std::string write = writeStateDeck(cell, typical, 0, 1, 1, "/n.spice", "/pdk");
     const std::string trial = trialDeck(cell, typical, {"high", 1, 0, 0, 2.5, 0.1}, 0.3, cell.constraints, 0.005, "/n.spice", "/pdk");
     const std::string leakage = flopLeakageDeck(cell, typical, 1, 0, 0, "/n.spice", "/pdk");
@@ -193,6 +230,7 @@ CASE(decks_start_without_a_shunt)
     for (const std::string* deck : {&trial, &leakage}) EXPECT(deck->find("vvdd vdd 0 3.3\n") != std::string::npos);
     EXPECT(trial.find(".nodeset v(xdut.sb)=0") != std::string::npos);
     EXPECT(leakage.find(".nodeset v(xdut.sb)=0") != std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 CASE(nodesets_give_the_levels_of_a_state)
@@ -204,14 +242,26 @@ CASE(nodesets_give_the_levels_of_a_state)
     EXPECT(lines.find(".nodeset v(xdut.sb)=3.3") != std::string::npos);
 }
 
-CASE(clock_deck_measures_each_edge)
+CASE(clock_rows_measure_each_edge)
 {
+    // The row's first point runs the clock's own cycle before the measured edges
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
-    const std::string deck = clockDeck(cell, typical, 0.25, 0.02, "/n.spice", "/pdk");
-    for (const auto& name : clockMeasures()) EXPECT(deck.find(".meas tran " + name + " ") != std::string::npos);
-    EXPECT(deck.find("delay_rise trig v(clk) val=1.65 rise=3 targ v(q) val=1.65 rise=1 td=") != std::string::npos);
-    EXPECT(deck.find("delay_fall trig v(clk) val=1.65 rise=4 targ v(q) val=1.65 fall=last") != std::string::npos);
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_edges";
+    std::filesystem::remove_all(folder);
+    const auto points = clockRow(cell, typical, 0.25, {0.005, 0.2}, true, "/n.spice", folder + "/clock", "/pdk", fakeSession);
+    const std::string log = readFile(sessionFolder(folder, "clock") + "/session.log");
+    const std::string first = log.substr(0, log.find("echo slew 0.25 ns, load 0.2 pF")), second = log.substr(first.size());
+    for (const auto& name : clockMeasures(true)) EXPECT(first.find("meas tran " + name + " ") != std::string::npos);
+    EXPECT(first.find("delay_rise trig v(clk) val=1.65 rise=3 targ v(q) val=1.65 rise=1 td=") != std::string::npos);
+    EXPECT(first.find("delay_fall trig v(clk) val=1.65 rise=4 targ v(q) val=1.65 fall=last") != std::string::npos);
+    for (const auto& name : clockMeasures()) EXPECT(second.find("meas tran " + name + " ") != std::string::npos);
+    EXPECT(second.find("delay_rise trig v(clk) val=1.65 rise=2 targ v(q) val=1.65 rise=1 td=") != std::string::npos);
+    EXPECT(second.find("delay_fall trig v(clk) val=1.65 rise=3 targ v(q) val=1.65 fall=last") != std::string::npos);
+    EXPECT(second.find("charge_clock_rise") == std::string::npos && points.back().count("charge_in_data_fall"));
+    // A heavy load takes four times the step of a light one
+    EXPECT(first.find(" 0 1.25e-11\n") != std::string::npos && second.find(" 0 5e-11\n") != std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 CASE(pulse_searches_judge_the_written_latch)
@@ -236,8 +286,6 @@ CASE(pulse_searches_judge_the_written_latch)
     // Judged on the output, the trial ends soon after the pulse
     const std::string plain = trialDeck(cell, typical, {"high", 0, 0, 0, 2.5, 0.1}, 0.4, cell.constraints, 0.005, "/n.spice", "/pdk");
     EXPECT(plain.find("level_") == std::string::npos && plain.find(" 0 1e-10\n") != std::string::npos);
-    const auto measures = trialMeasures(high);
-    EXPECT(measures.size() == 3 && measures[1] == "node_sb" && measures[2] == "node_sbl");
 }
 
 CASE(node_band_is_ten_percent_of_the_supply)
@@ -283,7 +331,7 @@ CASE(longer_pulse_over_levels_and_criteria_in_both_orders)
 CASE(node_search_stops_just_above_the_settled_band)
 {
     // The stand-in's passed node is within the band from 2.5 * 2 / 3 ns on,
-    // its output from 0.2 ns on.
+    // its output from 0.2 ns on. Both searches share one session.
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
     const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_nodes";
@@ -294,32 +342,80 @@ CASE(node_search_stops_just_above_the_settled_band)
         if (onNodes) search.expected = judgedNodes(cell, search);
         searches.push_back(search);
     }
-    runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, IXW_SOURCE_DIR "/tests/unit/fake_ngspice.sh");
-    const double limit = 2.5 * 2 / 3, step = 2.4 / 256;
+    runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession);
+    const double limit = 2.5 * 2 / 3;
     EXPECT_NEAR(searches[1].expected.at("sBL"), 0.5, 1e-9);
-    EXPECT(searches[1].pass >= limit && searches[1].pass <= limit + step + 1e-9);
-    EXPECT(searches[1].fail < limit && searches[1].fail >= limit - step - 1e-9);
-    EXPECT(searches[0].pass >= 0.2 && searches[0].pass <= 0.2 + step + 1e-9);
+    EXPECT(searches[1].pass >= limit && searches[1].pass <= limit + pulseStep + 1e-9);
+    EXPECT(searches[1].fail < limit && searches[1].fail >= limit - pulseStep - 1e-9);
+    EXPECT(searches[0].pass >= 0.2 && searches[0].pass <= 0.2 + pulseStep + 1e-9);
     // Just short of the stated pulse the node is out of its band
-    const double shortOf = searches[1].pass - step;
+    const double shortOf = searches[1].pass - pulseStep;
     EXPECT(!trialPassed({{"stored", 1.0}, {"node_sb", 1.0}, {"node_sbl", 0.5 + 0.3 * (1 - shortOf / 2.5)}}, searches[1]));
+    const std::string log = readFile(sessionFolder(folder, "trials1") + "/session.log");
+    EXPECT(log.find("echo group high1_0_0") != std::string::npos);
     std::filesystem::remove_all(folder);
 }
 
-CASE(garbled_node_level_fails_the_search)
+CASE(broken_sessions_fail_the_search)
 {
-    std::string garbled = flop;
-    garbled.replace(garbled.find("ixw_case_flop"), 13, "ixw_case_garbled");
-    const Table table = parsed(garbled);
-    const CellEntry& cell = table.cell("ixw_case_garbled");
-    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_garbled";
-    Search search{"high", 1, 0, 0, 2.5, 0.1};
-    search.nodes = true;
-    search.expected = judgedNodes(cell, search);
-    std::vector<Search> searches = {search};
-    EXPECT_THROW(runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2,
-                             IXW_SOURCE_DIR "/tests/unit/fake_ngspice.sh"),
-                 InputError, "the measure node_sbl is missing or failed");
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"ixw_case_garbled", "garbled result line 'level_sbl = 0.5.1'"},
+        {"ixw_case_silent", "step 3: the measure final0 is missing or failed"},
+        {"ixw_case_dies", "ngspice ended during step 3 (exit status 3)"}};
+    for (const auto& [name, message] : cases) {
+        std::string text = flop;
+        text.replace(text.find("ixw_case_flop"), 13, name);
+        const Table table = parsed(text);
+        const CellEntry& cell = table.cell(name);
+        const std::string folder = std::filesystem::temp_directory_path() / ("ixw_char_" + name);
+        Search search{"high", 1, 0, 0, 2.5, 0.1};
+        search.nodes = true;
+        search.expected = judgedNodes(cell, search);
+        std::vector<Search> searches = {search};
+        EXPECT_THROW(runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession), InputError, message);
+        std::filesystem::remove_all(folder);
+    }
+}
+
+CASE(figures_grow_towards_the_failing_side)
+{
+    Search setup{"setup", 1, 0, 0, 2.0, -0.5, 0.5, false};
+    // 10 % of growth is the bound, and its logarithm is zero there
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"delay", 0.55e-9}}, setup), 0.0, 1e-9);
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"delay", 0.6e-9}}, setup), std::log(2.0), 1e-9);
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"delay", 0.525e-9}}, setup), std::log(0.5), 1e-9);
+    // Past a factor of 8 either side of the bound the figure says no more than the verdict
+    EXPECT(std::isnan(trialFigure({{"stored", 1.0}, {"delay", 0.5e-9}}, setup)));
+    EXPECT(std::isfinite(trialFigure({{"stored", 1.0}, {"delay", 0.5063e-9}}, setup)));
+    EXPECT(std::isnan(trialFigure({{"stored", 1.0}, {"delay", 0.5062e-9}}, setup)));
+    EXPECT(std::isfinite(trialFigure({{"stored", 0.0}, {"delay", 0.899e-9}}, setup)));
+    EXPECT(std::isnan(trialFigure({{"stored", 0.0}, {"delay", 0.901e-9}}, setup)));
+    // No figure where the output never moved, or where a failure looks like a pass
+    EXPECT(std::isnan(trialFigure({{"stored", 0.0}}, setup)));
+    EXPECT(std::isnan(trialFigure({{"stored", 0.0}, {"delay", 0.52e-9}}, setup)));
+    EXPECT(trialFigure({{"stored", 0.0}, {"delay", 0.6e-9}}, setup) > 0);
+
+    // The worst judged node, in both orders
+    Search high{"high", 1, 0, 0, 2.5, 0.1};
+    high.nodes = true;
+    high.expected = {{"sB", 1.0}, {"sBL", 0.45}};
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"node_sb", 0.95}, {"node_sbl", 0.47}}, high), std::log(0.5), 1e-9);
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"node_sb", 0.98}, {"node_sbl", 0.40}}, high), std::log(0.5), 1e-9);
+    EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"node_sb", 0.8}, {"node_sbl", 0.45}}, high), std::log(2.0), 1e-9);
+    EXPECT_THROW(trialFigure({{"stored", 1.0}, {"node_sb", 1.0}}, high), InputError, "no level of node sBL");
+}
+
+CASE(rows_run_each_load_in_one_session)
+{
+    const Table table = parsed(flop);
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_row";
+    const auto points = clockRow(cell, typical, 0.25, cell.loads, true, "/n.spice", folder + "/clock", "/pdk", fakeSession);
+    EXPECT(points.size() == cell.loads.size());
+    EXPECT_NEAR(points.back().at("delay_rise"), 2.5e-10, 1e-22);
+    EXPECT(points.front().count("charge_clock_rise") && !points.back().count("charge_clock_rise"));
+    const std::string log = readFile(sessionFolder(folder, "clock") + "/session.log");
+    EXPECT(log.find("alter cload 2e-13") != std::string::npos && log.find("alter @vclk[pwl] = [ 0 0 ") != std::string::npos);
     std::filesystem::remove_all(folder);
 }
 
