@@ -83,9 +83,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00598944 ;
+      capacitance : 0.00599064 ;
       rise_capacitance : 0.00598944 ;
-      fall_capacitance : 0.00598856 ;
+      fall_capacitance : 0.00599064 ;
     }
     pin (X) {
       direction : output ;
@@ -101,44 +101,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.102845, 0.116844, 0.143946, 0.194795, 0.330099", \
-            "0.117668, 0.131639, 0.158627, 0.209333, 0.344565", \
-            "0.151152, 0.166132, 0.193887, 0.244435, 0.378851", \
-            "0.196648, 0.214015, 0.244836, 0.297056, 0.430615", \
-            "0.254904, 0.27618, 0.313316, 0.371841, 0.5083" \
+            "0.102845, 0.116844, 0.143949, 0.194806, 0.330103", \
+            "0.117668, 0.131639, 0.158654, 0.209457, 0.344611", \
+            "0.151152, 0.166132, 0.193955, 0.24482, 0.379071", \
+            "0.196648, 0.214015, 0.244868, 0.297436, 0.430848", \
+            "0.254904, 0.27618, 0.313285, 0.371961, 0.50849" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0237958, 0.0351647, 0.0623044, 0.125852, 0.314155", \
-            "0.0239121, 0.0353024, 0.0624388, 0.125917, 0.314161", \
-            "0.028456, 0.0397478, 0.0659193, 0.127433, 0.314292", \
-            "0.0369935, 0.0494808, 0.0753156, 0.133376, 0.31588", \
-            "0.0526279, 0.0676328, 0.095491, 0.151361, 0.32605" \
+            "0.0237958, 0.0351647, 0.0623135, 0.125889, 0.314161", \
+            "0.0239121, 0.0353024, 0.062537, 0.12618, 0.314211", \
+            "0.028456, 0.0397478, 0.0665871, 0.128323, 0.31441", \
+            "0.0369935, 0.0494808, 0.0757324, 0.134501, 0.316029", \
+            "0.0526279, 0.0676328, 0.0959178, 0.152843, 0.326502" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0936889, 0.108992, 0.140646, 0.201961, 0.367214", \
-            "0.114246, 0.12944, 0.160835, 0.221935, 0.387096", \
-            "0.159663, 0.175538, 0.207388, 0.26789, 0.431987", \
-            "0.232584, 0.250437, 0.284795, 0.346604, 0.50917", \
-            "0.357916, 0.37926, 0.419062, 0.486977, 0.652296" \
+            "0.0936889, 0.108992, 0.140646, 0.201959, 0.367207", \
+            "0.114246, 0.12944, 0.160851, 0.221985, 0.387108", \
+            "0.159663, 0.175538, 0.207453, 0.268177, 0.43213", \
+            "0.232584, 0.250437, 0.284822, 0.346817, 0.509297", \
+            "0.357916, 0.37926, 0.419003, 0.487024, 0.65241" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0219683, 0.035258, 0.0663457, 0.138749, 0.351874", \
-            "0.0221173, 0.0354729, 0.066555, 0.138839, 0.351882", \
-            "0.0269546, 0.0401891, 0.0702082, 0.140258, 0.351975", \
-            "0.0360552, 0.0503491, 0.0803728, 0.146773, 0.353364", \
-            "0.0526838, 0.0696338, 0.102006, 0.167024, 0.364903" \
+            "0.0219683, 0.035258, 0.0663662, 0.138774, 0.351882", \
+            "0.0221173, 0.0354729, 0.0666832, 0.138958, 0.351914", \
+            "0.0269546, 0.0401891, 0.0707378, 0.140902, 0.352125", \
+            "0.0360552, 0.0503491, 0.0809552, 0.147914, 0.353657", \
+            "0.0526838, 0.0696338, 0.102454, 0.168031, 0.365195" \
           ) ;
         }
       }
@@ -148,22 +148,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.278468, 0.253818, 0.236347, 0.228611, 0.22554", \
-            "0.290483, 0.2655, 0.246571, 0.237046, 0.23328", \
-            "0.3712, 0.339782, 0.309715, 0.289087, 0.275868", \
-            "0.564314, 0.522648, 0.47281, 0.433768, 0.400176", \
-            "1.02888, 0.976892, 0.89374, 0.822719, 0.750168" \
+            "0.278468, 0.253818, 0.236336, 0.228715, 0.225612", \
+            "0.290483, 0.265496, 0.246766, 0.237888, 0.234576", \
+            "0.3712, 0.339782, 0.309406, 0.288958, 0.27972", \
+            "0.564314, 0.522648, 0.473141, 0.436514, 0.4023", \
+            "1.02888, 0.976892, 0.893912, 0.823604, 0.750816" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.330005, 0.313937, 0.302972, 0.29875, 0.297202", \
-            "0.344146, 0.327096, 0.313588, 0.307304, 0.305145", \
-            "0.424804, 0.400784, 0.375768, 0.357835, 0.346906", \
-            "0.616831, 0.582264, 0.539489, 0.501448, 0.469472", \
-            "1.07907, 1.03263, 0.962284, 0.892102, 0.818316" \
+            "0.330016, 0.313947, 0.303001, 0.298801, 0.297231", \
+            "0.344146, 0.327097, 0.313708, 0.307766, 0.30519", \
+            "0.424804, 0.400781, 0.376348, 0.36104, 0.348778", \
+            "0.616831, 0.582271, 0.539708, 0.50373, 0.470117", \
+            "1.07909, 1.03263, 0.96246, 0.89307, 0.818784" \
           ) ;
         }
       }
@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616661 ;
-      rise_capacitance : 0.00616661 ;
-      fall_capacitance : 0.00607892 ;
+      capacitance : 0.00618097 ;
+      rise_capacitance : 0.00618097 ;
+      fall_capacitance : 0.00612175 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.291016, 0.261719, 0.251953", \
-            "0.369141, 0.339844, 0.330078", \
-            "0.701172, 0.671875, 0.652344" \
+            "0.292296, 0.262112, 0.251132", \
+            "0.36433, 0.343911, 0.326668", \
+            "0.696442, 0.664715, 0.657237" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.261719, 0.232422, 0.193359", \
-            "0.349609, 0.330078, 0.291016", \
-            "0.740234, 0.710938, 0.681641" \
+            "0.254059, 0.230815, 0.189652", \
+            "0.348536, 0.325292, 0.293895", \
+            "0.735114, 0.711871, 0.680473" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.113281, -0.132812, -0.162109", \
-            "-0.191406, -0.210938, -0.240234", \
-            "-0.474609, -0.503906, -0.552734" \
+            "-0.120659, -0.136462, -0.170582", \
+            "-0.196951, -0.202989, -0.244024", \
+            "-0.474702, -0.507015, -0.553133" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.103516, -0.0839844, -0.0449219", \
-            "-0.201172, -0.181641, -0.162109", \
-            "-0.582031, -0.572266, -0.582031" \
+            "-0.105794, -0.0826028, -0.0464446", \
+            "-0.196703, -0.184933, -0.164996", \
+            "-0.581801, -0.577109, -0.583757" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0132103 ;
-      rise_capacitance : 0.013209 ;
-      fall_capacitance : 0.0132103 ;
+      capacitance : 0.013348 ;
+      rise_capacitance : 0.0132661 ;
+      fall_capacitance : 0.013348 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.153467, 0.4375, 1.75") ;
+          values ("0.149009, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.2854, 0.4375, 1.75") ;
+          values ("0.285459, 0.4375, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.276543") ;
+          values ("0.275923") ;
         }
         fall_power (scalar) {
-          values ("0.452513") ;
+          values ("0.454075") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.23879, 0.273112, 0.33833, 0.446497, 0.66259", \
-            "0.253972, 0.28831, 0.353492, 0.461706, 0.677812", \
-            "0.285723, 0.320054, 0.385231, 0.493455, 0.709546", \
-            "0.33145, 0.365773, 0.430953, 0.539121, 0.755203", \
-            "0.394787, 0.429023, 0.494183, 0.602309, 0.818422" \
+            "0.23879, 0.273117, 0.338332, 0.446529, 0.662714", \
+            "0.254002, 0.288291, 0.353433, 0.461888, 0.677844", \
+            "0.285723, 0.320054, 0.38532, 0.493319, 0.709182", \
+            "0.33145, 0.365773, 0.43076, 0.538792, 0.754866", \
+            "0.394787, 0.429023, 0.494165, 0.602077, 0.818103" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0301803, 0.0711955, 0.161252, 0.313649, 0.619277", \
-            "0.030536, 0.0714665, 0.161315, 0.313676, 0.619293", \
-            "0.0306369, 0.0713905, 0.161291, 0.313689, 0.619272", \
-            "0.0303195, 0.0711541, 0.161295, 0.313704, 0.619276", \
-            "0.0306141, 0.0710938, 0.161314, 0.31371, 0.619307" \
+            "0.0301788, 0.0712197, 0.161241, 0.314429, 0.619879", \
+            "0.0305522, 0.0714266, 0.161669, 0.314913, 0.620216", \
+            "0.0306369, 0.0713905, 0.161679, 0.314484, 0.619879", \
+            "0.0303195, 0.0711541, 0.161558, 0.314692, 0.620183", \
+            "0.0306141, 0.0710938, 0.161726, 0.314811, 0.619997" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.24503, 0.286505, 0.366184, 0.498513, 0.762899", \
-            "0.260153, 0.30166, 0.381303, 0.513598, 0.77798", \
-            "0.288752, 0.330251, 0.409878, 0.542208, 0.806596", \
-            "0.328134, 0.369713, 0.449368, 0.581666, 0.846056", \
-            "0.377764, 0.419351, 0.49901, 0.631324, 0.895714" \
+            "0.245018, 0.28651, 0.366182, 0.498552, 0.762996", \
+            "0.260153, 0.30166, 0.381224, 0.513528, 0.777877", \
+            "0.288752, 0.330251, 0.410162, 0.541876, 0.806222", \
+            "0.328134, 0.369713, 0.449438, 0.58145, 0.845576", \
+            "0.377764, 0.419351, 0.499134, 0.631303, 0.895492" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.031183, 0.0784738, 0.180261, 0.352414, 0.697279", \
-            "0.0316466, 0.078662, 0.180369, 0.35246, 0.697307", \
-            "0.0317028, 0.0786778, 0.180367, 0.352459, 0.697308", \
-            "0.0316383, 0.0786223, 0.180302, 0.352419, 0.697277", \
-            "0.0315926, 0.0785907, 0.180357, 0.352446, 0.697273" \
+            "0.0312559, 0.0784179, 0.180503, 0.353115, 0.697684", \
+            "0.0316466, 0.078662, 0.180512, 0.352913, 0.697668", \
+            "0.0317028, 0.0786778, 0.180424, 0.353543, 0.697831", \
+            "0.0316383, 0.0786223, 0.180636, 0.352759, 0.697546", \
+            "0.0315926, 0.0785907, 0.180394, 0.353275, 0.697587" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.847861, 0.846637, 0.846961, 0.847332, 0.848498", \
-            "0.873342, 0.871564, 0.872035, 0.872269, 0.87304", \
-            "0.981396, 0.979816, 0.980003, 0.980669, 0.981605", \
-            "1.25704, 1.25523, 1.25575, 1.25639, 1.25647", \
-            "1.97077, 1.96855, 1.96876, 1.96961, 1.97003" \
+            "0.84866, 0.847656, 0.845467, 0.845276, 0.84902", \
+            "0.873043, 0.871247, 0.876121, 0.878209, 0.879311", \
+            "0.982012, 0.979607, 0.982026, 0.988067, 0.9891", \
+            "1.25704, 1.25523, 1.25597, 1.25685, 1.25788", \
+            "1.97081, 1.96849, 1.96902, 1.97109, 1.96967" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.828029, 0.828605, 0.828266, 0.829357, 0.829044", \
-            "0.854284, 0.853592, 0.853632, 0.854021, 0.854359", \
-            "0.954835, 0.95387, 0.954342, 0.954857, 0.955321", \
-            "1.21049, 1.21, 1.21064, 1.21118, 1.21157", \
-            "1.87767, 1.8777, 1.87789, 1.87842, 1.87879" \
+            "0.827737, 0.827658, 0.826272, 0.825638, 0.82688", \
+            "0.854456, 0.853733, 0.852678, 0.859997, 0.859788", \
+            "0.954842, 0.953878, 0.95575, 0.960854, 0.961866", \
+            "1.21056, 1.21007, 1.20993, 1.21532, 1.21853", \
+            "1.87771, 1.87754, 1.87727, 1.87974, 1.88026" \
           ) ;
         }
       }
@@ -498,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00617056 ;
-      rise_capacitance : 0.00617056 ;
-      fall_capacitance : 0.00608608 ;
+      capacitance : 0.00616533 ;
+      rise_capacitance : 0.00616533 ;
+      fall_capacitance : 0.00612033 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -508,18 +508,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.398438, 0.369141, 0.369141", \
-            "0.476562, 0.447266, 0.4375", \
-            "0.808594, 0.779297, 0.769531" \
+            "0.398502, 0.366845, 0.363208", \
+            "0.479116, 0.439763, 0.445892", \
+            "0.807456, 0.774902, 0.766011" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.369141, 0.359375, 0.349609", \
-            "0.466797, 0.447266, 0.447266", \
-            "0.867188, 0.857422, 0.857422" \
+            "0.373381, 0.353076, 0.350806", \
+            "0.46508, 0.454541, 0.443913", \
+            "0.867156, 0.849075, 0.851392" \
           ) ;
         }
       }
@@ -530,18 +530,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.152344, -0.162109, -0.201172", \
-            "-0.230469, -0.240234, -0.279297", \
-            "-0.533203, -0.552734, -0.601562" \
+            "-0.157855, -0.17045, -0.205912", \
+            "-0.227534, -0.240129, -0.284059", \
+            "-0.533442, -0.559238, -0.603167" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.09375, -0.0644531, -0.0351562", \
-            "-0.191406, -0.171875, -0.142578", \
-            "-0.572266, -0.572266, -0.572266" \
+            "-0.0928671, -0.0663915, -0.0377923", \
+            "-0.192748, -0.172385, -0.15083", \
+            "-0.568328, -0.565617, -0.578146" \
           ) ;
         }
       }
@@ -550,28 +550,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0130229 ;
-      rise_capacitance : 0.0130229 ;
-      fall_capacitance : 0.0129189 ;
+      capacitance : 0.0130119 ;
+      rise_capacitance : 0.0129004 ;
+      fall_capacitance : 0.0130119 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.690625, 0.759766, 1.75") ;
+          values ("0.686946, 0.763515, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.72832, 0.759766, 1.75") ;
+          values ("0.724577, 0.756427, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.331175") ;
+          values ("0.331758") ;
         }
         fall_power (scalar) {
-          values ("0.504414") ;
+          values ("0.504724") ;
         }
       }
     }
@@ -589,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.258219, 0.29318, 0.358678, 0.46701, 0.683133", \
-            "0.273289, 0.308326, 0.373756, 0.482151, 0.698262", \
-            "0.307033, 0.342131, 0.407549, 0.515861, 0.731991", \
-            "0.35669, 0.391781, 0.457151, 0.565497, 0.7816", \
-            "0.427066, 0.462055, 0.527413, 0.63576, 0.851888" \
+            "0.258208, 0.293106, 0.358755, 0.467202, 0.683486", \
+            "0.273201, 0.308243, 0.373754, 0.482027, 0.698453", \
+            "0.306969, 0.342067, 0.407586, 0.515874, 0.731696", \
+            "0.356681, 0.391761, 0.45706, 0.565321, 0.781369", \
+            "0.427091, 0.462062, 0.527643, 0.635561, 0.851696" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0323152, 0.0725186, 0.162114, 0.314226, 0.619591", \
-            "0.0324957, 0.072831, 0.162174, 0.314279, 0.6196", \
-            "0.032252, 0.0728282, 0.162103, 0.3143, 0.619636", \
-            "0.0319877, 0.0729484, 0.162179, 0.314232, 0.619601", \
-            "0.0323132, 0.0725783, 0.162136, 0.314311, 0.619631" \
+            "0.0323459, 0.0725352, 0.162133, 0.314999, 0.620169", \
+            "0.0324802, 0.0728081, 0.162291, 0.314571, 0.620376", \
+            "0.0322405, 0.0728154, 0.16246, 0.314605, 0.619884", \
+            "0.0319654, 0.0729281, 0.162333, 0.315405, 0.620512", \
+            "0.0322745, 0.0725606, 0.162492, 0.315109, 0.620299" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.27121, 0.313208, 0.393076, 0.525555, 0.790009", \
-            "0.286268, 0.328364, 0.408217, 0.540671, 0.805102", \
-            "0.316404, 0.358379, 0.438202, 0.570683, 0.835122", \
-            "0.35855, 0.400625, 0.480471, 0.612938, 0.877379", \
-            "0.413988, 0.456053, 0.535897, 0.66839, 0.932843" \
+            "0.271087, 0.313126, 0.393249, 0.525563, 0.79001", \
+            "0.28627, 0.328293, 0.408053, 0.540425, 0.804774", \
+            "0.316336, 0.35832, 0.438353, 0.57037, 0.83441", \
+            "0.358484, 0.400572, 0.480565, 0.612773, 0.876916", \
+            "0.413843, 0.455978, 0.536113, 0.668259, 0.932374" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0327923, 0.0794939, 0.181026, 0.352989, 0.697641", \
-            "0.0329944, 0.0796959, 0.181039, 0.35299, 0.697655", \
-            "0.0330301, 0.0797091, 0.181104, 0.353033, 0.697661", \
-            "0.0327419, 0.0796912, 0.181109, 0.353037, 0.697664", \
-            "0.033071, 0.0797741, 0.181133, 0.353066, 0.697651" \
+            "0.032416, 0.0792953, 0.181278, 0.353448, 0.698134", \
+            "0.0330965, 0.0797775, 0.181483, 0.353489, 0.69835", \
+            "0.0330302, 0.0797101, 0.181182, 0.353751, 0.697982", \
+            "0.0327724, 0.0796936, 0.181405, 0.353878, 0.698026", \
+            "0.0329906, 0.0796762, 0.181254, 0.354025, 0.698233" \
           ) ;
         }
       }
@@ -636,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.0442, 1.04289, 1.04291, 1.0435, 1.04486", \
-            "1.06782, 1.06543, 1.06573, 1.06617, 1.06783", \
-            "1.17589, 1.17438, 1.17418, 1.1753, 1.17662", \
-            "1.45519, 1.45317, 1.45328, 1.45372, 1.45512", \
-            "2.18188, 2.18021, 2.18005, 2.18051, 2.18164" \
+            "1.04447, 1.04189, 1.03968, 1.04107, 1.04022", \
+            "1.06513, 1.06347, 1.06426, 1.06739, 1.07341", \
+            "1.17314, 1.17205, 1.17248, 1.17812, 1.18152", \
+            "1.45243, 1.45066, 1.4511, 1.45296, 1.45552", \
+            "2.17844, 2.17694, 2.17766, 2.17828, 2.18016" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.08153, 1.0805, 1.08023, 1.08129, 1.08131", \
-            "1.10538, 1.10433, 1.10438, 1.10471, 1.10504", \
-            "1.20463, 1.20288, 1.20306, 1.20369, 1.20415", \
-            "1.46069, 1.45963, 1.45956, 1.46007, 1.46055", \
-            "2.14644, 2.14482, 2.1453, 2.14578, 2.14616" \
+            "1.08035, 1.07999, 1.07773, 1.07853, 1.07935", \
+            "1.10536, 1.1038, 1.10366, 1.10842, 1.11138", \
+            "1.20401, 1.20241, 1.20418, 1.20548, 1.20948", \
+            "1.46025, 1.45929, 1.46099, 1.46035, 1.4672", \
+            "2.14541, 2.14433, 2.14537, 2.14571, 2.14699" \
           ) ;
         }
       }

@@ -83,9 +83,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0054659 ;
+      capacitance : 0.0054666 ;
       rise_capacitance : 0.0054659 ;
-      fall_capacitance : 0.00546453 ;
+      fall_capacitance : 0.0054666 ;
     }
     pin (X) {
       direction : output ;
@@ -101,44 +101,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.176845, 0.206992, 0.26719, 0.382069, 0.688389", \
-            "0.194255, 0.22438, 0.284503, 0.399357, 0.705705", \
-            "0.242352, 0.272173, 0.331819, 0.446336, 0.75259", \
-            "0.327102, 0.359985, 0.422896, 0.538278, 0.843611", \
-            "0.457257, 0.495691, 0.566751, 0.687773, 0.993149" \
+            "0.176845, 0.206992, 0.267188, 0.382058, 0.688373", \
+            "0.194255, 0.22438, 0.284513, 0.399372, 0.7057", \
+            "0.242352, 0.272173, 0.331878, 0.446537, 0.752631", \
+            "0.327102, 0.359985, 0.422939, 0.53851, 0.843736", \
+            "0.457257, 0.495691, 0.566762, 0.687953, 0.993256" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0452407, 0.0718518, 0.136166, 0.28663, 0.723614", \
-            "0.0453146, 0.071903, 0.136211, 0.286644, 0.723616", \
-            "0.0461699, 0.0726392, 0.136793, 0.286857, 0.723633", \
-            "0.0575306, 0.0841989, 0.145997, 0.290798, 0.723982", \
-            "0.0772698, 0.106184, 0.168652, 0.305552, 0.728223" \
+            "0.0452407, 0.0718518, 0.13617, 0.286644, 0.723614", \
+            "0.0453146, 0.071903, 0.136267, 0.28674, 0.723635", \
+            "0.0461699, 0.0726392, 0.137032, 0.287168, 0.723706", \
+            "0.0575306, 0.0841989, 0.146215, 0.291177, 0.724099", \
+            "0.0772698, 0.106184, 0.16894, 0.306217, 0.728347" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.18618, 0.21761, 0.280185, 0.396462, 0.700754", \
-            "0.204587, 0.235964, 0.29846, 0.414723, 0.719046", \
-            "0.253647, 0.284701, 0.346709, 0.462692, 0.76695", \
-            "0.341843, 0.375146, 0.439527, 0.556305, 0.859637", \
-            "0.483315, 0.52139, 0.592472, 0.713488, 1.01664" \
+            "0.18618, 0.21761, 0.280182, 0.396446, 0.700734", \
+            "0.204587, 0.235964, 0.298462, 0.414728, 0.719027", \
+            "0.253647, 0.284701, 0.34675, 0.462832, 0.766999", \
+            "0.341843, 0.375146, 0.439551, 0.556481, 0.859746", \
+            "0.483315, 0.52139, 0.592462, 0.71361, 1.01672" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0454078, 0.0721428, 0.132744, 0.27041, 0.673535", \
-            "0.0454611, 0.0721991, 0.132799, 0.270427, 0.673538", \
-            "0.0461116, 0.0728512, 0.133394, 0.270698, 0.673569", \
-            "0.0561728, 0.0831648, 0.142148, 0.275044, 0.674126", \
-            "0.0746888, 0.104077, 0.16339, 0.289202, 0.679194" \
+            "0.0454078, 0.0721428, 0.132753, 0.270425, 0.673539", \
+            "0.0454611, 0.0721991, 0.132833, 0.270509, 0.673552", \
+            "0.0461116, 0.0728512, 0.133565, 0.271083, 0.67362", \
+            "0.0561728, 0.0831648, 0.142341, 0.275555, 0.674168", \
+            "0.0746888, 0.104077, 0.163567, 0.28976, 0.679363" \
           ) ;
         }
       }
@@ -148,22 +148,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.150357, 0.143238, 0.140961, 0.141855, 0.14319", \
-            "0.150094, 0.142905, 0.140376, 0.141204, 0.14268", \
-            "0.15923, 0.15084, 0.14607, 0.145398, 0.14661", \
-            "0.202223, 0.187782, 0.176118, 0.169542, 0.16701", \
-            "0.31059, 0.287157, 0.263853, 0.246627, 0.23445" \
+            "0.150355, 0.143238, 0.140958, 0.141897, 0.14322", \
+            "0.150092, 0.142902, 0.140397, 0.141297, 0.14274", \
+            "0.159228, 0.150837, 0.146187, 0.145947, 0.14712", \
+            "0.202222, 0.187779, 0.176178, 0.169671, 0.16704", \
+            "0.310587, 0.287154, 0.263889, 0.246804, 0.23454" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.200039, 0.193087, 0.190168, 0.190506, 0.191428", \
-            "0.199797, 0.192706, 0.18953, 0.189843, 0.190911", \
-            "0.207766, 0.199574, 0.194354, 0.193392, 0.194312", \
-            "0.247656, 0.234846, 0.223068, 0.216323, 0.213564", \
-            "0.350598, 0.331086, 0.308883, 0.291384, 0.278774" \
+            "0.200042, 0.193089, 0.190171, 0.190536, 0.191452", \
+            "0.199792, 0.192702, 0.18954, 0.189864, 0.190853", \
+            "0.207762, 0.199571, 0.194397, 0.193405, 0.194317", \
+            "0.247651, 0.234845, 0.223121, 0.21653, 0.213701", \
+            "0.350592, 0.331083, 0.308916, 0.291541, 0.278848" \
           ) ;
         }
       }
@@ -301,9 +301,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00562863 ;
-      rise_capacitance : 0.0056182 ;
-      fall_capacitance : 0.00562863 ;
+      capacitance : 0.00564747 ;
+      rise_capacitance : 0.00564747 ;
+      fall_capacitance : 0.00563637 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.525391, 0.476562, 0.417969", \
-            "0.603516, 0.554688, 0.486328", \
-            "0.935547, 0.876953, 0.818359" \
+            "0.525649, 0.475465, 0.414485", \
+            "0.605356, 0.546152, 0.485172", \
+            "0.927231, 0.876234, 0.815254" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.75, 0.701172, 0.623047", \
-            "0.837891, 0.779297, 0.710938", \
-            "1.22852, 1.16992, 1.0918" \
+            "0.750644, 0.69768, 0.626663", \
+            "0.833307, 0.780343, 0.709326", \
+            "1.21989, 1.16692, 1.0959" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.181641, -0.181641, -0.220703", \
-            "-0.25, -0.259766, -0.298828", \
-            "-0.542969, -0.572266, -0.611328" \
+            "-0.181572, -0.183963, -0.223644", \
+            "-0.251504, -0.253895, -0.293575", \
+            "-0.548764, -0.563931, -0.619316" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.386719, -0.386719, -0.435547", \
-            "-0.464844, -0.474609, -0.513672", \
-            "-0.845703, -0.845703, -0.904297" \
+            "-0.388451, -0.388323, -0.436241", \
+            "-0.462133, -0.474652, -0.517688", \
+            "-0.854029, -0.854022, -0.90269" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0122046 ;
-      rise_capacitance : 0.0121715 ;
-      fall_capacitance : 0.0122046 ;
+      capacitance : 0.0122588 ;
+      rise_capacitance : 0.0122017 ;
+      fall_capacitance : 0.0122588 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.370215, 0.4375, 1.75") ;
+          values ("0.364136, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.822559, 0.832275, 1.75") ;
+          values ("0.820777, 0.828877, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.184636") ;
+          values ("0.184546") ;
         }
         fall_power (scalar) {
-          values ("0.297355") ;
+          values ("0.297548") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.542963, 0.621273, 0.768823, 1.01326, 1.5013", \
-            "0.56076, 0.639043, 0.786611, 1.03104, 1.51907", \
-            "0.607875, 0.686163, 0.833702, 1.07811, 1.56615", \
-            "0.692195, 0.770481, 0.918015, 1.16246, 1.6505", \
-            "0.831379, 0.909644, 1.05716, 1.3016, 1.78964" \
+            "0.542964, 0.621263, 0.768881, 1.01328, 1.5011", \
+            "0.56076, 0.639043, 0.786732, 1.02993, 1.51822", \
+            "0.607875, 0.686163, 0.833846, 1.07748, 1.56569", \
+            "0.692195, 0.770481, 0.918341, 1.16311, 1.65123", \
+            "0.831379, 0.909644, 1.05737, 1.30153, 1.78889" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0683313, 0.164104, 0.372369, 0.724496, 1.43", \
-            "0.0686439, 0.164237, 0.372366, 0.724518, 1.42999", \
-            "0.0687568, 0.164083, 0.3724, 0.724513, 1.43", \
-            "0.0686831, 0.164244, 0.372328, 0.724508, 1.43", \
-            "0.0685805, 0.164202, 0.372365, 0.724498, 1.43001" \
+            "0.0684637, 0.164059, 0.372477, 0.724816, 1.43023", \
+            "0.0686439, 0.164237, 0.372577, 0.724707, 1.43034", \
+            "0.0687568, 0.164083, 0.372508, 0.724822, 1.43023", \
+            "0.0686831, 0.164244, 0.372472, 0.724994, 1.43027", \
+            "0.0685805, 0.164202, 0.372495, 0.724906, 1.43033" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.482481, 0.561322, 0.70854, 0.951106, 1.43509", \
-            "0.500151, 0.578987, 0.726189, 0.968754, 1.45273", \
-            "0.545521, 0.624351, 0.771563, 1.01411, 1.4981", \
-            "0.620544, 0.699374, 0.846577, 1.08914, 1.57312", \
-            "0.739896, 0.818731, 0.965958, 1.20851, 1.69249" \
+            "0.482497, 0.561319, 0.708772, 0.952184, 1.43596", \
+            "0.500151, 0.578987, 0.726603, 0.968421, 1.4529", \
+            "0.545521, 0.624351, 0.771973, 1.01451, 1.49816", \
+            "0.620544, 0.699374, 0.847034, 1.09037, 1.57444", \
+            "0.739896, 0.818731, 0.966321, 1.20972, 1.69344" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0613454, 0.152426, 0.345772, 0.672677, 1.32842", \
-            "0.0617641, 0.15254, 0.34578, 0.672671, 1.32844", \
-            "0.0611638, 0.15252, 0.345814, 0.672697, 1.32843", \
-            "0.0618065, 0.152376, 0.345832, 0.672684, 1.32844", \
-            "0.0615259, 0.152582, 0.345776, 0.672689, 1.32844" \
+            "0.0609702, 0.152325, 0.345828, 0.673033, 1.32868", \
+            "0.0617641, 0.15254, 0.346022, 0.67323, 1.32861", \
+            "0.0611638, 0.15252, 0.345992, 0.673182, 1.32887", \
+            "0.0618065, 0.152376, 0.345983, 0.673178, 1.32863", \
+            "0.0615259, 0.152582, 0.345828, 0.67324, 1.32856" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.599967, 0.599493, 0.599895, 0.600234, 0.594816", \
-            "0.599841, 0.599067, 0.599766, 0.599796, 0.595452", \
-            "0.614298, 0.613962, 0.614223, 0.61473, 0.611994", \
-            "0.671757, 0.671256, 0.671688, 0.672081, 0.671421", \
-            "0.834228, 0.833766, 0.834162, 0.834564, 0.834855" \
+            "0.599898, 0.599436, 0.600243, 0.598698, 0.59682", \
+            "0.599529, 0.599052, 0.59967, 0.598269, 0.598782", \
+            "0.614349, 0.613836, 0.614409, 0.613293, 0.612225", \
+            "0.671757, 0.671253, 0.672087, 0.672591, 0.672159", \
+            "0.834246, 0.833742, 0.834402, 0.834045, 0.833451" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.536613, 0.537504, 0.538005, 0.538827, 0.538833", \
-            "0.536289, 0.537183, 0.537708, 0.538224, 0.538515", \
-            "0.550119, 0.550608, 0.551442, 0.551958, 0.552381", \
-            "0.600927, 0.601539, 0.602316, 0.602823, 0.603132", \
-            "0.747231, 0.747879, 0.748671, 0.749163, 0.749481" \
+            "0.535971, 0.537066, 0.539178, 0.538992, 0.538911", \
+            "0.536598, 0.537213, 0.538959, 0.53715, 0.538308", \
+            "0.549999, 0.550614, 0.551979, 0.551835, 0.551283", \
+            "0.600975, 0.601584, 0.602736, 0.604041, 0.60471", \
+            "0.747246, 0.747846, 0.748992, 0.74955, 0.74997" \
           ) ;
         }
       }
@@ -513,9 +513,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00562817 ;
-      rise_capacitance : 0.00561557 ;
-      fall_capacitance : 0.00562817 ;
+      capacitance : 0.0056598 ;
+      rise_capacitance : 0.0056581 ;
+      fall_capacitance : 0.0056598 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.828125, 0.769531, 0.671875", \
-            "0.896484, 0.837891, 0.740234", \
-            "1.21875, 1.16016, 1.0625" \
+            "0.82054, 0.763109, 0.664354", \
+            "0.891389, 0.843723, 0.734312", \
+            "1.21093, 1.16326, 1.06362" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.974609, 0.935547, 0.896484", \
-            "1.05273, 1.01367, 0.974609", \
-            "1.44336, 1.4043, 1.35547" \
+            "0.971031, 0.930726, 0.888456", \
+            "1.05288, 1.02234, 0.970399", \
+            "1.43787, 1.39856, 1.35432" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.25, -0.25, -0.298828", \
-            "-0.318359, -0.328125, -0.367188", \
-            "-0.630859, -0.640625, -0.689453" \
+            "-0.254679, -0.251592, -0.30102", \
+            "-0.324358, -0.329374, -0.366261", \
+            "-0.630266, -0.642492, -0.691661" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.367188, -0.367188, -0.445312", \
-            "-0.455078, -0.445312, -0.523438", \
-            "-0.835938, -0.826172, -0.904297" \
+            "-0.374338, -0.371889, -0.448298", \
+            "-0.457891, -0.450559, -0.526969", \
+            "-0.833471, -0.826139, -0.902549" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0119708 ;
-      rise_capacitance : 0.0119708 ;
-      fall_capacitance : 0.0119188 ;
+      capacitance : 0.011989 ;
+      rise_capacitance : 0.0119477 ;
+      fall_capacitance : 0.011989 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.4728, 1.5332, 1.75") ;
+          values ("1.46458, 1.53309, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.52935, 1.54932, 1.75") ;
+          values ("1.52968, 1.54521, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.222084") ;
+          values ("0.222409") ;
         }
         fall_power (scalar) {
-          values ("0.332511") ;
+          values ("0.332541") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.599265, 0.680183, 0.828643, 1.07352, 1.56179", \
-            "0.616865, 0.697793, 0.846236, 1.09108, 1.57934", \
-            "0.664177, 0.745134, 0.89356, 1.1384, 1.62664", \
-            "0.754066, 0.834973, 0.983371, 1.2282, 1.71642", \
-            "0.904268, 0.985067, 1.13342, 1.37822, 1.8664" \
+            "0.599046, 0.679137, 0.827846, 1.07337, 1.56167", \
+            "0.61571, 0.696778, 0.845542, 1.09006, 1.5786", \
+            "0.663098, 0.744165, 0.89299, 1.13786, 1.6262", \
+            "0.753228, 0.834172, 0.983023, 1.22846, 1.71681", \
+            "0.903904, 0.98466, 1.13328, 1.37839, 1.86638" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0736011, 0.168149, 0.374565, 0.725818, 1.43077", \
-            "0.074066, 0.168298, 0.374603, 0.725838, 1.43077", \
-            "0.0736984, 0.168264, 0.374614, 0.725826, 1.43078", \
-            "0.0738197, 0.168244, 0.374573, 0.725799, 1.43078", \
-            "0.0735673, 0.168114, 0.374525, 0.725785, 1.43077" \
+            "0.0736111, 0.168011, 0.374593, 0.725901, 1.43099", \
+            "0.0737219, 0.168176, 0.374745, 0.726305, 1.43105", \
+            "0.0736756, 0.168217, 0.374748, 0.726344, 1.4309", \
+            "0.0738408, 0.168162, 0.374522, 0.726151, 1.43115", \
+            "0.0734919, 0.168009, 0.374565, 0.726271, 1.43107" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.531243, 0.61063, 0.758029, 1.00132, 1.4859", \
-            "0.54877, 0.628164, 0.775554, 1.01883, 1.50341", \
-            "0.594671, 0.674054, 0.821442, 1.0647, 1.54928", \
-            "0.673691, 0.753084, 0.900466, 1.14372, 1.62829", \
-            "0.800127, 0.879546, 1.02693, 1.27017, 1.75474" \
+            "0.531075, 0.610496, 0.758172, 1.00282, 1.48719", \
+            "0.548591, 0.628018, 0.775851, 1.01963, 1.50429", \
+            "0.594472, 0.673885, 0.821652, 1.06542, 1.55016", \
+            "0.673479, 0.752894, 0.900835, 1.1455, 1.63023", \
+            "0.799928, 0.879357, 1.02716, 1.27139, 1.75577" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0633647, 0.153703, 0.347025, 0.674401, 1.32982", \
-            "0.0636263, 0.15383, 0.347031, 0.674387, 1.32984", \
-            "0.0634164, 0.153783, 0.347053, 0.674418, 1.32984", \
-            "0.0634719, 0.153793, 0.34706, 0.674423, 1.32984", \
-            "0.0632241, 0.153868, 0.347041, 0.67443, 1.32988" \
+            "0.0631616, 0.153598, 0.347062, 0.674737, 1.32998", \
+            "0.0635682, 0.15382, 0.347141, 0.674952, 1.3301", \
+            "0.0634225, 0.153763, 0.347119, 0.674967, 1.33028", \
+            "0.063479, 0.153771, 0.347147, 0.674966, 1.33021", \
+            "0.0632166, 0.153849, 0.347108, 0.674687, 1.33022" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.761751, 0.760989, 0.761439, 0.762048, 0.756591", \
-            "0.761436, 0.760353, 0.761073, 0.761406, 0.757116", \
-            "0.774441, 0.773757, 0.774027, 0.774768, 0.772239", \
-            "0.830904, 0.830112, 0.830517, 0.831105, 0.830745", \
-            "0.993633, 0.992835, 0.993156, 0.99369, 0.994287" \
+            "0.761046, 0.758094, 0.759567, 0.760665, 0.75876", \
+            "0.758139, 0.757509, 0.758721, 0.758775, 0.758847", \
+            "0.771468, 0.770859, 0.771876, 0.772416, 0.773277", \
+            "0.827646, 0.827091, 0.828321, 0.829125, 0.830388", \
+            "0.989871, 0.98925, 0.990093, 0.990126, 0.991878" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.738741, 0.739584, 0.740253, 0.741249, 0.741555", \
-            "0.738123, 0.738936, 0.739581, 0.740262, 0.740868", \
-            "0.750822, 0.751209, 0.752094, 0.752769, 0.753426", \
-            "0.801261, 0.801696, 0.802578, 0.803232, 0.803727", \
-            "0.950523, 0.950976, 0.95181, 0.952404, 0.952839" \
+            "0.737307, 0.73878, 0.740655, 0.742305, 0.742128", \
+            "0.737754, 0.738513, 0.740478, 0.741555, 0.741747", \
+            "0.75003, 0.750741, 0.752217, 0.752931, 0.75276", \
+            "0.800676, 0.801237, 0.802737, 0.804474, 0.805455", \
+            "0.95004, 0.950493, 0.951726, 0.952401, 0.952998" \
           ) ;
         }
       }

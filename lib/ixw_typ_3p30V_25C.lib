@@ -83,9 +83,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00570761 ;
+      capacitance : 0.00570818 ;
       rise_capacitance : 0.00570761 ;
-      fall_capacitance : 0.00570612 ;
+      fall_capacitance : 0.00570818 ;
     }
     pin (X) {
       direction : output ;
@@ -101,44 +101,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.128865, 0.148447, 0.187358, 0.261242, 0.458289", \
-            "0.14469, 0.164252, 0.203073, 0.276883, 0.473938", \
-            "0.185034, 0.205116, 0.243997, 0.317305, 0.513872", \
-            "0.24301, 0.265734, 0.307992, 0.382702, 0.578571", \
-            "0.324048, 0.3513, 0.400237, 0.481115, 0.678112" \
+            "0.128865, 0.148447, 0.187359, 0.261244, 0.458283", \
+            "0.14469, 0.164252, 0.203096, 0.276946, 0.473971", \
+            "0.185034, 0.205116, 0.244058, 0.317426, 0.513945", \
+            "0.24301, 0.265734, 0.30803, 0.383023, 0.578752", \
+            "0.324048, 0.3513, 0.400224, 0.481282, 0.67823" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0309413, 0.0478392, 0.0883976, 0.183314, 0.461082", \
-            "0.0310135, 0.0479106, 0.0884674, 0.183341, 0.461085", \
-            "0.0347116, 0.0510206, 0.0904662, 0.183974, 0.461132", \
-            "0.0438437, 0.0611964, 0.100068, 0.189223, 0.462208", \
-            "0.0607967, 0.0805163, 0.120747, 0.205543, 0.468527" \
+            "0.0309413, 0.0478392, 0.0884044, 0.183336, 0.461089", \
+            "0.0310135, 0.0479106, 0.0885322, 0.183454, 0.461111", \
+            "0.0347116, 0.0510206, 0.0908484, 0.184407, 0.461188", \
+            "0.0438437, 0.0611964, 0.100538, 0.190034, 0.462399", \
+            "0.0607967, 0.0805163, 0.121032, 0.206454, 0.468717" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.125832, 0.146842, 0.189348, 0.269591, 0.482462", \
-            "0.145549, 0.166513, 0.20889, 0.289075, 0.50197", \
-            "0.194576, 0.215786, 0.257879, 0.337471, 0.549843", \
-            "0.27375, 0.29715, 0.342214, 0.423065, 0.634566", \
-            "0.409871, 0.437349, 0.48849, 0.575266, 0.787297" \
+            "0.125832, 0.146842, 0.189346, 0.26958, 0.482445", \
+            "0.145549, 0.166513, 0.208897, 0.289104, 0.501973", \
+            "0.194576, 0.215786, 0.25791, 0.337578, 0.549907", \
+            "0.27375, 0.29715, 0.342211, 0.423282, 0.634695", \
+            "0.409871, 0.437349, 0.488457, 0.575361, 0.787403" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.0300109, 0.0479279, 0.0889063, 0.183146, 0.460361", \
-            "0.0301049, 0.0480241, 0.0890077, 0.183188, 0.460366", \
-            "0.0335046, 0.0511445, 0.090992, 0.1839, 0.460437", \
-            "0.0426791, 0.0611978, 0.100934, 0.189732, 0.461634", \
-            "0.0599916, 0.0812182, 0.122775, 0.20728, 0.468092" \
+            "0.0300109, 0.0479279, 0.0889209, 0.183162, 0.460363", \
+            "0.0301049, 0.0480241, 0.089106, 0.183274, 0.460413", \
+            "0.0335046, 0.0511445, 0.0911397, 0.184527, 0.460486", \
+            "0.0426791, 0.0611978, 0.101377, 0.190314, 0.461826", \
+            "0.0599916, 0.0812182, 0.123126, 0.208146, 0.468311" \
           ) ;
         }
       }
@@ -148,22 +148,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.199673, 0.186193, 0.179292, 0.17818, 0.179025", \
-            "0.202196, 0.188572, 0.181045, 0.179451, 0.180411", \
-            "0.235652, 0.218087, 0.204742, 0.197739, 0.195591", \
-            "0.329323, 0.302643, 0.277814, 0.259974, 0.24849", \
-            "0.558904, 0.521103, 0.475289, 0.439048, 0.406956" \
+            "0.199673, 0.186193, 0.179306, 0.178223, 0.179025", \
+            "0.202196, 0.188572, 0.181127, 0.179702, 0.180675", \
+            "0.235649, 0.218087, 0.204706, 0.198634, 0.196515", \
+            "0.329323, 0.302643, 0.277956, 0.260726, 0.249282", \
+            "0.558904, 0.521103, 0.475378, 0.439468, 0.407286" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.06, 0.15, 0.4") ;
           values ( \
-            "0.25638, 0.245689, 0.239891, 0.238764, 0.238927", \
-            "0.258734, 0.247703, 0.241112, 0.239675, 0.240107", \
-            "0.290964, 0.276408, 0.263804, 0.257206, 0.25484", \
-            "0.38112, 0.359073, 0.335478, 0.317867, 0.306388", \
-            "0.606137, 0.574606, 0.533158, 0.496267, 0.463442" \
+            "0.256389, 0.245697, 0.239908, 0.238856, 0.239005", \
+            "0.258735, 0.247703, 0.241161, 0.239884, 0.240161", \
+            "0.290964, 0.276408, 0.264052, 0.257447, 0.254948", \
+            "0.38112, 0.359076, 0.33564, 0.318433, 0.306953", \
+            "0.606137, 0.574609, 0.53324, 0.496617, 0.463673" \
           ) ;
         }
       }
@@ -301,9 +301,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00589767 ;
-      rise_capacitance : 0.00589767 ;
-      fall_capacitance : 0.00588312 ;
+      capacitance : 0.00591612 ;
+      rise_capacitance : 0.00589367 ;
+      fall_capacitance : 0.00591612 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.369141, 0.330078, 0.310547", \
-            "0.4375, 0.398438, 0.378906", \
-            "0.769531, 0.730469, 0.701172" \
+            "0.365671, 0.326477, 0.307738", \
+            "0.435612, 0.406184, 0.37737", \
+            "0.763376, 0.725864, 0.706816" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.417969, 0.378906, 0.349609", \
-            "0.505859, 0.476562, 0.4375", \
-            "0.90625, 0.876953, 0.847656" \
+            "0.412842, 0.37928, 0.345017", \
+            "0.506779, 0.473217, 0.438955", \
+            "0.90942, 0.869869, 0.845372" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.142578, -0.152344, -0.201172", \
-            "-0.220703, -0.230469, -0.269531", \
-            "-0.494141, -0.523438, -0.582031" \
+            "-0.148798, -0.160954, -0.200635", \
+            "-0.21873, -0.230886, -0.270567", \
+            "-0.49976, -0.527168, -0.584245" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.191406, -0.191406, -0.201172", \
-            "-0.289062, -0.279297, -0.289062", \
-            "-0.689453, -0.689453, -0.708984" \
+            "-0.19508, -0.185315, -0.204201", \
+            "-0.286507, -0.276742, -0.295628", \
+            "-0.689348, -0.691882, -0.710768" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.012656 ;
-      rise_capacitance : 0.012656 ;
-      fall_capacitance : 0.0126458 ;
+      capacitance : 0.012742 ;
+      rise_capacitance : 0.0126294 ;
+      fall_capacitance : 0.012742 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.219434, 0.4375, 1.75") ;
+          values ("0.219141, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.464453, 0.48584, 1.75") ;
+          values ("0.464453, 0.481918, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.224769") ;
+          values ("0.224931") ;
         }
         fall_power (scalar) {
-          values ("0.36728") ;
+          values ("0.367729") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.340749, 0.390884, 0.485826, 0.643144, 0.957272", \
-            "0.35722, 0.407333, 0.50219, 0.659533, 0.97364", \
-            "0.395551, 0.44567, 0.54054, 0.697872, 1.01198", \
-            "0.453471, 0.503538, 0.598525, 0.755813, 1.06993", \
-            "0.541724, 0.591801, 0.686712, 0.843993, 1.15812" \
+            "0.340759, 0.390893, 0.486047, 0.643241, 0.957312", \
+            "0.357216, 0.407329, 0.502179, 0.659358, 0.97345", \
+            "0.395551, 0.44567, 0.540623, 0.698149, 1.01198", \
+            "0.453471, 0.503538, 0.59877, 0.756036, 1.06948", \
+            "0.541724, 0.591801, 0.686758, 0.843669, 1.15755" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0437164, 0.104396, 0.236914, 0.460982, 0.909994", \
-            "0.0446199, 0.104482, 0.236938, 0.461018, 0.910003", \
-            "0.0445599, 0.104502, 0.236913, 0.461014, 0.910007", \
-            "0.0440898, 0.104524, 0.236924, 0.460967, 0.910015", \
-            "0.0441396, 0.10456, 0.236937, 0.460965, 0.910015" \
+            "0.0437626, 0.10439, 0.237062, 0.461404, 0.91008", \
+            "0.0446199, 0.104481, 0.237243, 0.461783, 0.910569", \
+            "0.0445599, 0.104502, 0.237219, 0.461353, 0.910103", \
+            "0.0440898, 0.104524, 0.237014, 0.461347, 0.910564", \
+            "0.0441396, 0.10456, 0.237238, 0.461782, 0.910158" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.328131, 0.382557, 0.485398, 0.655507, 0.995148", \
-            "0.344432, 0.398884, 0.501696, 0.67181, 1.01144", \
-            "0.37976, 0.434197, 0.537005, 0.707106, 1.04674", \
-            "0.430294, 0.484764, 0.587583, 0.757669, 1.0973", \
-            "0.501575, 0.556038, 0.65889, 0.828985, 1.16861" \
+            "0.328079, 0.38252, 0.485824, 0.655774, 0.995183", \
+            "0.344432, 0.398884, 0.502045, 0.671487, 1.01134", \
+            "0.37976, 0.434197, 0.537535, 0.707217, 1.0465", \
+            "0.430294, 0.484764, 0.588026, 0.757873, 1.09737", \
+            "0.501575, 0.556038, 0.659347, 0.829521, 1.16883" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0413025, 0.103238, 0.236057, 0.460491, 0.910426", \
-            "0.0419037, 0.103359, 0.236078, 0.460538, 0.910436", \
-            "0.0416513, 0.103323, 0.236013, 0.460532, 0.910423", \
-            "0.0418557, 0.103477, 0.236104, 0.460491, 0.910445", \
-            "0.0416082, 0.10345, 0.236123, 0.460523, 0.910448" \
+            "0.0416053, 0.103265, 0.236069, 0.460676, 0.910787", \
+            "0.0419037, 0.103359, 0.236381, 0.461027, 0.910766", \
+            "0.0416513, 0.103323, 0.236397, 0.460842, 0.910675", \
+            "0.0418557, 0.103477, 0.236238, 0.461129, 0.910847", \
+            "0.0416082, 0.10345, 0.236383, 0.461157, 0.91096" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.710609, 0.709751, 0.710203, 0.710691, 0.711282", \
-            "0.718073, 0.717001, 0.717826, 0.717938, 0.718661", \
-            "0.763359, 0.762742, 0.763016, 0.763742, 0.764069", \
-            "0.893627, 0.892703, 0.893227, 0.893396, 0.894026", \
-            "1.24325, 1.24216, 1.24253, 1.24303, 1.24344" \
+            "0.711397, 0.710536, 0.71115, 0.708959, 0.709516", \
+            "0.717846, 0.716882, 0.716744, 0.718182, 0.719684", \
+            "0.763501, 0.76263, 0.76326, 0.767227, 0.768091", \
+            "0.893627, 0.892703, 0.893234, 0.892505, 0.893218", \
+            "1.24319, 1.2422, 1.24271, 1.24174, 1.24304" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.66458, 0.665333, 0.665693, 0.66655, 0.66663", \
-            "0.671672, 0.672266, 0.672642, 0.673005, 0.6735", \
-            "0.713701, 0.713938, 0.714763, 0.715364, 0.715826", \
-            "0.832639, 0.832847, 0.833603, 0.834108, 0.834445", \
-            "1.15424, 1.15471, 1.15548, 1.15601, 1.15635" \
+            "0.664356, 0.665356, 0.667306, 0.665567, 0.66532", \
+            "0.672114, 0.672223, 0.672695, 0.675005, 0.674893", \
+            "0.713513, 0.713896, 0.716282, 0.716354, 0.71941", \
+            "0.832702, 0.832907, 0.834728, 0.833926, 0.835491", \
+            "1.15427, 1.15466, 1.15608, 1.15712, 1.15623" \
           ) ;
         }
       }
@@ -513,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00589385 ;
-      rise_capacitance : 0.00589385 ;
-      fall_capacitance : 0.00588348 ;
+      capacitance : 0.00591652 ;
+      rise_capacitance : 0.00589379 ;
+      fall_capacitance : 0.00591652 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.535156, 0.496094, 0.457031", \
-            "0.603516, 0.564453, 0.525391", \
-            "0.935547, 0.886719, 0.847656" \
+            "0.533018, 0.486651, 0.457294", \
+            "0.603866, 0.5575, 0.528142", \
+            "0.929549, 0.883182, 0.847546" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.59375, 0.564453, 0.564453", \
-            "0.681641, 0.662109, 0.652344", \
-            "1.0918, 1.0625, 1.0625" \
+            "0.59375, 0.566305, 0.560215", \
+            "0.680479, 0.662799, 0.656709", \
+            "1.08823, 1.06213, 1.06581" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.191406, -0.201172, -0.25", \
-            "-0.259766, -0.269531, -0.318359", \
-            "-0.5625, -0.582031, -0.640625" \
+            "-0.196899, -0.203578, -0.253006", \
+            "-0.266578, -0.273258, -0.322685", \
+            "-0.565858, -0.585787, -0.644511" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.181641, -0.171875, -0.191406", \
-            "-0.269531, -0.259766, -0.289062", \
-            "-0.669922, -0.669922, -0.699219" \
+            "-0.183856, -0.17409, -0.196759", \
+            "-0.273611, -0.263845, -0.286514", \
+            "-0.67541, -0.672187, -0.704479" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0123663 ;
-      rise_capacitance : 0.0123663 ;
-      fall_capacitance : 0.012356 ;
+      capacitance : 0.0124471 ;
+      rise_capacitance : 0.0123396 ;
+      fall_capacitance : 0.0124471 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.992188, 1.05786, 1.75") ;
+          values ("0.987181, 1.05569, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.02988, 1.0498, 1.75") ;
+          values ("1.02361, 1.04698, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.270744") ;
+          values ("0.271029") ;
         }
         fall_power (scalar) {
-          values ("0.41019") ;
+          values ("0.410401") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.371034, 0.422405, 0.517837, 0.675419, 0.98964", \
-            "0.387151, 0.438547, 0.533986, 0.691544, 1.00575", \
-            "0.427022, 0.478386, 0.573798, 0.731369, 1.04557", \
-            "0.48994, 0.541257, 0.636664, 0.794205, 1.1084", \
-            "0.586935, 0.638209, 0.733505, 0.891063, 1.20524" \
+            "0.370967, 0.422131, 0.517879, 0.675593, 0.989741", \
+            "0.386848, 0.438275, 0.533928, 0.691035, 1.00553", \
+            "0.426743, 0.478126, 0.573815, 0.731467, 1.0459", \
+            "0.489787, 0.541101, 0.636698, 0.794159, 1.10841", \
+            "0.586966, 0.638208, 0.733757, 0.891077, 1.20528" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0464111, 0.106507, 0.238196, 0.461827, 0.910486", \
-            "0.0468775, 0.106724, 0.238287, 0.461834, 0.910495", \
-            "0.0467998, 0.106687, 0.23829, 0.461852, 0.910478", \
-            "0.0467632, 0.106586, 0.238246, 0.461805, 0.910498", \
-            "0.0473947, 0.106678, 0.238121, 0.461821, 0.910499" \
+            "0.0464334, 0.106483, 0.238346, 0.462241, 0.910684", \
+            "0.0469261, 0.10669, 0.238515, 0.462237, 0.910746", \
+            "0.0467612, 0.106661, 0.238507, 0.462327, 0.910598", \
+            "0.0467376, 0.106546, 0.238533, 0.462392, 0.910925", \
+            "0.0473414, 0.106631, 0.238453, 0.462457, 0.910618" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.362081, 0.417022, 0.520088, 0.690582, 1.03045", \
-            "0.37829, 0.433204, 0.53622, 0.706705, 1.04656", \
-            "0.414974, 0.46989, 0.572907, 0.743386, 1.08324", \
-            "0.468685, 0.523598, 0.626622, 0.797099, 1.13695", \
-            "0.546172, 0.601126, 0.704127, 0.874619, 1.21447" \
+            "0.361965, 0.416931, 0.520462, 0.690979, 1.03082", \
+            "0.37818, 0.433111, 0.536571, 0.706459, 1.04637", \
+            "0.414861, 0.469794, 0.573249, 0.743483, 1.08316", \
+            "0.468575, 0.523505, 0.62706, 0.797198, 1.13697", \
+            "0.54607, 0.601031, 0.704517, 0.874789, 1.21448" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0431679, 0.104407, 0.236978, 0.461492, 0.911095", \
-            "0.0432861, 0.104488, 0.236955, 0.461516, 0.911088", \
-            "0.043306, 0.104535, 0.236983, 0.461511, 0.911096", \
-            "0.0433192, 0.104552, 0.237003, 0.461512, 0.911105", \
-            "0.0432514, 0.104424, 0.236977, 0.461547, 0.911131" \
+            "0.0429942, 0.104378, 0.237131, 0.461975, 0.911224", \
+            "0.0432784, 0.104489, 0.237054, 0.462107, 0.911435", \
+            "0.043296, 0.104535, 0.237308, 0.462332, 0.91148", \
+            "0.0433077, 0.104551, 0.237277, 0.462076, 0.911749", \
+            "0.043246, 0.104424, 0.237283, 0.461885, 0.911725" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.886367, 0.885192, 0.885631, 0.886396, 0.887344", \
-            "0.892363, 0.890908, 0.891709, 0.892063, 0.893191", \
-            "0.935596, 0.934504, 0.934748, 0.935586, 0.936359", \
-            "1.06596, 1.06494, 1.06539, 1.06586, 1.06669", \
-            "1.42016, 1.41886, 1.41917, 1.4198, 1.42052" \
+            "0.886189, 0.883509, 0.884261, 0.88309, 0.887357", \
+            "0.889607, 0.888617, 0.888281, 0.890931, 0.893056", \
+            "0.933131, 0.931963, 0.932801, 0.93555, 0.940041", \
+            "1.06303, 1.06226, 1.06324, 1.06363, 1.06501", \
+            "1.41667, 1.41555, 1.4161, 1.41685, 1.41844" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.896996, 0.897376, 0.897851, 0.898884, 0.899105", \
-            "0.9022, 0.902801, 0.903187, 0.903893, 0.904372", \
-            "0.942642, 0.942523, 0.943434, 0.944133, 0.944843", \
-            "1.062, 1.06201, 1.06275, 1.06335, 1.06384", \
-            "1.39289, 1.3928, 1.39357, 1.39413, 1.39458" \
+            "0.895676, 0.896626, 0.898623, 0.898012, 0.897659", \
+            "0.902312, 0.902474, 0.903012, 0.905609, 0.906757", \
+            "0.941988, 0.94219, 0.944166, 0.94678, 0.948205", \
+            "1.06153, 1.06163, 1.06385, 1.06276, 1.06349", \
+            "1.39246, 1.39246, 1.39412, 1.39484, 1.39577" \
           ) ;
         }
       }

@@ -10,7 +10,7 @@ module ixw_clkdrv_x4 (A, X);
   buf (X, A);
   // specify: written by ixw-char from lib/ixw_typ_3p30V_25C.lib, middle table point; do not edit
   specify
-    (A +=> X) = (0.244, 0.2579);
+    (A +=> X) = (0.2441, 0.2579);
   endspecify
   // end of ixw-char specify
 endmodule
