@@ -15,18 +15,20 @@ TEMPLATE    := cells/ixw_template.txt
 CONFIG      := signoff/ixw_cells.toml
 PROBE       := signoff/ixw_probe.toml
 JOBS        ?= $(shell nproc)
+PACKAGES    := cmake g++ make bc rsync libtomlplusplus-dev tcl
+EDA_TOOLS   := signoff magic netgen ngspice klayout openroad
 
 # Runs a make target and prints its wall time
 timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
 	printf 'time %-10s %6.1f s\n' $(1) "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a $(BUILD)/times.txt
 
-.PHONY: all test tools views lef extract char lib probe signoff unit transient pending clean
+.PHONY: all deps test tools views lef extract char lib probe signoff unit transient pending clean
 
-all: views char probe block signoff
+all: deps views char probe block signoff
 
 include block/block.mk
 
-test:
+test: deps
 	@mkdir -p $(BUILD) && rm -f $(BUILD)/times.txt
 	@$(call timed,tools)
 	@$(call timed,unit)
@@ -37,6 +39,39 @@ test:
 	@$(call timed,transient)
 	@$(call timed,signoff)
 	@$(MAKE) --no-print-directory pending
+
+# ---------------------------------------------------------------------------
+# Set-up: Debian packages, and the EDA tools and kit of the machine image
+# ---------------------------------------------------------------------------
+# Missing packages are installed only by root, and other users are given the
+# command. The EDA tools and the kit do not come from Debian and are only
+# reported.
+deps:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+		dpkg-query -W -f='$${Status}\n' "$$package" 2>/dev/null | grep -q ' ok installed$$' || missing="$$missing $$package"; \
+	done; \
+	absent=""; \
+	for tool in $(EDA_TOOLS); do \
+		command -v "$$tool" >/dev/null || absent="$$absent $$tool"; \
+	done; \
+	[ -d "$${PDK_ROOT:-}/ihp-sg13g2" ] || absent="$$absent PDK_ROOT/ihp-sg13g2"; \
+	status=0; \
+	if [ -n "$$missing" ] && [ "$$(id -u)" -eq 0 ]; then \
+		echo "installing Debian packages:$$missing"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq; \
+		apt-get install -y -qq $$missing >/dev/null; \
+	elif [ -n "$$missing" ]; then \
+		echo "missing Debian packages, installed by:" >&2; \
+		echo "    sudo apt-get install -y$$missing" >&2; \
+		status=1; \
+	fi; \
+	if [ -n "$$absent" ]; then \
+		echo "missing on this machine:$$absent" >&2; \
+		status=1; \
+	fi; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Build

@@ -47,10 +47,15 @@ Set `PDK=ihp-sg13g2` before running ngspice, KLayout or Magic outside the Makefi
     make         # build every view and run the sign-off
     make test    # unit tests, then the same sign-off, then print signoff/pending
 
+Both first run the set-up step `make deps`, which checks the Debian packages named in the
+Makefile's `PACKAGES` and the EDA tools and kit of the Tools table. Run as root, it installs the
+missing packages with apt-get. Otherwise it prints the `sudo apt-get install -y` command for
+them and stops, as it does when a tool or the kit is missing.
+
 `make lef` renews the committed abstracts in lef/ from the generator, and `make lib` the
 committed Liberty and the Verilog delays from the characteriser. The sign-off compares the
-committed views with the ones it has just rebuilt. CI runs `.ci/run`, which installs what it
-uses and calls `make test`.
+committed views with the ones it has just rebuilt. CI runs `.ci/run` as root, which calls
+`make deps` and then `make test`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/ixw_cells.toml` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, and the library is
