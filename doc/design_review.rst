@@ -139,6 +139,26 @@ table below in the same form.
      - Handed to Release 3's review with the planner. Until then every signal pin must be reachable from above by a Via1, Metal2 and Via2 stack.
      - Open. Pins reachable from above are not built.
 
+The review of Release 2 and the bank ("Design review of the architecture", section 7) added
+the findings DR-20 to DR-24. DR-24 concerns ixw_dff_fb, which is built, and is given in the
+table below in the same form. The other four are added with the parts they concern (the
+Release 2 cells and the bank).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 7 34 30 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - DR-24
+     - medium
+     - ixw_dff_fb's minimum clock-high pulse is 4.0 to 4.5 times that of ixw_dff_dice and its clock-low pulse 1.8 to 2.5 times, against 1.5. Feedback devices two and three times as wide shortened the clock-high pulse by 7 and 10 %, and closing them one inverter later by 20 %, so even together the three leave it near 2.9 times. Because the plan barred any change to ixw_dff_fb, the rows could never close and every release was blocked.
+     - The rule that no release is cut while a row is pending stands, and the rows give the attempts in their reasons. A schematic probe of the complementary feedback form shortened the pulse, but not to the bound, and gave no gain on the gate-node pairs, so no study of it is planned. The rows stay open until a circuit meets them. Marking them out of reach, so that they could stand at a release, was proposed and not taken because it would ease the release gate.
+     - Open. Bench pulse_ratio gives both ratios (run C22). Rows ``ixw_cells:spec:dff_fb_pulse_high_ratio`` and ``ixw_cells:spec:dff_fb_pulse_low_ratio`` stand in signoff/pending, the first with the three attempts in its reason (run P4) and the second with the same reason. No release is cut while either row is there.
+
 2. Cases from the second review of the plan
 ===========================================
 
