@@ -46,6 +46,22 @@ The trials of the setup, hold and pulse searches start from a DC point with node
 3), and where ngspice finds none at the fast corner it settles the circuit by its transient
 fallback instead. In run C22 every deck at the fast corner ran without a shunt.
 
+Setup, hold and the minimum pulse widths are searched for at the lightest load. A search
+starts from the answer of its neighbour in the table, or from the last corner's answer scaled by
+clock-to-Q, and steps away from it until the limit lies between a passing and a failing trial.
+It then interpolates on a figure that is zero at the limit: the logarithm of clock-to-Q's growth
+over its 10 % bound, or of the worst judged node's distance from its level over its band. Steps
+follow regula falsi with the Illinois correction and fall back to bisection where a trial gives
+no usable figure. A search stops once the limit lies within the last step of the 8-step
+bisection that it replaced, its range over 256 (9.8 ps for setup and hold, 3.2 to 9.4 ps for a
+pulse), and Liberty states the passing end. Every trial is the whole trial deck that the
+bisection ran, but a trial judged on the output ends three settling times of the generous run
+after its last clock edge. The trials of one kind, level and slew run in one ngspice session,
+which loads the models and the netlist once, and the rows of each delay table do likewise.
+Liberty states the longest pulse of each kind and clock slew, so a pulse search that passes at
+the longest width found so far stops there, and ixw-char's pulse report gives it as an upper
+bound.
+
 The figures of ixw_clkdrv_x4 at the middle point of its tables (input transition 0.25 ns, load
 0.06 pF) are given in the table below, from run C5. Its circuit and layout have not changed
 since.
@@ -97,8 +113,8 @@ every library cell at each build, and the landing points are given in section 5.
 A minimum clock pulse is judged in two ways, and Liberty states the longer. On the output, the
 pulse must leave Q at the new level with clock-to-Q no more than 10 % longer than after a 2.5 ns
 pulse. On the nodes, every node of the written latch must be within 10 % of the supply from its
-rail 20 ns after the closing edge, and Q must be right after the next edge. ixw-char bisects
-both from 2.5 ns down in 8 steps, storing either level, and bench pulse_ratio of
+rail 20 ns after the closing edge, and Q must be right after the next edge. ixw-char searches
+both from 2.5 ns down (section 1), storing either level, and bench pulse_ratio of
 signoff/ixw_cells.toml repeats the search at each corner for a 50 ps clock edge. The sign-off's
 arcs check judges a pulse on the output alone, so the configuration declares this definition
 under models.differs, the check does not compare the pulse widths, and bench pulse_ratio
