@@ -8,8 +8,9 @@
 ixw CI and budget
 ==================
 
-CI runs .ci/run on a clean clone with an empty HOME. It installs the Debian packages it uses,
-checks that the machine's EDA tools and the kit are present, and calls ``make test``. The run
+CI runs .ci/run on a clean clone with an empty HOME. It runs ``make deps``, which installs the
+Debian packages of the build that are missing and checks that the machine's EDA tools and the
+kit are present, and then calls ``make test``. The run
 fails where a unit test fails, where a probe, the characterisation or the block flow fails, or
 where signoff ends with SIGNOFF FAIL or SIGNOFF ERROR. The budget is 60 minutes on a 2-core
 machine.
@@ -70,6 +71,16 @@ P8     2026-12-20   single decks of build/char from the characterisation of the 
 C21    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 5708a48, on an 8-core
                     machine held to two cores while C22 ran on the other six
 C22    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 5708a48
+P9     2026-12-20   ``make char JOBS=8`` on a clean clone of commit 13add70, on all eight cores, with
+                    ngspice behind a wrapper that logged each process's run folder, exit status and
+                    wall time; the wrapper was not kept
+L1     2026-12-20   ``tests/unit/constraints.py`` on the Liberty of commit 13add70 against that of
+                    commit b1d1ba6, which run C25 rebuilt unchanged, at each corner
+L2     2026-12-20   the delay, transition and energy tables of the same two Liberty files compared
+                    entry by entry by a scratch script, not kept
+C25    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 073d5fd, on an 8-core
+                    machine held to two cores while C26 ran on the other six
+C26    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 073d5fd
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -79,35 +90,39 @@ B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced
 2. Steps and wall times
 =======================
 
-The steps of ``make test`` and their wall times in runs C17 and C21, on two cores, and C22, on
-six, are given in the table below. apt takes a further few seconds where the packages are
-installed already. C17 ran beside C18, and C21 beside C22, on the other cores of the same
-machine.
+The steps of ``make test`` and their wall times are given in the table below, before the
+sessions of ixw-char in runs C21 on two cores and C22 on six, and after them in runs C25 on two
+cores and C26 on six. C21 ran beside C22, and C25 beside C26, on the other cores of the same
+machine. ``make deps`` runs before the clock starts and takes under a second where everything is
+installed.
 
-==============  ===========  ===========  ===========  ===============================================
-Step            C17          C21          C22          Content
-==============  ===========  ===========  ===========  ===============================================
-tools           65.3 s       52.2 s       30.0 s       CMake build of ixw-cells, ixw-char, ixw-hold,
-                                                       ixw-check and the tests
-unit            2.4 s        10.3 s       10.0 s       ctest, 37 tests in C17 and 40 in C21
-views           0.9 s        1.4 s        1.0 s        GDS, LEF and side files of eight cells
-probe           15.7 s       18.5 s       12.7 s       dantenna extraction and DRC of the template probes
-char            1297.7 s     1279.0 s     459.3 s      signoff extract, then ixw-char at three corners
-openroad        9.3 s        18.3 s       12.7 s       CTS, placement and routing of the test block on
-                                                       JOBS threads (the former block in C17)
-stream          0.3 s        0.4 s        0.4 s        KLayout stream-out of the block
-transient       2.4 s        3.2 s        3.3 s        one ngspice transient of the extracted ixw_clkdrv_x4
-signoff         731.2 s      808.1 s      339.2 s      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
-total           2125 s       2192 s       869 s        ``.ci/run`` as a whole
-==============  ===========  ===========  ===========  ===============================================
+==============  ===========  ===========  ===========  ===========  ===============================================
+Step            C21          C22          C25          C26          Content
+==============  ===========  ===========  ===========  ===========  ===============================================
+tools           52.2 s       30.0 s       97.7 s       37.6 s       CMake build of ixw-cells, ixw-char, ixw-hold,
+                                                                    ixw-check and the tests
+unit            10.3 s       10.0 s       34.4 s       36.4 s       ctest, 40 tests in C21 and 43 in C25, with
+                                                                    search_decks 22 s of them
+views           1.4 s        1.0 s        1.0 s        0.7 s        GDS, LEF and side files of eight cells
+probe           18.5 s       12.7 s       18.1 s       16.7 s       dantenna extraction and DRC of the template probes
+char            1279.0 s     459.3 s      478.7 s      194.9 s      signoff extract, then ixw-char at three corners
+openroad        18.3 s       12.7 s       23.3 s       15.0 s       CTS, placement and routing of the test block on
+                                                                    JOBS threads
+stream          0.4 s        0.4 s        0.3 s        0.3 s        KLayout stream-out of the block
+transient       3.2 s        3.3 s        4.2 s        3.3 s        one ngspice transient of the extracted ixw_clkdrv_x4
+signoff         808.1 s      339.2 s      1067.8 s     426.2 s      ``signoff run signoff/ixw_cells.toml``, SIGNOFF OPEN
+total           2192 s       869 s        1726 s       732 s        ``.ci/run`` as a whole
+==============  ===========  ===========  ===========  ===========  ===============================================
 
 Every sign-off ends SIGNOFF OPEN because the two spec rows on the minimum pulses of ixw_dff_fb
 are missed and stand in signoff/pending. The sign-offs include the benches spacing_fb and
-spacing_dice, a few seconds in all, and the planted fault close_drains, 126 s in C21. For the
-fault, the sign-off copies the project, applies the patch, builds a fresh ixw-cells and the
-views in the copy (``make views CMAKE_DIR=build/fault-cmake``), extracts the patched ixw_dff_fb
-and runs the spacing row alone. The routed check of the larger block took 95 s in C21. C16, on
-an earlier commit, failed in bench retention (doc/retention.rst, section 6).
+spacing_dice, a few seconds in all, and the planted fault close_drains, 126 s in C21 and 200 s
+in C25. For the fault, the sign-off copies the project, applies the patch, builds a fresh
+ixw-cells and the views in the copy (``make views CMAKE_DIR=build/fault-cmake``), extracts the
+patched ixw_dff_fb and runs the spacing row alone. The routed check of the larger block took
+95 s in C21 and 91 s in C25. C26 ended within a minute of the start of C25's sign-off, whose
+check arcs took 842 s. C16, on an earlier commit, failed in bench retention
+(doc/retention.rst, section 6).
 
 3. Simulation budget
 ====================
@@ -144,29 +159,73 @@ a cost of about 2.6 ms a transistor. The simulation outweighs the loading in eve
 deck, and loading is about a third of a bisection step. The machine's speed drifted by up to
 30 % during P8, so the shares are firmer than the seconds.
 
-Characterisation ran 3,325 ngspice decks in run C6, in a pool of single-thread runs as wide as
-the cores. They are given by kind in the table below, summed over the three corners.
+Since then ixw-char runs every search and every row of a delay table in an ngspice session. A
+session is one ngspice process in pipe mode, which loads the models and the netlist once and
+runs each trial or table point as a step of control commands that alter the sources, run the
+transient and read its measures. Each worker of the pool keeps one session per circuit: the
+trials of a cell storing one level, the clock-to-Q rows of a cell, the rows of an arc. A search
+starts from the answer of its neighbour in the table and interpolates towards its limit
+("ixw cell datasheet", section 1), and a trial judged on the output ends three settling times
+of the generous run after its last clock edge. The trials are the whole trial decks of the
+bisection before, so every trial gives the same figure as it did then. The table points take
+phases of 2 ns, the clock's ramp and 20 ns per pF of load instead of 3 ns, twice the ramp and
+10 ns per pF, run the cycle for the clock's own energy only at the point that measures it, and
+let their time step grow with a load past 30 fF, up to four times.
 
-==================================================  =======
-Deck kind                                           Decks
-==================================================  =======
-ixw_clkdrv_x4 delay tables and leakage, tie cells   87
-clock-to-Q table points of both flip-flops          150
-setup trials                                        1080
-hold trials                                         1080
-pulse trials judged on the output                   408
-pulse trials judged on the written latch's nodes    448
-leakage of both flip-flops (writes and DC points)   72
-==================================================  =======
+The ngspice processes and analyses of a characterisation, summed over the three corners, are
+given in the table below, before in run P9 and after in run C25. Each deck of P9 held one
+analysis, and a process of C25 serves every trial and point of its circuit on its worker.
 
-A bisection runs a generous end, a check of its failing end and eight steps. A pulse search
-whose failing end already passes stops after those two runs, so the pulse counts vary with the
-corner. The trials of a search take steps of up to 0.1 ns, since each only passes or fails
-against a reference run with the same steps; the table points keep steps of at most 20 ps.
-Judged on the nodes, a pulse trial runs 20 ns longer. At the fast corner about half the trials
-of ixw_dff_fb reach their starting DC point only through ngspice's transient fallback, which
-settles the circuit for 10 µs, and ixw-char goes there directly instead of trying gmin and source
-stepping first, which took twice as long as the trial in run P4.
+==================================================  ===========  ===========
+Kind                                                P9           C25
+==================================================  ===========  ===========
+ixw_clkdrv_x4 delay tables                          75           75
+clock-to-Q table points of both flip-flops          150          150
+setup trials                                        1,080        506
+hold trials                                         1,080        477
+pulse trials judged on the output                   408          214
+pulse trials judged on the written latch's nodes    440          121
+writes of ixw_dff_fb's hold states                  24           24
+transient analyses in all                           3,257        1,567
+DC operating points (leakage)                       61           61
+ngspice processes                                   3,318        127
+==================================================  ===========  ===========
+
+A search takes the trials per search of the table below in run C25, counting the generous run
+once for its group and, for a pulse, with the search judged on the output. Before, every setup
+and hold search ran ten decks (a generous end, a check of its failing end and eight bisection
+steps), and a pulse search ten, or two where its failing end already passed.
+
+==================================  ===========  ===========
+Search                              Searches     Trials each
+==================================  ===========  ===========
+setup                               108          4.69
+hold                                108          4.42
+clock-high pulse, on the output     36           3.08
+clock-high pulse, on the nodes      36           1.28
+clock-low pulse, on the output      36           2.86
+clock-low pulse, on the nodes       36           2.08
+==================================  ===========  ===========
+
+A pulse search with few trials mostly passed at once at the longest pulse of its kind already
+found, or at its own floor. In both runs one DC point of ixw_dff_fb at the fast corner lost its
+time step in ngspice's transient fallback and ran again with Gear integration, which the
+operating points count twice.
+
+Every setup, hold and pulse entry of the new Liberty lies within the last bisection step of the
+former characterisation at all three corners (run L1). The largest differences are −9.443 ps
+for a setup (ixw_dff_fb at the typical corner), −8.610 ps for a hold (ixw_dff_dice, typical) and
+−8.220 ps for a pulse (ixw_dff_fb, slow), against steps of 9.766 ps and 3.2 to 9.4 ps. The
+tests search_decks and constraints_self of ``make test`` hold the session to whole decks and
+the comparison to its own cases. The delay tables moved by at most 0.19 % in delay, 1.15 % in
+transition and 1.40 % in energy from the shorter phases and the longer steps (run L2), and
+check arcs passed every compared entry in runs C25 and C26.
+
+Characterisation took 478.7 s of run C25 on two cores, against 1,279 s in run C21, and the
+budget is 8 minutes, which C25 meets by 1.3 s. The figure depends on the load on the machine's
+other cores: ixw-char of versions close to this one, run alone and held to two cores beside
+three characterisations in a row on the other six, took 464 s to 626 s in runs that were not
+kept.
 
 The sign-off's own simulations (logic, arcs, and the benches clkdrv_balance, tap_rails,
 kit_buf4, clk_to_q and pulse_ratio) are inside the signoff step. Bench clk_to_q holds its steps

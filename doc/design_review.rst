@@ -132,7 +132,7 @@ table below in the same form.
      - high
      - With the studies added, the CI budget needs about 74 minutes on two cores.
      - Each search runs in one ngspice session that loads the models once, a fault's copy re-runs only its row, and the block step is measured before it goes into CI.
-     - Open. In a setup trial of the extracted ixw_dff_fb that took 0.86 s on one core, ngspice spent 0.60 s in the transient and the other 0.26 s reading and expanding the models and netlist (doc/ci.rst, run P3), so one session per search saves at most about 30 % of a trial.
+     - Partly covered. ixw-char runs every search and every row of a delay table in an ngspice session that loads the models and the netlist once, interpolates each search from its neighbour's answer and ends a trial once it has decided, with 1,567 transients where run P9 ran 3,318 decks (doc/ci.rst, section 3). Loading alone was a third of a search step (run P8), so most of the saving is in the trials. The critical-charge searches, which are to use the same sessions, and the fault's copy are not built.
    * - DR-19
      - medium
      - The horizontal Metal2 of both flip-flops leaves free only the vertical tracks within about 0.96 µm of their edges, so a fixed mesh track over a row of bits meets an obstruction in every flip-flop.
