@@ -14,7 +14,6 @@
 #include <cmath>
 #include <filesystem>
 #include <mutex>
-#include <regex>
 #include <sstream>
 
 #include "spice.hpp"
@@ -60,28 +59,6 @@ std::string status(pid_t child)
 }
 
 }  // namespace
-
-std::map<std::string, double> readStep(const std::string& text, const std::vector<std::string>& wanted, const std::string& where)
-{
-    static const std::regex result(R"(^\s*([A-Za-z_]\w*)\s*=\s*(\S+))");
-    std::map<std::string, double> found;
-    std::istringstream lines(text);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::smatch match;
-        if (!std::regex_search(line, match, result)) continue;
-        const std::string name = lower(match[1]);
-        const std::string word = match[2];
-        double value = 0;
-        if (readNumber(word, value))
-            found[name] = value;
-        else if (std::find(wanted.begin(), wanted.end(), name) != wanted.end())
-            throw InputError(where + ": garbled result line '" + trimmed(line) + "'");
-    }
-    for (const auto& name : wanted)
-        if (!found.count(lower(name))) throw InputError(where + ": the measure " + name + " is missing or failed");
-    return found;
-}
 
 Session::Session(const std::string& folder, const std::string& circuit, const std::string& spiceInit, const std::string& simulator)
     : where(folder)
@@ -220,7 +197,7 @@ std::map<std::string, double> Session::step(const std::vector<std::string>& comm
         count(commands);
         exchange(again);
     }
-    return readStep(last, wanted, where + " step " + std::to_string(steps));
+    return readResults(last, wanted, where + " step " + std::to_string(steps));
 }
 
 void Session::load(const std::string& name, const std::string& circuit)

@@ -66,7 +66,4 @@ private:
 Session& workerSession(const std::string& key, const std::string& folder, const std::string& circuit, const std::string& spiceInit,
                        const std::string& simulator = "ngspice");
 
-// The results of one step; names are lower case
-std::map<std::string, double> readStep(const std::string& text, const std::vector<std::string>& wanted, const std::string& where);
-
 }  // namespace ixw::character

@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include "session.hpp"
@@ -229,18 +230,24 @@ std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::
 
 std::map<std::string, double> readResults(const std::string& text, const std::vector<std::string>& wanted, const std::string& where)
 {
-    static const std::regex result(R"(^\s*(\w+)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)(\s|$))");
+    static const std::regex result(R"(^\s*([A-Za-z_]\w*)\s*=\s*(\S+))");
+    std::set<std::string> names;
+    for (const auto& name : wanted) names.insert(lower(name));
     std::map<std::string, double> found;
     std::istringstream lines(text);
     std::string line;
     while (std::getline(lines, line)) {
         std::smatch match;
-        if (std::regex_search(line, match, result)) found[lower(match[1])] = std::stod(match[2]);
+        if (!std::regex_search(line, match, result)) continue;
+        const std::string name = lower(match[1]);
+        double value = 0;
+        if (readNumber(match[2], value))
+            found[name] = value;
+        else if (names.count(name))
+            throw InputError(where + ": garbled result line '" + line.substr(0, line.find_last_not_of(" \t\r") + 1) + "'");
     }
-    for (const auto& name : wanted) {
-        const auto hit = found.find(lower(name));
-        if (hit == found.end() || !std::isfinite(hit->second)) throw InputError(where + ": the measure " + name + " is missing or failed");
-    }
+    for (const auto& name : names)
+        if (!found.count(name)) throw InputError(where + ": the measure " + name + " is missing or failed");
     return found;
 }
 

@@ -55,7 +55,8 @@ std::vector<std::map<std::string, double>> arcRow(const CellEntry& cell, const A
 std::string leakageDeck(const CellEntry& cell, const Corner& corner, const std::map<std::string, int>& state, const std::string& netlist,
                         const std::string& pdkRoot);
 
-// "name = number" results of a run; a missing or failed one is an error
+// "name = number" results of a run, names in lower case; a wanted one that
+// is missing, failed or garbled is an error
 std::map<std::string, double> readResults(const std::string& text, const std::vector<std::string>& wanted, const std::string& where);
 
 }  // namespace ixw::character

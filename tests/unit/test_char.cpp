@@ -145,9 +145,12 @@ CASE(results_missing_or_failed_stop_the_run)
 {
     const auto found = readResults("delay_rise          =  2.5e-10 targ=1e-9\nleakage_w = 3e-12\n", {"delay_rise", "leakage_w"}, "run");
     EXPECT_NEAR(found.at("delay_rise"), 2.5e-10, 1e-22);
-    EXPECT_THROW(readResults("delay_rise = failed\n", {"delay_rise"}, "run"), InputError, "missing or failed");
+    EXPECT_THROW(readResults("delay_rise = failed\n", {"delay_rise"}, "run"), InputError, "garbled result line 'delay_rise = failed'");
     EXPECT_THROW(readResults("", {"leakage_w"}, "run"), InputError, "leakage_w is missing");
-    EXPECT_THROW(readResults("delay_rise = nan\n", {"delay_rise"}, "run"), InputError, "missing or failed");
+    EXPECT_THROW(readResults("delay_rise = nan\n", {"delay_rise"}, "run"), InputError, "garbled result line");
+    EXPECT_THROW(readResults(" .meas tran delay_rise failed!\n", {"delay_rise"}, "run"), InputError, "delay_rise is missing or failed");
+    // A garbled line of a measure that nobody wants is passed over
+    EXPECT(readResults("note = yes\nleakage_w = 3e-12\n", {"leakage_w"}, "run").size() == 1);
 }
 
 CASE(greater_capacitance_in_both_orders)
