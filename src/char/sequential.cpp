@@ -9,7 +9,6 @@
 #include <fstream>
 #include <iomanip>
 #include <memory>
-#include <regex>
 #include <set>
 #include <sstream>
 

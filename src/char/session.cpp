@@ -8,10 +8,8 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include <algorithm>
 #include <cerrno>
 #include <chrono>
-#include <cmath>
 #include <filesystem>
 #include <mutex>
 #include <sstream>
@@ -198,14 +196,6 @@ std::map<std::string, double> Session::step(const std::vector<std::string>& comm
         exchange(again);
     }
     return readResults(last, wanted, where + " step " + std::to_string(steps));
-}
-
-void Session::load(const std::string& name, const std::string& circuit)
-{
-    writeFile(where + "/" + name, circuit);
-    exchange({"source " + name});
-    if (last.find("Circuit:") == std::string::npos || last.find("\nError") != std::string::npos || last.rfind("Error", 0) == 0)
-        throw InputError(where + ": ngspice did not load " + name + ":\n" + last);
 }
 
 Session& workerSession(const std::string& key, const std::string& folder, const std::string& circuit, const std::string& spiceInit,

@@ -37,13 +37,6 @@ public:
     // that loses its time step is run again once with Gear integration.
     std::map<std::string, double> step(const std::vector<std::string>& commands, const std::vector<std::string>& wanted);
 
-    // Loads another circuit in the same process, which then becomes current
-    void load(const std::string& name, const std::string& circuit);
-
-    // Every output line of the last step
-    const std::string& text() const { return last; }
-    const std::string& folder() const { return where; }
-
 private:
     std::string exchange(const std::vector<std::string>& commands);
     void finish();
