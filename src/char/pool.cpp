@@ -41,6 +41,14 @@ std::string slurp(const std::string& path)
     return text.str();
 }
 
+// The count of failures and the first five of them
+std::string failureList(const std::vector<std::string>& failed, std::size_t of, const std::string& what)
+{
+    std::string list = std::to_string(failed.size()) + " of " + std::to_string(of) + " " + what + " failed:";
+    for (std::size_t i = 0; i < failed.size() && i < 5; ++i) list += "\n  " + failed[i];
+    return list;
+}
+
 // One batch run to its end; the exit status as waitpid gives it
 int simulate(const Run& run, const std::string& simulator)
 {
@@ -164,25 +172,23 @@ void runTasks(std::vector<Task>& tasks, int workers)
     for (std::size_t i = 0; i < count; ++i) threads.emplace_back(worker);
     for (std::thread& thread : threads) thread.join();
 
-    if (!failures.empty()) {
-        std::string list;
-        for (std::size_t i = 0; i < failures.size() && i < 5; ++i) list += "\n  " + failures[i];
-        throw InputError(std::to_string(failures.size()) + " of " + std::to_string(tasks.size()) + " simulation tasks failed:" + list);
-    }
+    if (!failures.empty()) throw InputError(failureList(failures, tasks.size(), "simulation tasks"));
     if (ended != tasks.size()) throw InputError("a task waits for one that never ends");
+}
+
+void runDeck(Run& run, const std::string& spiceInit, const std::string& simulator)
+{
+    std::filesystem::create_directories(run.folder);
+    write(run.folder + "/.spiceinit", spiceInit);
+    write(run.folder + "/deck.sp", run.deck);
+    std::filesystem::remove(run.folder + "/run.out");
+    run.failure.clear();
+    runOne(run, simulator);
 }
 
 Task deckTask(Run& run, const std::string& spiceInit, const std::string& simulator)
 {
-    return {[&run, spiceInit, simulator] {
-                std::filesystem::create_directories(run.folder);
-                write(run.folder + "/.spiceinit", spiceInit);
-                write(run.folder + "/deck.sp", run.deck);
-                std::filesystem::remove(run.folder + "/run.out");
-                run.failure.clear();
-                runOne(run, simulator);
-            },
-            {}};
+    return {[&run, spiceInit, simulator] { runDeck(run, spiceInit, simulator); }, {}};
 }
 
 void failures(const std::vector<Run>& runs)
@@ -190,10 +196,7 @@ void failures(const std::vector<Run>& runs)
     std::vector<std::string> failed;
     for (const Run& run : runs)
         if (!run.failure.empty() && !run.mayFail) failed.push_back(run.failure);
-    if (failed.empty()) return;
-    std::string list;
-    for (std::size_t i = 0; i < failed.size() && i < 5; ++i) list += "\n  " + failed[i];
-    throw InputError(std::to_string(failed.size()) + " of " + std::to_string(runs.size()) + " simulations failed:" + list);
+    if (!failed.empty()) throw InputError(failureList(failed, runs.size(), "simulations"));
 }
 
 void runAll(std::vector<Run>& runs, int workers, const std::string& spiceInit, const std::string& simulator)

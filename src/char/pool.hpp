@@ -42,8 +42,9 @@ struct Task {
 };
 void runTasks(std::vector<Task>& tasks, int workers);
 
-// One batch run as a task, whose failure is kept in the run; failures
-// then throws for every failed run that may not fail
+// One batch run, alone or as a task, whose failure is kept in the run;
+// failures then throws for every failed run that may not fail
+void runDeck(Run& run, const std::string& spiceInit, const std::string& simulator = "ngspice");
 Task deckTask(Run& run, const std::string& spiceInit, const std::string& simulator = "ngspice");
 void failures(const std::vector<Run>& runs);
 

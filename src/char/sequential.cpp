@@ -420,11 +420,10 @@ void runGroup(const std::vector<Search*>& group, const CellEntry& cell, const Co
     const std::string dataPin = lower(cell.flop.data), clockPin = lower(cell.flop.clock), out = lower(cell.outputs[0].first);
     const std::string where = folder + "/" + groupName(first);
 
-    // Where Newton finds no DC point, go straight to ngspice's transient
-    // fallback, which settles the start for 10 us; gmin and source stepping
-    // fail there too and take twice as long as the trial.
     // Every trial alters both sources, so the groups that store one level
-    // share a circuit.
+    // share a circuit. Where Newton finds no DC point, ngspice goes straight
+    // to its transient fallback, which settles the start for 10 us; gmin and
+    // source stepping fail there too and take twice as long as the trial.
     const Timeline wide = trialTimeline(first, generous, tc, td);
     Session& session = workerSession(cell.name + " " + corner.name + " trials " + std::to_string(d) + " " + number(load) + " " + netlist,
                                      folder + "/trials" + std::to_string(d),
@@ -560,10 +559,9 @@ void runGroup(const std::vector<Search*>& group, const CellEntry& cell, const Co
             }
             limit.record(setting, passed, figure);
         }
-        if (limit.floorPassed()) {
-            if (!isPulse(search)) throw InputError(where + ": the cell still works at " + number(floor) + " ns, beyond the search's range");
-            search.done = true;
-        }
+        // A pulse may work down to its own two edges, a constraint not to its floor
+        if (limit.floorPassed() && !isPulse(search))
+            throw InputError(where + ": the cell still works at " + number(floor) + " ns, beyond the search's range");
         search.pass = search.bounded ? search.trials.back().setting : limit.pass();
         search.fail = search.bounded ? NAN : limit.fail();
         search.answerSlope = limit.slope();
@@ -861,8 +859,8 @@ void FlopRun::planSearches(std::vector<Task>& tasks)
     for (int d = 0; d < 2; ++d)
         for (std::size_t a = 0; a < slews.size(); ++a)
             for (std::size_t b = 0; b < slews.size(); ++b) {
-                searches.push_back({"setup", d, a, b, 2.0, -0.5, 0, false});
-                searches.push_back({"hold", d, a, b, 1.0, -1.5, 0, false});
+                searches.push_back({"setup", d, a, b, 2.0, -0.5, 0});
+                searches.push_back({"hold", d, a, b, 1.0, -1.5, 0});
             }
     // Pulses store either level and are judged on the output and on the
     // latch's nodes; a pulse cannot be shorter than its own two edges.
@@ -870,7 +868,7 @@ void FlopRun::planSearches(std::vector<Task>& tasks)
         for (std::size_t b = 0; b < slews.size(); ++b)
             for (const char* kind : {"high", "low"})
                 for (bool onNodes : {false, true}) {
-                    Search search{kind, d, 0, b, 2.5, 1.05 * rampOf(slews[b]), 0, false};
+                    Search search{kind, d, 0, b, 2.5, 1.05 * rampOf(slews[b]), 0};
                     search.nodes = onNodes;
                     if (onNodes) search.expected = judgedNodes(cell, search);
                     searches.push_back(search);
@@ -912,7 +910,7 @@ void FlopRun::planStates(std::vector<Task>& tasks)
                                  if (stored ? written < 0.9 : written > 0.1)
                                      throw InputError(write.folder + ": the write did not leave the state to be held");
                                  held[code].deck = pinnedLeakageDeck(cell, corner, data, clock, stored, body, write.results, pdkRoot);
-                                 deckTask(held[code], spiceInit(pdkRoot), simulator).work();
+                                 runDeck(held[code], spiceInit(pdkRoot), simulator);
                              },
                              {first + code}});
         }

@@ -47,8 +47,8 @@ constexpr double SettledLevel = 0.9; // of the swing, where the output counts as
 
 // One search for a limit, with the trials it ran
 struct Search {
-    Search(std::string kind, int data, std::size_t slewData, std::size_t slewClock, double pass, double fail, double reference = 0, bool done = false)
-        : kind(std::move(kind)), data(data), slewData(slewData), slewClock(slewClock), pass(pass), fail(fail), reference(reference), done(done)
+    Search(std::string kind, int data, std::size_t slewData, std::size_t slewClock, double pass, double fail, double reference = 0)
+        : kind(std::move(kind)), data(data), slewData(slewData), slewClock(slewClock), pass(pass), fail(fail), reference(reference)
     {
     }
     std::string kind;  // setup, hold, high or low
@@ -56,7 +56,6 @@ struct Search {
     std::size_t slewData = 0, slewClock = 0;
     double pass = 0, fail = 0;  // ns; the generous end and the floor, then the limit's bracket
     double reference = 0;       // clock-to-Q at the generous end, ns
-    bool done = false;          // a pulse that works down to its own edges
     bool nodes = false;         // judged on the written latch's nodes, not on the push-out
     bool bounded = false;       // a pulse that passed at a longer one of its kind, and was not searched further
     std::map<std::string, double> expected;  // node: its level over the supply

@@ -49,7 +49,7 @@ int main(int argc, char** argv)
         std::filesystem::remove_all(work);
 
         // The session's search
-        std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}};
+        std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0}};
         runSearches(searches, cell, corner, cell.constraints, load, netlist, work + "/session", root, 1);
         const Search& found = searches.front();
 
@@ -61,7 +61,7 @@ int main(int argc, char** argv)
             runAll(runs, 1, init);
             return runs.front().results;
         };
-        Search bisection{"setup", 1, 0, 0, 2.0, -0.5, 0, false};
+        Search bisection{"setup", 1, 0, 0, 2.0, -0.5, 0};
         bisection.reference = whole("pass", 2.0).at("delay") * 1e9;
         expect(!trialPassed(whole("fail", -0.5), bisection), "the floor of the bisection fails");
         for (int step = 0; step < 8; ++step) {

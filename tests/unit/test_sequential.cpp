@@ -77,7 +77,7 @@ CASE(waveforms_keep_their_edges_apart)
 
 CASE(trials_pass_within_the_push_out_only)
 {
-    Search search{"setup", 1, 0, 0, 2.0, -0.5, 0.5, false};
+    Search search{"setup", 1, 0, 0, 2.0, -0.5, 0.5};
     EXPECT(trialPassed({{"stored", 1.0}, {"delay", 0.55e-9}}, search));
     EXPECT(!trialPassed({{"stored", 1.0}, {"delay", 0.5501e-9}}, search));
     EXPECT(!trialPassed({{"stored", 0.0}, {"delay", 0.5e-9}}, search));
@@ -101,7 +101,7 @@ CASE(search_converges_on_a_known_limit)
     const CellEntry& cell = table.cell("ixw_case_flop");
     const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_search";
     for (bool warm : {false, true}) {
-        std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}};
+        std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0}};
         std::map<std::string, double> previous;
         if (warm) previous["setup1_0_0"] = 0.43;
         runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession, previous);
@@ -120,7 +120,7 @@ CASE(neighbours_start_from_each_others_answers)
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
     const std::string folder = std::filesystem::temp_directory_path() / "ixw_char_neighbours";
-    std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0, false}, {"setup", 1, 1, 0, 2.0, -0.5, 0, false}};
+    std::vector<Search> searches = {{"setup", 1, 0, 0, 2.0, -0.5, 0}, {"setup", 1, 1, 0, 2.0, -0.5, 0}};
     runSearches(searches, cell, typical, cell.constraints, 0.005, "/n.spice", folder, "/pdk", 2, fakeSession);
     EXPECT(std::isnan(searches[0].guess));
     EXPECT_NEAR(searches[1].guess, searches[0].pass, 1e-12);
@@ -133,15 +133,15 @@ CASE(trial_decks_measure_the_stored_level)
 {
     const Table table = parsed(flop);
     const CellEntry& cell = table.cell("ixw_case_flop");
-    const Search setup{"setup", 0, 1, 2, 2.0, -0.5, 0, false};
+    const Search setup{"setup", 0, 1, 2, 2.0, -0.5, 0};
     const std::string deck = trialDeck(cell, typical, setup, 0.3, cell.constraints, 0.005, "/n.spice", "/pdk");
     EXPECT(deck.find("setup trial at 0.3 ns storing 0") != std::string::npos);
     EXPECT(deck.find("targ v(q) val=1.65 fall=1 td=") != std::string::npos);
     EXPECT(deck.find(".meas tran stored param='final/3.3'") != std::string::npos);
     // The data edge sits the setup before the second clock edge
-    const std::string hold = trialDeck(cell, typical, {"hold", 1, 0, 0, 1.0, -1.0, 0, false}, -0.2, cell.constraints, 0.005, "/n.spice", "/pdk");
+    const std::string hold = trialDeck(cell, typical, {"hold", 1, 0, 0, 1.0, -1.0, 0}, -0.2, cell.constraints, 0.005, "/n.spice", "/pdk");
     EXPECT(hold.find("targ v(q) val=1.65 rise=1 td=") != std::string::npos);
-    EXPECT_THROW(trialDeck(cell, typical, {"recovery", 1, 0, 0, 1.0, -1.0, 0, false}, 0, cell.constraints, 0.005, "/n", "/pdk"), InputError,
+    EXPECT_THROW(trialDeck(cell, typical, {"recovery", 1, 0, 0, 1.0, -1.0, 0}, 0, cell.constraints, 0.005, "/n", "/pdk"), InputError,
                  "unknown search");
 }
 
@@ -379,7 +379,7 @@ CASE(broken_sessions_fail_the_search)
 
 CASE(figures_grow_towards_the_failing_side)
 {
-    Search setup{"setup", 1, 0, 0, 2.0, -0.5, 0.5, false};
+    Search setup{"setup", 1, 0, 0, 2.0, -0.5, 0.5};
     // 10 % of growth is the bound, and its logarithm is zero there
     EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"delay", 0.55e-9}}, setup), 0.0, 1e-9);
     EXPECT_NEAR(trialFigure({{"stored", 1.0}, {"delay", 0.6e-9}}, setup), std::log(2.0), 1e-9);
