@@ -5,15 +5,18 @@
 * runs at the corner supply. The kit cell stays at 1.2 V, its typical
 * supply, at every corner, because its thin oxide would not stand 3.3 V;
 * RESET_B is held high. D is set long before each edge. Delays run from
-* 50 % of CLK to 50 % of Q. Both ixw flip-flops share one supply source.
+* 50 % of CLK to 50 % of Q. Both ixw flip-flops share one supply source,
+* which ramps up in 1 ns. At full supply from the start, ngspice found no
+* operating point at the fast corner once the flip-flops had their output
+* C-element (run P10).
 * Steps are held to 10 ps, which gave the delays of 2 ps steps within 0.4 ps
 * (run P5).
 * ---------------------------------------------------------------------------
 .param vdd_kit=1.2
 .param ramp=166.7p
 
-* ixw_dff_dice at the corner supply
-vixw_vdd  ixw_vdd 0 {vdd}
+* ixw_dff_dice at the corner supply, ramped from 0 V
+vixw_vdd  ixw_vdd 0 pwl(0 0 1n {vdd})
 vixw_clk  ixw_clk 0 pulse(0 {vdd} 5n {ramp} {ramp} 10n 20n)
 vixw_d    ixw_d   0 pwl(0 0 14n 0 14.1n {vdd} 34n {vdd} 34.1n 0)
 xixw_dut  ixw_d ixw_clk ixw_q ixw_vdd 0 ixw_dff_dice
@@ -44,11 +47,11 @@ xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 .tran 2p 60n 0 10p
 
 * Q rises at the second rising edge (25 ns) and falls at the third (45 ns)
-.meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=1
+.meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=last
 .meas tran ixw_fall trig v(ixw_clk) val={0.5*vdd} rise=3 targ v(ixw_q) val={0.5*vdd} fall=last
-.meas tran fb_rise trig v(fb_clk) val={0.5*vdd} rise=2 targ v(fb_q) val={0.5*vdd} rise=1
+.meas tran fb_rise trig v(fb_clk) val={0.5*vdd} rise=2 targ v(fb_q) val={0.5*vdd} rise=last
 .meas tran fb_fall trig v(fb_clk) val={0.5*vdd} rise=3 targ v(fb_q) val={0.5*vdd} fall=last
-.meas tran kit_rise trig v(kit_clk) val={0.5*vdd_kit} rise=2 targ v(kit_q) val={0.5*vdd_kit} rise=1
+.meas tran kit_rise trig v(kit_clk) val={0.5*vdd_kit} rise=2 targ v(kit_q) val={0.5*vdd_kit} rise=last
 .meas tran kit_fall trig v(kit_clk) val={0.5*vdd_kit} rise=3 targ v(kit_q) val={0.5*vdd_kit} fall=last
 .meas tran ixw_clk_to_q_rise_ps param='ixw_rise*1e12'
 .meas tran ixw_clk_to_q_fall_ps param='ixw_fall*1e12'

@@ -91,9 +91,11 @@ if {[tap_pitch_sites $distance $tap_sites] != int(round($tap_pitch / $site_width
 
 # The rows are planned a little longer than the bound. A cell narrower than
 # half a segment can land mid-segment and leave no room for a flip-flop, so
-# each one placed before CTS is given a flip-flop place of its own. Room is
-# also kept for one clock driver per four flip-flops, about what CTS builds
-# here with its dummy loads.
+# each one placed before CTS is given a flip-flop place of its own. Each row
+# gets one more, because ixw_dff_fb fills 76 of a segment's 80 sites and the
+# detailed placer could not legalise the last two of them without it. Room
+# is also kept for one clock driver per four flip-flops, about what CTS
+# builds here with its dummy loads.
 set segment_sites [expr {[tap_pitch_sites $distance $tap_sites] - $tap_sites}]
 set wide   [list]
 set narrow [list]
@@ -106,7 +108,7 @@ foreach width [row_cell_widths] {
 }
 set clock_sites [master_sites [$db findMaster ixw_clkdrv_x4]]
 set planned [concat $wide $narrow \
-    [lrepeat [llength $narrow] [tcl::mathfunc::min {*}$wide]] \
+    [lrepeat [expr {[llength $narrow] + $block_rows}] [tcl::mathfunc::min {*}$wide]] \
     [lrepeat [expr {([llength $wide] + 3) / 4}] $clock_sites]]
 set plan [shortest_rows $planned $block_rows $distance $tap_sites]
 set core_sites [dict get $plan length]

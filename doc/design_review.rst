@@ -140,9 +140,9 @@ table below in the same form.
      - Open. Pins reachable from above are not built.
 
 The review of Release 2 and the bank ("Design review of the architecture", section 7) added
-the findings DR-20 to DR-24. DR-24 concerns ixw_dff_fb, which is built, and is given in the
-table below in the same form. The other four are added with the parts they concern (the
-Release 2 cells and the bank).
+the findings DR-20 to DR-26. DR-24 to DR-26 concern the flip-flops, which are built, and are given in the table below in the
+same form. The other four are added with the parts they concern (the Release 2 cells and the
+bank).
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +235,9 @@ row is ``review:case:phase_limits``.
 3. Cases from the output stage change
 =====================================
 
-Both flip-flops now take Q through two inverters from the slave's node Q, which its write
-gates drive, instead of through one inverter from its node A. The case below follows from that
-change.
+Both flip-flops once took Q through one inverter from the slave's node A. They now take it
+from a C-element of the slave's nodes B and Q, which its write gates drive (DR-25). The case
+below follows from moving Q off node A.
 
 3.1 A lighter node A
 --------------------

@@ -7,7 +7,7 @@ MACRO ixw_dff_dice
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixw_dff_dice 0 0 ;
-  SIZE 26.88 BY 5.46 ;
+  SIZE 27.84 BY 5.46 ;
   SYMMETRY X Y ;
   SITE ixw_hvsite ;
   PIN D
@@ -35,7 +35,7 @@ MACRO ixw_dff_dice
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 26.28 0.44 26.52 4.705 ;
+        RECT 27.24 0.44 27.48 4.705 ;
     END
   END Q
   PIN VDD
@@ -44,7 +44,7 @@ MACRO ixw_dff_dice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.24 26.88 5.68 ;
+        RECT 0 5.24 27.84 5.68 ;
         RECT 0.36 2.6 0.6 5.46 ;
         RECT 3.24 2.6 3.48 5.46 ;
         RECT 7.08 2.6 7.32 5.46 ;
@@ -54,7 +54,7 @@ MACRO ixw_dff_dice
         RECT 15.72 2.6 15.96 5.46 ;
         RECT 18.6 2.6 18.84 5.46 ;
         RECT 22.44 2.6 22.68 5.46 ;
-        RECT 25.32 2.6 25.56 5.46 ;
+        RECT 26.28 2.6 26.52 5.46 ;
     END
   END VDD
   PIN VSS
@@ -63,7 +63,7 @@ MACRO ixw_dff_dice
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 26.88 0.22 ;
+        RECT 0 -0.22 27.84 0.22 ;
         RECT 0.36 0 0.6 1.32 ;
         RECT 3.24 0 3.48 1.32 ;
         RECT 7.08 0 7.32 1.32 ;
@@ -73,7 +73,7 @@ MACRO ixw_dff_dice
         RECT 15.72 0 15.96 1.32 ;
         RECT 18.6 0 18.84 1.32 ;
         RECT 22.44 0 22.68 1.32 ;
-        RECT 25.32 0 25.56 1.32 ;
+        RECT 26.28 0 26.52 1.32 ;
     END
   END VSS
   OBS
@@ -126,19 +126,23 @@ MACRO ixw_dff_dice
           RECT 3.72 2.04 3.96 3.865 ;
           RECT 7.56 0.875 7.8 1.56 ;
           RECT 9.48 0.875 9.72 1.56 ;
+          RECT 25.32 0.44 25.56 1.32 ;
+          RECT 25.32 2.315 25.56 4.705 ;
           RECT 24.36 0.44 24.6 4.705 ;
-          RECT 25.79 1.35 26.05 1.71 ;
-          RECT 25.8 1.415 26.04 1.705 ;
+          RECT 26.75 1.35 27.01 1.71 ;
+          RECT 26.76 1.415 27 1.705 ;
           RECT 23.4 0.44 23.64 4.705 ;
           RECT 18.11 1.89 18.37 2.25 ;
           RECT 21.95 1.35 22.21 1.71 ;
-          RECT 18.12 1.895 18.36 2.185 ;
+          RECT 18.12 2.04 18.36 3.025 ;
           RECT 21.96 0.455 22.2 1.56 ;
           RECT 17.64 0.44 17.88 4.705 ;
           RECT 19.07 1.35 19.33 1.71 ;
           RECT 22.91 1.89 23.17 2.25 ;
+          RECT 25.79 1.35 26.05 1.71 ;
           RECT 19.08 0.875 19.32 1.56 ;
-          RECT 22.92 2.04 23.16 3.025 ;
+          RECT 22.92 1.895 23.16 2.185 ;
+          RECT 25.8 1.56 26.04 2.185 ;
           RECT 19.56 0.44 19.8 4.705 ;
           RECT 18.11 1.35 18.37 1.71 ;
           RECT 21.95 1.89 22.21 2.25 ;
@@ -178,11 +182,12 @@ MACRO ixw_dff_dice
           RECT 6.095 0.92 7.825 1.12 ;
           RECT 7.535 0.92 9.745 1.12 ;
           RECT 3.695 3.62 6.385 3.82 ;
-          RECT 24.335 1.46 26.065 1.66 ;
+          RECT 24.335 1.46 27.025 1.66 ;
           RECT 21.935 0.5 23.665 0.7 ;
-          RECT 18.095 1.94 23.665 2.14 ;
+          RECT 18.095 2.78 23.665 2.98 ;
           RECT 17.615 0.92 19.345 1.12 ;
-          RECT 17.615 2.78 23.185 2.98 ;
+          RECT 17.615 1.94 23.185 2.14 ;
+          RECT 22.895 1.94 26.065 2.14 ;
           RECT 18.095 1.46 19.825 1.66 ;
           RECT 19.535 3.2 22.225 3.4 ;
           RECT 21.455 0.92 23.185 1.12 ;

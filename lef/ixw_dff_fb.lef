@@ -7,7 +7,7 @@ MACRO ixw_dff_fb
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ixw_dff_fb 0 0 ;
-  SIZE 35.52 BY 5.46 ;
+  SIZE 36.48 BY 5.46 ;
   SYMMETRY X Y ;
   SITE ixw_hvsite ;
   PIN D
@@ -35,7 +35,7 @@ MACRO ixw_dff_fb
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 34.92 0.44 35.16 4.705 ;
+        RECT 35.88 0.44 36.12 4.705 ;
     END
   END Q
   PIN VDD
@@ -44,7 +44,7 @@ MACRO ixw_dff_fb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 5.24 35.52 5.68 ;
+        RECT 0 5.24 36.48 5.68 ;
         RECT 0.36 2.6 0.6 5.46 ;
         RECT 5.16 2.6 5.4 5.46 ;
         RECT 9 2.6 9.24 5.46 ;
@@ -54,7 +54,7 @@ MACRO ixw_dff_fb
         RECT 20.52 2.6 20.76 5.46 ;
         RECT 24.36 2.6 24.6 5.46 ;
         RECT 28.2 2.6 28.44 5.46 ;
-        RECT 33.96 2.6 34.2 5.46 ;
+        RECT 34.92 2.6 35.16 5.46 ;
     END
   END VDD
   PIN VSS
@@ -63,7 +63,7 @@ MACRO ixw_dff_fb
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 35.52 0.22 ;
+        RECT 0 -0.22 36.48 0.22 ;
         RECT 0.36 0 0.6 1.32 ;
         RECT 5.16 0 5.4 1.32 ;
         RECT 9 0 9.24 1.32 ;
@@ -73,7 +73,7 @@ MACRO ixw_dff_fb
         RECT 20.52 0 20.76 1.32 ;
         RECT 24.36 0 24.6 1.32 ;
         RECT 28.2 0 28.44 1.32 ;
-        RECT 33.96 0 34.2 1.32 ;
+        RECT 34.92 0 35.16 1.32 ;
     END
   END VSS
   OBS
@@ -149,9 +149,11 @@ MACRO ixw_dff_fb
           RECT 3.24 0.44 3.48 1.32 ;
           RECT 4.67 1.35 4.93 1.71 ;
           RECT 4.68 0.455 4.92 1.56 ;
+          RECT 33.96 0.44 34.2 1.32 ;
+          RECT 33.96 2.315 34.2 4.705 ;
           RECT 33 0.44 33.24 4.705 ;
-          RECT 34.43 1.35 34.69 1.71 ;
-          RECT 34.44 0.875 34.68 1.56 ;
+          RECT 35.39 1.35 35.65 1.71 ;
+          RECT 35.4 0.875 35.64 1.56 ;
           RECT 23.4 0.44 23.64 4.705 ;
           RECT 24.83 1.35 25.09 1.71 ;
           RECT 28.67 1.89 28.93 2.25 ;
@@ -159,6 +161,8 @@ MACRO ixw_dff_fb
           RECT 28.68 2.04 28.92 3.445 ;
           RECT 29.16 0.44 29.4 4.705 ;
           RECT 32.04 0.44 32.28 4.705 ;
+          RECT 34.43 1.35 34.69 1.71 ;
+          RECT 34.44 1.56 34.68 3.025 ;
           RECT 31.08 2.315 31.32 4.705 ;
           RECT 23.87 1.89 24.13 2.25 ;
           RECT 23.88 2.04 24.12 2.605 ;
@@ -224,10 +228,11 @@ MACRO ixw_dff_fb
           RECT 6.095 4.04 14.545 4.24 ;
           RECT 3.215 2.78 8.785 2.98 ;
           RECT 3.215 0.5 4.945 0.7 ;
-          RECT 32.975 0.92 34.705 1.12 ;
+          RECT 32.975 0.92 35.665 1.12 ;
           RECT 23.375 0.92 25.105 1.12 ;
           RECT 23.375 3.2 28.945 3.4 ;
           RECT 29.135 2.78 32.305 2.98 ;
+          RECT 32.015 2.78 34.705 2.98 ;
           RECT 23.855 2.36 31.345 2.56 ;
           RECT 27.695 0.5 31.345 0.7 ;
           RECT 27.215 0.92 28.945 1.12 ;

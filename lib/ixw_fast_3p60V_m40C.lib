@@ -251,39 +251,39 @@ library (ixw_fast_3p60V_m40C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 146.7648 ;
-    cell_leakage_power : 33.066 ;
+    area : 152.0064 ;
+    cell_leakage_power : 33.0477 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 44.046 ;
+      value : 44.0223 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 35.3217 ;
+      value : 35.3091 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3823 ;
+      value : 26.3582 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 26.5145 ;
+      value : 26.5016 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 30.9169 ;
+      value : 30.8932 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.9788 ;
+      value : 21.9663 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7246 ;
+      value : 39.7005 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 39.643 ;
+      value : 39.6302 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00618097 ;
-      rise_capacitance : 0.00618097 ;
-      fall_capacitance : 0.00612175 ;
+      capacitance : 0.00618106 ;
+      rise_capacitance : 0.00618106 ;
+      fall_capacitance : 0.0061145 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.292296, 0.262112, 0.251132", \
-            "0.36433, 0.343911, 0.326668", \
-            "0.696442, 0.664715, 0.657237" \
+            "0.296232, 0.268216, 0.258466", \
+            "0.377898, 0.340542, 0.330792", \
+            "0.702698, 0.675108, 0.653936" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.254059, 0.230815, 0.189652", \
-            "0.348536, 0.325292, 0.293895", \
-            "0.735114, 0.711871, 0.680473" \
+            "0.252024, 0.226368, 0.188516", \
+            "0.343086, 0.327195, 0.289343", \
+            "0.73431, 0.709345, 0.676375" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.120659, -0.136462, -0.170582", \
-            "-0.196951, -0.202989, -0.244024", \
-            "-0.474702, -0.507015, -0.553133" \
+            "-0.145474, -0.145474, -0.178784", \
+            "-0.217015, -0.228732, -0.252276", \
+            "-0.516807, -0.528524, -0.571061" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.105794, -0.0826028, -0.0464446", \
-            "-0.196703, -0.184933, -0.164996", \
-            "-0.581801, -0.577109, -0.583757" \
+            "-0.102034, -0.0792343, -0.037464", \
+            "-0.199982, -0.177182, -0.149736", \
+            "-0.572824, -0.57269, -0.568905" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.013348 ;
-      rise_capacitance : 0.0132661 ;
-      fall_capacitance : 0.013348 ;
+      capacitance : 0.0133463 ;
+      rise_capacitance : 0.0132627 ;
+      fall_capacitance : 0.0133463 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.149009, 0.4375, 1.75") ;
+          values ("0.161469, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.285459, 0.4375, 1.75") ;
+          values ("0.282894, 0.4375, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.275923") ;
+          values ("0.27675") ;
         }
         fall_power (scalar) {
-          values ("0.454075") ;
+          values ("0.45338") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.23879, 0.273117, 0.338332, 0.446529, 0.662714", \
-            "0.254002, 0.288291, 0.353433, 0.461888, 0.677844", \
-            "0.285723, 0.320054, 0.38532, 0.493319, 0.709182", \
-            "0.33145, 0.365773, 0.43076, 0.538792, 0.754866", \
-            "0.394787, 0.429023, 0.494165, 0.602077, 0.818103" \
+            "0.275129, 0.31279, 0.379625, 0.488006, 0.70398", \
+            "0.290176, 0.328046, 0.394619, 0.503153, 0.719137", \
+            "0.321458, 0.359275, 0.426002, 0.533965, 0.749891", \
+            "0.366417, 0.404145, 0.470762, 0.578943, 0.794918", \
+            "0.428368, 0.466109, 0.532865, 0.641133, 0.856652" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0301788, 0.0712197, 0.161241, 0.314429, 0.619879", \
-            "0.0305522, 0.0714266, 0.161669, 0.314913, 0.620216", \
-            "0.0306369, 0.0713905, 0.161679, 0.314484, 0.619879", \
-            "0.0303195, 0.0711541, 0.161558, 0.314692, 0.620183", \
-            "0.0306141, 0.0710938, 0.161726, 0.314811, 0.619997" \
+            "0.0344387, 0.0758539, 0.163895, 0.315195, 0.620628", \
+            "0.0346511, 0.0763201, 0.164228, 0.316052, 0.620916", \
+            "0.0349988, 0.0759579, 0.164105, 0.315247, 0.620607", \
+            "0.0345989, 0.0760835, 0.164221, 0.315873, 0.620972", \
+            "0.0349842, 0.076266, 0.164246, 0.315814, 0.620555" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.245018, 0.28651, 0.366182, 0.498552, 0.762996", \
-            "0.260153, 0.30166, 0.381224, 0.513528, 0.777877", \
-            "0.288752, 0.330251, 0.410162, 0.541876, 0.806222", \
-            "0.328134, 0.369713, 0.449438, 0.58145, 0.845576", \
-            "0.377764, 0.419351, 0.499134, 0.631303, 0.895492" \
+            "0.286632, 0.332051, 0.413135, 0.54533, 0.809599", \
+            "0.301803, 0.347192, 0.428252, 0.56007, 0.824513", \
+            "0.330364, 0.375767, 0.456962, 0.588763, 0.852952", \
+            "0.369712, 0.415077, 0.496297, 0.628273, 0.892135", \
+            "0.41878, 0.464143, 0.545458, 0.677508, 0.941343" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0312559, 0.0784179, 0.180503, 0.353115, 0.697684", \
-            "0.0316466, 0.078662, 0.180512, 0.352913, 0.697668", \
-            "0.0317028, 0.0786778, 0.180424, 0.353543, 0.697831", \
-            "0.0316383, 0.0786223, 0.180636, 0.352759, 0.697546", \
-            "0.0315926, 0.0785907, 0.180394, 0.353275, 0.697587" \
+            "0.0371147, 0.0838409, 0.182994, 0.353925, 0.698221", \
+            "0.0371829, 0.0842009, 0.183246, 0.354124, 0.698593", \
+            "0.0373023, 0.084239, 0.182994, 0.354356, 0.698235", \
+            "0.0372862, 0.0840907, 0.182891, 0.353944, 0.698275", \
+            "0.0373026, 0.0839814, 0.182907, 0.354269, 0.698281" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.84866, 0.847656, 0.845467, 0.845276, 0.84902", \
-            "0.873043, 0.871247, 0.876121, 0.878209, 0.879311", \
-            "0.982012, 0.979607, 0.982026, 0.988067, 0.9891", \
-            "1.25704, 1.25523, 1.25597, 1.25685, 1.25788", \
-            "1.97081, 1.96849, 1.96902, 1.97109, 1.96967" \
+            "0.876625, 0.873864, 0.87291, 0.870426, 0.872608", \
+            "0.899802, 0.897404, 0.897707, 0.902045, 0.902534", \
+            "1.00662, 1.00404, 1.00512, 1.00849, 1.01192", \
+            "1.27813, 1.27585, 1.2752, 1.27564, 1.27642", \
+            "1.98583, 1.983, 1.9835, 1.98303, 1.9818" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.827737, 0.827658, 0.826272, 0.825638, 0.82688", \
-            "0.854456, 0.853733, 0.852678, 0.859997, 0.859788", \
-            "0.954842, 0.953878, 0.95575, 0.960854, 0.961866", \
-            "1.21056, 1.21007, 1.20993, 1.21532, 1.21853", \
-            "1.87771, 1.87754, 1.87727, 1.87974, 1.88026" \
+            "0.854838, 0.851958, 0.85072, 0.849067, 0.850561", \
+            "0.880715, 0.877892, 0.877709, 0.881964, 0.881226", \
+            "0.981263, 0.978325, 0.979139, 0.98347, 0.984499", \
+            "1.23663, 1.23386, 1.23488, 1.23805, 1.24077", \
+            "1.9039, 1.90106, 1.89972, 1.90108, 1.90162" \
           ) ;
         }
       }
@@ -462,25 +462,25 @@ library (ixw_fast_3p60V_m40C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 193.9392 ;
+    area : 199.1808 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
     /* No leakage is given for !D & !CLK & !Q, !D & !CLK & Q, !D & CLK & Q, D & CLK & Q: ngspice found no DC operating point for them. */
-    cell_leakage_power : 30.2496 ;
+    cell_leakage_power : 30.2288 ;
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 26.3937 ;
+      value : 26.3709 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 32.8807 ;
+      value : 32.856 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 21.9884 ;
+      value : 21.9759 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 39.7355 ;
+      value : 39.7124 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -498,9 +498,9 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00616533 ;
-      rise_capacitance : 0.00616533 ;
-      fall_capacitance : 0.00612033 ;
+      capacitance : 0.00616531 ;
+      rise_capacitance : 0.00616531 ;
+      fall_capacitance : 0.00612031 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -508,18 +508,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.398502, 0.366845, 0.363208", \
-            "0.479116, 0.439763, 0.445892", \
-            "0.807456, 0.774902, 0.766011" \
+            "0.39703, 0.366232, 0.362081", \
+            "0.475664, 0.436373, 0.441988", \
+            "0.808784, 0.779259, 0.769756" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.373381, 0.353076, 0.350806", \
-            "0.46508, 0.454541, 0.443913", \
-            "0.867156, 0.849075, 0.851392" \
+            "0.368571, 0.355448, 0.348729", \
+            "0.464154, 0.446148, 0.449195", \
+            "0.862822, 0.854583, 0.850694" \
           ) ;
         }
       }
@@ -530,18 +530,18 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.157855, -0.17045, -0.205912", \
-            "-0.227534, -0.240129, -0.284059", \
-            "-0.533442, -0.559238, -0.603167" \
+            "-0.183499, -0.191735, -0.216896", \
+            "-0.257202, -0.255673, -0.29445", \
+            "-0.572916, -0.581607, -0.620384" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.0928671, -0.0663915, -0.0377923", \
-            "-0.192748, -0.172385, -0.15083", \
-            "-0.568328, -0.565617, -0.578146" \
+            "-0.116333, -0.0925744, -0.0582424", \
+            "-0.211431, -0.187672, -0.167014", \
+            "-0.592299, -0.589471, -0.597" \
           ) ;
         }
       }
@@ -550,25 +550,25 @@ library (ixw_fast_3p60V_m40C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0130119 ;
-      rise_capacitance : 0.0129004 ;
-      fall_capacitance : 0.0130119 ;
+      capacitance : 0.013012 ;
+      rise_capacitance : 0.0129003 ;
+      fall_capacitance : 0.013012 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.686946, 0.763515, 1.75") ;
+          values ("0.697175, 0.763275, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.724577, 0.756427, 1.75") ;
+          values ("0.724714, 0.757294, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.331758") ;
+          values ("0.33177") ;
         }
         fall_power (scalar) {
           values ("0.504724") ;
@@ -589,44 +589,44 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.258208, 0.293106, 0.358755, 0.467202, 0.683486", \
-            "0.273201, 0.308243, 0.373754, 0.482027, 0.698453", \
-            "0.306969, 0.342067, 0.407586, 0.515874, 0.731696", \
-            "0.356681, 0.391761, 0.45706, 0.565321, 0.781369", \
-            "0.427091, 0.462062, 0.527643, 0.635561, 0.851696" \
+            "0.293855, 0.331907, 0.399333, 0.50825, 0.724164", \
+            "0.308801, 0.347042, 0.414302, 0.522941, 0.738914", \
+            "0.342199, 0.380467, 0.44762, 0.556288, 0.772298", \
+            "0.391165, 0.429377, 0.496556, 0.605449, 0.821315", \
+            "0.4604, 0.498699, 0.566082, 0.674737, 0.89079" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0323459, 0.0725352, 0.162133, 0.314999, 0.620169", \
-            "0.0324802, 0.0728081, 0.162291, 0.314571, 0.620376", \
-            "0.0322405, 0.0728154, 0.16246, 0.314605, 0.619884", \
-            "0.0319654, 0.0729281, 0.162333, 0.315405, 0.620512", \
-            "0.0322745, 0.0725606, 0.162492, 0.315109, 0.620299" \
+            "0.0359371, 0.0772793, 0.165165, 0.316434, 0.621", \
+            "0.0367079, 0.0774848, 0.165798, 0.316911, 0.620908", \
+            "0.0362298, 0.0778322, 0.165805, 0.317145, 0.62105", \
+            "0.0365502, 0.0775842, 0.16564, 0.316707, 0.621365", \
+            "0.0361513, 0.0779591, 0.165728, 0.316948, 0.621093" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.271087, 0.313126, 0.393249, 0.525563, 0.79001", \
-            "0.28627, 0.328293, 0.408053, 0.540425, 0.804774", \
-            "0.316336, 0.35832, 0.438353, 0.57037, 0.83441", \
-            "0.358484, 0.400572, 0.480565, 0.612773, 0.876916", \
-            "0.413843, 0.455978, 0.536113, 0.668259, 0.932374" \
+            "0.312205, 0.357955, 0.43987, 0.572732, 0.837023", \
+            "0.327386, 0.373103, 0.45487, 0.587588, 0.851892", \
+            "0.357424, 0.403233, 0.485103, 0.61729, 0.881239", \
+            "0.399781, 0.445601, 0.527477, 0.659926, 0.924072", \
+            "0.454836, 0.500598, 0.582653, 0.71509, 0.979246" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.032416, 0.0792953, 0.181278, 0.353448, 0.698134", \
-            "0.0330965, 0.0797775, 0.181483, 0.353489, 0.69835", \
-            "0.0330302, 0.0797101, 0.181182, 0.353751, 0.697982", \
-            "0.0327724, 0.0796936, 0.181405, 0.353878, 0.698026", \
-            "0.0329906, 0.0796762, 0.181254, 0.354025, 0.698233" \
+            "0.0382365, 0.0853145, 0.184615, 0.354936, 0.698866", \
+            "0.0386161, 0.0856774, 0.184669, 0.355565, 0.699242", \
+            "0.0383874, 0.0856674, 0.184882, 0.355628, 0.698933", \
+            "0.0383084, 0.0853332, 0.184911, 0.355073, 0.698948", \
+            "0.0384417, 0.0852857, 0.184976, 0.355433, 0.699261" \
           ) ;
         }
       }
@@ -636,22 +636,22 @@ library (ixw_fast_3p60V_m40C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.04447, 1.04189, 1.03968, 1.04107, 1.04022", \
-            "1.06513, 1.06347, 1.06426, 1.06739, 1.07341", \
-            "1.17314, 1.17205, 1.17248, 1.17812, 1.18152", \
-            "1.45243, 1.45066, 1.4511, 1.45296, 1.45552", \
-            "2.17844, 2.17694, 2.17766, 2.17828, 2.18016" \
+            "1.06677, 1.06199, 1.05882, 1.05965, 1.05793", \
+            "1.0858, 1.08315, 1.08264, 1.08847, 1.0881", \
+            "1.19326, 1.19052, 1.18854, 1.1944, 1.1961", \
+            "1.46824, 1.46551, 1.46404, 1.46516, 1.46707", \
+            "2.18922, 2.18622, 2.18602, 2.1842, 2.1861" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "1.08035, 1.07999, 1.07773, 1.07853, 1.07935", \
-            "1.10536, 1.1038, 1.10366, 1.10842, 1.11138", \
-            "1.20401, 1.20241, 1.20418, 1.20548, 1.20948", \
-            "1.46025, 1.45929, 1.46099, 1.46035, 1.4672", \
-            "2.14541, 2.14433, 2.14537, 2.14571, 2.14699" \
+            "1.10346, 1.10101, 1.0988, 1.09887, 1.09834", \
+            "1.12813, 1.12463, 1.12393, 1.12725, 1.12803", \
+            "1.22674, 1.22319, 1.22444, 1.2246, 1.22766", \
+            "1.48283, 1.47934, 1.47973, 1.48197, 1.48437", \
+            "2.16549, 2.16221, 2.16228, 2.16125, 2.16145" \
           ) ;
         }
       }

@@ -251,39 +251,39 @@ library (ixw_slow_3p00V_125C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 146.7648 ;
-    cell_leakage_power : 1195.25 ;
+    area : 152.0064 ;
+    cell_leakage_power : 1159.59 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 1133.64 ;
+      value : 1115.4 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 1288.08 ;
+      value : 1234.99 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 1132.5 ;
+      value : 1114.26 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 1073.09 ;
+      value : 1020 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 1335.39 ;
+      value : 1317.14 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 1023.9 ;
+      value : 970.813 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1550.38 ;
+      value : 1532.13 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 1025.04 ;
+      value : 971.95 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -301,9 +301,9 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00564747 ;
-      rise_capacitance : 0.00564747 ;
-      fall_capacitance : 0.00563637 ;
+      capacitance : 0.0056474 ;
+      rise_capacitance : 0.0056474 ;
+      fall_capacitance : 0.00562203 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -311,18 +311,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.525649, 0.475465, 0.414485", \
-            "0.605356, 0.546152, 0.485172", \
-            "0.927231, 0.876234, 0.815254" \
+            "0.537408, 0.487401, 0.422768", \
+            "0.609309, 0.559302, 0.494669", \
+            "0.948701, 0.888378, 0.823745" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.750644, 0.69768, 0.626663", \
-            "0.833307, 0.780343, 0.709326", \
-            "1.21989, 1.16692, 1.0959" \
+            "0.741396, 0.689617, 0.613547", \
+            "0.82431, 0.767555, 0.696367", \
+            "1.20577, 1.1539, 1.08271" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.181572, -0.183963, -0.223644", \
-            "-0.251504, -0.253895, -0.293575", \
-            "-0.548764, -0.563931, -0.619316" \
+            "-0.230515, -0.230515, -0.25198", \
+            "-0.302056, -0.302056, -0.32352", \
+            "-0.612839, -0.619385, -0.64085" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.388451, -0.388323, -0.436241", \
-            "-0.462133, -0.474652, -0.517688", \
-            "-0.854029, -0.854022, -0.90269" \
+            "-0.369551, -0.362727, -0.400958", \
+            "-0.453181, -0.451269, -0.479734", \
+            "-0.837778, -0.8261, -0.865538" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0122588 ;
-      rise_capacitance : 0.0122017 ;
-      fall_capacitance : 0.0122588 ;
+      capacitance : 0.0122629 ;
+      rise_capacitance : 0.0122629 ;
+      fall_capacitance : 0.0122586 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.364136, 0.4375, 1.75") ;
+          values ("0.399882, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.820777, 0.828877, 1.75") ;
+          values ("0.807011, 0.817341, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.184546") ;
+          values ("0.184635") ;
         }
         fall_power (scalar) {
-          values ("0.297548") ;
+          values ("0.297101") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.542964, 0.621263, 0.768881, 1.01328, 1.5011", \
-            "0.56076, 0.639043, 0.786732, 1.02993, 1.51822", \
-            "0.607875, 0.686163, 0.833846, 1.07748, 1.56569", \
-            "0.692195, 0.770481, 0.918341, 1.16311, 1.65123", \
-            "0.831379, 0.909644, 1.05737, 1.30153, 1.78889" \
+            "0.638361, 0.723781, 0.874348, 1.11952, 1.60729", \
+            "0.656029, 0.741502, 0.892152, 1.13633, 1.62409", \
+            "0.702795, 0.788255, 0.938932, 1.18333, 1.67116", \
+            "0.786364, 0.871822, 1.02261, 1.26779, 1.75564", \
+            "0.924682, 1.01012, 1.16079, 1.40585, 1.89333" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0684637, 0.164059, 0.372477, 0.724816, 1.43023", \
-            "0.0686439, 0.164237, 0.372577, 0.724707, 1.43034", \
-            "0.0687568, 0.164083, 0.372508, 0.724822, 1.43023", \
-            "0.0686831, 0.164244, 0.372472, 0.724994, 1.43027", \
-            "0.0685805, 0.164202, 0.372495, 0.724906, 1.43033" \
+            "0.0757212, 0.17306, 0.376953, 0.726808, 1.43165", \
+            "0.0761879, 0.173104, 0.377157, 0.726954, 1.43158", \
+            "0.0757314, 0.173206, 0.377041, 0.726994, 1.43177", \
+            "0.0762062, 0.172997, 0.377016, 0.726986, 1.4318", \
+            "0.0761992, 0.172976, 0.377136, 0.726875, 1.43172" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.482497, 0.561319, 0.708772, 0.952184, 1.43596", \
-            "0.500151, 0.578987, 0.726603, 0.968421, 1.4529", \
-            "0.545521, 0.624351, 0.771973, 1.01451, 1.49816", \
-            "0.620544, 0.699374, 0.847034, 1.09037, 1.57444", \
-            "0.739896, 0.818731, 0.966321, 1.20972, 1.69344" \
+            "0.58245, 0.671908, 0.824345, 1.06875, 1.55276", \
+            "0.60008, 0.689558, 0.842205, 1.08559, 1.56999", \
+            "0.645428, 0.734928, 0.887571, 1.13147, 1.61596", \
+            "0.720489, 0.809965, 0.962698, 1.20738, 1.69141", \
+            "0.839297, 0.928821, 1.08148, 1.32625, 1.81022" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0609702, 0.152325, 0.345828, 0.673033, 1.32868", \
-            "0.0617641, 0.15254, 0.346022, 0.67323, 1.32861", \
-            "0.0611638, 0.15252, 0.345992, 0.673182, 1.32887", \
-            "0.0618065, 0.152376, 0.345983, 0.673178, 1.32863", \
-            "0.0615259, 0.152582, 0.345828, 0.67324, 1.32856" \
+            "0.0747679, 0.167178, 0.354185, 0.676456, 1.33048", \
+            "0.0751983, 0.167254, 0.354141, 0.67643, 1.33054", \
+            "0.0753028, 0.167316, 0.354276, 0.676733, 1.33046", \
+            "0.0746975, 0.167285, 0.354172, 0.676711, 1.33059", \
+            "0.0753864, 0.167355, 0.354278, 0.67661, 1.33067" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.599898, 0.599436, 0.600243, 0.598698, 0.59682", \
-            "0.599529, 0.599052, 0.59967, 0.598269, 0.598782", \
-            "0.614349, 0.613836, 0.614409, 0.613293, 0.612225", \
-            "0.671757, 0.671253, 0.672087, 0.672591, 0.672159", \
-            "0.834246, 0.833742, 0.834402, 0.834045, 0.833451" \
+            "0.614961, 0.613929, 0.614466, 0.613449, 0.612579", \
+            "0.614535, 0.613512, 0.614049, 0.612618, 0.611931", \
+            "0.628977, 0.627885, 0.628173, 0.627807, 0.62511", \
+            "0.68514, 0.684117, 0.684558, 0.685275, 0.683898", \
+            "0.845535, 0.844482, 0.844722, 0.844398, 0.843945" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.535971, 0.537066, 0.539178, 0.538992, 0.538911", \
-            "0.536598, 0.537213, 0.538959, 0.53715, 0.538308", \
-            "0.549999, 0.550614, 0.551979, 0.551835, 0.551283", \
-            "0.600975, 0.601584, 0.602736, 0.604041, 0.60471", \
-            "0.747246, 0.747846, 0.748992, 0.74955, 0.74997" \
+            "0.555612, 0.555834, 0.55761, 0.556569, 0.55632", \
+            "0.55635, 0.555729, 0.556836, 0.556155, 0.556092", \
+            "0.569673, 0.569034, 0.569805, 0.569967, 0.570243", \
+            "0.620511, 0.619881, 0.62061, 0.622005, 0.621951", \
+            "0.766596, 0.76593, 0.766524, 0.766914, 0.767232" \
           ) ;
         }
       }
@@ -462,40 +462,40 @@ library (ixw_slow_3p00V_125C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 193.9392 ;
+    area : 199.1808 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 1227.24 ;
+    cell_leakage_power : 1191.57 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 1163.84 ;
+      value : 1145.59 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 1289.41 ;
+      value : 1236.32 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 1165.61 ;
+      value : 1147.36 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 1101.6 ;
+      value : 1048.51 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 1398.28 ;
+      value : 1380.03 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 1058.53 ;
+      value : 1005.44 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 1585.01 ;
+      value : 1566.76 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 1055.66 ;
+      value : 1002.57 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -523,18 +523,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.82054, 0.763109, 0.664354", \
-            "0.891389, 0.843723, 0.734312", \
-            "1.21093, 1.16326, 1.06362" \
+            "0.805879, 0.750197, 0.660929", \
+            "0.874747, 0.828831, 0.727044", \
+            "1.1981, 1.14084, 1.04883" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.971031, 0.930726, 0.888456", \
-            "1.05288, 1.02234, 0.970399", \
-            "1.43787, 1.39856, 1.35432" \
+            "0.976622, 0.938617, 0.902134", \
+            "1.06014, 1.02213, 0.985652", \
+            "1.4431, 1.40509, 1.36861" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.254679, -0.251592, -0.30102", \
-            "-0.324358, -0.329374, -0.366261", \
-            "-0.630266, -0.642492, -0.691661" \
+            "-0.292859, -0.289267, -0.324193", \
+            "-0.366562, -0.36297, -0.397896", \
+            "-0.682276, -0.678684, -0.719878" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.374338, -0.371889, -0.448298", \
-            "-0.457891, -0.450559, -0.526969", \
-            "-0.833471, -0.826139, -0.902549" \
+            "-0.43854, -0.428775, -0.499414", \
+            "-0.517227, -0.512408, -0.583047", \
+            "-0.898095, -0.893276, -0.963915" \
           ) ;
         }
       }
@@ -565,28 +565,28 @@ library (ixw_slow_3p00V_125C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.011989 ;
-      rise_capacitance : 0.0119477 ;
-      fall_capacitance : 0.011989 ;
+      capacitance : 0.0119889 ;
+      rise_capacitance : 0.0119459 ;
+      fall_capacitance : 0.0119889 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.46458, 1.53309, 1.75") ;
+          values ("1.52043, 1.57914, 1.75153") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.52968, 1.54521, 1.75") ;
+          values ("1.52959, 1.54155, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.222409") ;
+          values ("0.222461") ;
         }
         fall_power (scalar) {
-          values ("0.332541") ;
+          values ("0.332556") ;
         }
       }
     }
@@ -604,44 +604,44 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.599046, 0.679137, 0.827846, 1.07337, 1.56167", \
-            "0.61571, 0.696778, 0.845542, 1.09006, 1.5786", \
-            "0.663098, 0.744165, 0.89299, 1.13786, 1.6262", \
-            "0.753228, 0.834172, 0.983023, 1.22846, 1.71681", \
-            "0.903904, 0.98466, 1.13328, 1.37839, 1.86638" \
+            "0.699551, 0.786256, 0.938428, 1.18501, 1.67361", \
+            "0.71611, 0.803873, 0.956152, 1.20184, 1.69052", \
+            "0.763503, 0.851243, 1.00354, 1.2494, 1.73826", \
+            "0.852734, 0.94043, 1.09268, 1.33922, 1.82764", \
+            "1.00161, 1.08922, 1.24131, 1.48756, 1.97583" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0736111, 0.168011, 0.374593, 0.725901, 1.43099", \
-            "0.0737219, 0.168176, 0.374745, 0.726305, 1.43105", \
-            "0.0736756, 0.168217, 0.374748, 0.726344, 1.4309", \
-            "0.0738408, 0.168162, 0.374522, 0.726151, 1.43115", \
-            "0.0734919, 0.168009, 0.374565, 0.726271, 1.43107" \
+            "0.0814886, 0.177633, 0.380395, 0.729028, 1.43282", \
+            "0.0816837, 0.177822, 0.38058, 0.729302, 1.43301", \
+            "0.0816537, 0.177906, 0.380416, 0.728984, 1.43282", \
+            "0.0814822, 0.177841, 0.380509, 0.729292, 1.43297", \
+            "0.081495, 0.177755, 0.380539, 0.729184, 1.43301" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.531075, 0.610496, 0.758172, 1.00282, 1.48719", \
-            "0.548591, 0.628018, 0.775851, 1.01963, 1.50429", \
-            "0.594472, 0.673885, 0.821652, 1.06542, 1.55016", \
-            "0.673479, 0.752894, 0.900835, 1.1455, 1.63023", \
-            "0.799928, 0.879357, 1.02716, 1.27139, 1.75577" \
+            "0.630303, 0.720046, 0.873662, 1.12058, 1.60598", \
+            "0.647796, 0.737565, 0.891416, 1.13736, 1.62345", \
+            "0.693753, 0.783503, 0.937331, 1.18377, 1.66944", \
+            "0.773068, 0.86281, 1.01674, 1.26377, 1.74969", \
+            "0.899739, 0.989483, 1.14329, 1.3902, 1.87571" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0631616, 0.153598, 0.347062, 0.674737, 1.32998", \
-            "0.0635682, 0.15382, 0.347141, 0.674952, 1.3301", \
-            "0.0634225, 0.153763, 0.347119, 0.674967, 1.33028", \
-            "0.063479, 0.153771, 0.347147, 0.674966, 1.33021", \
-            "0.0632166, 0.153849, 0.347108, 0.674687, 1.33022" \
+            "0.0769845, 0.169271, 0.3579, 0.680947, 1.33355", \
+            "0.0773846, 0.16932, 0.358063, 0.681232, 1.33353", \
+            "0.0771688, 0.169329, 0.358014, 0.681285, 1.33362", \
+            "0.0772076, 0.169337, 0.358073, 0.681192, 1.33361", \
+            "0.077406, 0.16937, 0.358069, 0.681221, 1.33377" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_slow_3p00V_125C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.761046, 0.758094, 0.759567, 0.760665, 0.75876", \
-            "0.758139, 0.757509, 0.758721, 0.758775, 0.758847", \
-            "0.771468, 0.770859, 0.771876, 0.772416, 0.773277", \
-            "0.827646, 0.827091, 0.828321, 0.829125, 0.830388", \
-            "0.989871, 0.98925, 0.990093, 0.990126, 0.991878" \
+            "0.770259, 0.766476, 0.767547, 0.768513, 0.767481", \
+            "0.767352, 0.765876, 0.766716, 0.76716, 0.766452", \
+            "0.780471, 0.778998, 0.779487, 0.780369, 0.780792", \
+            "0.836046, 0.834585, 0.835275, 0.836796, 0.836379", \
+            "0.997281, 0.995769, 0.996177, 0.99693, 0.997059" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.737307, 0.73878, 0.740655, 0.742305, 0.742128", \
-            "0.737754, 0.738513, 0.740478, 0.741555, 0.741747", \
-            "0.75003, 0.750741, 0.752217, 0.752931, 0.75276", \
-            "0.800676, 0.801237, 0.802737, 0.804474, 0.805455", \
-            "0.95004, 0.950493, 0.951726, 0.952401, 0.952998" \
+            "0.756864, 0.756966, 0.758322, 0.759183, 0.758556", \
+            "0.757251, 0.75672, 0.758025, 0.75654, 0.75936", \
+            "0.769515, 0.768882, 0.769785, 0.769863, 0.769554", \
+            "0.819849, 0.819123, 0.819954, 0.821247, 0.821922", \
+            "0.968238, 0.967395, 0.967929, 0.968259, 0.96906" \
           ) ;
         }
       }

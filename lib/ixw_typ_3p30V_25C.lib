@@ -251,39 +251,39 @@ library (ixw_typ_3p30V_25C) {
   }
 
   cell (ixw_dff_dice) {
-    area : 146.7648 ;
-    cell_leakage_power : 9.9046 ;
+    area : 152.0064 ;
+    cell_leakage_power : 9.56549 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.018 ;
+      value : 9.71469 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.1501 ;
+      value : 10.7754 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.48992 ;
+      value : 8.18655 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 9.95177 ;
+      value : 9.57708 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.554 ;
+      value : 10.2505 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.89662 ;
+      value : 7.5219 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.7518 ;
+      value : 11.4479 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.42455 ;
+      value : 9.04987 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -302,7 +302,7 @@ library (ixw_typ_3p30V_25C) {
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
       capacitance : 0.00591612 ;
-      rise_capacitance : 0.00589367 ;
+      rise_capacitance : 0.00589364 ;
       fall_capacitance : 0.00591612 ;
       timing () {
         related_pin : "CLK" ;
@@ -311,18 +311,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.365671, 0.326477, 0.307738", \
-            "0.435612, 0.406184, 0.37737", \
-            "0.763376, 0.725864, 0.706816" \
+            "0.371956, 0.336291, 0.310601", \
+            "0.443856, 0.408192, 0.382501", \
+            "0.773483, 0.737818, 0.704834" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.412842, 0.37928, 0.345017", \
-            "0.506779, 0.473217, 0.438955", \
-            "0.90942, 0.869869, 0.845372" \
+            "0.408766, 0.371895, 0.335394", \
+            "0.498049, 0.470945, 0.434443", \
+            "0.897746, 0.863059, 0.833013" \
           ) ;
         }
       }
@@ -333,18 +333,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.148798, -0.160954, -0.200635", \
-            "-0.21873, -0.230886, -0.270567", \
-            "-0.49976, -0.527168, -0.584245" \
+            "-0.179091, -0.179091, -0.21696", \
+            "-0.250632, -0.257679, -0.28818", \
+            "-0.545566, -0.558194, -0.604617" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.19508, -0.185315, -0.204201", \
-            "-0.286507, -0.276742, -0.295628", \
-            "-0.689348, -0.691882, -0.710768" \
+            "-0.189285, -0.182461, -0.172695", \
+            "-0.280013, -0.27319, -0.271774", \
+            "-0.682716, -0.675892, -0.691187" \
           ) ;
         }
       }
@@ -353,28 +353,28 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.012742 ;
-      rise_capacitance : 0.0126294 ;
-      fall_capacitance : 0.012742 ;
+      capacitance : 0.0127421 ;
+      rise_capacitance : 0.0126292 ;
+      fall_capacitance : 0.0127421 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.219141, 0.4375, 1.75") ;
+          values ("0.237617, 0.4375, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.464453, 0.481918, 1.75") ;
+          values ("0.448253, 0.479044, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.224931") ;
+          values ("0.225705") ;
         }
         fall_power (scalar) {
-          values ("0.367729") ;
+          values ("0.367171") ;
         }
       }
     }
@@ -392,44 +392,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.340759, 0.390893, 0.486047, 0.643241, 0.957312", \
-            "0.357216, 0.407329, 0.502179, 0.659358, 0.97345", \
-            "0.395551, 0.44567, 0.540623, 0.698149, 1.01198", \
-            "0.453471, 0.503538, 0.59877, 0.756036, 1.06948", \
-            "0.541724, 0.591801, 0.686758, 0.843669, 1.15755" \
+            "0.397636, 0.452455, 0.549593, 0.707, 1.02108", \
+            "0.41388, 0.468786, 0.565769, 0.722591, 1.03715", \
+            "0.451869, 0.506757, 0.603764, 0.761153, 1.07523", \
+            "0.509048, 0.563976, 0.661042, 0.818377, 1.13224", \
+            "0.596288, 0.651097, 0.748171, 0.905216, 1.2192" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0437626, 0.10439, 0.237062, 0.461404, 0.91008", \
-            "0.0446199, 0.104481, 0.237243, 0.461783, 0.910569", \
-            "0.0445599, 0.104502, 0.237219, 0.461353, 0.910103", \
-            "0.0440898, 0.104524, 0.237014, 0.461347, 0.910564", \
-            "0.0441396, 0.10456, 0.237238, 0.461782, 0.910158" \
+            "0.0485883, 0.110489, 0.240116, 0.462768, 0.911434", \
+            "0.0487673, 0.110694, 0.240164, 0.463265, 0.911328", \
+            "0.0487523, 0.110722, 0.240434, 0.463101, 0.911281", \
+            "0.0492647, 0.110776, 0.240261, 0.462685, 0.911555", \
+            "0.0494033, 0.110862, 0.240311, 0.463066, 0.911532" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.328079, 0.38252, 0.485824, 0.655774, 0.995183", \
-            "0.344432, 0.398884, 0.502045, 0.671487, 1.01134", \
-            "0.37976, 0.434197, 0.537535, 0.707217, 1.0465", \
-            "0.430294, 0.484764, 0.588026, 0.757873, 1.09737", \
-            "0.501575, 0.556038, 0.659347, 0.829521, 1.16883" \
+            "0.389616, 0.450307, 0.556021, 0.726939, 1.06623", \
+            "0.405951, 0.466654, 0.572207, 0.742317, 1.08226", \
+            "0.441305, 0.501963, 0.60785, 0.778028, 1.11729", \
+            "0.491706, 0.552405, 0.658227, 0.828515, 1.16798", \
+            "0.562402, 0.623159, 0.72897, 0.899778, 1.23916" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0416053, 0.103265, 0.236069, 0.460676, 0.910787", \
-            "0.0419037, 0.103359, 0.236381, 0.461027, 0.910766", \
-            "0.0416513, 0.103323, 0.236397, 0.460842, 0.910675", \
-            "0.0418557, 0.103477, 0.236238, 0.461129, 0.910847", \
-            "0.0416082, 0.10345, 0.236383, 0.461157, 0.91096" \
+            "0.0494044, 0.111919, 0.240537, 0.462444, 0.911468", \
+            "0.0502205, 0.112088, 0.240588, 0.463016, 0.911935", \
+            "0.0495974, 0.112193, 0.240722, 0.462397, 0.911936", \
+            "0.0500309, 0.112037, 0.240735, 0.462883, 0.911908", \
+            "0.0505607, 0.111891, 0.240684, 0.462841, 0.911748" \
           ) ;
         }
       }
@@ -439,22 +439,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.711397, 0.710536, 0.71115, 0.708959, 0.709516", \
-            "0.717846, 0.716882, 0.716744, 0.718182, 0.719684", \
-            "0.763501, 0.76263, 0.76326, 0.767227, 0.768091", \
-            "0.893627, 0.892703, 0.893234, 0.892505, 0.893218", \
-            "1.24319, 1.2422, 1.24271, 1.24174, 1.24304" \
+            "0.732092, 0.730353, 0.730752, 0.729307, 0.729284", \
+            "0.738484, 0.736524, 0.735484, 0.737831, 0.737438", \
+            "0.783143, 0.781222, 0.781285, 0.782955, 0.787327", \
+            "0.910648, 0.909068, 0.909398, 0.908817, 0.909104", \
+            "1.25708, 1.25532, 1.2553, 1.2552, 1.25499" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.664356, 0.665356, 0.667306, 0.665567, 0.66532", \
-            "0.672114, 0.672223, 0.672695, 0.675005, 0.674893", \
-            "0.713513, 0.713896, 0.716282, 0.716354, 0.71941", \
-            "0.832702, 0.832907, 0.834728, 0.833926, 0.835491", \
-            "1.15427, 1.15466, 1.15608, 1.15712, 1.15623" \
+            "0.687674, 0.68704, 0.687783, 0.68899, 0.68611", \
+            "0.695082, 0.693746, 0.693056, 0.695389, 0.695148", \
+            "0.736741, 0.735243, 0.737078, 0.736735, 0.74154", \
+            "0.85537, 0.85404, 0.855037, 0.853651, 0.855739", \
+            "1.177, 1.17548, 1.1762, 1.17747, 1.17569" \
           ) ;
         }
       }
@@ -462,40 +462,40 @@ library (ixw_typ_3p30V_25C) {
   }
 
   cell (ixw_dff_fb) {
-    area : 193.9392 ;
+    area : 199.1808 ;
     /* The cell needs its clock: each leakage state is taken with the floating feedback nodes held where a write leaves them. */
-    cell_leakage_power : 10.0236 ;
+    cell_leakage_power : 9.6841 ;
     leakage_power () {
       when : "!D & !CLK & !Q" ;
-      value : 10.226 ;
+      value : 9.92246 ;
     }
     leakage_power () {
       when : "!D & !CLK & Q" ;
-      value : 11.2082 ;
+      value : 10.8323 ;
     }
     leakage_power () {
       when : "!D & CLK & !Q" ;
-      value : 8.53172 ;
+      value : 8.22782 ;
     }
     leakage_power () {
       when : "!D & CLK & Q" ;
-      value : 10.1599 ;
+      value : 9.78516 ;
     }
     leakage_power () {
       when : "D & !CLK & !Q" ;
-      value : 10.7342 ;
+      value : 10.4303 ;
     }
     leakage_power () {
       when : "D & !CLK & Q" ;
-      value : 7.92564 ;
+      value : 7.55019 ;
     }
     leakage_power () {
       when : "D & CLK & !Q" ;
-      value : 11.782 ;
+      value : 11.4785 ;
     }
     leakage_power () {
       when : "D & CLK & Q" ;
-      value : 9.62099 ;
+      value : 9.24608 ;
     }
     pg_pin (VDD) {
       pg_type : primary_power ;
@@ -513,9 +513,9 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.00591652 ;
+      capacitance : 0.00591715 ;
       rise_capacitance : 0.00589379 ;
-      fall_capacitance : 0.00591652 ;
+      fall_capacitance : 0.00591715 ;
       timing () {
         related_pin : "CLK" ;
         timing_type : setup_rising ;
@@ -523,18 +523,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.533018, 0.486651, 0.457294", \
-            "0.603866, 0.5575, 0.528142", \
-            "0.929549, 0.883182, 0.847546" \
+            "0.526776, 0.479854, 0.452822", \
+            "0.595644, 0.558487, 0.522999", \
+            "0.918998, 0.873768, 0.845378" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "0.59375, 0.566305, 0.560215", \
-            "0.680479, 0.662799, 0.656709", \
-            "1.08823, 1.06213, 1.06581" \
+            "0.59375, 0.567388, 0.562505", \
+            "0.677267, 0.655788, 0.660671", \
+            "1.08557, 1.0641, 1.06289" \
           ) ;
         }
       }
@@ -545,18 +545,18 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.196899, -0.203578, -0.253006", \
-            "-0.266578, -0.273258, -0.322685", \
-            "-0.565858, -0.585787, -0.644511" \
+            "-0.227835, -0.234008, -0.268934", \
+            "-0.296643, -0.302816, -0.337743", \
+            "-0.612357, -0.61853, -0.660816" \
           ) ;
         }
         fall_constraint (constraint_template) {
           index_1 ("0.05, 0.25, 1") ;
           index_2 ("0.05, 0.25, 1") ;
           values ( \
-            "-0.183856, -0.17409, -0.196759", \
-            "-0.273611, -0.263845, -0.286514", \
-            "-0.67541, -0.672187, -0.704479" \
+            "-0.216935, -0.207169, -0.233229", \
+            "-0.306501, -0.302286, -0.31858", \
+            "-0.708577, -0.704362, -0.739967" \
           ) ;
         }
       }
@@ -565,25 +565,25 @@ library (ixw_typ_3p30V_25C) {
       direction : input ;
       related_power_pin : VDD ;
       related_ground_pin : VSS ;
-      capacitance : 0.0124471 ;
-      rise_capacitance : 0.0123396 ;
-      fall_capacitance : 0.0124471 ;
+      capacitance : 0.012447 ;
+      rise_capacitance : 0.0123394 ;
+      fall_capacitance : 0.012447 ;
       clock : true ;
       timing () {
         related_pin : "CLK" ;
         timing_type : min_pulse_width ;
         rise_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("0.987181, 1.05569, 1.75") ;
+          values ("0.996163, 1.06454, 1.75") ;
         }
         fall_constraint (pulse_template) {
           index_1 ("0.05, 0.25, 1") ;
-          values ("1.02361, 1.04698, 1.75") ;
+          values ("1.02443, 1.0468, 1.75") ;
         }
       }
       internal_power () {
         rise_power (scalar) {
-          values ("0.271029") ;
+          values ("0.271071") ;
         }
         fall_power (scalar) {
           values ("0.410401") ;
@@ -604,44 +604,44 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.370967, 0.422131, 0.517879, 0.675593, 0.989741", \
-            "0.386848, 0.438275, 0.533928, 0.691035, 1.00553", \
-            "0.426743, 0.478126, 0.573815, 0.731467, 1.0459", \
-            "0.489787, 0.541101, 0.636698, 0.794159, 1.10841", \
-            "0.586966, 0.638208, 0.733757, 0.891077, 1.20528" \
+            "0.428711, 0.484237, 0.582227, 0.740625, 1.05503", \
+            "0.444561, 0.500397, 0.598416, 0.756382, 1.07041", \
+            "0.484203, 0.540049, 0.638123, 0.796538, 1.11059", \
+            "0.546514, 0.60227, 0.700319, 0.858412, 1.17262", \
+            "0.642091, 0.697931, 0.79594, 0.954035, 1.2682" \
           ) ;
         }
         rise_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0464334, 0.106483, 0.238346, 0.462241, 0.910684", \
-            "0.0469261, 0.10669, 0.238515, 0.462237, 0.910746", \
-            "0.0467612, 0.106661, 0.238507, 0.462327, 0.910598", \
-            "0.0467376, 0.106546, 0.238533, 0.462392, 0.910925", \
-            "0.0473414, 0.106631, 0.238453, 0.462457, 0.910618" \
+            "0.0515128, 0.112948, 0.242431, 0.464315, 0.912132", \
+            "0.0524169, 0.113259, 0.242663, 0.464666, 0.91242", \
+            "0.0524427, 0.11305, 0.242536, 0.464772, 0.912389", \
+            "0.0520023, 0.113318, 0.242479, 0.46484, 0.912041", \
+            "0.0518984, 0.113212, 0.242644, 0.464859, 0.912303" \
           ) ;
         }
         cell_fall (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.361965, 0.416931, 0.520462, 0.690979, 1.03082", \
-            "0.37818, 0.433111, 0.536571, 0.706459, 1.04637", \
-            "0.414861, 0.469794, 0.573249, 0.743483, 1.08316", \
-            "0.468575, 0.523505, 0.62706, 0.797198, 1.13697", \
-            "0.54607, 0.601031, 0.704517, 0.874789, 1.21448" \
+            "0.423007, 0.484078, 0.590796, 0.76299, 1.10305", \
+            "0.439161, 0.500231, 0.607022, 0.778845, 1.11864", \
+            "0.475938, 0.537035, 0.643781, 0.815358, 1.15502", \
+            "0.529738, 0.590886, 0.697627, 0.86897, 1.20899", \
+            "0.607195, 0.668253, 0.775016, 0.946931, 1.28667" \
           ) ;
         }
         fall_transition (delay_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.0429942, 0.104378, 0.237131, 0.461975, 0.911224", \
-            "0.0432784, 0.104489, 0.237054, 0.462107, 0.911435", \
-            "0.043296, 0.104535, 0.237308, 0.462332, 0.91148", \
-            "0.0433077, 0.104551, 0.237277, 0.462076, 0.911749", \
-            "0.043246, 0.104424, 0.237283, 0.461885, 0.911725" \
+            "0.0514022, 0.113723, 0.243091, 0.464761, 0.912914", \
+            "0.0516208, 0.113993, 0.243178, 0.465053, 0.912944", \
+            "0.0517644, 0.113982, 0.243165, 0.46544, 0.913278", \
+            "0.0513448, 0.113969, 0.243225, 0.465239, 0.913169", \
+            "0.0513402, 0.114003, 0.243105, 0.465468, 0.913106" \
           ) ;
         }
       }
@@ -651,22 +651,22 @@ library (ixw_typ_3p30V_25C) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.886189, 0.883509, 0.884261, 0.88309, 0.887357", \
-            "0.889607, 0.888617, 0.888281, 0.890931, 0.893056", \
-            "0.933131, 0.931963, 0.932801, 0.93555, 0.940041", \
-            "1.06303, 1.06226, 1.06324, 1.06363, 1.06501", \
-            "1.41667, 1.41555, 1.4161, 1.41685, 1.41844" \
+            "0.901316, 0.897504, 0.897593, 0.896861, 0.898583", \
+            "0.904698, 0.90253, 0.901237, 0.90389, 0.90488", \
+            "0.947371, 0.94509, 0.94545, 0.949403, 0.94874", \
+            "1.07597, 1.07389, 1.07484, 1.07445, 1.07473", \
+            "1.42673, 1.42447, 1.42461, 1.42456, 1.42553" \
           ) ;
         }
         fall_power (energy_template) {
           index_1 ("0.04, 0.1, 0.25, 0.6, 1.5") ;
           index_2 ("0.005, 0.02, 0.05, 0.1, 0.2") ;
           values ( \
-            "0.895676, 0.896626, 0.898623, 0.898012, 0.897659", \
-            "0.902312, 0.902474, 0.903012, 0.905609, 0.906757", \
-            "0.941988, 0.94219, 0.944166, 0.94678, 0.948205", \
-            "1.06153, 1.06163, 1.06385, 1.06276, 1.06349", \
-            "1.39246, 1.39246, 1.39412, 1.39484, 1.39577" \
+            "0.917707, 0.916842, 0.917799, 0.916077, 0.915869", \
+            "0.924119, 0.922541, 0.922383, 0.923772, 0.924977", \
+            "0.963933, 0.96225, 0.962943, 0.965224, 0.96561", \
+            "1.08276, 1.08111, 1.08198, 1.08099, 1.08109", \
+            "1.41183, 1.41008, 1.41066, 1.41126, 1.41084" \
           ) ;
         }
       }

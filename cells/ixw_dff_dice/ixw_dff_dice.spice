@@ -12,13 +12,21 @@
 * master nodes through two buffers, so that no single master node feeds
 * both slave write points.
 *
-* Q is buffered by two unit inverters from the slave's node Q, which the
-* write gates drive, so Q follows the write and not A and C, and the load
-* never sits on a storage node. ixw_dff_fb has the same output stage. With
-* Q taken from A, its slower clock-to-Q was 1.81 times this cell's (run
+* Q comes from a C-element of the slave's B and Q, which the write gates
+* drive, and an inverter from its inner node qn. qn changes only when B
+* and Q agree, so a strike that leaves one of them contested does not
+* reach Q (DR-25), and the load never sits on a storage node. With Q taken
+* from A, ixw_dff_fb's slower clock-to-Q was 1.81 times this cell's (run
 * C5), because A there sees B and Q only through single pass devices. The
-* first inverter is the unit size too: a minimum one left Q's edges 10 %
-* apart, and a half-size one made Q 10 ps slower (schematic probes, run P4).
+* C-element and the inverter are the unit size. A C-element of Wn 0.60 um
+* and Wp 1.40 um made Q 23 to 28 ps slower at the typical corner, an
+* inverter of that size 22 ps, and a C-element folded to twice the unit
+* gained 2 to 10 ps for four more sites (extracted probes, run P10).
+*
+* qn has no keeper. A keeper of long devices would take ixw_dff_fb past
+* the 80 sites between taps, and it would hold a level that a large strike
+* had left on qn, where the stack restores it (bench strike_dice). While B
+* and Q are apart, qn holds by leakage (bench cstage_hold, DR-26).
 *
 * The clock inverters are two unit fingers each. With one finger, the
 * gates and wiring that the feedback devices add to clkn and clkp made
@@ -82,9 +90,11 @@ XMscp   sC   sQ   VDD VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 XMsqn   sQ   sA   VSS VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 XMsqp   sQ   sC   VDD VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 
-* output buffer from the slave's write node Q
-XMo1n   qn   sQ   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMo1p   qn   sQ   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
-XMo2n   Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMo2p   Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* output C-element of the slave's B and Q, and the output inverter
+XMcqn   qn   sQ   qcn VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMcbn   qcn  sB   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMcqp   qn   sQ   qcp VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMcbp   qcp  sB   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMon    Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMop    Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 .ends ixw_dff_dice

@@ -14,8 +14,8 @@ module ixw_dff_dice (D, CLK, Q);
   assign Q = state;
   // specify: written by ixw-char from lib/ixw_typ_3p30V_25C.lib, middle table point; do not edit
   specify
-    (posedge CLK => (Q +: D)) = (0.5406, 0.5375);
-    $setuphold(posedge CLK, D, 0.4732, -0.2309);
+    (posedge CLK => (Q +: D)) = (0.6038, 0.6078);
+    $setuphold(posedge CLK, D, 0.4709, -0.2577);
   endspecify
   // end of ixw-char specify
 endmodule

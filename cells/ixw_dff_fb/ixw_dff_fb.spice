@@ -20,10 +20,13 @@
 * clock feedthrough onto the floating nodes grow with them, while they
 * load B, Q and the clock nets more.
 *
-* Q is buffered from the slave's node Q, so node A of each latch carries
-* only its own drains and the gates of B's PMOS and Q's NMOS. A lighter A
-* is easier to move, and A is half of the thesis's sensitive pair [BL, A],
-* so the critical-charge study strikes that pair in both stored states
+* Q comes from a C-element of the slave's B and Q. A gate-node pair strike
+* ([BL, A], [QR, A], [QL, C] or [BR, C]) leaves A or C floating at the
+* wrong level, which contests exactly one of B and Q, and the C-element
+* keeps Q while they disagree (DR-25). Node A of each latch carries only
+* its own drains and the gates of B's PMOS and Q's NMOS. A lighter A is
+* easier to move, and A is half of the thesis's sensitive pair [BL, A], so
+* the critical-charge study strikes that pair in both stored states
 * (doc/design_review.rst, case 3.1).
 * ---------------------------------------------------------------------------
 .subckt ixw_dff_fb D CLK Q VDD VSS
@@ -92,9 +95,11 @@ XMs23   sBR  clkp sB  VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 XMs34   sQL  clkn sQ  VDD sg13_hv_pmos w=0.50u l=0.40u ng=1
 XMs41   sQR  clkp sQ  VSS sg13_hv_nmos w=0.30u l=0.45u ng=1
 
-* output buffer from the slave's write node Q
-XMo1n   qn   sQ   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMo1p   qn   sQ   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
-XMo2n   Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
-XMo2p   Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+* output C-element of the slave's B and Q, and the output inverter
+XMcqn   qn   sQ   qcn VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMcbn   qcn  sB   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMcqp   qn   sQ   qcp VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMcbp   qcp  sB   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
+XMon    Q    qn   VSS VSS sg13_hv_nmos w=0.94u l=0.45u ng=1
+XMop    Q    qn   VDD VDD sg13_hv_pmos w=2.26u l=0.40u ng=1
 .ends ixw_dff_fb

@@ -14,8 +14,8 @@ module ixw_dff_fb (D, CLK, Q);
   assign Q = state;
   // specify: written by ixw-char from lib/ixw_typ_3p30V_25C.lib, middle table point; do not edit
   specify
-    (posedge CLK => (Q +: D)) = (0.5738, 0.5732);
-    $setuphold(posedge CLK, D, 0.6628, -0.2638);
+    (posedge CLK => (Q +: D)) = (0.6381, 0.6438);
+    $setuphold(posedge CLK, D, 0.6558, -0.3023);
   endspecify
   // end of ixw-char specify
 endmodule

@@ -284,6 +284,7 @@ Stack flipFlop(bool feedback)
         for (const char* latch : {"m", "s"})
             for (const char* node : {"BL", "BR", "QL", "QR"}) stack.storage.insert(std::string(latch) + node);
     stack.labelled = stack.storage;
+    stack.labelled.insert("qn");
     // The feedback devices add a clock gate to each side of every latch, more
     // than Metal2 holds, so the local clocks of ixw_dff_fb run on Metal3.
     if (feedback) stack.upper = {"clkn", "clkp"};
@@ -329,9 +330,11 @@ Stack flipFlop(bool feedback)
     stack.pairs.push_back(inverter("clock_2a", "clkn", "clkp", false));
     stack.pairs.push_back(inverter("clock_2b", "clkn", "clkp", true));
     latch("s", "wB", "wQ", "clkp", "clkn");
-    // Output buffer from the slave's write node Q
-    stack.pairs.push_back(inverter("output_1", "sQ", "qn", true));
-    stack.pairs.push_back(inverter("output_2", "qn", "Q", false));
+
+    // Output C-element of the slave's B and Q, then the output inverter
+    stack.pairs.push_back(Pair{"output_q", {"qn", "sQ", "qcn", n}, {"qn", "sQ", "qcp", p}});
+    stack.pairs.push_back(Pair{"output_b", {"qcn", "sB", "VSS", n}, {"qcp", "sB", "VDD", p}});
+    stack.pairs.push_back(inverter("output", "qn", "Q", false));
     return stack;
 }
 

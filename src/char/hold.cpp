@@ -56,22 +56,6 @@ Options parse(int argc, char** argv)
     return options;
 }
 
-std::string environment(const char* name)
-{
-    const char* value = std::getenv(name);
-    if (!value || !*value) throw InputError(std::string(name) + " is not set; ixw-hold runs under signoff");
-    return value;
-}
-
-double environmentNumber(const char* name)
-{
-    const std::string text = environment(name);
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (*end || !std::isfinite(value)) throw InputError(std::string(name) + " is not a number: " + text);
-    return value;
-}
-
 // One floating node of a holding latch, with what its sweep needs
 struct Study {
     HoldCase hold;
@@ -103,9 +87,11 @@ int main(int argc, char** argv)
     }
 
     try {
-        const std::string folder = environment("SIGNOFF_DIR"), header = environment("SIGNOFF_HEADER"), netlist = environment("SIGNOFF_NETLIST");
-        const std::string corner = environment("SIGNOFF_CORNER"), pdkRoot = environment("PDK_ROOT");
-        const double vdd = environmentNumber("SIGNOFF_VDD"), temp = environmentNumber("SIGNOFF_TEMP");
+        auto variable = [](const char* name) { return signoffVariable(name, "ixw-hold"); };
+        auto numeric = [](const char* name) { return signoffNumber(name, "ixw-hold"); };
+        const std::string folder = variable("SIGNOFF_DIR"), header = variable("SIGNOFF_HEADER"), netlist = variable("SIGNOFF_NETLIST");
+        const std::string corner = variable("SIGNOFF_CORNER"), pdkRoot = variable("PDK_ROOT");
+        const double vdd = numeric("SIGNOFF_VDD"), temp = numeric("SIGNOFF_TEMP");
         const double band = NodeBand * vdd;  // a held storage node's restoring current is taken at this distance from its rail
 
         const Table table = readTable(options.table);

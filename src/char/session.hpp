@@ -36,6 +36,7 @@ public:
     // wanted figure is missing or a result line is garbled. A transient
     // that loses its time step is run again once with Gear integration.
     std::map<std::string, double> step(const std::vector<std::string>& commands, const std::vector<std::string>& wanted);
+    const std::string& folder() const { return where; }
 
 private:
     std::string exchange(const std::vector<std::string>& commands);

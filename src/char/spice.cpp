@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <regex>
 #include <set>
@@ -38,6 +39,22 @@ std::string readFile(const std::string& path)
     std::ostringstream text;
     text << file.rdbuf();
     return text.str();
+}
+
+std::string signoffVariable(const char* name, const std::string& program)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value) throw InputError(std::string(name) + " is not set; " + program + " runs under signoff");
+    return value;
+}
+
+double signoffNumber(const char* name, const std::string& program)
+{
+    const std::string text = signoffVariable(name, program);
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (*end || !std::isfinite(value)) throw InputError(std::string(name) + " is not a number: " + text);
+    return value;
 }
 
 namespace {

@@ -18,6 +18,10 @@ std::string ns(double value);
 // A whole file; a missing one is an error
 std::string readFile(const std::string& path);
 
+// Variables that signoff sets for a command bench; PROGRAM names the caller
+std::string signoffVariable(const char* name, const std::string& program);
+double signoffNumber(const char* name, const std::string& program);
+
 // Thresholds and input edge, written into the Liberty header too
 constexpr double SlewLower = 0.2;
 constexpr double SlewUpper = 0.8;

@@ -1,0 +1,135 @@
+// ---------------------------------------------------------------------------
+// strike.hpp -- least injected charge that upsets a flip-flop
+// ---------------------------------------------------------------------------
+#pragma once
+
+#include <functional>
+#include <istream>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "retention.hpp"
+#include "sequential.hpp"
+#include "session.hpp"
+#include "table.hpp"
+
+namespace ixw::character {
+
+constexpr double ChargeTolerance = 0.01;  // of the stated charge, for the injected one
+constexpr int StrikeTrialLimit   = 24;    // trials of one row's search
+constexpr double StrikePhase     = 5.0;   // ns, each clock phase of the write
+constexpr double DataChange      = 2.0;   // ns after the falling edge, D turns unlike the bit
+constexpr double StrikeDelay     = 5.0;   // ns after the falling edge
+constexpr double StrikeSlew      = 0.05;  // ns, clock and data edges
+constexpr double StrikeStep      = 0.005; // ns, longest time step just after the strike
+constexpr double StrikeSpan      = 2.0;   // ns of such steps
+constexpr double StopMargin      = 0.1;   // ns, the run past the window's end
+
+// One row: the bit written, then its nodes struck together, each with the
+// same charge
+struct Strike {
+    std::string name;
+    std::string cell;
+    std::vector<std::string> nodes;
+    int bit = 0;
+};
+
+// The study's own figures and its rows
+struct StrikeStudy {
+    double tauRise = 0, tauFall = 0;  // ps
+    double ceiling = 0, floor = 0;    // fC
+    double resolution = 0;            // the search ends at fail over pass <= 1 + resolution
+    double window = 0;                // ns from the strike to the judgement
+    double band = 0;                  // of the supply, a node's distance from its level
+    std::vector<Strike> strikes;
+    std::vector<Strike> of(const std::string& cell) const;
+};
+StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Table& table);
+StrikeStudy readStrikes(const std::string& path, const Table& table);
+
+// ---------------------------------------------------------------------------
+// Search and judgement
+// ---------------------------------------------------------------------------
+struct ChargeTrial {
+    double charge;  // fC
+    bool lost;
+};
+struct ChargeAnswer {
+    double charge = 0;  // fC, the least seen to lose the bit, or the ceiling
+    bool upset = false;
+    bool floorLost = false;
+    std::vector<ChargeTrial> trials;
+};
+
+// A trial at the ceiling; where the bit is lost there, doubling from the
+// floor and then halving the logarithm of the bracket. 'loses' runs one
+// trial at a charge in fC. Throws past StrikeTrialLimit trials.
+ChargeAnswer searchCharge(const StrikeStudy& study, const std::function<bool(double)>& loses);
+// The most trials that the search can take with the study's figures
+int trialBound(const StrikeStudy& study);
+
+// Index of the least charge; the first of equals
+std::size_t leastCharge(const std::vector<double>& charges);
+
+// Whether the injected charge is the stated one within ChargeTolerance
+bool chargeAgrees(double injected, double stated);
+
+// Whether any node is more than band of the supply from its level (0 or 1).
+// A node without a level in 'volts' is an error.
+bool bitLost(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band);
+
+// Whether a node has a drain of the device that collects against its level:
+// an NMOS drain for a high node, a PMOS drain for a low one
+bool collects(const std::vector<Device>& devices, const std::string& node, int level);
+
+// The double exponential's peak factor: I0 in A for a charge in fC
+double strikeAmplitude(const StrikeStudy& study, double charge);
+
+// ---------------------------------------------------------------------------
+// Trials
+// ---------------------------------------------------------------------------
+// The write and the strike, in ns
+struct StrikeTimeline {
+    Wave clock, data;
+    double ramp = 0;
+    double strike = 0;
+    double end = 0;  // of the window
+};
+StrikeTimeline strikeTimeline(int bit, double window);
+
+// One row's trial: its struck nodes and the nodes judged, each with its
+// level, by the names of the netlist
+struct StrikePlan {
+    std::string name;
+    int bit = 0;
+    std::map<std::string, int> struck;
+    std::map<std::string, int> judged;  // the output and the slave's written nodes
+};
+StrikePlan strikePlan(const CellEntry& cell, const Strike& strike);
+
+// The flattened cell with a strike source behind a sense source on each of
+// 'nodes'; every trial alters D and the strike sources
+std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const std::string& header, const std::string& body, double vdd,
+                          const std::set<std::string>& nodes);
+
+// A trial's figures: the charge into each struck node (C), the levels at
+// the strike and at the window's end (V), each struck node's extremes, and
+// the last crossing of either band edge after the strike (ns from it) where
+// there is one
+struct StrikeRun {
+    std::map<std::string, double> injected;
+    std::map<std::string, double> before, after;
+    std::map<std::string, double> lowest, highest;
+    std::map<std::string, double> back;
+};
+StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& study, double vdd, const std::set<std::string>& sources,
+                    const StrikePlan& plan, double charge, const std::string& label);
+
+// Time from the strike until the node is back within its band for good
+// (ns), zero where it never left, NaN where it is out of the band at the
+// window's end
+double returnTime(const StrikeRun& run, const std::string& node, int level, double vdd, double band);
+
+}  // namespace ixw::character

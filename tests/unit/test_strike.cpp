@@ -1,0 +1,355 @@
+// ---------------------------------------------------------------------------
+// test_strike.cpp -- ixw-strike's search, judgement, inputs and charge
+// ---------------------------------------------------------------------------
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include "char/spice.hpp"
+#include "char/strike.hpp"
+#include "check.hpp"
+
+using namespace ixw::character;
+
+namespace {
+
+const std::string source = IXW_SOURCE_DIR;
+
+const Table& library()
+{
+    static const Table table = readTable(source + "/cells/ixw_char.txt");
+    return table;
+}
+
+const std::string figureLines = "tau_rise_ps 20\ntau_fall_ps 200\nceiling_fc 1200\nfloor_fc 5\nresolution 0.05\nwindow_ns 20\nband 0.1\n";
+
+StrikeStudy study(const std::string& text, const Table& table = library())
+{
+    std::istringstream in(text);
+    return parseStrikes(in, "case.txt", table);
+}
+
+StrikeStudy standard() { return study(figureLines + "strike qn_0 ixw_dff_fb qn 0\n"); }
+
+// The bit is lost at and above the threshold
+ChargeAnswer against(double threshold, const StrikeStudy& strikes = standard())
+{
+    return searchCharge(strikes, [&](double charge) { return charge >= threshold; });
+}
+
+void answersThreshold(double threshold)
+{
+    const StrikeStudy strikes = standard();
+    const ChargeAnswer answer = against(threshold, strikes);
+    EXPECT(answer.upset && !answer.floorLost);
+    EXPECT(answer.charge >= threshold && answer.charge <= threshold * 1.05);
+    EXPECT(static_cast<int>(answer.trials.size()) <= trialBound(strikes));
+    for (const ChargeTrial& trial : answer.trials) EXPECT(trial.lost == (trial.charge >= threshold));
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------
+// Search
+// ---------------------------------------------------------------------------
+CASE(bound_is_within_the_limit)
+{
+    // A trial at the ceiling, 8 doublings from 5 fC, 4 halvings of ln 2
+    EXPECT(trialBound(standard()) == 13);
+    EXPECT(trialBound(standard()) <= StrikeTrialLimit);
+}
+
+CASE(threshold_just_below_the_ceiling)
+{
+    answersThreshold(1190);
+    EXPECT(against(1190).trials.front().charge == 1200);
+}
+
+CASE(threshold_at_the_ceiling)
+{
+    const ChargeAnswer answer = against(1200);
+    EXPECT(answer.upset && answer.charge == 1200);
+}
+
+CASE(threshold_just_above_the_ceiling)
+{
+    const ChargeAnswer answer = against(1210);
+    EXPECT(!answer.upset && !answer.floorLost);
+    EXPECT(answer.charge == 1200);
+    EXPECT(answer.trials.size() == 1 && !answer.trials.front().lost);
+}
+
+CASE(threshold_below_the_floor)
+{
+    for (double threshold : {3.0, 5.0}) {
+        const ChargeAnswer answer = against(threshold);
+        EXPECT(answer.upset && answer.floorLost);
+        EXPECT(answer.charge == 5);
+        EXPECT(answer.trials.size() == 2);
+    }
+}
+
+CASE(thresholds_between)
+{
+    for (double threshold : {5.1, 7.3, 37.0, 250.1, 640.0, 641.0}) answersThreshold(threshold);
+}
+
+CASE(search_stops_at_the_trial_limit)
+{
+    StrikeStudy fine = standard();
+    fine.floor = 1e-9;
+    fine.resolution = 1e-9;
+    int trials = 0;
+    EXPECT_THROW(searchCharge(fine, [&](double charge) { return ++trials, charge >= 400; }), InputError, "within 24 trials");
+    EXPECT(trials == StrikeTrialLimit);
+}
+
+CASE(least_charge_in_both_orders)
+{
+    EXPECT(leastCharge({350, 120}) == 1);
+    EXPECT(leastCharge({120, 350}) == 0);
+    EXPECT(leastCharge({1200, 80, 1200}) == 1);
+    EXPECT(leastCharge({80, 80}) == 0);
+    EXPECT_THROW(leastCharge({}), InputError, "no charge");
+}
+
+// ---------------------------------------------------------------------------
+// Judgement
+// ---------------------------------------------------------------------------
+CASE(charge_within_one_percent)
+{
+    EXPECT(chargeAgrees(1.0099e-12, 1e-12));
+    EXPECT(!chargeAgrees(1.0101e-12, 1e-12));
+    EXPECT(chargeAgrees(0.9901e-12, 1e-12));
+    EXPECT(!chargeAgrees(0.9899e-12, 1e-12));
+    EXPECT(chargeAgrees(-1.0099e-12, -1e-12));
+    EXPECT(!chargeAgrees(-1.0101e-12, -1e-12));
+    EXPECT(!chargeAgrees(-1e-12, 1e-12));
+}
+
+CASE(bit_judged_on_the_band)
+{
+    const std::map<std::string, int> levels = {{"q", 0}, {"sb", 1}};
+    EXPECT(!bitLost({{"q", 0.329}, {"sb", 2.971}}, levels, 3.3, 0.1));
+    EXPECT(bitLost({{"q", 0.331}, {"sb", 2.971}}, levels, 3.3, 0.1));
+    EXPECT(bitLost({{"q", 0.329}, {"sb", 2.969}}, levels, 3.3, 0.1));
+    EXPECT(bitLost({{"q", -0.331}, {"sb", 3.3}}, levels, 3.3, 0.1));
+    EXPECT_THROW(bitLost({{"q", 0.0}}, levels, 3.3, 0.1), InputError, "no level of node sb");
+    EXPECT_THROW(bitLost({{"q", 0.0}, {"sb", NAN}}, levels, 3.3, 0.1), InputError, "no level of node sb");
+}
+
+CASE(return_time_of_a_struck_node)
+{
+    StrikeRun run;
+    run.after["qn"] = 3.29;
+    run.lowest["qn"] = -6.9;
+    run.highest["qn"] = 3.3;
+    run.back["qn"] = 0.98;
+    EXPECT_NEAR(returnTime(run, "qn", 1, 3.3, 0.1), 0.98, 1e-12);
+    run.after["qn"] = 2.96;
+    EXPECT(std::isnan(returnTime(run, "qn", 1, 3.3, 0.1)));
+    run.after["qn"] = 3.3;
+    run.back.clear();
+    EXPECT(std::isnan(returnTime(run, "qn", 1, 3.3, 0.1)));
+    run.lowest["qn"] = 2.98;
+    EXPECT(returnTime(run, "qn", 1, 3.3, 0.1) == 0);
+    EXPECT_THROW(returnTime(run, "sb", 1, 3.3, 0.1), InputError, "no levels of node sb");
+}
+
+CASE(polarity_needs_its_drain)
+{
+    const std::vector<Device> devices = readDevices(subcircuitBody(source + "/tests/cases/strike_flop.spice", "ixw_dff_fb"));
+    // qn: a PMOS diffusion, listed as the source, and NMOS gates only
+    EXPECT(collects(devices, "qn", 0));
+    EXPECT(!collects(devices, "qn", 1));
+    EXPECT(collects(devices, "sb", 1));
+    EXPECT(!collects(devices, "sb", 0));
+    EXPECT(!collects(devices, "sa", 0) && !collects(devices, "sa", 1));
+    EXPECT(collects(devices, "SB", 1));
+}
+
+// ---------------------------------------------------------------------------
+// Strikes file
+// ---------------------------------------------------------------------------
+CASE(library_strikes_read)
+{
+    const StrikeStudy read = readStrikes(source + "/cells/ixw_strikes.txt", library());
+    EXPECT(read.tauRise == 20 && read.tauFall == 200);
+    EXPECT(read.ceiling == 1200 && read.floor == 5);
+    EXPECT(read.resolution == 0.05 && read.window == 20 && read.band == 0.1);
+    EXPECT(read.of("ixw_dff_fb").size() == 2 && read.of("ixw_dff_dice").size() == 2);
+    EXPECT(read.of("ixw_clkdrv_x4").empty());
+    const Strike& first = read.strikes.front();
+    EXPECT(first.name == "qn_0" && first.cell == "ixw_dff_fb" && first.nodes == std::vector<std::string>{"qn"} && first.bit == 0);
+}
+
+CASE(pair_row_read)
+{
+    const StrikeStudy pair = study(figureLines + "strike sbl_sa_1 ixw_dff_fb sBL 1 sA\n");
+    EXPECT((pair.strikes.front().nodes == std::vector<std::string>{"sBL", "sA"}));
+    EXPECT_THROW(study(figureLines + "strike twice ixw_dff_fb sA 1 sa\n"), InputError, "case.txt:8: a pair needs two nodes");
+}
+
+CASE(strikes_file_faults)
+{
+    const std::string cases = source + "/tests/cases/";
+    EXPECT_THROW(readStrikes(cases + "strike_garbled.txt", library()), InputError, "strike_garbled.txt:4: '1.2k' is not a positive number");
+    EXPECT_THROW(readStrikes(cases + "strike_unknown_key.txt", library()), InputError, "strike_unknown_key.txt:4: unknown key ceiling_pc");
+    EXPECT_THROW(readStrikes(cases + "strike_unknown_cell.txt", library()), InputError, "strike_unknown_cell.txt:10: the cell table has no cell ixw_dff_sr");
+    EXPECT_THROW(readStrikes(cases + "no_such_strikes.txt", library()), InputError, "cannot read the strikes file");
+}
+
+CASE(strikes_rows_and_figures_checked)
+{
+    const std::string row = "strike qn_0 ixw_dff_fb qn 0\n";
+    EXPECT_THROW(study(row), InputError, "case.txt: no ");
+    EXPECT_THROW(study(figureLines + "band 0.2\n" + row), InputError, "case.txt:8: band is given twice");
+    EXPECT_THROW(study(figureLines + "strike qn_0 ixw_dff_fb qn 2\n"), InputError, "the bit is '2', not 0 or 1");
+    EXPECT_THROW(study(figureLines + "strike qn_0 ixw_dff_fb qn\n"), InputError, "expected 'strike NAME CELL NODE BIT [NODE2]'");
+    EXPECT_THROW(study(figureLines + row + row), InputError, "case.txt:9: qn_0 of ixw_dff_fb is given twice");
+    EXPECT_THROW(study(figureLines + "strike Qn-0 ixw_dff_fb qn 0\n"), InputError, "is not a lower-case word");
+    EXPECT_THROW(study(figureLines + "strike x_1 ixw_dff_fb nowhere 1\n"), InputError, "node nowhere of ixw_dff_fb has no keep line");
+    EXPECT_THROW(study(figureLines + "strike x_1 ixw_clkdrv_x4 A 1\n"), InputError, "ixw_clkdrv_x4 is no flip-flop");
+    EXPECT_THROW(study(figureLines + "floor_fc_extra 1\n" + row), InputError, "unknown key floor_fc_extra");
+    EXPECT_THROW(study(figureLines), InputError, "no strike rows");
+    EXPECT(study(figureLines + "strike qn_0 ixw_dff_fb qn 0\nstrike qn_0 ixw_dff_dice qn 0\n").strikes.size() == 2);
+}
+
+CASE(strikes_figures_in_order)
+{
+    const std::string row = "strike qn_0 ixw_dff_fb qn 0\n";
+    auto with = [&](const std::string& key, const std::string& value) {
+        std::string text = figureLines;
+        const auto at = text.find(key + " ");
+        text.replace(at, text.find('\n', at) - at, key + " " + value);
+        return text + row;
+    };
+    EXPECT_THROW(study(with("tau_rise_ps", "200")), InputError, "tau_rise_ps must be shorter than tau_fall_ps");
+    EXPECT_THROW(study(with("floor_fc", "1200")), InputError, "floor_fc must be below ceiling_fc");
+    EXPECT_THROW(study(with("band", "0.5")), InputError, "band must be under half the supply");
+    EXPECT_THROW(study(with("band", "-0.1")), InputError, "'-0.1' is not a positive number");
+    EXPECT_THROW(study(with("resolution", "0.00001")), InputError, "more than 24");
+    EXPECT(study(with("resolution", "0.001")).resolution == 0.001);
+}
+
+// ---------------------------------------------------------------------------
+// Trials
+// ---------------------------------------------------------------------------
+CASE(plan_levels_from_keep_lines)
+{
+    const CellEntry& cell = library().cell("ixw_dff_fb");
+    const StrikePlan zero = strikePlan(cell, {"qn_0", "ixw_dff_fb", {"qn"}, 0});
+    EXPECT((zero.struck == std::map<std::string, int>{{"qn", 1}}));
+    EXPECT((zero.judged == std::map<std::string, int>{{"q", 0}, {"sa", 1}, {"sb", 0}, {"sc", 1}, {"sq", 0}}));
+    const StrikePlan one = strikePlan(cell, {"pair_1", "ixw_dff_fb", {"sBL", "mA"}, 1});
+    EXPECT((one.struck == std::map<std::string, int>{{"sbl", 1}, {"ma", 0}}));
+    EXPECT((one.judged == std::map<std::string, int>{{"q", 1}, {"sa", 0}, {"sb", 1}, {"sc", 0}, {"sq", 1}}));
+}
+
+CASE(timeline_of_a_trial)
+{
+    for (int bit : {0, 1}) {
+        const StrikeTimeline line = strikeTimeline(bit, 20);
+        EXPECT(line.clock.start == 0 && line.clock.edges.size() == 2);
+        EXPECT(line.data.start == bit && line.data.edges.size() == 1);
+        const double fall = line.clock.edges[1];
+        EXPECT(line.data.edges[0] > fall && line.strike > line.data.edges[0] + line.ramp);
+        EXPECT_NEAR(line.end - line.strike, 20, 1e-12);
+    }
+}
+
+CASE(amplitude_of_the_double_exponential)
+{
+    EXPECT_NEAR(strikeAmplitude(standard(), 1200), 1.2e-12 / 180e-12, 1e-12);
+}
+
+CASE(circuit_holds_sources_and_pacer)
+{
+    const CellEntry& cell = library().cell("ixw_dff_fb");
+    const std::string circuit = strikeCircuit(cell, standard(), "header.spice", "X0 qn sb vdd vdd sg13_hv_pmos\n", 3.3, {"qn", "sb"});
+    for (const char* line : {"istrike_qn 0 strike_qn exp(0 0 1.5e-08 2e-11 1.5e-08 2e-10)\n", "vsense_qn strike_qn qn 0\n", "vsense_sb strike_sb sb 0\n",
+                             "vd d 0 pwl(", "vclk clk 0 pwl(", "X0 qn sb vdd vdd sg13_hv_pmos\n", " 1.7e-08 0"})
+        EXPECT(circuit.find(line) != std::string::npos);
+    EXPECT(circuit.find("1.7005e-08") == std::string::npos);
+}
+
+// ---------------------------------------------------------------------------
+// One trial in ngspice against the hand calculation
+// ---------------------------------------------------------------------------
+namespace {
+
+const std::string caseTable =
+    "slews_ns 0.04 0.1 0.25 0.6 1.5\n"
+    "cell ixw_case_flop\n  ports D CLK Q VDD VSS\n  input D\n  input CLK\n  output Q IQ\n  flop IQ D CLK\n"
+    "  loads_pf 0.005 0.02 0.05 0.1 0.2\n  constraint_slews_ns 0.05 0.25 1.0\n"
+    "  keep mA m\n  keep sA !q\n  keep sB q\n  keep sC !q\n  keep sQ q\n  keep qn !q\n  keep Q q\n"
+    "  written low mA\n  written high sA sB sC sQ\n";
+
+// The integral of I0 (exp(-t/tf) - exp(-t/tr)) over the window
+double handCharge(double charge, const StrikeStudy& strikes)
+{
+    const double rise = strikes.tauRise * 1e-12, fall = strikes.tauFall * 1e-12, window = strikes.window * 1e-9;
+    const double amplitude = charge * 1e-15 / (fall - rise);
+    return amplitude * (fall * (1 - std::exp(-window / fall)) - rise * (1 - std::exp(-window / rise)));
+}
+
+int ngspiceTrial(const std::string& root, const std::string& work)
+{
+    const char* pdkRoot = std::getenv("PDK_ROOT");
+    if (!pdkRoot || !*pdkRoot) {
+        std::cerr << "test_strike: PDK_ROOT is not set\n";
+        return 1;
+    }
+    std::filesystem::remove_all(work);
+    std::filesystem::create_directories(work);
+    std::ofstream(work + "/header.spice") << "* resistors and capacitors only\n.temp 25\n";
+
+    std::istringstream tableText(caseTable);
+    const Table table = parseTable(tableText, "case table");
+    const CellEntry& cell = table.cell("ixw_case_flop");
+    const StrikeStudy strikes = study(figureLines + "strike qn_0 ixw_case_flop qn 0\nstrike qn_1 ixw_case_flop qn 1\n", table);
+    const std::string body = subcircuitBody(root + "/tests/cases/strike_rc.spice", cell.name);
+    Session session(work + "/session", strikeCircuit(cell, strikes, work + "/header.spice", body, 3.3, {"qn"}), spiceInit(pdkRoot));
+
+    // Discharged from high, then charged, in one session
+    int misses = 0;
+    for (const auto& [row, charge] : {std::pair<std::size_t, double>{0, 50}, {1, 500}}) {
+        const StrikePlan plan = strikePlan(cell, strikes.strikes[row]);
+        const StrikeRun run = runStrike(session, cell, strikes, 3.3, {"qn"}, plan, charge, plan.name + " at " + number(charge) + " fC");
+        const double hand = (plan.struck.at("qn") ? -1 : 1) * handCharge(charge, strikes), injected = run.injected.at("qn");
+        std::cout << plan.name << ": " << number(charge) << " fC stated, " << number(hand * 1e15) << " fC by hand, " << number(injected * 1e15)
+                  << " fC injected\n";
+        if (!chargeAgrees(injected, hand)) {
+            std::cerr << "FAIL " << plan.name << ": the injected charge is not the hand calculation's within 1 %\n";
+            ++misses;
+        }
+        if (row == 0 && bitLost(run.before, plan.judged, 3.3, strikes.band)) {
+            std::cerr << "FAIL the resistive flop does not hold its levels before the strike\n";
+            ++misses;
+        }
+    }
+    std::cout << (misses ? "FAILED\n" : "passed\n");
+    return misses ? 1 : 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc == 4 && std::string(argv[1]) == "--ngspice") {
+        try {
+            return ngspiceTrial(argv[2], argv[3]);
+        } catch (const std::exception& error) {
+            std::cerr << "test_strike: " << error.what() << "\n";
+            return 1;
+        }
+    }
+    if (argc != 1) {
+        std::cerr << "usage: test_strike [--ngspice SOURCE_DIR WORK_DIR]\n";
+        return 2;
+    }
+    return check::run();
+}
