@@ -81,6 +81,20 @@ L2     2026-12-20   the delay, transition and energy tables of the same two Libe
 C25    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 073d5fd, on an 8-core
                     machine held to two cores while C26 ran on the other six
 C26    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 073d5fd
+P10    2026-12-20   ``signoff sim signoff/ixw_cells.toml clk_to_q`` on four forms of the output
+                    C-element, each drawn by a scratch copy of ixw-cells and extracted by the
+                    sign-off: C-element and inverter at the unit size (taken), the C-element folded
+                    to twice the unit, a C-element of Wn 0.60 µm and Wp 1.40 µm, and an inverter of
+                    that size; all four at the typical corner, the first two also at the slow and
+                    fast corners, where the first found no operating point; copies not kept
+P11    2026-12-20   ngspice decks on the extracted netlists of P10's taken form: power-up of both
+                    flip-flops with nothing held at the three corners, and the four gate-node pair
+                    strikes of bench cstage_hold at 20 fC and 200 fC at 125 °C, reading the slave's
+                    nodes from 14 ns to 399 µs and the time at which the output crosses half the
+                    supply; the decks were not kept
+C30    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit c191a61
+C31    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of the commit that follows c191a61
+                    with the documents of its figures, on an 8-core machine held to two cores
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,

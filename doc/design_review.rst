@@ -140,9 +140,9 @@ table below in the same form.
      - Open. Pins reachable from above are not built.
 
 The review of Release 2 and the bank ("Design review of the architecture", section 7) added
-the findings DR-20 to DR-26. DR-24 to DR-26 concern the flip-flops, which are built, and are given in the table below in the
-same form. The other four are added with the parts they concern (the Release 2 cells and the
-bank).
+the findings DR-20 to DR-26. DR-24 to DR-26 concern the flip-flops, which are built, and are
+given in the table below in the same form. The other four are added with the parts they concern
+(the Release 2 cells and the bank).
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,17 @@ bank).
      - ixw_dff_fb's minimum clock-high pulse is 4.0 to 4.5 times that of ixw_dff_dice and its clock-low pulse 1.8 to 2.5 times, against 1.5. Feedback devices two and three times as wide shortened the clock-high pulse by 7 and 10 %, and closing them one inverter later by 20 %, so even together the three leave it near 2.9 times. Because the plan barred any change to ixw_dff_fb, the rows could never close and every release was blocked.
      - The rule that no release is cut while a row is pending stands, and the rows give the attempts in their reasons. A schematic probe of the complementary feedback form shortened the pulse, but not to the bound, and gave no gain on the gate-node pairs, so no study of it is planned. The rows stay open until a circuit meets them. Marking them out of reach, so that they could stand at a release, was proposed and not taken because it would ease the release gate.
      - Open. Bench pulse_ratio gives both ratios (run C22). Rows ``ixw_cells:spec:dff_fb_pulse_high_ratio`` and ``ixw_cells:spec:dff_fb_pulse_low_ratio`` stand in signoff/pending, the first with the three attempts in its reason (run P4) and the second with the same reason. No release is cut while either row is there.
+
+   * - DR-25
+     - high
+     - A gate-node pair strike that leaves a feedback gate node of ixw_dff_fb and the storage node it gates wrong ([BL, A], [QR, A], [QL, C] or [BR, C]) floats A or C at the wrong level for the rest of the hold, and the wrong node contests exactly one of the slave's B and Q. The output read the slave's node Q alone, so where Q was the contested node it settled near mid-rail although the latch kept its state. No sizing of Q's devices protects both stored values.
+     - Both flip-flops take Q from a C-element of the slave's B and Q, which changes only when they agree, and an inverter from its inner node qn. ixw_dff_dice takes the same stage, so every hardening figure still compares the feedback devices alone. Each clock-to-Q edge grew by 62 to 68 ps at the typical corner and by 103 to 110 ps at the slow one, and ixw_dff_fb's slower edge is 1.068 to 1.086 times ixw_dff_dice's (runs C29 and C30).
+     - Bench clk_to_q with rows dff_fb_clk_to_q_ratio and dff_dice_clk_to_q, and bench cstage_hold, which strikes the four pairs with 20 fC and 200 fC (run C30). After 200 fC at 125 °C the latch itself can lose its bit during the hold (row ``release1:study:hold_after_strike``). The critical-charge rows of the pairs are pending (``release1:study:qcrit_pairs``).
+   * - DR-26
+     - high
+     - A keeper of long devices on qn would take ixw_dff_fb past the 80 sites of a row segment between taps, and it would hold a level that a large strike had left on qn.
+     - No keeper. ixw_dff_fb is 76 sites and ixw_dff_dice 58. While B and Q are apart, qn holds by leakage, within 0.18 mV of its rail for 400 µs at 125 °C after a 20 fC pair strike at the slow corner, where the review gave 15 µV. A strike on qn up to the ceiling of 1,200 fC leaves the output right 20 ns later, and qn is back at its rail within 1.21 ns. With B and Q held apart through a supply ramp, qn sits near mid-rail until they are let go, and the output is then at a rail.
+     - Benches cstage_hold, strike_fb, strike_dice and powerup, with rows dff_fb_cstage_hold, dff_fb_strike_qn_0 and _1, dff_dice_strike_qn_0 and _1, dff_fb_powerup_rail and dff_dice_powerup_rail (run C30).
 
 2. Cases from the second review of the plan
 ===========================================

@@ -31,7 +31,7 @@ listed in signoff/pending.
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
-| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
+| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-strike (injected-charge bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
 | toml++ (Debian libtomlplusplus-dev) | ixw-char's reader of the corners in the limits file |
 | OpenROAD | clock-tree synthesis, placement and routing of the test block (block/) |
 | tclsh (Debian tcl) | the unit test of the block flow's row and bound arithmetic (block/rows.tcl) |
