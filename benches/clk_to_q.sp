@@ -46,7 +46,10 @@ xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 
 .tran 2p 60n 0 10p
 
-* Q rises at the second rising edge (25 ns) and falls at the third (45 ns)
+* Q rises at the second rising edge (25 ns) and falls at the third (45 ns).
+* An edge measured before its clock edge, such as Q's rise with the supply,
+* gives a negative delay; the slower-edge figures then turn negative too,
+* which no bound passes.
 .meas tran ixw_rise trig v(ixw_clk) val={0.5*vdd} rise=2 targ v(ixw_q) val={0.5*vdd} rise=last
 .meas tran ixw_fall trig v(ixw_clk) val={0.5*vdd} rise=3 targ v(ixw_q) val={0.5*vdd} fall=last
 .meas tran fb_rise trig v(fb_clk) val={0.5*vdd} rise=2 targ v(fb_q) val={0.5*vdd} rise=last
@@ -55,11 +58,11 @@ xkit_l4   kit_l4 kit_m4 0 kit_q kit_vdd kit_vdd 0 sg13g2_dfrbp_1
 .meas tran kit_fall trig v(kit_clk) val={0.5*vdd_kit} rise=3 targ v(kit_q) val={0.5*vdd_kit} fall=last
 .meas tran ixw_clk_to_q_rise_ps param='ixw_rise*1e12'
 .meas tran ixw_clk_to_q_fall_ps param='ixw_fall*1e12'
-.meas tran ixw_clk_to_q_ps      param='max(ixw_rise, ixw_fall)*1e12'
+.meas tran ixw_clk_to_q_ps      param='min(ixw_rise, ixw_fall) < 0 ? min(ixw_rise, ixw_fall)*1e12 : max(ixw_rise, ixw_fall)*1e12'
 .meas tran fb_clk_to_q_rise_ps  param='fb_rise*1e12'
 .meas tran fb_clk_to_q_fall_ps  param='fb_fall*1e12'
-.meas tran fb_clk_to_q_ps       param='max(fb_rise, fb_fall)*1e12'
-.meas tran fb_over_dice         param='max(fb_rise, fb_fall)/max(ixw_rise, ixw_fall)'
+.meas tran fb_clk_to_q_ps       param='min(fb_rise, fb_fall) < 0 ? min(fb_rise, fb_fall)*1e12 : max(fb_rise, fb_fall)*1e12'
+.meas tran fb_over_dice         param='min(min(fb_rise, fb_fall), min(ixw_rise, ixw_fall)) < 0 ? -1 : max(fb_rise, fb_fall)/max(ixw_rise, ixw_fall)'
 .meas tran kit_clk_to_q_rise_ps param='kit_rise*1e12'
 .meas tran kit_clk_to_q_fall_ps param='kit_fall*1e12'
 .end

@@ -89,12 +89,15 @@ P10    2026-12-20   ``signoff sim signoff/ixw_cells.toml clk_to_q`` on four form
                     fast corners, where the first found no operating point; copies not kept
 P11    2026-12-20   ngspice decks on the extracted netlists of P10's taken form: power-up of both
                     flip-flops with nothing held at the three corners, and the four gate-node pair
-                    strikes of bench cstage_hold at 20 fC and 200 fC at 125 °C, reading the slave's
-                    nodes from 14 ns to 399 µs and the time at which the output crosses half the
-                    supply; the decks were not kept
+                    strikes of bench cstage_hold at 20 fC and 200 fC at 125 °C, and at 50, 100 and
+                    150 fC at the fast process, reading the slave's nodes from 14 ns to 399 µs and
+                    the time at which the output crosses half the supply; the decks were not kept
 C30    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit c191a61
 C31    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of the commit that follows c191a61
                     with the documents of its figures, on an 8-core machine held to two cores
+C32    2026-12-20   ``taskset -c 2,3 .ci/run`` on a clean clone of the commit that adds the fault
+                    powerup_edge, on an 8-core machine held to two cores while C31 ended on two
+                    others
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,

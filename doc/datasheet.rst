@@ -303,7 +303,8 @@ fast_3p60V_m40C    0.003 mV          kept             rejoined              move
 After 20 fC the latch rejoins B and Q within the hold at the typical and fast processes. At the
 slow one they stay apart, and qn holds by leakage within 0.18 mV of its rail. After 200 fC the
 slow corner still keeps the bit, but at the typical and fast processes the output turns to D's
-level, after 54 to 67 µs at the fast one and after about 210 µs at the typical one (probe P11).
+level, after 54 to 67 µs at the fast one and after about 210 µs at the typical one. At the fast
+process 100 fC on each node is enough, and 50 fC is not (probe P11).
 The contested node and the floating one drift towards D through the slave's off write gates
 until both stacks of the C-element conduct, so the bit is lost in the latch and not on qn. Row
 release1:study:hold_after_strike of signoff/pending holds this case.

@@ -19,9 +19,9 @@
 * from A, ixw_dff_fb's slower clock-to-Q was 1.81 times this cell's (run
 * C5), because A there sees B and Q only through single pass devices. The
 * C-element and the inverter are the unit size. A C-element of Wn 0.60 um
-* and Wp 1.40 um made Q 23 to 28 ps slower at the typical corner, an
-* inverter of that size 22 ps, and a C-element folded to twice the unit
-* gained 2 to 10 ps for four more sites (extracted probes, run P10).
+* and Wp 1.40 um made Q 23 to 34 ps slower at the typical corner, an
+* inverter of that size 19 to 23 ps, and a C-element folded to twice the
+* unit gained 2 to 11 ps for four more sites (extracted probes, run P10).
 *
 * qn has no keeper. A keeper of long devices would take ixw_dff_fb past
 * the 80 sites between taps, and it would hold a level that a large strike

@@ -296,6 +296,28 @@ double handCharge(double charge, const StrikeStudy& strikes)
     return amplitude * (fall * (1 - std::exp(-window / fall)) - rise * (1 - std::exp(-window / rise)));
 }
 
+// Return time of the stand-in's qn, a resistor R to its rail and C to
+// ground: the deviation is the double exponential through a low pass of
+// RC, and the node is back once the deviation stays under the band
+double handReturn(double charge, const StrikeStudy& strikes, double resistance, double capacitance, double band)
+{
+    const double rise = strikes.tauRise * 1e-12, fall = strikes.tauFall * 1e-12, rc = resistance * capacitance;
+    const double amplitude = charge * 1e-15 / (fall - rise);
+    auto deviation = [&](double t) {
+        auto term = [&](double tau) { return (std::exp(-t / tau) - std::exp(-t / rc)) / (1 / rc - 1 / tau); };
+        return amplitude / capacitance * (term(fall) - term(rise));
+    };
+    const double window = strikes.window * 1e-9, step = 1e-13;
+    double last = NAN;
+    bool outside = std::fabs(deviation(0)) > band;
+    for (double t = step; t <= window; t += step) {
+        const bool now = std::fabs(deviation(t)) > band;
+        if (outside && !now) last = t;
+        outside = now;
+    }
+    return last * 1e9;
+}
+
 int ngspiceTrial(const std::string& root, const std::string& work)
 {
     const char* pdkRoot = std::getenv("PDK_ROOT");
@@ -325,6 +347,16 @@ int ngspiceTrial(const std::string& root, const std::string& work)
         if (!chargeAgrees(injected, hand)) {
             std::cerr << "FAIL " << plan.name << ": the injected charge is not the hand calculation's within 1 %\n";
             ++misses;
+        }
+        // The stand-in ties qn high, so only the row that stores 0 returns
+        if (row == 0) {
+            const double handBack = handReturn(charge, strikes, 20e3, 20e-15, strikes.band * 3.3);
+            const double back = returnTime(run, "qn", plan.struck.at("qn"), 3.3, strikes.band);
+            std::cout << plan.name << ": qn back after " << number(back) << " ns, " << number(handBack) << " ns by hand\n";
+            if (!(std::fabs(back - handBack) <= 0.02 * handBack)) {
+                std::cerr << "FAIL " << plan.name << ": the return time is not the hand calculation's within 2 %\n";
+                ++misses;
+            }
         }
         if (row == 0 && bitLost(run.before, plan.judged, 3.3, strikes.band)) {
             std::cerr << "FAIL the resistive flop does not hold its levels before the strike\n";
