@@ -81,6 +81,8 @@ L2     2026-12-20   the delay, transition and energy tables of the same two Libe
 C25    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 073d5fd, on an 8-core
                     machine held to two cores while C26 ran on the other six
 C26    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 073d5fd
+C29    2026-12-20   ``.ci/run`` on a clean clone of commit 563a409, on all eight cores, the last
+                    run before the output C-element
 P10    2026-12-20   ``signoff sim signoff/ixw_cells.toml clk_to_q`` on four forms of the output
                     C-element, each drawn by a scratch copy of ixw-cells and extracted by the
                     sign-off: C-element and inverter at the unit size (taken), the C-element folded
@@ -98,6 +100,8 @@ C31    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of the commit th
 C32    2026-12-20   ``taskset -c 2,3 .ci/run`` on a clean clone of the commit that adds the fault
                     powerup_edge, on an 8-core machine held to two cores while C31 ended on two
                     others
+C33    2026-12-20   ``taskset -c 4-7 .ci/run`` on a clean clone of the commit that cites the
+                    design review and this document by title, while C32 ran on two other cores
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,

@@ -272,7 +272,7 @@ With the clock stopped longer than 200 µs at 125 °C the cell keeps its bit, be
 then rest by leakage within 10 mV of their rails, but a strike on A or C is no longer restored.
 
 Both flip-flops take Q from a C-element of the slave's B and Q and an inverter from its inner
-node qn, which has no keeper (DR-25, DR-26 of doc/design_review.rst). Against the two
+node qn, which has no keeper ("ixel-weave design review", DR-25 and DR-26). Against the two
 inverters from the slave's node Q that they had before, the stage adds two transistors and two
 sites to each cell, and bench clk_to_q gives each edge 62 to 68 ps more at the typical corner
 and 103 to 110 ps more at the slow one (runs C29 and C30). The clock energy is unchanged, since
@@ -428,15 +428,15 @@ ixw_dff_fb, 2 on Metal2 and 1 on Metal4. The router clears them all in the secon
 6. Runs
 =======
 
-The figures of this datasheet come from runs of doc/ci.rst. Those of ixw_clkdrv_x4 and the tie
-cells, and the kit comparison of section 4 (bench kit_buf4 in signoff/ixw_compare.toml, whose
-rows are stretch rows at the typical corner), come from run C5 of 2026-12-19. Those of both
-flip-flops come from run C30 of 2026-12-20, ``.ci/run`` on a clean clone of commit c191a61: the
-Liberty figures from its characterisation step, which the sign-off's rebuilt check found equal
-to the committed ``lib/*.lib``, and the bench figures from its sign-off. Figures that name C22
-or C29 are from the flip-flops before the output C-element. A figure that names C6 is
-from the layout before the latch order changed for the pair spacing ("Drain spacing of the
-flip-flops", section 6). Run P4 is a set of probes on the
-schematic and extracted netlists, and the transistor counts are those of the schematics.
-Figures marked LEF come from no run. They are the SIZE of each macro in the library's LEF
-abstracts and in the kit's sg13g2_stdcell LEF.
+The figures of this datasheet come from the runs of "ixw CI and budget", section 1. Those of
+ixw_clkdrv_x4 and the tie cells, and the kit comparison of section 4 (bench kit_buf4 in
+signoff/ixw_compare.toml, whose rows are stretch rows at the typical corner), come from run C5
+of 2026-12-19. Those of both flip-flops come from run C30 of 2026-12-20, ``.ci/run`` on a clean
+clone of commit c191a61: the Liberty figures from its characterisation step, which the
+sign-off's rebuilt check found equal to the committed ``lib/*.lib``, and the bench figures from
+its sign-off. Figures that name C22 or C29 are from the flip-flops before the output C-element.
+A figure that names C6 is from the layout before the latch order changed for the pair spacing
+("Drain spacing of the flip-flops", section 6). Run P4 is a set of probes on the schematic and
+extracted netlists, and the transistor counts are those of the schematics. Figures marked LEF
+come from no run. They are the SIZE of each macro in the library's LEF abstracts and in the
+kit's sg13g2_stdcell LEF.

@@ -27,7 +27,7 @@
 * its own drains and the gates of B's PMOS and Q's NMOS. A lighter A is
 * easier to move, and A is half of the thesis's sensitive pair [BL, A], so
 * the critical-charge study strikes that pair in both stored states
-* (doc/design_review.rst, case 3.1).
+* ("ixel-weave design review", case 3.1).
 * ---------------------------------------------------------------------------
 .subckt ixw_dff_fb D CLK Q VDD VSS
 
