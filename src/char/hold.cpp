@@ -87,11 +87,10 @@ int main(int argc, char** argv)
     }
 
     try {
-        auto variable = [](const char* name) { return signoffVariable(name, "ixw-hold"); };
-        auto numeric = [](const char* name) { return signoffNumber(name, "ixw-hold"); };
-        const std::string folder = variable("SIGNOFF_DIR"), header = variable("SIGNOFF_HEADER"), netlist = variable("SIGNOFF_NETLIST");
-        const std::string corner = variable("SIGNOFF_CORNER"), pdkRoot = variable("PDK_ROOT");
-        const double vdd = numeric("SIGNOFF_VDD"), temp = numeric("SIGNOFF_TEMP");
+        const CommandBench signoff = commandBench("ixw-hold");
+        const std::string &folder = signoff.folder, &header = signoff.header, &netlist = signoff.netlist;
+        const std::string &corner = signoff.corner, &pdkRoot = signoff.pdkRoot;
+        const double vdd = signoff.vdd, temp = signoff.temp;
         const double band = NodeBand * vdd;  // a held storage node's restoring current is taken at this distance from its rail
 
         const Table table = readTable(options.table);
@@ -114,12 +113,7 @@ int main(int argc, char** argv)
         }
         runAll(writes, options.workers, init);
 
-        // A node's level in a held state, from its keep line
-        auto heldLevel = [&](const HoldCase& hold, const std::string& node) {
-            const int level = keptLevel(cell, node, 1 - hold.bit, 1 - hold.phase, hold.bit);
-            if (level < 0) throw InputError("node " + node + " has no keep line to give its level");
-            return level;
-        };
+        auto held = [&](const HoldCase& hold, const std::string& node) { return heldLevel(cell, node, hold.bit, hold.phase); };
         std::vector<std::map<std::string, double>> written(cases.size());
         for (std::size_t c = 0; c < cases.size(); ++c) {
             const HoldCase& hold = cases[c];
@@ -130,7 +124,7 @@ int main(int argc, char** argv)
                 const double level = results.at("level_" + lower(node.node));
                 written[c][node.node] = level;
                 if (node.passed || node.phase != hold.phase) continue;
-                if (std::fabs(level - heldLevel(hold, node.node) * vdd) > band)
+                if (std::fabs(level - held(hold, node.node) * vdd) > band)
                     throw InputError(writes[c].folder + ": node " + node.node + " is not at its rail 20 ns after the closing edge");
             }
         }
@@ -141,7 +135,7 @@ int main(int argc, char** argv)
             for (const std::string& net : drivenBy(devices, node)) {
                 const auto keep = std::find_if(cell.keeps.begin(), cell.keeps.end(), [&](const Keep& one) { return lower(one.node) == net; });
                 if (keep == cell.keeps.end()) throw InputError("node " + net + ", driven by " + node + ", has no keep line to give its rail");
-                found[net] = heldLevel(hold, keep->node);
+                found[net] = held(hold, keep->node);
             }
             if (found.empty()) throw InputError("node " + node + " gates no device of " + cell.name);
             return found;
@@ -163,7 +157,7 @@ int main(int argc, char** argv)
                 Study study;
                 study.hold = hold;
                 study.node = node.node;
-                study.level = heldLevel(hold, node.node);
+                study.level = held(hold, node.node);
                 study.start = written[c][node.node];
                 study.open = openLevels(c);
                 for (const LatchNode& other : cell.latchNodes)
@@ -265,7 +259,7 @@ int main(int argc, char** argv)
                 study.hold = hold;
                 study.node = node.node;
                 study.storage = true;
-                study.level = heldLevel(hold, node.node);
+                study.level = held(hold, node.node);
                 study.start = written[c][node.node];
                 study.open = openLevels(c);
                 study.pinned = pinned;

@@ -714,6 +714,20 @@ int keptLevel(const CellEntry& cell, const std::string& node, int data, int cloc
     return -1;
 }
 
+const Keep* keepOf(const CellEntry& cell, const std::string& node)
+{
+    for (const Keep& keep : cell.keeps)
+        if (lower(keep.node) == lower(node)) return &keep;
+    return nullptr;
+}
+
+int heldLevel(const CellEntry& cell, const std::string& node, int bit, int phase)
+{
+    const Keep* keep = keepOf(cell, node);
+    if (!keep) throw InputError("node " + node + " of " + cell.name + " has no keep line to give its level");
+    return keptLevel(cell, keep->node, 1 - bit, 1 - phase, bit);
+}
+
 // Starting levels of the inner nodes for one state. A flop whose holding
 // latch floats may find no operating point without them.
 std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored, const std::string& prefix, const std::set<std::string>& skip)

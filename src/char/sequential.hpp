@@ -144,6 +144,14 @@ std::string searchReport(const std::vector<Search>& searches, const std::vector<
 
 // A node's level in one state from its keep line, or -1 where it has none
 int keptLevel(const CellEntry& cell, const std::string& node, int data, int clock, int stored);
+
+// The keep line of a node named in any case, or null
+const Keep* keepOf(const CellEntry& cell, const std::string& node);
+
+// A node's level while one latch holds the bit and D is unlike it: the
+// slave (phase 1) holds with CLK low, the master with CLK high. A node
+// without a keep line is an error.
+int heldLevel(const CellEntry& cell, const std::string& node, int bit, int phase);
 std::string nodesets(const CellEntry& cell, double vdd, int data, int clock, int stored, const std::string& prefix,
                      const std::set<std::string>& skip = {});
 

@@ -41,20 +41,29 @@ std::string readFile(const std::string& path)
     return text.str();
 }
 
-std::string signoffVariable(const char* name, const std::string& program)
+CommandBench commandBench(const std::string& program)
 {
-    const char* value = std::getenv(name);
-    if (!value || !*value) throw InputError(std::string(name) + " is not set; " + program + " runs under signoff");
-    return value;
-}
-
-double signoffNumber(const char* name, const std::string& program)
-{
-    const std::string text = signoffVariable(name, program);
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (*end || !std::isfinite(value)) throw InputError(std::string(name) + " is not a number: " + text);
-    return value;
+    auto variable = [&](const char* name) -> std::string {
+        const char* value = std::getenv(name);
+        if (!value || !*value) throw InputError(std::string(name) + " is not set; " + program + " runs under signoff");
+        return value;
+    };
+    auto numeric = [&](const char* name) {
+        const std::string text = variable(name);
+        char* end = nullptr;
+        const double value = std::strtod(text.c_str(), &end);
+        if (*end || !std::isfinite(value)) throw InputError(std::string(name) + " is not a number: " + text);
+        return value;
+    };
+    CommandBench bench;
+    bench.folder = variable("SIGNOFF_DIR");
+    bench.header = variable("SIGNOFF_HEADER");
+    bench.netlist = variable("SIGNOFF_NETLIST");
+    bench.corner = variable("SIGNOFF_CORNER");
+    bench.pdkRoot = variable("PDK_ROOT");
+    bench.vdd = numeric("SIGNOFF_VDD");
+    bench.temp = numeric("SIGNOFF_TEMP");
+    return bench;
 }
 
 namespace {

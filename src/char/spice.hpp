@@ -18,9 +18,13 @@ std::string ns(double value);
 // A whole file; a missing one is an error
 std::string readFile(const std::string& path);
 
-// Variables that signoff sets for a command bench; PROGRAM names the caller
-std::string signoffVariable(const char* name, const std::string& program);
-double signoffNumber(const char* name, const std::string& program);
+// What signoff hands a command bench through the environment; a variable
+// that is missing or not a number is an error naming the program
+struct CommandBench {
+    std::string folder, header, netlist, corner, pdkRoot;
+    double vdd = 0, temp = 0;
+};
+CommandBench commandBench(const std::string& program);
 
 // Thresholds and input edge, written into the Liberty header too
 constexpr double SlewLower = 0.2;

@@ -15,27 +15,10 @@ namespace ixw::character {
 
 namespace {
 
-std::string strip(std::string line)
+// The double exponential from td, as ngspice's exp source takes it
+std::string expPoints(const StrikeStudy& study, double amplitude, const std::string& from)
 {
-    const auto hash = line.find('#');
-    if (hash != std::string::npos) line.erase(hash);
-    return line;
-}
-
-// The keep line of a node, by its name in any case
-const Keep* keepOf(const CellEntry& cell, const std::string& node)
-{
-    for (const Keep& keep : cell.keeps)
-        if (lower(keep.node) == lower(node)) return &keep;
-    return nullptr;
-}
-
-// A node's level while the slave holds the bit with D unlike it
-int heldLevel(const CellEntry& cell, const std::string& node, int bit)
-{
-    const Keep* keep = keepOf(cell, node);
-    if (!keep) throw InputError("node " + node + " of " + cell.name + " has no keep line to give its level");
-    return keptLevel(cell, keep->node, 1 - bit, 0, bit);
+    return "0 " + number(amplitude) + " " + from + " " + number(study.tauRise * 1e-12) + " " + from + " " + number(study.tauFall * 1e-12);
 }
 
 }  // namespace
@@ -66,7 +49,7 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
     while (std::getline(in, line)) {
         ++number;
         const std::string where = source + ":" + std::to_string(number);
-        std::istringstream words(strip(line));
+        std::istringstream words(stripComment(line));
         std::string key;
         if (!(words >> key)) continue;
         std::vector<std::string> rest;
@@ -193,13 +176,15 @@ std::size_t leastCharge(const std::vector<double>& charges)
 
 bool chargeAgrees(double injected, double stated) { return std::fabs(injected - stated) <= ChargeTolerance * std::fabs(stated); }
 
+bool away(double volts, int level, double vdd, double band) { return std::fabs(volts - level * vdd) > band * vdd; }
+
 bool bitLost(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band)
 {
     bool lost = false;
     for (const auto& [node, level] : levels) {
         const auto found = volts.find(node);
         if (found == volts.end() || !std::isfinite(found->second)) throw InputError("no level of node " + node + " to judge the bit on");
-        if (std::fabs(found->second - level * vdd) > band * vdd) lost = true;
+        if (away(found->second, level, vdd, band)) lost = true;
     }
     return lost;
 }
@@ -236,10 +221,10 @@ StrikePlan strikePlan(const CellEntry& cell, const Strike& strike)
     StrikePlan plan;
     plan.name = strike.name;
     plan.bit = strike.bit;
-    for (const std::string& node : strike.nodes) plan.struck[lower(node)] = heldLevel(cell, node, strike.bit);
-    plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit);
+    for (const std::string& node : strike.nodes) plan.struck[lower(node)] = heldLevel(cell, node, strike.bit, 1);
+    plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit, 1);
     for (const LatchNode& node : cell.latchNodes)
-        if (node.phase == 1 && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit);
+        if (node.phase == 1 && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit, 1);
     return plan;
 }
 
@@ -261,8 +246,7 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
 
     // Strike sources, off until a trial alters them
     for (const std::string& node : nodes) {
-        deck << "istrike_" << node << " 0 strike_" << node << " exp(0 0 " << ns(line.strike) << " " << number(study.tauRise * 1e-12) << " "
-             << ns(line.strike) << " " << number(study.tauFall * 1e-12) << ")\n";
+        deck << "istrike_" << node << " 0 strike_" << node << " exp(" << expPoints(study, 0, ns(line.strike)) << ")\n";
         deck << "vsense_" << node << " strike_" << node << " " << node << " 0\n";
     }
 
@@ -287,8 +271,7 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
     for (const std::string& node : sources) {
         const auto struck = plan.struck.find(node);
         const double amplitude = struck == plan.struck.end() ? 0.0 : (struck->second ? -1 : 1) * strikeAmplitude(study, charge);
-        commands.push_back("alter @istrike_" + node + "[exp] = [ 0 " + number(amplitude) + " " + from + " " + number(study.tauRise * 1e-12) + " " + from +
-                           " " + number(study.tauFall * 1e-12) + " ]");
+        commands.push_back("alter @istrike_" + node + "[exp] = [ " + expPoints(study, amplitude, from) + " ]");
     }
     commands.push_back("tran " + ns(TrialStep / 10) + " " + ns(line.end + StopMargin) + " 0 " + ns(TrialStep));
 
@@ -340,7 +323,7 @@ double returnTime(const StrikeRun& run, const std::string& node, int level, doub
     const auto after = run.after.find(node), lowest = run.lowest.find(node), highest = run.highest.find(node);
     if (after == run.after.end() || lowest == run.lowest.end() || highest == run.highest.end())
         throw InputError("no levels of node " + node + " to time its return on");
-    if (!(std::fabs(after->second - target) <= edge)) return NAN;
+    if (!(std::isfinite(after->second) && !away(after->second, level, vdd, band))) return NAN;
     const auto back = run.back.find(node);
     if (back != run.back.end()) return back->second;
     if (lowest->second >= target - edge && highest->second <= target + edge) return 0;

@@ -76,6 +76,9 @@ std::size_t leastCharge(const std::vector<double>& charges);
 // Whether the injected charge is the stated one within ChargeTolerance
 bool chargeAgrees(double injected, double stated);
 
+// Whether a node is more than band of the supply from its level (0 or 1)
+bool away(double volts, int level, double vdd, double band);
+
 // Whether any node is more than band of the supply from its level (0 or 1).
 // A node without a level in 'volts' is an error.
 bool bitLost(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band);

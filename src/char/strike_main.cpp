@@ -3,7 +3,6 @@
 // ---------------------------------------------------------------------------
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iomanip>
@@ -127,11 +126,10 @@ int main(int argc, char** argv)
     }
 
     try {
-        auto variable = [](const char* name) { return signoffVariable(name, "ixw-strike"); };
-        auto numeric = [](const char* name) { return signoffNumber(name, "ixw-strike"); };
-        const std::string folder = variable("SIGNOFF_DIR"), header = variable("SIGNOFF_HEADER"), netlist = variable("SIGNOFF_NETLIST");
-        const std::string corner = variable("SIGNOFF_CORNER"), pdkRoot = variable("PDK_ROOT");
-        const double vdd = numeric("SIGNOFF_VDD"), temp = numeric("SIGNOFF_TEMP");
+        const CommandBench signoff = commandBench("ixw-strike");
+        const std::string &folder = signoff.folder, &header = signoff.header, &netlist = signoff.netlist;
+        const std::string &corner = signoff.corner, &pdkRoot = signoff.pdkRoot;
+        const double vdd = signoff.vdd, temp = signoff.temp;
         if (!(vdd > 0)) throw InputError("SIGNOFF_VDD is not a positive number: " + number(vdd));
 
         const Table table = readTable(options.table);
@@ -191,7 +189,7 @@ int main(int argc, char** argv)
                 const StrikeRun& run = row.runs[t];
                 report << "  trial " << t + 1 << ": " << number(row.answer.trials[t].charge) << " fC, " << (row.answer.trials[t].lost ? "lost" : "kept");
                 for (const auto& [node, level] : row.plan.judged)
-                    if (std::fabs(run.after.at(node) - level * vdd) > study.band * vdd) report << ", " << node << " at " << number(run.after.at(node)) << " V";
+                    if (away(run.after.at(node), level, vdd, study.band)) report << ", " << node << " at " << number(run.after.at(node)) << " V";
                 for (const auto& [node, level] : row.plan.struck) {
                     report << "; " << node << " took " << number(std::fabs(run.injected.at(node)) * 1e15) << " fC, from " << number(run.before.at(node))
                            << " V to " << (level ? number(run.lowest.at(node)) : number(run.highest.at(node))) << " V, " << number(run.after.at(node))

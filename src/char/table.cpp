@@ -44,14 +44,14 @@ std::vector<double> index(std::istringstream& words, const std::string& where)
     return values;
 }
 
-std::string strip(std::string line)
+}  // namespace
+
+std::string stripComment(std::string line)
 {
     const auto hash = line.find('#');
     if (hash != std::string::npos) line.erase(hash);
     return line;
 }
-
-}  // namespace
 
 const CellEntry& Table::cell(const std::string& name) const
 {
@@ -69,7 +69,7 @@ Table parseTable(std::istream& in, const std::string& source)
     while (std::getline(in, line)) {
         ++number;
         const std::string where = source + ":" + std::to_string(number);
-        std::istringstream words(strip(line));
+        std::istringstream words(stripComment(line));
         std::string key;
         if (!(words >> key)) continue;
 
@@ -105,7 +105,7 @@ Table parseTable(std::istream& in, const std::string& source)
                 throw InputError(where + ": expected 'arc FROM TO positive_unate|negative_unate'");
             current->arcs.push_back({rest[0], rest[1], rest[2] == "positive_unate"});
         } else if (key == "loads_pf") {
-            std::istringstream again(strip(line));
+            std::istringstream again(stripComment(line));
             again >> key;
             current->loads = index(again, where);
         } else if (key == "flop") {
@@ -113,7 +113,7 @@ Table parseTable(std::istream& in, const std::string& source)
             current->hasFlop = true;
             current->flop = {rest[0], rest[1], rest[2]};
         } else if (key == "constraint_slews_ns") {
-            std::istringstream again(strip(line));
+            std::istringstream again(stripComment(line));
             again >> key;
             std::vector<double> values;
             for (std::string word; again >> word;) values.push_back(positive(word, where));

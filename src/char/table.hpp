@@ -18,6 +18,9 @@ public:
 // A whole word read as a finite number
 bool readNumber(const std::string& word, double& value);
 
+// A line of an input table without its '#' comment
+std::string stripComment(std::string line);
+
 struct Corner {
     std::string name;
     std::string process;

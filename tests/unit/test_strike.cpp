@@ -277,7 +277,7 @@ CASE(circuit_holds_sources_and_pacer)
 }
 
 // ---------------------------------------------------------------------------
-// One trial in ngspice against the hand calculation
+// One trial in ngspice against the closed form
 // ---------------------------------------------------------------------------
 namespace {
 
@@ -289,7 +289,7 @@ const std::string caseTable =
     "  written low mA\n  written high sA sB sC sQ\n";
 
 // The integral of I0 (exp(-t/tf) - exp(-t/tr)) over the window
-double handCharge(double charge, const StrikeStudy& strikes)
+double closedCharge(double charge, const StrikeStudy& strikes)
 {
     const double rise = strikes.tauRise * 1e-12, fall = strikes.tauFall * 1e-12, window = strikes.window * 1e-9;
     const double amplitude = charge * 1e-15 / (fall - rise);
@@ -299,7 +299,7 @@ double handCharge(double charge, const StrikeStudy& strikes)
 // Return time of the stand-in's qn, a resistor R to its rail and C to
 // ground: the deviation is the double exponential through a low pass of
 // RC, and the node is back once the deviation stays under the band
-double handReturn(double charge, const StrikeStudy& strikes, double resistance, double capacitance, double band)
+double closedReturn(double charge, const StrikeStudy& strikes, double resistance, double capacitance, double band)
 {
     const double rise = strikes.tauRise * 1e-12, fall = strikes.tauFall * 1e-12, rc = resistance * capacitance;
     const double amplitude = charge * 1e-15 / (fall - rise);
@@ -341,20 +341,20 @@ int ngspiceTrial(const std::string& root, const std::string& work)
     for (const auto& [row, charge] : {std::pair<std::size_t, double>{0, 50}, {1, 500}}) {
         const StrikePlan plan = strikePlan(cell, strikes.strikes[row]);
         const StrikeRun run = runStrike(session, cell, strikes, 3.3, {"qn"}, plan, charge, plan.name + " at " + number(charge) + " fC");
-        const double hand = (plan.struck.at("qn") ? -1 : 1) * handCharge(charge, strikes), injected = run.injected.at("qn");
-        std::cout << plan.name << ": " << number(charge) << " fC stated, " << number(hand * 1e15) << " fC by hand, " << number(injected * 1e15)
+        const double closed = (plan.struck.at("qn") ? -1 : 1) * closedCharge(charge, strikes), injected = run.injected.at("qn");
+        std::cout << plan.name << ": " << number(charge) << " fC stated, " << number(closed * 1e15) << " fC from the closed form, " << number(injected * 1e15)
                   << " fC injected\n";
-        if (!chargeAgrees(injected, hand)) {
-            std::cerr << "FAIL " << plan.name << ": the injected charge is not the hand calculation's within 1 %\n";
+        if (!chargeAgrees(injected, closed)) {
+            std::cerr << "FAIL " << plan.name << ": the injected charge is not the closed form's within 1 %\n";
             ++misses;
         }
         // The stand-in ties qn high, so only the row that stores 0 returns
         if (row == 0) {
-            const double handBack = handReturn(charge, strikes, 20e3, 20e-15, strikes.band * 3.3);
+            const double closedBack = closedReturn(charge, strikes, 20e3, 20e-15, strikes.band * 3.3);
             const double back = returnTime(run, "qn", plan.struck.at("qn"), 3.3, strikes.band);
-            std::cout << plan.name << ": qn back after " << number(back) << " ns, " << number(handBack) << " ns by hand\n";
-            if (!(std::fabs(back - handBack) <= 0.02 * handBack)) {
-                std::cerr << "FAIL " << plan.name << ": the return time is not the hand calculation's within 2 %\n";
+            std::cout << plan.name << ": qn back after " << number(back) << " ns, " << number(closedBack) << " ns from the closed form\n";
+            if (!(std::fabs(back - closedBack) <= 0.02 * closedBack)) {
+                std::cerr << "FAIL " << plan.name << ": the return time is not the closed form's within 2 %\n";
                 ++misses;
             }
         }
