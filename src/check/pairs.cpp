@@ -95,9 +95,12 @@ std::vector<const Drain*> drainsOf(const Extraction& cell, const std::string& ne
 
 Measurement measure(const std::vector<Pair>& pairs, const std::string& gdsFolder)
 {
+    std::map<std::string, std::set<std::string>> listedIn;
+    for (const Pair& pair : pairs) listedIn[pair.cell].insert({pair.first, pair.second});
     std::map<std::string, Extraction> cells;
     for (const Pair& pair : pairs)
-        if (!cells.count(pair.cell)) cells[pair.cell] = extract(readGds(gdsFolder + "/" + pair.cell + ".gds", pair.cell, kitLayers()), pair.cell);
+        if (!cells.count(pair.cell))
+            cells[pair.cell] = extract(readGds(gdsFolder + "/" + pair.cell + ".gds", pair.cell, kitLayers()), pair.cell, listedIn.at(pair.cell));
 
     Measurement result;
     for (const Pair& pair : pairs) {

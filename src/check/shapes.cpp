@@ -193,9 +193,20 @@ void joinThrough(UnionFind& sets, const std::vector<Rect>& cuts, const std::vect
     }
 }
 
+Rect common(const Rect& a, const Rect& b)
+{
+    return {std::max(a.x0, b.x0), std::max(a.y0, b.y0), std::min(a.x1, b.x1), std::min(a.y1, b.y1)};
+}
+
+// Where GatPoly crosses Activ, with the GatPoly rectangle of each
+struct Gate {
+    Rect area;
+    std::size_t poly;
+};
+
 }  // namespace
 
-Extraction extract(const Layout& layout, const std::string& cell)
+Extraction extract(const Layout& layout, const std::string& cell, const std::set<std::string>& listed)
 {
     Extraction result;
     result.cell = cell;
@@ -231,9 +242,10 @@ Extraction extract(const Layout& layout, const std::string& cell)
     result.boundary = outline.front();
 
     // Diffusion outside the gates, in connected pieces
+    const std::vector<Rect>& poly = layers[GatPoly];
     std::vector<Rect> diffusion;
     for (const Rect& active : layers[Activ])
-        for (const Rect& r : subtract(active, layers[GatPoly])) diffusion.push_back(r);
+        for (const Rect& r : subtract(active, poly)) diffusion.push_back(r);
     UnionFind pieces(diffusion.size());
     joinTouching(pieces, diffusion, 0);
     std::map<std::size_t, std::size_t> pieceOf;
@@ -265,8 +277,24 @@ Extraction extract(const Layout& layout, const std::string& cell)
         drain.well = inside ? Well::N : Well::P;
     }
 
+    // Gates, and the contacts on them
+    std::vector<Gate> gates;
+    for (const Rect& active : layers[Activ])
+        for (std::size_t k = 0; k < poly.size(); ++k)
+            if (overlaps(active, poly[k])) gates.push_back({common(active, poly[k]), k});
+    std::vector<Rect> contacts, gateContacts;
+    std::vector<const Gate*> gateUnder;
+    for (const Rect& contact : layers[Cont]) {
+        const auto gate = std::find_if(gates.begin(), gates.end(), [&](const Gate& g) { return overlaps(contact, g.area); });
+        if (gate == gates.end()) {
+            contacts.push_back(contact);
+            continue;
+        }
+        gateContacts.push_back(contact);
+        gateUnder.push_back(&*gate);
+    }
+
     // Conductors, numbered in layer order
-    const std::vector<Rect>& poly = layers[GatPoly];
     const std::vector<Rect>& metal1 = layers[Metal1];
     const std::vector<Rect>& metal2 = layers[Metal2];
     const std::vector<Rect>& metal3 = layers[Metal3];
@@ -277,9 +305,17 @@ Extraction extract(const Layout& layout, const std::string& cell)
     const Span metal3Span{metal2Span.base + metal2.size(), &metal3};
     UnionFind nets(metal3Span.base + metal3.size());
     for (const Span& span : {diffusionSpan, polySpan, metal1Span, metal2Span, metal3Span}) joinTouching(nets, *span.rects, span.base);
-    joinThrough(nets, layers[Cont], {diffusionSpan, polySpan, metal1Span});
+    joinThrough(nets, contacts, {diffusionSpan, polySpan, metal1Span});
     joinThrough(nets, layers[Via1], {metal1Span, metal2Span});
     joinThrough(nets, layers[Via2], {metal2Span, metal3Span});
+
+    // A contact on a gate joins its Metal1 to no gate: a drain moved onto a
+    // transistor would otherwise take the gate's net and be measured to its
+    // drains. The nets as drawn keep that join, to name a listed net that
+    // reaches drains through it.
+    joinThrough(nets, gateContacts, {diffusionSpan, metal1Span});
+    UnionFind drawn = nets;
+    joinThrough(drawn, gateContacts, {diffusionSpan, polySpan, metal1Span});
 
     // Labels, each on the Metal1 under its point
     std::vector<std::pair<std::string, std::size_t>> labels;
@@ -298,7 +334,9 @@ Extraction extract(const Layout& layout, const std::string& cell)
     std::map<std::string, std::size_t> firstNamed;
     for (const auto& [name, node] : labels) {
         const auto seen = firstNamed.emplace(name, node);
-        if (!seen.second) nets.join(seen.first->second, node);
+        if (seen.second) continue;
+        nets.join(seen.first->second, node);
+        drawn.join(seen.first->second, node);
     }
     std::map<std::size_t, std::string> names;
     for (const auto& [name, node] : labels) {
@@ -308,6 +346,29 @@ Extraction extract(const Layout& layout, const std::string& cell)
     }
 
     for (std::size_t k = 0; k < result.drains.size(); ++k) result.drains[k].net = nets.find(diffusionSpan.base + firstRect[k]);
+
+    // Listed nets that reach drains only through a gate
+    for (const std::string& name : listed) {
+        const auto named = firstNamed.find(name);
+        if (named == firstNamed.end()) continue;
+        const std::size_t own = nets.find(named->second), reach = drawn.find(named->second);
+        std::size_t bridge = 0;
+        while (bridge < gateContacts.size() && drawn.find(polySpan.base + gateUnder[bridge]->poly) != reach) ++bridge;
+        if (bridge == gateContacts.size()) continue;
+        for (std::size_t k = 0; k < result.drains.size(); ++k) {
+            const std::size_t node = diffusionSpan.base + firstRect[k];
+            if (drawn.find(node) != reach || nets.find(node) == own) continue;
+            throw InputError(name + " reaches the drain at " + where(result.drains[k].bounds) + " of another net only through the Cont at " +
+                             where(gateContacts[bridge]) + " on the gate at " + where(gateUnder[bridge]->area) + " in " + cell);
+        }
+    }
+
+    // Contacts on gates
+    if (!gateContacts.empty()) {
+        const std::string more = gateContacts.size() > 1 ? ", the first of " + std::to_string(gateContacts.size()) + " such contacts," : "";
+        throw InputError("Cont at " + where(gateContacts.front()) + more + " is on the gate at " + where(gateUnder.front()->area) +
+                         ", where GatPoly crosses Activ, in " + cell);
+    }
     return result;
 }
 

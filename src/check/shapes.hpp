@@ -5,6 +5,7 @@
 
 #include <cstddef>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -84,6 +85,8 @@ struct Extraction {
     std::vector<Drain> drains;                // in the order drawn
 };
 
-Extraction extract(const Layout& layout, const std::string& cell);
+// Refuses a Cont on a gate, and first any listed net that reaches another
+// net's drains only through such a contact
+Extraction extract(const Layout& layout, const std::string& cell, const std::set<std::string>& listed);
 
 }  // namespace ixw::check

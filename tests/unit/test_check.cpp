@@ -265,6 +265,42 @@ Drawing apart(long gap)
     return drawing;
 }
 
+// b's NMOS, and a transistor t whose 0.4 um gate rises past its Activ to a
+// poly contact. The drain of y, 13.13 um to the right of b's, drives that
+// gate through Metal1.
+Drawing drivenGate(bool labelled = true)
+{
+    Drawing drawing;
+    drawing.nmos(0, 1000, "b");
+    drawing.shapes.push_back({Activ, 3500, 1000, 5000, 1740});
+    drawing.shapes.push_back({GatPoly, 4000, 820, 4400, 3200});
+    drawing.shapes.push_back({Cont, 4120, 2900, 4280, 3060});
+    drawing.shapes.push_back({Metal1, 4050, 2830, 15230, 3130});
+    drawing.nmos(14000, 1000, "y", labelled);
+    drawing.shapes.push_back({Metal1, 14930, 1220, 15230, 3130});
+    return drawing;
+}
+
+// A contact and its Metal1 pad, named net unless that is empty, with the
+// contact's lower left corner at x, y
+void pad(Drawing& drawing, const std::string& net, long x, long y)
+{
+    drawing.shapes.push_back({Cont, x, y, x + 160, y + 160});
+    drawing.shapes.push_back({Metal1, x - 70, y - 70, x + 230, y + 230});
+    if (!net.empty()) drawing.tags.push_back({net, x + 80, y + 80});
+}
+
+// a and b 2.8 um apart, and at x = 10 um an NMOS with a 0.4 um gate and an
+// unlabelled contact with its lower left corner at x, y
+Drawing spareGate(long x, long y)
+{
+    Drawing drawing = apart(2800);
+    drawing.shapes.push_back({Activ, 10000, 1000, 11500, 1740});
+    drawing.shapes.push_back({GatPoly, 10500, 820, 10900, 2400});
+    pad(drawing, "", x, y);
+    return drawing;
+}
+
 // Where each record starts
 std::vector<std::size_t> recordStarts(const std::vector<std::uint8_t>& bytes)
 {
@@ -609,6 +645,78 @@ CASE(missing_prboundary_fails)
 }
 
 // ---------------------------------------------------------------------------
+// Contacts on gates
+// ---------------------------------------------------------------------------
+CASE(contact_on_a_gate_fails)
+{
+    EXPECT_THROW(run("on_gate", flatCell("on_gate", spareGate(10620, 1290)), "on_gate a pwell b pwell x\n"), InputError,
+                 "Cont at (10.62, 1.29)-(10.78, 1.45) um is on the gate at (10.5, 1)-(10.9, 1.74) um, where GatPoly crosses Activ, in on_gate");
+
+    Drawing twice = spareGate(10620, 1290);
+    pad(twice, "", 10620, 1000);
+    EXPECT_THROW(run("on_gate_twice", flatCell("on_gate_twice", twice), "on_gate_twice a pwell b pwell x\n"), InputError,
+                 "Cont at (10.62, 1.29)-(10.78, 1.45) um, the first of 2 such contacts, is on the gate");
+}
+
+CASE(contact_beside_a_gate_passes_and_one_step_in_fails)
+{
+    // On the GatPoly above the Activ, then on the drain right of the gate
+    const std::string pairs = " a pwell b pwell x\n";
+    EXPECT_NEAR(run("above_gate", flatCell("above_gate", spareGate(10620, 1740)), "above_gate" + pairs).spacings[0].microns, 2.8, 1e-9);
+    EXPECT_THROW(run("above_gate_in", flatCell("above_gate_in", spareGate(10620, 1739)), "above_gate_in" + pairs), InputError,
+                 "Cont at (10.62, 1.739)-(10.78, 1.899) um is on the gate at (10.5, 1)-(10.9, 1.74) um");
+    EXPECT_NEAR(run("right_of_gate", flatCell("right_of_gate", spareGate(10900, 1290)), "right_of_gate" + pairs).spacings[0].microns, 2.8, 1e-9);
+    EXPECT_THROW(run("right_of_gate_in", flatCell("right_of_gate_in", spareGate(10899, 1290)), "right_of_gate_in" + pairs), InputError,
+                 "Cont at (10.899, 1.29)-(11.059, 1.45) um is on the gate at (10.5, 1)-(10.9, 1.74) um");
+}
+
+CASE(gate_driven_through_a_poly_contact_passes)
+{
+    const Measurement m = run("driven_gate", flatCell("driven_gate", drivenGate()), "driven_gate y pwell b pwell x\n");
+    EXPECT_NEAR(m.spacings[0].microns, 13.13, 1e-9);
+    EXPECT(m.drains.size() == 2);
+}
+
+CASE(listed_net_reaching_drains_through_a_gate_fails)
+{
+    // a's only pad sits on t's gate, whose nearer edge is 2.5 um from b's
+    // drain. Joined to the gate, a would be measured to y's drain at 13.13 um.
+    Drawing onGate = drivenGate(false);
+    pad(onGate, "a", 4120, 1290);
+    EXPECT_THROW(run("reach", flatCell("reach", onGate), "reach a pwell b pwell x\n"), InputError,
+                 "a reaches the drain at (14.63, 1)-(15.5, 1.74) um of another net only through the Cont at (4.12, 1.29)-(4.28, 1.45) um "
+                 "on the gate at (4, 1)-(4.4, 1.74) um in reach");
+
+    // From the gate's side, y reaches a's drain, named on both pieces
+    Drawing fromGate = drivenGate();
+    pad(fromGate, "a", 4120, 1290);
+    fromGate.nmos(7000, 1000, "a");
+    EXPECT_THROW(run("reach_back", flatCell("reach_back", fromGate), "reach_back y pwell b pwell x\n"), InputError,
+                 "y reaches the drain at (7.63, 1)-(8.5, 1.74) um of another net only through the Cont at (4.12, 1.29)-(4.28, 1.45) um");
+
+    // Where y reaches a pad with no drain, the contact itself is refused
+    Drawing noDrain = drivenGate();
+    pad(noDrain, "a", 4120, 1290);
+    EXPECT_THROW(run("reach_none", flatCell("reach_none", noDrain), "reach_none y pwell b pwell x\n"), InputError,
+                 "Cont at (4.12, 1.29)-(4.28, 1.45) um is on the gate at (4, 1)-(4.4, 1.74) um, where GatPoly crosses Activ, in reach_none");
+}
+
+CASE(pad_beside_a_gate_passes_and_one_step_in_fails)
+{
+    // On t's drain the pad makes it a's, 2.9 um from b's
+    Drawing beside = drivenGate(false);
+    pad(beside, "a", 4400, 1290);
+    const Measurement m = run("pad_beside", flatCell("pad_beside", beside), "pad_beside a pwell b pwell x\n");
+    EXPECT_NEAR(m.spacings[0].microns, 2.9, 1e-9);
+    EXPECT_NEAR(m.spacings[0].first.x0, 4.4, 1e-9);
+
+    Drawing into = drivenGate(false);
+    pad(into, "a", 4399, 1290);
+    EXPECT_THROW(run("pad_into", flatCell("pad_into", into), "pad_into a pwell b pwell x\n"), InputError,
+                 "a reaches the drain at (14.63, 1)-(15.5, 1.74) um of another net only through the Cont at (4.399, 1.29)-(4.559, 1.45) um");
+}
+
+// ---------------------------------------------------------------------------
 // Extracted netlist
 // ---------------------------------------------------------------------------
 const char* extracted = R"(* a latch, extracted
@@ -659,12 +767,18 @@ CASE(garbled_pairs_lines_fail)
     EXPECT(pairs[0].firstWell == Well::N && pairs[0].secondWell == Well::P);
 }
 
-// The command-line tests measure a cell written here, with drains 2.8 um apart
+// The command-line tests measure cells written here: drains 2.8 um apart, a
+// listed net's pad on a gate, and a lone contact on a gate
 int main(int argc, char** argv)
 {
     if (argc == 3 && std::string(argv[1]) == "--write") {
-        std::filesystem::create_directories(argv[2]);
-        save(flatCell("ixw_case", apart(2800)).bytes(), std::string(argv[2]) + "/ixw_case.gds");
+        const std::string folder = argv[2];
+        std::filesystem::create_directories(folder);
+        Drawing onGate = drivenGate(false);
+        pad(onGate, "a", 4120, 1290);
+        save(flatCell("ixw_case", apart(2800)).bytes(), folder + "/ixw_case.gds");
+        save(flatCell("ixw_case_gate", onGate).bytes(), folder + "/ixw_case_gate.gds");
+        save(flatCell("ixw_case_on_gate", spareGate(10620, 1290)).bytes(), folder + "/ixw_case_on_gate.gds");
         return 0;
     }
     return check::run();
