@@ -198,6 +198,8 @@ std::map<std::string, double> Session::step(const std::vector<std::string>& comm
     return readResults(last, wanted, where + " step " + std::to_string(steps));
 }
 
+bool Session::lostStep() const { return last.find("Timestep too small") != std::string::npos; }
+
 Session& workerSession(const std::string& key, const std::string& folder, const std::string& circuit, const std::string& spiceInit,
                        const std::string& simulator)
 {

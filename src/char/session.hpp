@@ -37,6 +37,8 @@ public:
     // that loses its time step is run again once with Gear integration.
     std::map<std::string, double> step(const std::vector<std::string>& commands, const std::vector<std::string>& wanted);
     const std::string& folder() const { return where; }
+    // Whether the last step lost its time step, after the retry with Gear
+    bool lostStep() const;
 
 private:
     std::string exchange(const std::vector<std::string>& commands);

@@ -21,6 +21,16 @@ std::string expPoints(const StrikeStudy& study, double amplitude, const std::str
     return "0 " + number(amplitude) + " " + from + " " + number(study.tauRise * 1e-12) + " " + from + " " + number(study.tauFall * 1e-12);
 }
 
+// The latch whose hold a node belongs to: its own for a latch node, the
+// slave for the output stage's nodes
+int latchOf(const CellEntry& cell, const std::string& node)
+{
+    for (const LatchNode& one : cell.latchNodes)
+        if (lower(one.node) == lower(node)) return one.phase;
+    if (lower(node) == "qn") return 1;
+    throw InputError("node " + node + " of " + cell.name + " belongs to no latch");
+}
+
 }  // namespace
 
 std::vector<Strike> StrikeStudy::of(const std::string& cell) const
@@ -40,7 +50,7 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
     const std::map<std::string, double StrikeStudy::*> figures = {
         {"tau_rise_ps", &StrikeStudy::tauRise}, {"tau_fall_ps", &StrikeStudy::tauFall}, {"ceiling_fc", &StrikeStudy::ceiling},
         {"floor_fc", &StrikeStudy::floor},      {"resolution", &StrikeStudy::resolution}, {"window_ns", &StrikeStudy::window},
-        {"band", &StrikeStudy::band}};
+        {"band", &StrikeStudy::band}, {"hold_us", &StrikeStudy::hold}};
     std::set<std::string> given;
     static const std::regex word("[a-z][a-z0-9_]*");
 
@@ -178,15 +188,23 @@ bool chargeAgrees(double injected, double stated) { return std::fabs(injected - 
 
 bool away(double volts, int level, double vdd, double band) { return std::fabs(volts - level * vdd) > band * vdd; }
 
+// A node beyond its own rail is on its side, so only the distance towards
+// the other rail counts
 bool bitLost(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band)
 {
     bool lost = false;
     for (const auto& [node, level] : levels) {
         const auto found = volts.find(node);
         if (found == volts.end() || !std::isfinite(found->second)) throw InputError("no level of node " + node + " to judge the bit on");
-        if (away(found->second, level, vdd, band)) lost = true;
+        if ((level ? vdd - found->second : found->second) > band * vdd) lost = true;
     }
     return lost;
+}
+
+Verdict judge(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band)
+{
+    if (bitLost(volts, levels, vdd, 0.5)) return Verdict::Flipped;
+    return bitLost(volts, levels, vdd, band) ? Verdict::Moved : Verdict::Kept;
 }
 
 bool collects(const std::vector<Device>& devices, const std::string& node, int level)
@@ -204,16 +222,43 @@ double strikeAmplitude(const StrikeStudy& study, double charge) { return charge 
 // ---------------------------------------------------------------------------
 // Trials
 // ---------------------------------------------------------------------------
-StrikeTimeline strikeTimeline(int bit, double window)
+bool isPassed(const CellEntry& cell, const std::string& node)
+{
+    return std::any_of(cell.latchNodes.begin(), cell.latchNodes.end(), [&](const LatchNode& one) { return one.passed && lower(one.node) == lower(node); });
+}
+
+StrikeTimeline strikeTimeline(int bit, int phase, double window, double held)
 {
     StrikeTimeline line;
     line.ramp = StrikeSlew / (SlewUpper - SlewLower);
-    const double rise = StrikePhase, fall = 2 * StrikePhase;
-    line.clock = {0, {rise, fall}};
-    line.data = {bit, {fall + DataChange}};
-    line.strike = fall + StrikeDelay;
+    // The slave is struck after the falling edge, the master after the
+    // rising one, each a phase after its write. A master node behind a pass
+    // device needs the longer open phase from the supply ramp to settle.
+    const double rise = phase ? StrikePhase : 2 * StrikePhase;
+    const double close = phase ? 2 * StrikePhase : rise;
+    line.data = {bit, {close + DataChange}};
+    line.strike = close + StrikeDelay;
     line.end = line.strike + window;
+    const double fall = phase ? close : line.end + 2 * StopMargin;
+    line.clock = {0, {rise, fall}};
+    line.stop = line.end + StopMargin;
+    if (held > 0) {
+        // The closing edge of the write starts the hold, and the next edge ends it
+        line.edge = close + held * 1e3;
+        line.clock = phase ? Wave{0, {rise, close, line.edge}} : Wave{0, {rise, line.edge}};
+        line.stop = line.edge + window;
+    }
     return line;
+}
+
+std::string pacePoints(double strike)
+{
+    // A corner every StrikeStep over StrikeSpan after the strike
+    std::ostringstream points;
+    points << "0 0 " << ns(strike) << " 0";
+    const int corners = static_cast<int>(std::lround(StrikeSpan / StrikeStep));
+    for (int k = 1; k <= corners; ++k) points << " " << ns(strike + k * StrikeStep) << " " << k % 2;
+    return points.str();
 }
 
 StrikePlan strikePlan(const CellEntry& cell, const Strike& strike)
@@ -221,17 +266,21 @@ StrikePlan strikePlan(const CellEntry& cell, const Strike& strike)
     StrikePlan plan;
     plan.name = strike.name;
     plan.bit = strike.bit;
-    for (const std::string& node : strike.nodes) plan.struck[lower(node)] = heldLevel(cell, node, strike.bit, 1);
-    plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit, 1);
+    plan.phase = latchOf(cell, strike.nodes.front());
+    for (const std::string& node : strike.nodes) {
+        if (latchOf(cell, node) != plan.phase) throw InputError("strike " + strike.name + " joins nodes of two latches");
+        plan.struck[lower(node)] = heldLevel(cell, node, strike.bit, plan.phase);
+    }
+    plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit, plan.phase);
     for (const LatchNode& node : cell.latchNodes)
-        if (node.phase == 1 && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit, 1);
+        if (node.phase == plan.phase && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit, plan.phase);
     return plan;
 }
 
 std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const std::string& header, const std::string& body, double vdd,
                           const std::set<std::string>& nodes)
 {
-    const StrikeTimeline line = strikeTimeline(0, study.window);
+    const StrikeTimeline line = strikeTimeline(0, 1, study.window);
     const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs.at(0).first);
 
     std::ostringstream deck;
@@ -253,19 +302,18 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
     // ngspice keeps one longest step for a whole run. A source with a corner
     // every StrikeStep on a node of its own holds the steps that short over
     // StrikeSpan after the strike, where a long step misses the charge.
-    deck << "vpace strike_pace 0 pwl(0 0 " << ns(line.strike) << " 0";
-    const int corners = static_cast<int>(std::lround(StrikeSpan / StrikeStep));
-    for (int k = 1; k <= corners; ++k) deck << (k % 8 == 1 ? "\n+" : "") << " " << ns(line.strike + k * StrikeStep) << " " << k % 2;
-    deck << ")\n";
+    deck << "vpace strike_pace 0 pwl(" << pacePoints(line.strike) << ")\n";
     return deck.str();
 }
 
 StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& study, double vdd, const std::set<std::string>& sources,
-                    const StrikePlan& plan, double charge, const std::string& label)
+                    const StrikePlan& plan, double charge, const std::string& label, bool follow)
 {
-    const StrikeTimeline line = strikeTimeline(plan.bit, study.window);
-    const std::string dataPin = lower(cell.flop.data), from = ns(line.strike), to = ns(line.end);
-    std::vector<std::string> commands = {"destroy all", "echo " + label, "alter @v" + dataPin + "[pwl] = [ " + pwlPoints(line.data, line.ramp, vdd) + " ]"};
+    const StrikeTimeline line = strikeTimeline(plan.bit, plan.phase, study.window, follow ? study.hold : 0);
+    const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), from = ns(line.strike), to = ns(line.end);
+    std::vector<std::string> commands = {"destroy all", "echo " + label, "alter @v" + clockPin + "[pwl] = [ " + pwlPoints(line.clock, line.ramp, vdd) + " ]",
+                                         "alter @v" + dataPin + "[pwl] = [ " + pwlPoints(line.data, line.ramp, vdd) + " ]",
+                                         "alter @vpace[pwl] = [ " + pacePoints(line.strike) + " ]"};
 
     // Current out of a high node, into a low one
     for (const std::string& node : sources) {
@@ -273,7 +321,11 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
         const double amplitude = struck == plan.struck.end() ? 0.0 : (struck->second ? -1 : 1) * strikeAmplitude(study, charge);
         commands.push_back("alter @istrike_" + node + "[exp] = [ " + expPoints(study, amplitude, from) + " ]");
     }
-    commands.push_back("tran " + ns(TrialStep / 10) + " " + ns(line.end + StopMargin) + " 0 " + ns(TrialStep));
+    // A followed run takes long steps through the hold; the pace source still
+    // holds them short over the strike
+    const std::size_t analysis = commands.size();
+    const double longest = follow ? study.hold * 1e3 / FollowSteps : TrialStep;
+    commands.push_back("tran " + ns(longest / 10) + " " + ns(line.stop) + " 0 " + ns(longest));
 
     // Measures
     std::vector<std::string> wanted;
@@ -296,9 +348,27 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
         measure("before_" + node, "find v(" + node + ") at=" + from);
         measure("after_" + node, "find v(" + node + ") at=" + to);
     }
-    const auto found = session.step(commands, wanted);
-
+    const std::string out = lower(cell.outputs.at(0).first);
+    if (follow) {
+        for (const auto& [node, level] : plan.judged) measure("held_" + node, "find v(" + node + ") at=" + ns(line.edge - StrikeDelay));
+        measure("edge_" + out, "find v(" + out + ") at=" + ns(line.stop - StopMargin));
+    }
+    // A trial that loses its time step with Gear too runs once more with a
+    // quarter of the longest step, and is reported as not converged if it
+    // loses it again
     StrikeRun run;
+    auto found = session.step(commands, {});
+    if (session.lostStep()) {
+        commands[analysis] = "tran " + ns(longest / 40) + " " + ns(line.stop) + " 0 " + ns(longest / 4);
+        found = session.step(commands, {});
+    }
+    if (session.lostStep()) {
+        run.converged = false;
+        return run;
+    }
+    for (const std::string& name : wanted)
+        if (!found.count(name)) throw InputError(session.folder() + ", step '" + label + "': the measure " + name + " is missing or failed");
+
     for (const auto& [node, level] : plan.struck) {
         run.injected[node] = found.at("injected_" + node);
         run.lowest[node] = found.at("lowest_" + node);
@@ -313,6 +383,10 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
     for (const std::string& node : read) {
         run.before[node] = found.at("before_" + node);
         run.after[node] = found.at("after_" + node);
+    }
+    if (follow) {
+        for (const auto& [node, level] : plan.judged) run.held[node] = found.at("held_" + node);
+        run.output = found.at("edge_" + out);
     }
     return run;
 }

@@ -26,6 +26,7 @@ constexpr double StrikeSlew      = 0.05;  // ns, clock and data edges
 constexpr double StrikeStep      = 0.005; // ns, longest time step just after the strike
 constexpr double StrikeSpan      = 2.0;   // ns of such steps
 constexpr double StopMargin      = 0.1;   // ns, the run past the window's end
+constexpr double FollowSteps     = 2000;  // longest steps over a followed hold
 
 // One row: the bit written, then its nodes struck together, each with the
 // same charge
@@ -43,6 +44,7 @@ struct StrikeStudy {
     double resolution = 0;            // the search ends at fail over pass <= 1 + resolution
     double window = 0;                // ns from the strike to the judgement
     double band = 0;                  // of the supply, a node's distance from its level
+    double hold = 0;                  // us, the stated hold time that a moved state is followed to
     std::vector<Strike> strikes;
     std::vector<Strike> of(const std::string& cell) const;
 };
@@ -93,22 +95,33 @@ double strikeAmplitude(const StrikeStudy& study, double charge);
 // ---------------------------------------------------------------------------
 // Trials
 // ---------------------------------------------------------------------------
+// Whether a node is fed through one pass device, a feedback gate node
+bool isPassed(const CellEntry& cell, const std::string& node);
+
 // The write and the strike, in ns
 struct StrikeTimeline {
     Wave clock, data;
     double ramp = 0;
     double strike = 0;
-    double end = 0;  // of the window
+    double end = 0;   // of the window
+    double edge = 0;  // the next clock edge, in a followed run
+    double stop = 0;  // of the run
 };
-StrikeTimeline strikeTimeline(int bit, double window);
+// With 'held' (us) the latch holds that long after its write and the next
+// clock edge follows; the end is then that edge's settling time later.
+StrikeTimeline strikeTimeline(int bit, int phase, double window, double held = 0);
+
+// Points of the pace source, whose corners hold the time step short after the strike
+std::string pacePoints(double strike);
 
 // One row's trial: its struck nodes and the nodes judged, each with its
 // level, by the names of the netlist
 struct StrikePlan {
     std::string name;
     int bit = 0;
+    int phase = 1;  // the latch that holds: 1 slave, 0 master
     std::map<std::string, int> struck;
-    std::map<std::string, int> judged;  // the output and the slave's written nodes
+    std::map<std::string, int> judged;  // the output and the holding latch's written nodes
 };
 StrikePlan strikePlan(const CellEntry& cell, const Strike& strike);
 
@@ -122,13 +135,21 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
 // the last crossing of either band edge after the strike (ns from it) where
 // there is one
 struct StrikeRun {
+    bool converged = true;
     std::map<std::string, double> injected;
     std::map<std::string, double> before, after;
     std::map<std::string, double> lowest, highest;
     std::map<std::string, double> back;
+    std::map<std::string, double> held;  // followed run: levels just before the next edge
+    double output = NAN;                 // followed run: the output after the next edge
 };
 StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& study, double vdd, const std::set<std::string>& sources,
-                    const StrikePlan& plan, double charge, const std::string& label);
+                    const StrikePlan& plan, double charge, const std::string& label, bool follow = false);
+
+// Outcome of a trial at the window's end: every judged node within its
+// band, some node past mid-supply from its level, or moved in between
+enum class Verdict { Kept, Flipped, Moved };
+Verdict judge(const std::map<std::string, double>& volts, const std::map<std::string, int>& levels, double vdd, double band);
 
 // Time from the strike until the node is back within its band for good
 // (ns), zero where it never left, NaN where it is out of the band at the

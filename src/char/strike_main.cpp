@@ -55,6 +55,8 @@ struct Row {
     std::vector<StrikeRun> runs;
     std::vector<std::string> labels;
     double back = NAN;  // ns, from the ceiling trial
+    int unconverged = 0;  // trials counted as lost because they lost their time step
+    std::map<std::size_t, StrikeRun> followed;  // by trial: the run through the hold and the next edge
 };
 
 // What the trials of a cell share: one circuit, loaded once per worker
@@ -80,16 +82,39 @@ void search(Row& row, const Bench& bench)
         row.labels.push_back(label);
         row.runs.push_back(runStrike(session, bench.cell, bench.study, vdd, bench.sources, row.plan, charge, label));
         const StrikeRun& run = row.runs.back();
+        if (!run.converged) {
+            ++row.unconverged;
+            return true;
+        }
         for (const auto& [node, level] : row.plan.struck) {
             const double stated = (level ? -1 : 1) * charge * 1e-15, injected = run.injected.at(node);
             if (!chargeAgrees(injected, stated))
                 throw failure(label, "the charge into " + node + " is " + number(injected * 1e15) + " fC, not the stated " + number(stated * 1e15) +
                                          " fC within " + number(ChargeTolerance * 100) + " %");
         }
+        // A node behind one pass device settles about a threshold short of
+        // its rail, past mid-supply for a low behind an hv PMOS, so only the
+        // driven nodes are held to their rails at the strike
         std::map<std::string, int> written = row.plan.judged;
-        written.insert(row.plan.struck.begin(), row.plan.struck.end());
-        if (bitLost(run.before, written, vdd, band)) throw failure(label, "the write left the flop without its bit " + std::to_string(row.plan.bit) + " at the strike");
-        return bitLost(run.after, row.plan.judged, vdd, band);
+        for (const auto& [node, level] : row.plan.struck)
+            if (!isPassed(bench.cell, node)) written[node] = level;
+        if (bitLost(run.before, written, vdd, band))
+            throw failure(label, "the write left the flop without its bit " + std::to_string(row.plan.bit) + " at the strike");
+
+        // A state that is moved but not flipped is followed to the end of
+        // the stated hold and through the next clock edge, after which the
+        // slave shows D and the master's bit has passed to the slave
+        const Verdict verdict = judge(run.after, row.plan.judged, vdd, band);
+        if (verdict != Verdict::Moved) return verdict == Verdict::Flipped;
+        const std::size_t trial = row.runs.size() - 1;
+        const StrikeRun& held = row.followed[trial] = runStrike(session, bench.cell, bench.study, vdd, bench.sources, row.plan, charge, label + " followed", true);
+        if (!held.converged) {
+            ++row.unconverged;
+            return true;
+        }
+        const std::string out = lower(bench.cell.outputs.at(0).first);
+        const int next = row.plan.phase ? 1 - row.plan.bit : row.plan.bit;
+        return bitLost(held.held, row.plan.judged, vdd, band) || bitLost({{out, held.output}}, {{out, next}}, vdd, band);
     };
     try {
         row.answer = searchCharge(bench.study, loses);
@@ -98,8 +123,11 @@ void search(Row& row, const Bench& bench)
     }
     if (row.answer.upset) return;
 
-    row.back = 0;
+    // A struck feedback gate node floats and stays where the strike left it,
+    // so only driven nodes give a return time
     for (const auto& [node, level] : row.plan.struck) {
+        if (isPassed(bench.cell, node)) continue;
+        if (std::isnan(row.back)) row.back = 0;
         const double back = returnTime(row.runs.front(), node, level, vdd, band);
         if (std::isnan(back))
             throw failure(row.labels.front(),
@@ -187,7 +215,22 @@ int main(int argc, char** argv)
             }
             for (std::size_t t = 0; t < row.runs.size(); ++t) {
                 const StrikeRun& run = row.runs[t];
-                report << "  trial " << t + 1 << ": " << number(row.answer.trials[t].charge) << " fC, " << (row.answer.trials[t].lost ? "lost" : "kept");
+                report << "  trial " << t + 1 << ": " << number(row.answer.trials[t].charge) << " fC, ";
+                if (!run.converged) {
+                    report << "lost its time step, counted as lost\n";
+                    continue;
+                }
+                report << (row.answer.trials[t].lost ? "lost" : "kept");
+                if (const auto held = row.followed.find(t); held != row.followed.end()) {
+                    report << " after a followed hold";
+                    if (!held->second.converged) report << " that lost its time step";
+                    else {
+                        for (const auto& [node, level] : row.plan.judged)
+                            if ((level ? vdd - held->second.held.at(node) : held->second.held.at(node)) > study.band * vdd)
+                                report << ", " << node << " at " << number(held->second.held.at(node)) << " V before the edge";
+                        report << ", output " << number(held->second.output) << " V after it";
+                    }
+                }
                 for (const auto& [node, level] : row.plan.judged)
                     if (away(run.after.at(node), level, vdd, study.band)) report << ", " << node << " at " << number(run.after.at(node)) << " V";
                 for (const auto& [node, level] : row.plan.struck) {
@@ -200,7 +243,7 @@ int main(int argc, char** argv)
                 report << "\n";
             }
             report << "  answer: " << number(row.answer.charge) << " fC, upset " << row.answer.upset;
-            if (!row.answer.upset) report << ", kept at the ceiling, return " << number(row.back) << " ns";
+            if (!row.answer.upset) report << ", kept at the ceiling" << (std::isnan(row.back) ? std::string() : ", return " + number(row.back) + " ns");
             else if (row.answer.floorLost) report << ", lost already at the floor, so the least charge lies at or below it";
             report << ", " << row.runs.size() << " trials\n";
             charges.push_back(row.answer.charge);
@@ -221,7 +264,8 @@ int main(int argc, char** argv)
             if (!row.physical) continue;
             std::cout << row.strike.name << "_fc = " << row.answer.charge << "\n";
             std::cout << row.strike.name << "_upset = " << row.answer.upset << "\n";
-            if (!row.answer.upset) std::cout << row.strike.name << "_return_ns = " << row.back << "\n";
+            std::cout << row.strike.name << "_converged = " << (row.unconverged ? 0 : 1) << "\n";
+            if (!row.answer.upset && !std::isnan(row.back)) std::cout << row.strike.name << "_return_ns = " << row.back << "\n";
         }
         if (charges.empty()) throw InputError("no strike of " + cell.name + " is physical, so it has no least charge");
         std::cout << "least_fc = " << charges[leastCharge(charges)] << "\n";

@@ -24,7 +24,7 @@ const Table& library()
     return table;
 }
 
-const std::string figureLines = "tau_rise_ps 20\ntau_fall_ps 200\nceiling_fc 1200\nfloor_fc 5\nresolution 0.05\nwindow_ns 20\nband 0.1\n";
+const std::string figureLines = "tau_rise_ps 20\ntau_fall_ps 200\nceiling_fc 1200\nfloor_fc 5\nresolution 0.05\nwindow_ns 20\nband 0.1\nhold_us 800\n";
 
 StrikeStudy study(const std::string& text, const Table& table = library())
 {
@@ -136,9 +136,20 @@ CASE(bit_judged_on_the_band)
     EXPECT(!bitLost({{"q", 0.329}, {"sb", 2.971}}, levels, 3.3, 0.1));
     EXPECT(bitLost({{"q", 0.331}, {"sb", 2.971}}, levels, 3.3, 0.1));
     EXPECT(bitLost({{"q", 0.329}, {"sb", 2.969}}, levels, 3.3, 0.1));
-    EXPECT(bitLost({{"q", -0.331}, {"sb", 3.3}}, levels, 3.3, 0.1));
+    // Past its own rail a node is on its side
+    EXPECT(!bitLost({{"q", -0.331}, {"sb", 3.631}}, levels, 3.3, 0.1));
     EXPECT_THROW(bitLost({{"q", 0.0}}, levels, 3.3, 0.1), InputError, "no level of node sb");
     EXPECT_THROW(bitLost({{"q", 0.0}, {"sb", NAN}}, levels, 3.3, 0.1), InputError, "no level of node sb");
+}
+
+CASE(trial_judged_kept_moved_or_flipped)
+{
+    const std::map<std::string, int> levels = {{"q", 0}, {"sa", 1}};
+    EXPECT(judge({{"q", 0.329}, {"sa", 2.971}}, levels, 3.3, 0.1) == Verdict::Kept);
+    EXPECT(judge({{"q", 0.329}, {"sa", 2.969}}, levels, 3.3, 0.1) == Verdict::Moved);
+    EXPECT(judge({{"q", 1.649}, {"sa", 1.651}}, levels, 3.3, 0.1) == Verdict::Moved);
+    EXPECT(judge({{"q", 1.651}, {"sa", 3.3}}, levels, 3.3, 0.1) == Verdict::Flipped);
+    EXPECT(judge({{"q", 0.0}, {"sa", 1.649}}, levels, 3.3, 0.1) == Verdict::Flipped);
 }
 
 CASE(return_time_of_a_struck_node)
@@ -180,17 +191,17 @@ CASE(library_strikes_read)
     EXPECT(read.tauRise == 20 && read.tauFall == 200);
     EXPECT(read.ceiling == 1200 && read.floor == 5);
     EXPECT(read.resolution == 0.05 && read.window == 20 && read.band == 0.1);
-    EXPECT(read.of("ixw_dff_fb").size() == 2 && read.of("ixw_dff_dice").size() == 2);
+    EXPECT(read.of("ixw_dff_fb").size() == 58 && read.of("ixw_dff_dice").size() == 26);
     EXPECT(read.of("ixw_clkdrv_x4").empty());
     const Strike& first = read.strikes.front();
-    EXPECT(first.name == "qn_0" && first.cell == "ixw_dff_fb" && first.nodes == std::vector<std::string>{"qn"} && first.bit == 0);
+    EXPECT(first.name == "ma_0" && first.cell == "ixw_dff_dice" && first.nodes == std::vector<std::string>{"mA"} && first.bit == 0);
 }
 
 CASE(pair_row_read)
 {
     const StrikeStudy pair = study(figureLines + "strike sbl_sa_1 ixw_dff_fb sBL 1 sA\n");
     EXPECT((pair.strikes.front().nodes == std::vector<std::string>{"sBL", "sA"}));
-    EXPECT_THROW(study(figureLines + "strike twice ixw_dff_fb sA 1 sa\n"), InputError, "case.txt:8: a pair needs two nodes");
+    EXPECT_THROW(study(figureLines + "strike twice ixw_dff_fb sA 1 sa\n"), InputError, "case.txt:9: a pair needs two nodes");
 }
 
 CASE(strikes_file_faults)
@@ -198,7 +209,7 @@ CASE(strikes_file_faults)
     const std::string cases = source + "/tests/cases/";
     EXPECT_THROW(readStrikes(cases + "strike_garbled.txt", library()), InputError, "strike_garbled.txt:4: '1.2k' is not a positive number");
     EXPECT_THROW(readStrikes(cases + "strike_unknown_key.txt", library()), InputError, "strike_unknown_key.txt:4: unknown key ceiling_pc");
-    EXPECT_THROW(readStrikes(cases + "strike_unknown_cell.txt", library()), InputError, "strike_unknown_cell.txt:10: the cell table has no cell ixw_dff_sr");
+    EXPECT_THROW(readStrikes(cases + "strike_unknown_cell.txt", library()), InputError, "strike_unknown_cell.txt:11: the cell table has no cell ixw_dff_sr");
     EXPECT_THROW(readStrikes(cases + "no_such_strikes.txt", library()), InputError, "cannot read the strikes file");
 }
 
@@ -206,10 +217,10 @@ CASE(strikes_rows_and_figures_checked)
 {
     const std::string row = "strike qn_0 ixw_dff_fb qn 0\n";
     EXPECT_THROW(study(row), InputError, "case.txt: no ");
-    EXPECT_THROW(study(figureLines + "band 0.2\n" + row), InputError, "case.txt:8: band is given twice");
+    EXPECT_THROW(study(figureLines + "band 0.2\n" + row), InputError, "case.txt:9: band is given twice");
     EXPECT_THROW(study(figureLines + "strike qn_0 ixw_dff_fb qn 2\n"), InputError, "the bit is '2', not 0 or 1");
     EXPECT_THROW(study(figureLines + "strike qn_0 ixw_dff_fb qn\n"), InputError, "expected 'strike NAME CELL NODE BIT [NODE2]'");
-    EXPECT_THROW(study(figureLines + row + row), InputError, "case.txt:9: qn_0 of ixw_dff_fb is given twice");
+    EXPECT_THROW(study(figureLines + row + row), InputError, "case.txt:10: qn_0 of ixw_dff_fb is given twice");
     EXPECT_THROW(study(figureLines + "strike Qn-0 ixw_dff_fb qn 0\n"), InputError, "is not a lower-case word");
     EXPECT_THROW(study(figureLines + "strike x_1 ixw_dff_fb nowhere 1\n"), InputError, "node nowhere of ixw_dff_fb has no keep line");
     EXPECT_THROW(study(figureLines + "strike x_1 ixw_clkdrv_x4 A 1\n"), InputError, "ixw_clkdrv_x4 is no flip-flop");
@@ -244,20 +255,37 @@ CASE(plan_levels_from_keep_lines)
     const StrikePlan zero = strikePlan(cell, {"qn_0", "ixw_dff_fb", {"qn"}, 0});
     EXPECT((zero.struck == std::map<std::string, int>{{"qn", 1}}));
     EXPECT((zero.judged == std::map<std::string, int>{{"q", 0}, {"sa", 1}, {"sb", 0}, {"sc", 1}, {"sq", 0}}));
-    const StrikePlan one = strikePlan(cell, {"pair_1", "ixw_dff_fb", {"sBL", "mA"}, 1});
-    EXPECT((one.struck == std::map<std::string, int>{{"sbl", 1}, {"ma", 0}}));
+    EXPECT(zero.phase == 1);
+    const StrikePlan one = strikePlan(cell, {"pair_1", "ixw_dff_fb", {"sBL", "sA"}, 1});
+    EXPECT((one.struck == std::map<std::string, int>{{"sbl", 1}, {"sa", 0}}));
     EXPECT((one.judged == std::map<std::string, int>{{"q", 1}, {"sa", 0}, {"sb", 1}, {"sc", 0}, {"sq", 1}}));
+
+    // The master holds the bit with CLK high, and Q shows it through the open slave
+    const StrikePlan master = strikePlan(cell, {"ma_1", "ixw_dff_fb", {"mA", "mC"}, 1});
+    EXPECT(master.phase == 0);
+    EXPECT((master.struck == std::map<std::string, int>{{"ma", 1}, {"mc", 1}}));
+    EXPECT((master.judged == std::map<std::string, int>{{"q", 1}, {"ma", 1}, {"mb", 0}, {"mc", 1}, {"mq", 0}}));
+    EXPECT_THROW(strikePlan(cell, {"split_1", "ixw_dff_fb", {"sBL", "mA"}, 1}), InputError, "joins nodes of two latches");
+    EXPECT_THROW(strikePlan(cell, {"clock_1", "ixw_dff_fb", {"clkn"}, 1}), InputError, "belongs to no latch");
 }
 
 CASE(timeline_of_a_trial)
 {
     for (int bit : {0, 1}) {
-        const StrikeTimeline line = strikeTimeline(bit, 20);
-        EXPECT(line.clock.start == 0 && line.clock.edges.size() == 2);
-        EXPECT(line.data.start == bit && line.data.edges.size() == 1);
-        const double fall = line.clock.edges[1];
-        EXPECT(line.data.edges[0] > fall && line.strike > line.data.edges[0] + line.ramp);
-        EXPECT_NEAR(line.end - line.strike, 20, 1e-12);
+        // Slave: written at the rising edge, struck after the falling one
+        const StrikeTimeline slave = strikeTimeline(bit, 1, 20);
+        EXPECT(slave.clock.start == 0 && slave.clock.edges.size() == 2);
+        EXPECT(slave.data.start == bit && slave.data.edges.size() == 1);
+        const double fall = slave.clock.edges[1];
+        EXPECT(slave.data.edges[0] > fall && slave.strike > slave.data.edges[0] + slave.ramp);
+        EXPECT_NEAR(slave.end - slave.strike, 20, 1e-12);
+
+        // Master: struck after the rising edge, judged before the falling one
+        const StrikeTimeline master = strikeTimeline(bit, 0, 20);
+        const double rise = master.clock.edges[0];
+        EXPECT(master.data.edges[0] > rise && master.strike > master.data.edges[0] + master.ramp);
+        EXPECT(master.clock.edges[1] > master.end + StopMargin);
+        EXPECT_NEAR(master.end - master.strike, 20, 1e-12);
     }
 }
 
