@@ -124,15 +124,20 @@ void search(Row& row, const Bench& bench)
     if (row.answer.upset) return;
 
     // A struck feedback gate node floats and stays where the strike left it,
-    // so only driven nodes give a return time
+    // and a driven node whose state was followed through the hold may still
+    // be on its way back at the window's end, so only driven nodes that are
+    // back give a return time
     for (const auto& [node, level] : row.plan.struck) {
         if (isPassed(bench.cell, node)) continue;
-        if (std::isnan(row.back)) row.back = 0;
         const double back = returnTime(row.runs.front(), node, level, vdd, band);
-        if (std::isnan(back))
-            throw failure(row.labels.front(),
-                          "the bit is kept, but node " + node + " is not back within its band " + number(bench.study.window) + " ns after the strike");
-        row.back = std::max(row.back, back);
+        if (std::isnan(back)) {
+            if (!row.followed.count(0))
+                throw failure(row.labels.front(),
+                              "the bit is kept, but node " + node + " is not back within its band " + number(bench.study.window) + " ns after the strike");
+            row.back = NAN;
+            return;
+        }
+        row.back = std::isnan(row.back) ? back : std::max(row.back, back);
     }
 }
 
