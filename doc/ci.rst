@@ -95,6 +95,10 @@ P11    2026-12-20   ngspice decks on the extracted netlists of P10's taken form:
                     150 fC at the fast process, reading the slave's nodes from 14 ns to 399 µs and
                     the time at which the output crosses half the supply; the decks were not kept
 C30    2026-12-20   ``taskset -c 2-7 .ci/run`` on a clean clone of commit c191a61
+P12    2026-12-21   one 5 fC trial of ixw-strike on ixw_dff_dice's node sA at the slow corner,
+                    taken from its session log and run alone by ngspice: as logged, with a quarter
+                    of the longest step, and with abstol 1e-12, reltol 1e-3, chgtol 1e-16 or trtol
+                    1; only the last four kept the time step; the decks were not kept
 C31    2026-12-20   ``taskset -c 0,1 .ci/run`` on a clean clone of the commit that follows c191a61
                     with the documents of its figures, on an 8-core machine held to two cores
 C32    2026-12-20   ``taskset -c 2,3 .ci/run`` on a clean clone of the commit that adds the fault

@@ -353,14 +353,22 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
         for (const auto& [node, level] : plan.judged) measure("held_" + node, "find v(" + node + ") at=" + ns(line.edge - StrikeDelay));
         measure("edge_" + out, "find v(" + out + ") at=" + ns(line.stop - StopMargin));
     }
-    // A trial that loses its time step with Gear too runs once more with a
-    // quarter of the longest step, and is reported as not converged if it
-    // loses it again
+    // A trial that loses its time step with Gear too runs again with a
+    // quarter of the longest step, then with the charge and current
+    // tolerances a hundred times looser, which cleared the 5 fC trials that
+    // lost it (probe P12); it is reported as not converged if it still does
     StrikeRun run;
     auto found = session.step(commands, {});
     if (session.lostStep()) {
-        commands[analysis] = "tran " + ns(longest / 40) + " " + ns(line.stop) + " 0 " + ns(longest / 4);
-        found = session.step(commands, {});
+        std::vector<std::string> shorter = commands;
+        shorter[analysis] = "tran " + ns(longest / 40) + " " + ns(line.stop) + " 0 " + ns(longest / 4);
+        found = session.step(shorter, {});
+    }
+    if (session.lostStep()) {
+        std::vector<std::string> looser = {"option abstol=1e-13 chgtol=1e-16"};
+        looser.insert(looser.end(), commands.begin(), commands.end());
+        looser.push_back("option abstol=1e-15 chgtol=1e-18");
+        found = session.step(looser, {});
     }
     if (session.lostStep()) {
         run.converged = false;

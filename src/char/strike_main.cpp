@@ -102,8 +102,9 @@ void search(Row& row, const Bench& bench)
             throw failure(label, "the write left the flop without its bit " + std::to_string(row.plan.bit) + " at the strike");
 
         // A state that is moved but not flipped is followed to the end of
-        // the stated hold and through the next clock edge, after which the
-        // slave shows D and the master's bit has passed to the slave
+        // the stated hold, where the bit is lost if a node has flipped, and
+        // through the next clock edge, after which the slave shows D and the
+        // master's bit has passed to the slave
         const Verdict verdict = judge(run.after, row.plan.judged, vdd, band);
         if (verdict != Verdict::Moved) return verdict == Verdict::Flipped;
         const std::size_t trial = row.runs.size() - 1;
@@ -114,7 +115,7 @@ void search(Row& row, const Bench& bench)
         }
         const std::string out = lower(bench.cell.outputs.at(0).first);
         const int next = row.plan.phase ? 1 - row.plan.bit : row.plan.bit;
-        return bitLost(held.held, row.plan.judged, vdd, band) || bitLost({{out, held.output}}, {{out, next}}, vdd, band);
+        return judge(held.held, row.plan.judged, vdd, band) == Verdict::Flipped || bitLost({{out, held.output}}, {{out, next}}, vdd, band);
     };
     try {
         row.answer = searchCharge(bench.study, loses);
