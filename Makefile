@@ -22,7 +22,7 @@ EDA_TOOLS   := signoff magic netgen ngspice klayout openroad
 timed = start=$$(date +%s.%N); $(MAKE) --no-print-directory $(1); \
 	printf 'time %-10s %6.1f s\n' $(1) "$$(echo "$$(date +%s.%N) - $$start" | bc)" | tee -a $(BUILD)/times.txt
 
-.PHONY: all deps test tools views lef extract char lib probe signoff unit transient pending clean
+.PHONY: all deps test tools views lef extract char lib probe signoff unit transient pending clean strike-seeds strike-rows
 
 all: deps views char probe block signoff
 
@@ -76,9 +76,10 @@ deps:
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
+# TARGETS narrows the build, as a fault's copy that needs only the generator does
 tools:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) $(if $(TARGETS),--target $(TARGETS))
 
 views: tools
 	$(IXW_CELLS) --template $(TEMPLATE) --site --gds $(BUILD)/gds --lef $(BUILD)/lef --json $(BUILD)/cells
@@ -132,6 +133,24 @@ transient:
 signoff:
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.txt
 	tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# ---------------------------------------------------------------------------
+# Critical charge: seeds of the searches, and the rows and tables from them
+# ---------------------------------------------------------------------------
+# Both take RUN, the name of the sign-off run whose strike benches they read.
+STRIKE_RUNS := $(BUILD)/signoff/ixw_cells/spec
+
+strike-seeds:
+	@test -n "$(RUN)" || { echo "strike-seeds needs RUN=NAME, the run whose answers it keeps"; exit 1; }
+	files=$$(ls $(STRIKE_RUNS)/strike_fb/*/seeds.txt $(STRIKE_RUNS)/strike_dice/*/seeds.txt) && \
+	{ echo "# Answers of the strike benches of run $(RUN), written by 'make strike-seeds'."; \
+	  echo "# ixw-strike starts each search here: seed CELL ROW CORNER FC [HARDENING_FC]"; \
+	  cat $$files; } > cells/ixw_strike_seeds.txt
+
+strike-rows: tools
+	@test -n "$(RUN)" || { echo "strike-rows needs RUN=NAME, the run of the seeds"; exit 1; }
+	$(CMAKE_DIR)/ixw-qcrit --table cells/ixw_char.txt --strikes cells/ixw_strikes.txt --seeds cells/ixw_strike_seeds.txt --run $(RUN) \
+		--toml signoff/ixw_strike_rows.toml --rst doc/critical_charge_table.rst --pending signoff/pending
 
 pending:
 	@echo "open items (signoff/pending):"

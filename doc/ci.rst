@@ -106,6 +106,20 @@ C32    2026-12-20   ``taskset -c 2,3 .ci/run`` on a clean clone of the commit th
                     others
 C33    2026-12-20   ``taskset -c 4-7 .ci/run`` on a clean clone of the commit that cites the
                     design review and this document by title, while C32 ran on two other cores
+P13    2026-12-21   the wrong-phase fault: tests/faults/wrong_phase.patch applied to a copy of
+                    clean clone C34, views built and extracted by ``signoff extract`` there, and
+                    ixw-strike on rows sb_q_1 and sbr_qr_1 of ixw_dff_fb at the typical and slow
+                    corners
+P14    2026-12-21   ixw-strike as committed with doc/critical_charge.rst, on the netlists that
+                    ``signoff extract`` gave in C34, both cells at both corners as four processes
+                    on eight cores, seeded with the answers of P15
+P15    2026-12-21   the step settings of ixw-strike: one ixw_dff_dice trial at 74 and 80 fC by
+                    ``ngspice -b`` at six settings of reltol, longest step and pace source, and
+                    the whole study at three settings, the first two seeded with an earlier run's
+                    answers; the deck script was not kept
+C35    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of the commit of issue 21
+C36    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of the same commit, on an 8-core
+                    machine held to two cores while C35 ran on the other six
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -256,9 +270,27 @@ The sign-off's own simulations (logic, arcs, and the benches clkdrv_balance, tap
 kit_buf4, clk_to_q and pulse_ratio) are inside the signoff step. Bench clk_to_q holds its steps
 to 10 ps, which gave the delays of 2 ps steps within 0.4 ps in run P5 and shortened that bench
 from 10.0 to 2.4 minutes on six cores. Bench pulse_ratio runs 16 bisections per corner, the two
-flip-flops side by side in each run, in one ngspice session. The critical-charge searches are
-not built yet, so the transient counts that the architecture budgets for them are not measured
-here.
+flip-flops side by side in each run, in one ngspice session.
+
+The critical-charge benches strike_fb and strike_dice run 132 rows at two corners. Each search
+starts from its answer in cells/ixw_strike_seeds.txt and takes two trials where that answer still
+holds, and one for a row kept at the ceiling. A state that ends the window moved is followed
+through the 800 µs hold in a second run. The counts of run P14 are given in the table below.
+
+==============  ============  ===========  =====================  =====================
+Cell, corner    Trials        Followed     Processor time (s)     Wall time (s)
+==============  ============  ===========  =====================  =====================
+fb, typical     205           91           386                    132 (3 workers)
+fb, slow        209           81           367                    124 (3 workers)
+dice, typical   69            0            61                     61 (1 worker)
+dice, slow      69            0            60                     60 (1 worker)
+==============  ============  ===========  =====================  =====================
+
+Trials include the fixed-charge checks. The same study took 1,308 s of processor time with
+reltol 1e-3 and 0.5 ns steps but the denser pace source and hold steps, and its first run, with
+reltol 1e-4 and seeds for the rows of an earlier run only, 9,053 s (run P15). The fault
+wrong_phase builds only the layout generator in its copy, as close_drains now does too, and its
+bench strike_fb_phase re-runs one row.
 
 Bench retention runs at each corner at −40 °C and 125 °C, six runs of ixw-hold. Each writes
 four hold cases and studies 16 gate nodes with a DC sweep, a restore sweep and a 40 ns ramp,

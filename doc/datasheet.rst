@@ -316,6 +316,18 @@ strike up to the ceiling of 1,200 fC leave the output wrong 20 ns later, and qn 
 strike_dice, run C30). At such charges qn swings several volts past the rails, because the
 ideal current source meets little clamping in the hv junction models.
 
+The least charge that loses the bit of each cell is given in the table below, over every
+physical row of "Critical charge of the flip-flops" (run P14). The least figure of ixw_dff_fb is
+that of its gate-node pairs, where A is left floating between its rails, and without those pairs
+it is 129 fC after a write.
+
+==============  ===============  ===============
+Corner          ixw_dff_fb (fC)  ixw_dff_dice (fC)
+==============  ===============  ===============
+typical         11               54
+slow            10               40
+==============  ===============  ===============
+
 4. Kit comparison
 =================
 

@@ -34,7 +34,7 @@ covering part is built.
      - high
      - After about 1 ms of hold at 125 °C the feedback gate nodes of ixw_dff_fb reach levels that turn P1, N1, P3 and N3 off. A and C are then held by leakage only, and 20 fC on A takes about 150 µs to clear.
      - The datasheet states a minimum clock frequency from the 125 °C retention figure, and critical-charge rows start both just after a write and after the stated hold. The bank refreshes each bit on every edge through ixw_edff_fb.
-     - Bench retention, rows dff_fb_retention and dff_fb_retention_second, and the minimum clock frequency in the datasheet (run R1). The critical-charge rows after the stated hold are still open.
+     - Bench retention, rows dff_fb_retention and dff_fb_retention_second, and the minimum clock frequency in the datasheet (run R1). The rows from the end of the hold start at the retention end points, a bound below the state at 800 µs, and lose the bit at 21 fC and above (run P14, pending row ``release1:study:qcrit_end_of_hold``).
    * - DR-02
      - high
      - A write followed by the closing edge leaves BL near 1.25 V and BR near 1.80 V at ss 125 °C, not at the rails. Integrating retention from a rail overstates the hold time by 1.8 to 4.7 times.
@@ -49,22 +49,22 @@ covering part is built.
      - high
      - A row without a figure cannot be told apart from a check that never ran. With P12 on the wrong phase, B did not upset up to 760 fC, so the planted fault had no passing row to break.
      - Every row prints a number, the ceiling when nothing upsets, with a 0/1 upset figure. The pairs [BL, A] and [BR, C] are added, and the fault's row is one that the patched copy was simulated to lower.
-     - Open. Critical-charge benches of both flip-flops and the CI budget.
+     - Covered. Benches strike_fb and strike_dice print a figure and an upset flag for every physical row, and a row kept at the ceiling has the ceiling as its minimum. The wrong-phase copy lowered the slave's [BR, QR] storing 1 from 334 to 152 fC (run P13), and row dff_fb_phase_sbr_qr_1 of bench strike_fb_phase is the fault's row ("Critical charge of the flip-flops", section 4).
    * - DR-05
      - medium
      - A struck BL stays high for the rest of the hold and leaves A floating, which a check on Q alone does not see.
      - An upset compares every storage node (A, B, C, Q, BL, BR, QL, QR) at the end of the window with its level before the strike.
-     - Open. Critical-charge benches of both flip-flops and the CI budget.
+     - Covered as DR-17 changed it. A, B, C, Q and the output decide the bit, and BL, BR, QL and QR past their end points give the hardening charge (run P14).
    * - DR-06
      - medium
      - From 475 fC upward ngspice stopped with "Timestep too small", and signoff voids the whole run on any ngspice error.
      - The search brackets upward from a low charge, the rise time and step control are chosen for convergence at the ceiling, and expected failures are listed in the bench's may_fail.
-     - Open. Critical-charge benches of both flip-flops and the CI budget.
+     - Covered. The rise is 20 ps and every trial up to the ceiling converged in run P14. A trial that loses its time step runs again with a shorter step and then with looser tolerances, and is counted as lost if it still fails. ixw-strike handles its own failed measures, so the command benches list no may_fail.
    * - DR-07
      - high
      - One critical-charge search takes 1.4 to 8.7 s, and simulation alone needs 38 to 77 minutes on 2 cores. A bench corner of 400 fixed-step runs hits signoff's 30-minute session limit.
      - The budget counts transients and the first issue times each deck kind. States are set with .ic, steps are adaptive, brackets carry over between corners and stop at 5 %, and pairs are limited to the feedback gate nodes and the two cross-well pairs at tt and ss.
-     - Open. Critical-charge benches of both flip-flops and the CI budget. The CI document keeps the transient counts.
+     - Covered. Each search starts from its last answer and brackets it in two trials, and 728 steps took 874 s of processor time for both cells at both corners (run P14). The rows run at tt and ss. States come from a write rather than .ic, and every pair of the plan is struck, not only the cross-well ones. "ixw CI and budget", section 3, gives the time in CI.
    * - DR-08
      - high
      - The bank holds about 2,600 hv transistors. 40 ns of it takes 73 to 235 s, and characterising the extracted bank takes 4.7 to 15 CPU-hours with no budget behind it.
@@ -127,12 +127,12 @@ table below in the same form.
      - high
      - Counting a moved floating node as an upset makes every row with a feedback gate node a loss against ixw_dff_dice.
      - A row's critical charge is the least that loses the bit on A, B, C, Q or the output. The charge that moves a floating node without losing the bit is reported apart.
-     - Open. Critical-charge benches of both flip-flops.
+     - Covered. A moved state is followed through the 800 µs hold and the next edge, and every row of ixw_dff_fb prints its hardening charge (run P14).
    * - DR-18
      - high
      - With the studies added, the CI budget needs about 74 minutes on two cores.
      - Each search runs in one ngspice session that loads the models once, a fault's copy re-runs only its row, and the block step is measured before it goes into CI.
-     - Partly covered. ixw-char runs every search and every row of a delay table in an ngspice session that loads the models and the netlist once, interpolates each search from its neighbour's answer and ends a trial once it has decided, with 1,567 transients where run P9 ran 3,318 decks (doc/ci.rst, section 3). Loading alone was a third of a search step (run P8), so most of the saving is in the trials. The critical-charge searches, which are to use the same sessions, and the fault's copy are not built.
+     - Partly covered. ixw-char runs every search and every row of a delay table in an ngspice session that loads the models and the netlist once, interpolates each search from its neighbour's answer and ends a trial once it has decided, with 1,567 transients where run P9 ran 3,318 decks (doc/ci.rst, section 3). Loading alone was a third of a search step (run P8), so most of the saving is in the trials. ixw-strike runs every search in the same kind of session, and the wrong-phase fault's copy re-runs one row on bench strike_fb_phase (run P14, "ixw CI and budget", section 3).
    * - DR-19
      - medium
      - The horizontal Metal2 of both flip-flops leaves free only the vertical tracks within about 0.96 µm of their edges, so a fixed mesh track over a row of bits meets an obstruction in every flip-flop.
@@ -163,7 +163,7 @@ given in the table below in the same form. The other four are added with the par
      - high
      - A gate-node pair strike that leaves a feedback gate node of ixw_dff_fb and the storage node it gates wrong ([BL, A], [QR, A], [QL, C] or [BR, C]) floats A or C at the wrong level for the rest of the hold, and the wrong node contests exactly one of the slave's B and Q. The output read the slave's node Q alone, so where Q was the contested node it settled near mid-rail although the latch kept its state. No sizing of Q's devices protects both stored values.
      - Both flip-flops take Q from a C-element of the slave's B and Q, which changes only when they agree, and an inverter from its inner node qn. ixw_dff_dice takes the same stage, so every hardening figure still compares the feedback devices alone. Each clock-to-Q edge grew by 62 to 68 ps at the typical corner and by 103 to 110 ps at the slow one, and ixw_dff_fb's slower edge is 1.068 to 1.086 times ixw_dff_dice's (runs C29 and C30).
-     - Bench clk_to_q with rows dff_fb_clk_to_q_ratio and dff_dice_clk_to_q, and bench cstage_hold, which strikes the four pairs with 20 fC and 200 fC (run C30). After 200 fC at 125 °C the latch itself can lose its bit during the hold (row ``release1:study:hold_after_strike``). The critical-charge rows of the pairs are pending (``release1:study:qcrit_pairs``).
+     - Bench clk_to_q with rows dff_fb_clk_to_q_ratio and dff_dice_clk_to_q, and bench cstage_hold, which strikes the four pairs with 20 fC and 200 fC (run C30). After 200 fC at 125 °C the latch itself can lose its bit during the hold (row ``release1:study:hold_after_strike``). The critical-charge rows of the pairs lose the bit at 10 to 12 fC ("Critical charge of the flip-flops", section 3.1).
    * - DR-26
      - high
      - A keeper of long devices on qn would take ixw_dff_fb past the 80 sites of a row segment between taps, and it would hold a level that a large strike had left on qn.
@@ -174,10 +174,9 @@ given in the table below in the same form. The other four are added with the par
 ===========================================
 
 A second review read the plan and the specification and found the five cases below. Nothing was
-simulated for them, and no simulation of these cases has been run yet, because none of the parts
-they concern is built in the first issue of Release 1. The shortest simulation for each belongs
-with its part. Each rule below is now in the description of that part and is held by the named
-pending row.
+simulated for them at the review. The shortest simulation for each belongs with its part. Each
+rule below is in the description of that part. Cases 2.1 and the flip-flops' part of 2.4 are
+now simulated by the critical-charge study, and the others are held by the named pending row.
 
 2.1 Strike on a floating gate node
 ----------------------------------
@@ -188,10 +187,12 @@ so it stays high until the latch next opens, up to about 1 ms later. A's PMOS is
 node is past its retention end point. Within a 40 ns window A moves by about 0.1 mV, so the row
 prints upset 0 at the ceiling although A can be lost later in the phase. The single-node argument
 of "Study of Single-Event Effects on Digital Systems", Section 3.3.2, only shows that A floats,
-and no row of the plan strikes a gate node alone. The critical-charge bench of ixw_dff_fb (not
-built) must also strike each feedback gate node alone and count an upset if any gate node ends
-past its retention end point, or if the state is wrong after the longest stated hold and the next
-clock edge. Pending row ``review:case:floating_gate_strike``.
+and no row of the plan strikes a gate node alone. The critical-charge bench of ixw_dff_fb must
+also strike each feedback gate node alone and count an upset if any gate node ends past its
+retention end point, or if the state is wrong after the longest stated hold and the next clock
+edge. Bench strike_fb now strikes every feedback gate node alone. Under DR-17 a gate node past
+its end point gives the row's hardening charge, 5 fC or less for every such row, and the state is
+judged after the 800 µs hold and the next edge (run P14).
 
 2.2 Strike on the hold path
 ---------------------------
@@ -228,9 +229,9 @@ way a strike between the two inverters of ixw_clkdrv_x4 turns one driver against
 clock inverters sit inside each flip-flop and are not hardened, and the clock-SET study strikes
 mesh segments only. This is the race fault mode described in "Modeling and analysis of
 single-event transient sensitivity of a 65 nm clock tree", Section 1. The critical-charge benches
-of both flip-flops get rows on the internal clock nodes at both clock levels with D unlike Q, and
-the bank's clock-SET study strikes the internal node of one ixw_clkdrv_x4 (neither built). Pending
-row ``review:case:clock_node_strike``.
+of both flip-flops have rows on clkn and clkp at both clock levels with D unlike Q, which lose
+the bit at 293 fC and above (run P14). The bank's clock-SET study is to strike the internal node
+of one ixw_clkdrv_x4 (not built), and pending row ``review:case:clock_node_strike`` holds it.
 
 2.5 Clock phase limits
 ----------------------

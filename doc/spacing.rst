@@ -55,21 +55,20 @@ Pair               Wells          Cells         Source
 =================  =============  ============  ===================================================================
 [A, C]             both           both          alternate DICE nodes, "DICE-based test structure to measure the
                                                 strength of charge sharing effect", Section 2.1
-[B, Q]             both           both          the same, kept for ixw_dff_fb although the thesis's Figure III-4
-                                                shows its latch recover from this pair
+[B, Q]             both           both          the same; in ixw_dff_fb one well loses the bit below the ceiling
+                                                ("Critical charge of the flip-flops", section 3) and the other
+                                                is kept as its mirror
 [BL, A]            NWell, PWell   ixw_dff_fb    the thesis's sensitive pair with A high, Section 3.3.3
 [BR, C]            PWell, NWell   ixw_dff_fb    the thesis's sensitive pair with C low, Section 3.3.3
+[QR, A]            PWell, NWell   ixw_dff_fb    mirror of [BR, C] with A low, loses the bit at 10 to 12 fC
+[QL, C]            NWell, PWell   ixw_dff_fb    mirror of [BL, A] with C high, loses the bit at 10 to 12 fC
+[BL, QL]           NWell          ixw_dff_fb    feedback nodes of B and Q, lose the bit at 415 to 494 fC
+[BR, QR]           PWell          ixw_dff_fb    feedback nodes of B and Q, lose the bit at 199 to 397 fC
 =================  =============  ============  ===================================================================
 
-With A and C high, a probe of "Design review of the architecture" (DR-04) upset ixw_dff_fb
-through [A, C] between 190 and 475 fC. The critical-charge study has not been run yet. Each
-same-well pair that it upsets below its ceiling joins the list.
-
-The mirror pairs of the thesis's two, [QR, A] and [QL, C], are not listed, because the thesis
-names only [BL, A] and [BR, C] as sensitive (Section 3.3.3). In ixw_dff_fb as drawn, [QR, A]
-lies 1.40 µm apart across the wells, since Q's feedback device sits beside A, and [QL, C]
-4.67 µm (ixw-check on the views of commit 1ee0a58). The critical-charge study must strike [QR, A] as well, and the pair joins the
-list if it upsets.
+The charges are those of "Critical charge of the flip-flops" (run P14). Every pair of ixw_dff_fb
+that loses the bit below the ceiling of 1,200 fC is listed, and so are the DICE pairs of
+ixw_dff_dice, which all lose it between 40 and 84 fC.
 
 3. Measurement
 ==============
@@ -96,8 +95,13 @@ that diagonal to the database unit of 1 nm.
 4. Results
 ==========
 
-The distances of every pair are given in the table below, from run S1. The spec rows
-dff_fb_pair_spacing and dff_dice_pair_spacing hold every pair of their cell to the pair spacing.
+The distances of every pair are given in the table below, from run S1 for the pairs listed then
+and from run C35 for the four pairs that the critical-charge study added. The spec rows
+dff_fb_pair_spacing and dff_dice_pair_spacing hold every pair of their cell to the pair spacing,
+except [QR, A] of ixw_dff_fb. ixw-check prints each pair's distance as its own figure as well,
+and its option ``--own`` leaves a pair out of the least distance, so that the drawn miss of
+[QR, A] has rows of its own, dff_fb_spacing_mqr_ma and dff_fb_spacing_sqr_sa, and the row that
+the fault close_drains breaks still passes on the healthy cell.
 
 ==========  ====================  =================  =================
 Latch       Pair (wells)          ixw_dff_fb (µm)    ixw_dff_dice (µm)
@@ -108,16 +112,26 @@ master      [B, Q] NWell          3.280              3.280
 master      [B, Q] PWell          3.330              3.330
 master      [BL, A] NWell, PWell  7.380              --
 master      [BR, C] PWell, NWell  3.629              --
+master      [QR, A] PWell, NWell  1.405              --
+master      [QL, C] NWell, PWell  4.668              --
+master      [BL, QL] NWell        8.340              --
+master      [BR, QR] PWell        8.340              --
 slave       [A, C] NWell          3.410              3.410
 slave       [A, C] PWell          3.435              3.435
 slave       [B, Q] NWell          3.280              3.280
 slave       [B, Q] PWell          3.330              3.330
 slave       [BL, A] NWell, PWell  7.380              --
 slave       [BR, C] PWell, NWell  3.629              --
+slave       [QR, A] PWell, NWell  1.405              --
+slave       [QL, C] NWell, PWell  4.668              --
+slave       [BL, QL] NWell        8.340              --
+slave       [BR, QR] PWell        8.340              --
 ==========  ====================  =================  =================
 
-The smallest pair distance is 3.280 µm in both cells, [B, Q] in the NWell, 0.48 µm above the
-pair spacing.
+[QR, A] lies 0.66 µm along the row and 1.24 µm across the well boundary, 1.40 µm in all, because
+Q's feedback device sits beside A. It misses the pair spacing by 1.40 µm, and both latches' rows
+stand in signoff/pending. Every other pair keeps at least 3.280 µm, [B, Q] in the NWell, 0.48 µm
+above the pair spacing.
 
 5. Distance from the rails
 ==========================
@@ -169,14 +183,15 @@ the least of these distances as rail_distance_um, 0.40 µm in both cells in run 
 Each latch is one run of devices along the row. In ixw_dff_dice, B's write gate and DICE
 device sit at the left end of a latch, then C, Q's write gate and DICE device, and A at the
 right end. ixw_dff_fb takes the mirror order and puts its feedback devices at both ends, Q's
-at the left and B's at the right. In both cells the drains of every pair are four gate pitches
-(3.84 µm between centres) or more apart, and each NMOS gate net spans at most two others, which
+at the left and B's at the right. In both cells the drains of every pair then listed are four
+gate pitches (3.84 µm between centres) or more apart, and each NMOS gate net spans at most two others, which
 the two low Metal2 tracks that the clocks leave free can carry.
 
 Before this order, ixw-check measured [B, Q] of the master at 1.360 µm in both cells, the write
 gates of B and Q then sharing their input, and [BR, C] at 1.958 µm in ixw_dff_fb (run S0, on
 the views of commit 8f89b89). The new order costs ixw_dff_fb two sites, from 34.56 to 35.52 µm
-wide, and leaves ixw_dff_dice at 26.88 µm.
+wide, and leaves ixw_dff_dice at 26.88 µm. The output C-element later added two sites to each
+cell, for 36.48 and 27.84 µm.
 
 The order of ixw_dff_fb was chosen among the 60 orders of its latch that meet the spacing in
 12 columns and leave the low tracks routable, by the share of the clock in the wiring

@@ -193,8 +193,8 @@ Tapcell distance                42     20.16    tapcell_distance
 Tap pitch                       84     40.32    tap_pitch, two distances
 Segment between two taps        80     38.40    pitch less one tap
 Segment at an R0 row's start    38     18.24    distance less one tap
-ixw_dff_fb                      74     35.52    LEF
-ixw_dff_dice                    56     26.88    LEF
+ixw_dff_fb                      76     36.48    LEF
+ixw_dff_dice                    58     27.84    LEF
 ixw_clkdrv_x4                   12     5.76     LEF
 ixw_tiehi, ixw_tielo            4      1.92     LEF
 ==============================  =====  =======  ==============================================

@@ -290,8 +290,8 @@ Stack flipFlop(bool feedback)
     if (feedback) stack.upper = {"clkn", "clkp"};
 
     // One latch: l is m or s, written from two nets while its clocks on and off are high and low.
-    // The drains of every pair in cells/ixw_pairs.txt must lie four gate
-    // pitches apart or more (doc/spacing.rst). In ixw_dff_dice B's devices sit
+    // The drains of the DICE pairs and the thesis's pairs lie four gate
+    // pitches apart or more, [QR, A] only 1.40 um. In ixw_dff_dice B's devices sit
     // at the left end, then C, Q's devices and A. ixw_dff_fb takes the mirror
     // order with its feedback devices at both ends, which keeps BL and QL
     // short and away from the clock gates: the closing edge then kicks them

@@ -75,18 +75,40 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
             study.*(figure->second) = value;
             continue;
         }
-        if (key != "strike") throw InputError(where + ": unknown key " + key);
+        // End points of one corner
+        if (key == "end_point") {
+            EndPoint end;
+            if (rest.size() != 3) throw InputError(where + ": expected 'end_point CORNER PMOS_GATE_V NMOS_GATE_V'");
+            for (int k : {1, 2})
+                if (!readNumber(rest[k], k == 1 ? end.pmosGate : end.nmosGate) || (k == 1 ? end.pmosGate : end.nmosGate) <= 0)
+                    throw InputError(where + ": '" + rest[k] + "' is not a positive number");
+            if (!study.endPoints.emplace(rest[0], end).second) throw InputError(where + ": the end points of " + rest[0] + " are given twice");
+            continue;
+        }
+        if (key == "check") {
+            if (rest.size() != 2) throw InputError(where + ": expected 'check CELL NAME'");
+            study.checks.insert(rest[0] + "/" + rest[1]);
+            continue;
+        }
+        if (key != "strike" && key != "held" && key != "clock") throw InputError(where + ": unknown key " + key);
 
         // Rows
-        if (rest.size() != 4 && rest.size() != 5) throw InputError(where + ": expected 'strike NAME CELL NODE BIT [NODE2]'");
         Strike strike;
+        if (key == "clock") {
+            if (rest.size() != 5) throw InputError(where + ": expected 'clock NAME CELL NODE BIT CLK'");
+            if (rest[4] != "0" && rest[4] != "1") throw InputError(where + ": the clock level is '" + rest[4] + "', not 0 or 1");
+            strike.start = Start::Clock;
+            strike.clock = rest[4] == "1";
+        } else if (rest.size() != 4 && rest.size() != 5)
+            throw InputError(where + ": expected '" + key + " NAME CELL NODE BIT [NODE2]'");
+        if (key == "held") strike.start = Start::Held;
         strike.name = rest[0];
         strike.cell = rest[1];
         if (!std::regex_match(strike.name, word)) throw InputError(where + ": the name " + strike.name + " is not a lower-case word");
         if (rest[3] != "0" && rest[3] != "1") throw InputError(where + ": the bit is '" + rest[3] + "', not 0 or 1");
         strike.bit = rest[3] == "1";
         strike.nodes.push_back(rest[2]);
-        if (rest.size() == 5) strike.nodes.push_back(rest[4]);
+        if (rest.size() == 5 && key != "clock") strike.nodes.push_back(rest[4]);
         if (strike.nodes.size() == 2 && lower(strike.nodes[0]) == lower(strike.nodes[1])) throw InputError(where + ": a pair needs two nodes");
         const CellEntry* cell = nullptr;
         try {
@@ -113,6 +135,9 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
         throw InputError(source + ": floor_fc, ceiling_fc and resolution take up to " + std::to_string(trialBound(study)) + " trials, more than " +
                          std::to_string(StrikeTrialLimit));
     if (study.strikes.empty()) throw InputError(source + ": no strike rows");
+    for (const std::string& check : study.checks)
+        if (std::none_of(study.strikes.begin(), study.strikes.end(), [&](const Strike& one) { return one.cell + "/" + one.name == check; }))
+            throw InputError(source + ": the checked row " + check + " is no strike row");
     return study;
 }
 
@@ -123,9 +148,114 @@ StrikeStudy readStrikes(const std::string& path, const Table& table)
     return parseStrikes(file, path, table);
 }
 
+std::string seedKey(const std::string& cell, const std::string& row, const std::string& corner) { return cell + "/" + row + "/" + corner; }
+
+Seeds parseSeeds(std::istream& in, const std::string& source)
+{
+    Seeds seeds;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = source + ":" + std::to_string(number);
+        std::istringstream words(stripComment(line));
+        std::vector<std::string> rest;
+        for (std::string one; words >> one;) rest.push_back(one);
+        if (rest.empty()) continue;
+        if (rest[0] != "seed" || (rest.size() != 5 && rest.size() != 6)) throw InputError(where + ": expected 'seed CELL ROW CORNER FC [HARDENING_FC]'");
+        Seed seed;
+        if (!readNumber(rest[4], seed.charge) || seed.charge <= 0) throw InputError(where + ": '" + rest[4] + "' is not a positive number");
+        if (rest.size() == 6 && (!readNumber(rest[5], seed.hardening) || seed.hardening <= 0))
+            throw InputError(where + ": '" + rest[5] + "' is not a positive number");
+        if (!seeds.emplace(seedKey(rest[1], rest[2], rest[3]), seed).second) throw InputError(where + ": " + rest[2] + " of " + rest[1] + " at " + rest[3] + " is given twice");
+    }
+    if (in.bad()) throw InputError(source + ": read failed");
+    return seeds;
+}
+
+Seeds readSeeds(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw InputError("cannot read the seeds file " + path);
+    return parseSeeds(file, path);
+}
+
 // ---------------------------------------------------------------------------
 // Search and judgement
 // ---------------------------------------------------------------------------
+namespace {
+
+// Trials of one search, each charge run once
+struct Trials {
+    ChargeAnswer& answer;
+    const std::function<bool(double)>& loses;
+    bool operator()(double charge)
+    {
+        for (const ChargeTrial& done : answer.trials)
+            if (done.charge == charge) return done.lost;
+        if (static_cast<int>(answer.trials.size()) >= StrikeTrialLimit)
+            throw InputError("no least charge within " + std::to_string(StrikeTrialLimit) + " trials");
+        const bool lost = loses(charge);
+        answer.trials.push_back({charge, lost});
+        return lost;
+    }
+};
+
+// Halves the logarithm of a bracket until it is within the resolution
+void bisect(const StrikeStudy& study, Trials& trial, double pass, double fail)
+{
+    while (fail / pass > (1 + study.resolution) * (1 + 1e-9)) {
+        const double middle = std::sqrt(pass * fail);
+        (trial(middle) ? fail : pass) = middle;
+    }
+    trial.answer.charge = fail;
+    trial.answer.upset = true;
+}
+
+}  // namespace
+
+ChargeAnswer searchCharge(const StrikeStudy& study, const std::function<bool(double)>& loses, double seed)
+{
+    ChargeAnswer answer;
+    Trials trial{answer, loses};
+    if (!(seed > 0) || seed >= study.ceiling) return searchCharge(study, loses);
+    seed = std::max(seed, study.floor);
+
+    // Lost at the seed: down to the first charge that keeps the bit, or the floor
+    if (trial(seed)) {
+        double fail = seed;
+        for (double charge = seed / (1 + study.resolution);; charge = fail / 2) {
+            if (fail <= study.floor * (1 + 1e-9)) {
+                answer.charge = fail;
+                answer.upset = true;
+                answer.floorLost = true;
+                return answer;
+            }
+            charge = std::max(charge, study.floor);
+            if (!trial(charge)) {
+                bisect(study, trial, charge, fail);
+                return answer;
+            }
+            fail = charge;
+        }
+    }
+
+    // Kept at the seed: up to the first charge that loses it, or the ceiling
+    double pass = seed;
+    for (double charge = std::min(seed * (1 + study.resolution), study.ceiling);; charge = std::min(pass * 2, study.ceiling)) {
+        if (trial(charge)) {
+            bisect(study, trial, pass, charge);
+            return answer;
+        }
+        pass = charge;
+        if (pass >= study.ceiling) {
+            answer.charge = study.ceiling;
+            answer.upset = false;
+            return answer;
+        }
+    }
+}
+
 ChargeAnswer searchCharge(const StrikeStudy& study, const std::function<bool(double)>& loses)
 {
     ChargeAnswer answer;
@@ -227,6 +357,28 @@ bool isPassed(const CellEntry& cell, const std::string& node)
     return std::any_of(cell.latchNodes.begin(), cell.latchNodes.end(), [&](const LatchNode& one) { return one.passed && lower(one.node) == lower(node); });
 }
 
+double endLevel(const std::vector<Device>& devices, const std::string& node, int level, const EndPoint& end, double vdd)
+{
+    const std::string name = lower(node);
+    bool pmos = false, nmos = false;
+    for (const Device& device : devices) {
+        if (device.gate != name) continue;
+        (device.model.find("pmos") != std::string::npos ? pmos : nmos) = true;
+    }
+    if (pmos == nmos) throw InputError("feedback node " + node + " must gate devices of one kind, to give its end point");
+
+    // Only the level that turns its device on drifts towards an end point
+    if (pmos) return level ? NAN : vdd - end.pmosGate;
+    return level ? end.nmosGate : NAN;
+}
+
+bool pastEnd(double volts, int level, double endLevel) { return !std::isnan(endLevel) && (level ? volts < endLevel : volts > endLevel); }
+
+double followedHold(const StrikeStudy& study, const Strike& strike)
+{
+    return strike.start == Start::Clock ? (StrikeDelay + study.window + StopMargin) * 1e-3 : study.hold;
+}
+
 StrikeTimeline strikeTimeline(int bit, int phase, double window, double held)
 {
     StrikeTimeline line;
@@ -261,24 +413,44 @@ std::string pacePoints(double strike)
     return points.str();
 }
 
-StrikePlan strikePlan(const CellEntry& cell, const Strike& strike)
+StrikePlan strikePlan(const CellEntry& cell, const Strike& strike, const std::vector<Device>& devices, const EndPoint* end, double vdd)
 {
     StrikePlan plan;
     plan.name = strike.name;
     plan.bit = strike.bit;
-    plan.phase = latchOf(cell, strike.nodes.front());
-    for (const std::string& node : strike.nodes) {
-        if (latchOf(cell, node) != plan.phase) throw InputError("strike " + strike.name + " joins nodes of two latches");
-        plan.struck[lower(node)] = heldLevel(cell, node, strike.bit, plan.phase);
+    plan.start = strike.start;
+
+    // A clock row's latch is the one that holds at its clock level
+    if (strike.start == Start::Clock) {
+        plan.phase = 1 - strike.clock;
+        const Keep* keep = keepOf(cell, strike.nodes.front());
+        if (!keep) throw InputError("node " + strike.nodes.front() + " of " + cell.name + " has no keep line to give its level");
+        plan.struck[lower(strike.nodes.front())] = keptLevel(cell, keep->node, 1 - strike.bit, strike.clock, strike.bit);
+    } else {
+        plan.phase = latchOf(cell, strike.nodes.front());
+        for (const std::string& node : strike.nodes) {
+            if (latchOf(cell, node) != plan.phase) throw InputError("strike " + strike.name + " joins nodes of two latches");
+            plan.struck[lower(node)] = heldLevel(cell, node, strike.bit, plan.phase);
+        }
     }
     plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit, plan.phase);
     for (const LatchNode& node : cell.latchNodes)
         if (node.phase == plan.phase && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit, plan.phase);
+
+    // Feedback nodes of the holding latch and their end points
+    for (const LatchNode& node : cell.latchNodes) {
+        if (node.phase != plan.phase || !node.passed) continue;
+        if (!end) continue;
+        const double level = endLevel(devices, node.node, heldLevel(cell, node.node, strike.bit, plan.phase), *end, vdd);
+        plan.ends[lower(node.node)] = level;
+        if (strike.start == Start::Held && !std::isnan(level)) plan.forced[lower(node.node)] = level;
+    }
+    if (end && strike.start == Start::Held && plan.forced.empty()) throw InputError("strike " + strike.name + " starts from the end of the hold, but its latch has no node that drifts");
     return plan;
 }
 
 std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const std::string& header, const std::string& body, double vdd,
-                          const std::set<std::string>& nodes)
+                          const std::set<std::string>& nodes, const std::set<std::string>& forced)
 {
     const StrikeTimeline line = strikeTimeline(0, 1, study.window);
     const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), out = lower(cell.outputs.at(0).first);
@@ -286,7 +458,10 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
     std::ostringstream deck;
     deck << "* ixw-strike " << cell.name << " trials\n";
     deck << ".include \"" << header << "\"\n";
-    deck << ".option reltol=1e-4 abstol=1e-15 chgtol=1e-18\n";
+    // ngspice's own reltol: with the longer steps and the sparser pace source
+    // it gave every answer of the study that 1e-4 with 0.1 ns steps and a
+    // corner every 5 ps gave, on a third of the processor time (probe P15)
+    deck << ".option reltol=1e-3 abstol=1e-15 chgtol=1e-18\n";
     deck << "vvdd vdd 0 pwl(0 0 " << ns(SupplyRamp) << " " << number(vdd) << ")\nvvss vss 0 0\n";
     deck << "v" << clockPin << " " << clockPin << " 0 " << pwl(line.clock, line.ramp, vdd) << "\n";
     deck << "v" << dataPin << " " << dataPin << " 0 " << pwl(line.data, line.ramp, vdd) << "\n";
@@ -299,6 +474,15 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
         deck << "vsense_" << node << " strike_" << node << " " << node << " 0\n";
     }
 
+    // End-point sources, a conductance to a target level while their
+    // enable is high; at zero they carry no current
+    for (const std::string& node : forced) {
+        deck << "vforce_" << node << " force_" << node << " 0 pwl(0 0 1 0)\n";
+        deck << "vtarget_" << node << " target_" << node << " 0 0\n";
+        deck << "bforce_" << node << " " << node << " 0 i=(v(" << node << ")-v(target_" << node << "))*" << number(ForceConductance) << "*v(force_" << node
+             << ")\n";
+    }
+
     // ngspice keeps one longest step for a whole run. A source with a corner
     // every StrikeStep on a node of its own holds the steps that short over
     // StrikeSpan after the strike, where a long step misses the charge.
@@ -307,9 +491,10 @@ std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const
 }
 
 StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& study, double vdd, const std::set<std::string>& sources,
-                    const StrikePlan& plan, double charge, const std::string& label, bool follow)
+                    const std::set<std::string>& forced, const StrikePlan& plan, double charge, const std::string& label, double held)
 {
-    const StrikeTimeline line = strikeTimeline(plan.bit, plan.phase, study.window, follow ? study.hold : 0);
+    const bool follow = held > 0;
+    const StrikeTimeline line = strikeTimeline(plan.bit, plan.phase, study.window, held);
     const std::string clockPin = lower(cell.flop.clock), dataPin = lower(cell.flop.data), from = ns(line.strike), to = ns(line.end);
     std::vector<std::string> commands = {"destroy all", "echo " + label, "alter @v" + clockPin + "[pwl] = [ " + pwlPoints(line.clock, line.ramp, vdd) + " ]",
                                          "alter @v" + dataPin + "[pwl] = [ " + pwlPoints(line.data, line.ramp, vdd) + " ]",
@@ -321,10 +506,21 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
         const double amplitude = struck == plan.struck.end() ? 0.0 : (struck->second ? -1 : 1) * strikeAmplitude(study, charge);
         commands.push_back("alter @istrike_" + node + "[exp] = [ " + expPoints(study, amplitude, from) + " ]");
     }
+    // A held row's nodes sit at their end points from the write's settling
+    // until just before the strike
+    const double release = line.strike - ForceRelease, close = line.strike - StrikeDelay;
+    for (const std::string& node : forced) {
+        const auto target = plan.forced.find(node);
+        const bool on = target != plan.forced.end();
+        commands.push_back("alter @vtarget_" + node + "[dc] = " + number(on ? target->second : 0.0));
+        commands.push_back("alter @vforce_" + node + "[pwl] = [ " +
+                           (on ? "0 0 " + ns(close + 0.5) + " 0 " + ns(close + 0.6) + " 1 " + ns(release - 0.1) + " 1 " + ns(release) + " 0" : "0 0 1 0") + " ]");
+    }
+
     // A followed run takes long steps through the hold; the pace source still
     // holds them short over the strike
     const std::size_t analysis = commands.size();
-    const double longest = follow ? study.hold * 1e3 / FollowSteps : TrialStep;
+    const double longest = follow ? std::max(StrikeLongest, held * 1e3 / FollowSteps) : StrikeLongest;
     commands.push_back("tran " + ns(longest / 10) + " " + ns(line.stop) + " 0 " + ns(longest));
 
     // Measures
@@ -344,6 +540,7 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
     std::set<std::string> read;
     for (const auto* levels : {&plan.struck, &plan.judged})
         for (const auto& [node, level] : *levels) read.insert(node);
+    for (const auto& [node, level] : plan.ends) read.insert(node);
     for (const std::string& node : read) {
         measure("before_" + node, "find v(" + node + ") at=" + from);
         measure("after_" + node, "find v(" + node + ") at=" + to);

@@ -2,11 +2,13 @@
 // main.cpp -- ixw-check: drain spacing of listed net pairs from GDS
 // ---------------------------------------------------------------------------
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <optional>
+#include <set>
 
 #include "netlist.hpp"
 #include "pairs.hpp"
@@ -15,11 +17,12 @@ using namespace ixw::check;
 
 namespace {
 
-const char* usage = "usage: ixw-check --pairs FILE --gds DIR [--cell NAME] [--netlist FILE] [--report FILE] [--spacing UM]\n";
+const char* usage = "usage: ixw-check --pairs FILE --gds DIR [--cell NAME] [--netlist FILE] [--report FILE] [--spacing UM] [--own PAIR ...]\n";
 
 struct Options {
     std::string pairs, gds, cell, netlist, report;
     std::optional<double> spacing;
+    std::set<std::string> own;
 };
 
 Options parse(int argc, char** argv)
@@ -42,6 +45,14 @@ Options parse(int argc, char** argv)
             const double limit = std::strtod(text.c_str(), &end);
             if (text.empty() || *end || !std::isfinite(limit) || limit < 0) throw std::invalid_argument("--spacing needs a length in um, not '" + text + "'");
             options.spacing = limit;
+        } else if (word == "--own") {
+            // A pair judged by a spec row of its own is left out of
+            // pair_spacing_um, so that a pair already below the spacing does
+            // not hide a fault on the others.
+            std::string name = value();
+            if (name.empty()) throw std::invalid_argument("--own needs a pair name");
+            std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+            options.own.insert(name);
         } else throw std::invalid_argument("unknown option " + word);
     }
     if (options.pairs.empty() || options.gds.empty()) throw std::invalid_argument("--pairs and --gds are required");
@@ -66,6 +77,7 @@ int main(int argc, char** argv)
             pairs.erase(std::remove_if(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pair.cell != options.cell; }), pairs.end());
             if (pairs.empty()) throw InputError(options.pairs + " lists no pairs of " + options.cell);
         }
+        confirmOwn(pairs, options.own);
         if (!options.netlist.empty()) confirmDrains(pairs, options.netlist);
 
         const Measurement measurement = measure(pairs, options.gds);
@@ -74,7 +86,7 @@ int main(int argc, char** argv)
             file << report(measurement);
             if (!file) throw InputError("cannot write " + options.report);
         }
-        std::cout << figures(measurement) << std::flush;
+        std::cout << figures(measurement, options.own) << std::flush;
 
         if (options.spacing) {
             const std::vector<std::string> close = closerThan(measurement, *options.spacing);

@@ -4,6 +4,7 @@
 #include "pairs.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <fstream>
 #include <limits>
@@ -19,10 +20,11 @@ namespace ixw::check {
 std::vector<Pair> parsePairs(const std::string& text, const std::string& where)
 {
     std::vector<Pair> pairs;
-    std::istringstream lines(text);
+    std::map<std::pair<std::string, std::string>, int> lines;
+    std::istringstream rows(text);
     std::string line;
     int number = 0;
-    while (std::getline(lines, line)) {
+    while (std::getline(rows, line)) {
         ++number;
         const std::string content = line.substr(0, line.find('#'));
         std::istringstream words(content);
@@ -48,6 +50,10 @@ std::vector<Pair> parsePairs(const std::string& text, const std::string& where)
         };
         pair.firstWell = well(firstWell);
         pair.secondWell = well(secondWell);
+
+        // Two rows of one name would print one figure twice
+        const auto [earlier, added] = lines.emplace(std::make_pair(pair.cell, pairName(pair)), number);
+        if (!added) throw InputError(here + "repeats the pair " + pairName(pair) + " of " + pair.cell + " from line " + std::to_string(earlier->second));
         pairs.push_back(pair);
     }
     if (pairs.empty()) throw InputError(where + " lists no pairs");
@@ -62,6 +68,23 @@ std::vector<Pair> readPairs(const std::string& path)
     text << file.rdbuf();
     if (file.bad()) throw InputError("cannot read " + path);
     return parsePairs(text.str(), path);
+}
+
+std::string pairName(const Pair& pair)
+{
+    std::string name = pair.first + "_" + wellName(pair.firstWell) + "_" + pair.second + "_" + wellName(pair.secondWell);
+    std::transform(name.begin(), name.end(), name.begin(), [](unsigned char c) { return std::tolower(c); });
+    return name;
+}
+
+void confirmOwn(const std::vector<Pair>& pairs, const std::set<std::string>& own)
+{
+    for (const std::string& name : own) {
+        const bool listed = std::any_of(pairs.begin(), pairs.end(), [&](const Pair& pair) { return pairName(pair) == name; });
+        if (!listed)
+            throw InputError("--own " + name + " names no listed pair; a pair is named by its nets and wells in file order, in lower case" +
+                             (pairs.empty() ? std::string() : ", as " + pairName(pairs.front())));
+    }
 }
 
 // ---------------------------------------------------------------------------
@@ -162,10 +185,12 @@ std::string corners(const Box& box)
 
 }  // namespace
 
-std::string figures(const Measurement& measurement)
+std::string figures(const Measurement& measurement, const std::set<std::string>& own)
 {
     std::string text;
-    for (const Spacing& spacing : measurement.spacings) text += "pair_spacing_um = " + fixed(spacing.microns) + "\n";
+    for (const Spacing& spacing : measurement.spacings)
+        if (!own.count(pairName(spacing.pair))) text += "pair_spacing_um = " + fixed(spacing.microns) + "\n";
+    for (const Spacing& spacing : measurement.spacings) text += "spacing_" + pairName(spacing.pair) + "_um = " + fixed(spacing.microns) + "\n";
     text += "rail_distance_um = " + fixed(measurement.railDistance) + "\n";
     return text;
 }

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -19,6 +20,13 @@ struct Pair {
 
 std::vector<Pair> parsePairs(const std::string& text, const std::string& where);
 std::vector<Pair> readPairs(const std::string& path);
+
+// Nets and wells in file order (mqr_pwell_ma_nwell), in lower case as
+// signoff reads figure names
+std::string pairName(const Pair& pair);
+
+// Names given with --own must each name a listed pair
+void confirmOwn(const std::vector<Pair>& pairs, const std::set<std::string>& own);
 
 // A rectangle in micrometres
 struct Box {
@@ -47,7 +55,9 @@ struct Measurement {
 
 Measurement measure(const std::vector<Pair>& pairs, const std::string& gdsFolder);
 
-std::string figures(const Measurement& measurement);
+// pair_spacing_um for each pair not named in own, spacing_NAME_um for
+// every pair, then rail_distance_um
+std::string figures(const Measurement& measurement, const std::set<std::string>& own = {});
 std::string report(const Measurement& measurement);
 // Pairs closer than the limit, one line each
 std::vector<std::string> closerThan(const Measurement& measurement, double limit);

@@ -319,7 +319,7 @@ CASE(spacing_at_the_limit_passes_and_below_it_fails)
     const Measurement edge = run("spacing_edge", flatCell("spacing_edge", apart(2800)), "spacing_edge a pwell b pwell drawn 2.8 apart\n");
     EXPECT(edge.spacings.size() == 1);
     EXPECT_NEAR(edge.spacings[0].microns, 2.8, 1e-9);
-    EXPECT(figures(edge) == "pair_spacing_um = 2.8000\nrail_distance_um = 1.0000\n");
+    EXPECT(figures(edge) == "pair_spacing_um = 2.8000\nspacing_a_pwell_b_pwell_um = 2.8000\nrail_distance_um = 1.0000\n");
     EXPECT(closerThan(edge, 2.8).empty());
     EXPECT(closerThan(edge, 2.805).size() == 1);
 
@@ -366,6 +366,31 @@ CASE(diagonal_offset_gives_the_hypotenuse)
     const Measurement m = run("diagonal", flatCell("diagonal", drawing), "diagonal a pwell b pwell 3-4-5\n");
     EXPECT_NEAR(m.spacings[0].microns, 0.5, 1e-12);
     EXPECT(figures(m).rfind("pair_spacing_um = 0.5000\n", 0) == 0);
+}
+
+CASE(own_pair_leaves_pair_spacing_in_either_order)
+{
+    // b 2.0 um and c 3.0 um from a's drain
+    Drawing drawing;
+    drawing.nmos(5000, 1000, "a");
+    drawing.nmos(7870, 1000, "b");
+    drawing.nmos(1130, 1000, "c");
+    const std::string near = "own a pwell b pwell x\n", far = "own a pwell c pwell x\n";
+    const Measurement nearFirst = run("own", flatCell("own", drawing), near + far);
+    const Measurement farFirst = run("own", flatCell("own", drawing), far + near);
+    const std::string nearLine = "spacing_a_pwell_b_pwell_um = 2.0000\n", farLine = "spacing_a_pwell_c_pwell_um = 3.0000\n";
+    const std::string rail = "rail_distance_um = 1.0000\n";
+
+    EXPECT(figures(nearFirst) == "pair_spacing_um = 2.0000\npair_spacing_um = 3.0000\n" + nearLine + farLine + rail);
+    EXPECT(figures(nearFirst, {"a_pwell_b_pwell"}) == "pair_spacing_um = 3.0000\n" + nearLine + farLine + rail);
+    EXPECT(figures(nearFirst, {"a_pwell_c_pwell"}) == "pair_spacing_um = 2.0000\n" + nearLine + farLine + rail);
+    EXPECT(figures(farFirst, {"a_pwell_b_pwell"}) == "pair_spacing_um = 3.0000\n" + farLine + nearLine + rail);
+    EXPECT(figures(farFirst, {"a_pwell_c_pwell"}) == "pair_spacing_um = 2.0000\n" + farLine + nearLine + rail);
+    EXPECT(figures(farFirst, {"a_pwell_b_pwell", "a_pwell_c_pwell"}) == farLine + nearLine + rail);
+
+    // The limit check still sees every pair
+    EXPECT(closerThan(nearFirst, 2.8).size() == 1);
+    EXPECT(closerThan(farFirst, 2.8).size() == 1);
 }
 
 CASE(wells_are_kept_apart)
@@ -765,6 +790,24 @@ CASE(garbled_pairs_lines_fail)
     const std::vector<Pair> pairs = parsePairs("  # listed\ncell a nwell b pwell  SEU note, rev 2  \n", "pairs.txt");
     EXPECT(pairs.size() == 1 && pairs[0].line == 2 && pairs[0].source == "SEU note, rev 2");
     EXPECT(pairs[0].firstWell == Well::N && pairs[0].secondWell == Well::P);
+
+    // A repeated row, also in other case, would print one figure twice
+    EXPECT_THROW(parsePairs("cell a pwell b pwell x\n\ncell A pwell B pwell y\n", "pairs.txt"), InputError,
+                 "pairs.txt:3: repeats the pair a_pwell_b_pwell of cell from line 1");
+    EXPECT(parsePairs("cell a pwell b pwell x\ncell a nwell b nwell x\ncell b pwell a pwell x\nother a pwell b pwell x\n", "pairs.txt").size() == 4);
+}
+
+CASE(pairs_are_named_by_nets_and_wells)
+{
+    const std::vector<Pair> pairs = parsePairs("ixw_dff_fb mQR pwell mA nwell x\nixw_dff_fb mA nwell mQR pwell x\n", "pairs.txt");
+    EXPECT(pairName(pairs[0]) == "mqr_pwell_ma_nwell");
+    EXPECT(pairName(pairs[1]) == "ma_nwell_mqr_pwell");
+    confirmOwn(pairs, {});
+    confirmOwn(pairs, {"mqr_pwell_ma_nwell", "ma_nwell_mqr_pwell"});
+    EXPECT_THROW(confirmOwn(pairs, {"mqr_ma"}), InputError,
+                 "--own mqr_ma names no listed pair; a pair is named by its nets and wells in file order, in lower case, as mqr_pwell_ma_nwell");
+    EXPECT_THROW(confirmOwn(pairs, {"mqr_pwell_ma_nwell", "mqr_pwell_ma_pwell"}), InputError, "--own mqr_pwell_ma_pwell names no listed pair");
+    EXPECT_THROW(confirmOwn({}, {"mqr_pwell_ma_nwell"}), InputError, "--own mqr_pwell_ma_nwell names no listed pair; a pair is named by its nets and wells in file order, in lower case");
 }
 
 // The command-line tests measure cells written here: drains 2.8 um apart, a

@@ -107,6 +107,47 @@ CASE(search_stops_at_the_trial_limit)
     EXPECT(trials == StrikeTrialLimit);
 }
 
+// A seed at, below and above the threshold, and past the ceiling
+CASE(seeded_search_brackets_in_two_trials)
+{
+    const StrikeStudy strikes = standard();
+    const ChargeAnswer answer = searchCharge(strikes, [](double charge) { return charge >= 100; }, 102);
+    EXPECT(answer.upset && answer.charge == 102 && answer.trials.size() == 2);
+    EXPECT(answer.trials[0].lost && !answer.trials[1].lost);
+}
+
+CASE(seeded_search_from_stale_seeds)
+{
+    const StrikeStudy strikes = standard();
+    for (double seed : {20.0, 99.0, 101.0, 400.0, 1100.0}) {
+        const ChargeAnswer answer = searchCharge(strikes, [](double charge) { return charge >= 100; }, seed);
+        EXPECT(answer.upset && !answer.floorLost);
+        EXPECT(answer.charge >= 100 && answer.charge <= 105);
+        for (const ChargeTrial& trial : answer.trials) EXPECT(trial.lost == (trial.charge >= 100));
+    }
+}
+
+CASE(seeded_search_at_the_ends)
+{
+    const StrikeStudy strikes = standard();
+    auto at = [&](double threshold, double seed) { return searchCharge(strikes, [&](double charge) { return charge >= threshold; }, seed); };
+
+    // Kept to the ceiling: a seed below it climbs, one at it takes one trial
+    const ChargeAnswer climbed = at(1210, 900);
+    EXPECT(!climbed.upset && climbed.charge == 1200 && climbed.trials.back().charge == 1200);
+    EXPECT(at(1210, 1200).trials.size() == 1);
+
+    // Lost at the floor, from a seed at it and from one above it
+    for (double seed : {5.0, 40.0}) {
+        const ChargeAnswer floored = at(4, seed);
+        EXPECT(floored.upset && floored.floorLost && floored.charge == 5);
+    }
+
+    // Just past the ceiling from a seed just under it
+    const ChargeAnswer past = at(1199, 1190);
+    EXPECT(past.upset && past.charge == 1200);
+}
+
 CASE(least_charge_in_both_orders)
 {
     EXPECT(leastCharge({350, 120}) == 1);
@@ -191,7 +232,7 @@ CASE(library_strikes_read)
     EXPECT(read.tauRise == 20 && read.tauFall == 200);
     EXPECT(read.ceiling == 1200 && read.floor == 5);
     EXPECT(read.resolution == 0.05 && read.window == 20 && read.band == 0.1);
-    EXPECT(read.of("ixw_dff_fb").size() == 58 && read.of("ixw_dff_dice").size() == 26);
+    EXPECT(read.of("ixw_dff_fb").size() == 98 && read.of("ixw_dff_dice").size() == 34);
     EXPECT(read.of("ixw_clkdrv_x4").empty());
     const Strike& first = read.strikes.front();
     EXPECT(first.name == "ma_0" && first.cell == "ixw_dff_dice" && first.nodes == std::vector<std::string>{"mA"} && first.bit == 0);
@@ -299,9 +340,15 @@ CASE(circuit_holds_sources_and_pacer)
     const CellEntry& cell = library().cell("ixw_dff_fb");
     const std::string circuit = strikeCircuit(cell, standard(), "header.spice", "X0 qn sb vdd vdd sg13_hv_pmos\n", 3.3, {"qn", "sb"});
     for (const char* line : {"istrike_qn 0 strike_qn exp(0 0 1.5e-08 2e-11 1.5e-08 2e-10)\n", "vsense_qn strike_qn qn 0\n", "vsense_sb strike_sb sb 0\n",
-                             "vd d 0 pwl(", "vclk clk 0 pwl(", "X0 qn sb vdd vdd sg13_hv_pmos\n", " 1.7e-08 0"})
+                             "vd d 0 pwl(", "vclk clk 0 pwl(", "X0 qn sb vdd vdd sg13_hv_pmos\n", " 1.62e-08 0"})
         EXPECT(circuit.find(line) != std::string::npos);
-    EXPECT(circuit.find("1.7005e-08") == std::string::npos);
+    EXPECT(circuit.find("1.624e-08") == std::string::npos);
+    EXPECT(circuit.find("bforce") == std::string::npos);
+
+    // An end-point source that carries nothing until a trial enables it
+    const std::string held = strikeCircuit(cell, standard(), "header.spice", "X0 qn sbl vdd vdd sg13_hv_pmos\n", 3.3, {"qn"}, {"sbl"});
+    for (const char* line : {"vforce_sbl force_sbl 0 pwl(0 0 1 0)\n", "vtarget_sbl target_sbl 0 0\n", "bforce_sbl sbl 0 i=(v(sbl)-v(target_sbl))*0.001*v(force_sbl)\n"})
+        EXPECT(held.find(line) != std::string::npos);
 }
 
 // ---------------------------------------------------------------------------
@@ -368,7 +415,7 @@ int ngspiceTrial(const std::string& root, const std::string& work)
     int misses = 0;
     for (const auto& [row, charge] : {std::pair<std::size_t, double>{0, 50}, {1, 500}}) {
         const StrikePlan plan = strikePlan(cell, strikes.strikes[row]);
-        const StrikeRun run = runStrike(session, cell, strikes, 3.3, {"qn"}, plan, charge, plan.name + " at " + number(charge) + " fC");
+        const StrikeRun run = runStrike(session, cell, strikes, 3.3, {"qn"}, {}, plan, charge, plan.name + " at " + number(charge) + " fC");
         const double closed = (plan.struck.at("qn") ? -1 : 1) * closedCharge(charge, strikes), injected = run.injected.at("qn");
         std::cout << plan.name << ": " << number(charge) << " fC stated, " << number(closed * 1e15) << " fC from the closed form, " << number(injected * 1e15)
                   << " fC injected\n";
@@ -412,4 +459,98 @@ int main(int argc, char** argv)
         return 2;
     }
     return check::run();
+}
+
+// ---------------------------------------------------------------------------
+// Seeds, end points and the rows of the end of the hold and the clock
+// ---------------------------------------------------------------------------
+CASE(seeds_read)
+{
+    std::istringstream in("# last run\nseed ixw_dff_fb sa_0 typ_3p30V_25C 167 5\nseed ixw_dff_dice sa_0 typ_3p30V_25C 80\n");
+    const Seeds seeds = parseSeeds(in, "seeds.txt");
+    EXPECT(seeds.size() == 2);
+    EXPECT(seeds.at(seedKey("ixw_dff_fb", "sa_0", "typ_3p30V_25C")).hardening == 5);
+    EXPECT(seeds.at(seedKey("ixw_dff_dice", "sa_0", "typ_3p30V_25C")).charge == 80);
+}
+
+CASE(seeds_garbled)
+{
+    auto read = [](const std::string& text) {
+        std::istringstream in(text);
+        return parseSeeds(in, "seeds.txt");
+    };
+    EXPECT_THROW(read("seed ixw_dff_fb sa_0 typ_3p30V_25C\n"), InputError, "seeds.txt:1: expected");
+    EXPECT_THROW(read("seed ixw_dff_fb sa_0 typ_3p30V_25C 1.6e\n"), InputError, "is not a positive number");
+    EXPECT_THROW(read("seed ixw_dff_fb sa_0 typ_3p30V_25C -3\n"), InputError, "is not a positive number");
+    EXPECT_THROW(read("seed a b c 1\nseed a b c 2\n"), InputError, "seeds.txt:2: b of a at c is given twice");
+    EXPECT_THROW(read("sede a b c 1\n"), InputError, "expected");
+    EXPECT_THROW(readSeeds(source + "/tests/cases/no_such_seeds.txt"), InputError, "cannot read the seeds file");
+}
+
+CASE(end_points_read)
+{
+    const StrikeStudy strikes = study(figureLines + "end_point typ_3p30V_25C 0.466 0.521\nstrike qn_0 ixw_dff_fb qn 0\n");
+    EXPECT(strikes.endPoints.at("typ_3p30V_25C").pmosGate == 0.466 && strikes.endPoints.at("typ_3p30V_25C").nmosGate == 0.521);
+    EXPECT_THROW(study(figureLines + "end_point typ_3p30V_25C 0.466\nstrike qn_0 ixw_dff_fb qn 0\n"), InputError, "expected 'end_point");
+    EXPECT_THROW(study(figureLines + "end_point typ_3p30V_25C 0.466 0\nstrike qn_0 ixw_dff_fb qn 0\n"), InputError, "not a positive number");
+    EXPECT_THROW(study(figureLines + "end_point t 1 1\nend_point t 1 1\nstrike qn_0 ixw_dff_fb qn 0\n"), InputError, "given twice");
+    EXPECT_THROW(study(figureLines + "check ixw_dff_fb sa_9\nstrike qn_0 ixw_dff_fb qn 0\n"), InputError, "the checked row ixw_dff_fb/sa_9 is no strike row");
+}
+
+CASE(end_level_by_the_gated_device)
+{
+    const std::vector<Device> devices = {{"sa", "sbl", "vdd", "sg13_hv_pmos"}, {"sc", "sbr", "vss", "sg13_hv_nmos"},
+                                         {"x", "both", "vdd", "sg13_hv_pmos"}, {"y", "both", "vss", "sg13_hv_nmos"}};
+    const EndPoint end{0.466, 0.521};
+    EXPECT(std::fabs(endLevel(devices, "sBL", 0, end, 3.3) - 2.834) < 1e-9);
+    EXPECT(std::isnan(endLevel(devices, "sBL", 1, end, 3.3)));
+    EXPECT(endLevel(devices, "sBR", 1, end, 3.3) == 0.521);
+    EXPECT(std::isnan(endLevel(devices, "sBR", 0, end, 3.3)));
+    EXPECT_THROW(endLevel(devices, "both", 0, end, 3.3), InputError, "one kind");
+    EXPECT_THROW(endLevel(devices, "none", 0, end, 3.3), InputError, "one kind");
+}
+
+CASE(past_the_end_point_just_either_side)
+{
+    EXPECT(pastEnd(2.835, 0, 2.834) && !pastEnd(2.833, 0, 2.834));
+    EXPECT(pastEnd(0.520, 1, 0.521) && !pastEnd(0.522, 1, 0.521));
+    EXPECT(!pastEnd(3.3, 0, NAN) && !pastEnd(0, 1, NAN));
+}
+
+CASE(held_and_clock_rows_planned)
+{
+    const StrikeStudy strikes = study(figureLines + "end_point typ_3p30V_25C 0.466 0.521\n"
+                                                    "held sa_1_held ixw_dff_fb sA 1\nclock clkn_0_clk1 ixw_dff_fb clkn 0 1\nclock clkp_1_clk0 ixw_dff_fb clkp 1 0\n");
+    const CellEntry& cell = library().cell("ixw_dff_fb");
+    const std::vector<Device> devices = {{"sa", "sbl", "vdd", "sg13_hv_pmos"}, {"sc", "sql", "vdd", "sg13_hv_pmos"},
+                                         {"sb", "sbr", "vss", "sg13_hv_nmos"}, {"sq", "sqr", "vss", "sg13_hv_nmos"},
+                                         {"ma", "mbl", "vdd", "sg13_hv_pmos"}, {"mc", "mql", "vdd", "sg13_hv_pmos"},
+                                         {"mb", "mbr", "vss", "sg13_hv_nmos"}, {"mq", "mqr", "vss", "sg13_hv_nmos"}};
+    const EndPoint& end = strikes.endPoints.at("typ_3p30V_25C");
+
+    // Slave holding 1: B and Q high, so BR and QR high on NMOS gates drift
+    const StrikePlan held = strikePlan(cell, strikes.strikes[0], devices, &end, 3.3);
+    EXPECT(held.phase == 1 && held.start == Start::Held);
+    EXPECT(held.forced.size() == 2 && held.forced.at("sbr") == 0.521 && held.forced.at("sqr") == 0.521);
+    EXPECT(held.ends.size() == 4);
+
+    // CLK high: the master holds, clkn low is raised
+    const StrikePlan high = strikePlan(cell, strikes.strikes[1], devices, &end, 3.3);
+    EXPECT(high.phase == 0 && high.struck.at("clkn") == 0 && high.forced.empty());
+    const StrikePlan low = strikePlan(cell, strikes.strikes[2], devices, &end, 3.3);
+    EXPECT(low.phase == 1 && low.struck.at("clkp") == 0);
+
+    EXPECT_THROW(study(figureLines + "clock c ixw_dff_fb clkn 0\n"), InputError, "expected 'clock NAME CELL NODE BIT CLK'");
+    EXPECT_THROW(study(figureLines + "clock c ixw_dff_fb clkn 0 2\n"), InputError, "the clock level is '2'");
+}
+
+CASE(clock_row_followed_through_the_next_edge)
+{
+    const StrikeStudy strikes = standard();
+    Strike clock;
+    clock.start = Start::Clock;
+    const double hold = followedHold(strikes, clock);
+    const StrikeTimeline line = strikeTimeline(0, 1, strikes.window, hold);
+    EXPECT(std::fabs(line.edge - (line.end + StopMargin)) < 1e-9);
+    EXPECT(followedHold(strikes, Strike{}) == 800);
 }

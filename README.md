@@ -22,7 +22,8 @@ three corners (lib/).
 
 The row template is described in doc/template.rst, the cells and their comparison with the
 kit in doc/datasheet.rst, the hold time of ixw_dff_fb's floating nodes in doc/retention.rst,
-the drain spacing of the flip-flops' sensitive pairs in doc/spacing.rst, the review findings in
+the drain spacing of the flip-flops' sensitive pairs in doc/spacing.rst, the charge that loses
+each flip-flop's bit in doc/critical_charge.rst, the review findings in
 doc/design_review.rst and the CI budget in doc/ci.rst. What is not built or not met yet is
 listed in signoff/pending.
 
@@ -31,7 +32,7 @@ listed in signoff/pending.
 | Tool | Use |
 |------|-----|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, routed block, logic, Liberty, arcs, benches and planted faults |
-| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-strike (injected-charge bench, run by `signoff`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
+| g++ 12, CMake, make | ixw-cells (layout generator), ixw-char (characteriser), ixw-hold (retention bench, run by `signoff`), ixw-strike (injected-charge bench, run by `signoff`), ixw-qcrit (critical-charge rows and tables from the answers of ixw-strike, `make strike-rows`), ixw-check (drain spacing from the GDS, run by `signoff`), all C++17, and the unit tests (ctest) |
 | toml++ (Debian libtomlplusplus-dev) | ixw-char's reader of the corners in the limits file |
 | OpenROAD | clock-tree synthesis, placement and routing of the test block (block/) |
 | tclsh (Debian tcl) | the unit test of the block flow's row and bound arithmetic (block/rows.tcl) |
