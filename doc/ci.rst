@@ -117,9 +117,12 @@ P15    2026-12-21   the step settings of ixw-strike: one ixw_dff_dice trial at 7
                     ``ngspice -b`` at six settings of reltol, longest step and pace source, and
                     the whole study at three settings, the first two seeded with an earlier run's
                     answers; the deck script was not kept
-C35    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of the commit of issue 21
-C36    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of the same commit, on an 8-core
+C35    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 7801d31
+C36    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 7801d31, on an 8-core
                     machine held to two cores while C35 ran on the other six
+C37    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of the commit that follows 7801d31
+                    with the figures of C35 and C36 and the worker count of the taskset
+C38    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of the same commit as C37, beside it
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,
@@ -162,6 +165,30 @@ patched ixw_dff_fb and runs the spacing row alone. The routed check of the large
 95 s in C21 and 91 s in C25. C26 ended within a minute of the start of C25's sign-off, whose
 check arcs took 842 s. C16, on an earlier commit, failed in bench retention
 (doc/retention.rst, section 6).
+
+The critical-charge study of issue 21 added the strike benches and the fault wrong_phase. Its
+first runs are given in the table below, C35 on six cores and C36 on two beside it.
+
+==============  ===========  ===========
+Step            C35          C36
+==============  ===========  ===========
+tools           59.7 s       138.4 s
+unit            50.6 s       61.7 s
+views           0.8 s        2.6 s
+probe           23.0 s       34.7 s
+char            290.6 s      776.6 s
+openroad        22.7 s       42.9 s
+stream          0.5 s        0.9 s
+transient       4.9 s        5.7 s
+signoff         994.9 s      2400.1 s
+total           1448 s       3464 s
+==============  ===========  ===========
+
+C36 met the budget of 3,600 s by 136 s. Its sign-off took 2,400 s against 1,522 s in C32, with
+check spec at 1,874 s and check faults at 523 s for three faults. The strike benches took about 600 s of its wall time, beside the other benches
+of check spec. In C35 and C36 ixw-strike
+and ixw-hold started one worker per core of the machine rather than of the taskset, eight
+sessions on C36's two cores. They now take the cores that the process may run on.
 
 3. Simulation budget
 ====================

@@ -15,7 +15,7 @@ finds for each the least charge that loses the bit. The figures come from run P1
 run is named. P14 is ixw-strike as committed with this document, run on the netlists that
 ``signoff extract`` gave for the views of commit 1f4af3f, which this commit leaves unchanged.
 CI runs the same searches as benches strike_fb and strike_dice in ``signoff run``, from the
-answers of P14. The runs are listed in "ixw CI and budget".
+answers of P14, and in run C35 they gave all 224 answers of P14 again. The runs are listed in "ixw CI and budget".
 
 1. Method
 =========
@@ -134,7 +134,7 @@ are every storage node in both stored values, the same-well pairs [A, C] and [B,
 feedback pairs [BL, QL] and [BR, QR], and each feedback gate node with the storage node whose
 device it gates, in the state where that device holds the node ([BL, A] with A high, [QR, A] with
 A low, [QL, C] with C high and [BR, C] with C low). The clock nodes and qn in both stored values
-complete the list. ixw_dff_fb has 98 rows, 80 of them physical, and ixw_dff_dice has 34.
+complete the list. ixw_dff_fb has 98 rows, 78 of them physical, and ixw_dff_dice has 34, all physical.
 
 3. Results
 ==========

@@ -4,6 +4,7 @@
 #include "pool.hpp"
 
 #include <fcntl.h>
+#include <sched.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -117,6 +118,11 @@ int parseWorkers(const std::string& count)
 
 int defaultWorkers()
 {
+    // The cores this process may run on, which taskset narrows and
+    // hardware_concurrency does not see
+    cpu_set_t allowed;
+    CPU_ZERO(&allowed);
+    if (sched_getaffinity(0, sizeof allowed, &allowed) == 0 && CPU_COUNT(&allowed) > 0) return CPU_COUNT(&allowed);
     const unsigned cores = std::thread::hardware_concurrency();
     return cores ? static_cast<int>(cores) : 1;
 }
