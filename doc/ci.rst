@@ -121,7 +121,8 @@ C35    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of commit 7801d3
 C36    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of commit 7801d31, on an 8-core
                     machine held to two cores while C35 ran on the other six
 C37    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of the commit that follows 7801d31
-                    with the figures of C35 and C36 and the worker count of the taskset
+                    with the figures of C35 and C36, the worker count of the taskset and a
+                    test of a trial without its measures
 C38    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of the same commit as C37, beside it
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm

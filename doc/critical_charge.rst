@@ -273,8 +273,9 @@ that comparison. The test fails outside a ratio of 0.6 to 1.6, so a doubled (2.2
 test_strike covers the search with a threshold just below, at and just above the ceiling and
 below the floor, seeded searches from seeds at, below and above the answer and past both ends,
 the least of unequal figures in both orders, the end level of a node on PMOS and NMOS gates just
-either side of its end point, a node that gates both kinds or none, and garbled and missing
-strikes and seeds files. ixw-qcrit's tests give a gap in each corner and a tie at the ceiling,
+either side of its end point, a node that gates both kinds or none, a missing level and a trial
+whose simulator answers none of its measures, which must fail, and garbled and missing strikes
+and seeds files. ixw-qcrit's tests give a gap in each corner and a tie at the ceiling,
 and fail on a seed at one corner only, a seed of no row and a missing seeds file.
 
 6. Budget

@@ -544,6 +544,19 @@ CASE(held_and_clock_rows_planned)
     EXPECT_THROW(study(figureLines + "clock c ixw_dff_fb clkn 0 2\n"), InputError, "the clock level is '2'");
 }
 
+// A simulator that answers none of a trial's measures
+CASE(trial_without_its_measures_fails)
+{
+    const std::string folder = std::filesystem::temp_directory_path() / "ixw_strike_silent";
+    std::filesystem::remove_all(folder);
+    const CellEntry& cell = library().cell("ixw_dff_dice");
+    const StrikeStudy strikes = study(figureLines + "strike qn_0 ixw_dff_dice qn 0\n");
+    Session session(folder, strikeCircuit(cell, strikes, "header.spice", "X0 qn sb vdd vdd sg13_hv_pmos\n", 3.3, {"qn"}), "",
+                    source + "/tests/unit/fake_session.sh");
+    const StrikePlan plan = strikePlan(cell, strikes.strikes[0]);
+    EXPECT_THROW(runStrike(session, cell, strikes, 3.3, {"qn"}, {}, plan, 100, "qn_0 at 100 fC"), InputError, "the measure injected_qn is missing or failed");
+}
+
 CASE(clock_row_followed_through_the_next_edge)
 {
     const StrikeStudy strikes = standard();
