@@ -124,6 +124,8 @@ C37    2026-12-21   ``taskset -c 2-7 .ci/run`` on a clean clone of the commit th
                     with the figures of C35 and C36, the worker count of the taskset and a
                     test of a trial without its measures
 C38    2026-12-21   ``taskset -c 0,1 .ci/run`` on a clean clone of the same commit as C37, beside it
+C39    2026-12-21   ``.ci/run`` on a clean clone of the commit after C37's that gives ixw-strike one
+                    reader of worded lines and a plan whose end points are added on their own
 B1     2026-12-19   step block of C5 (block/ixw_block.tcl and block/stream.py) and the routed
                     check of its sign-off, on the former block of four rows of 100.8 µm
 B2     2026-12-19   a scratch copy of B1's block with the interior taps replaced by fillers,

@@ -118,13 +118,13 @@ int main(int argc, char** argv)
              << "# of run " << options.run << " in cells/ixw_strike_seeds.txt. A row that kept the bit at\n"
              << "# the ceiling at both corners claims immunity, so its bound is the ceiling;\n"
              << "# the others are printed.\n";
-        auto row = [&](const std::string& name, const std::string& figure, bool bound, const std::string& about) {
+        auto row = [&](const std::string& name, const std::string& figure, bool bound, const std::string& unit, const std::string& about) {
             toml << "\n[[spec]]\n";
             toml << "name    = \"" << name << "\"\n";
             toml << "figure  = \"" << figure << "\"\n";
             if (bound) toml << "min     = " << ceiling << "\n";
             else toml << "stretch = true\n";
-            toml << "unit    = \"" << (figure.size() > 10 && figure.substr(figure.size() - 10) == "_return_ns" ? "ns" : "fC") << "\"\n";
+            toml << "unit    = \"" << unit << "\"\n";
             toml << "corners = [\"" << Corners[0] << "\", \"" << Corners[1] << "\"]\n";
             toml << "reason  = \"the fast corner has the strongest restoring current, so it is never the least charge\"\n";
             toml << "about   = \"" << about << "\"\n";
@@ -135,7 +135,7 @@ int main(int argc, char** argv)
                 if (!answers.physical) continue;
                 const bool immune = std::all_of(answers.at.begin(), answers.at.end(), [&](const Seed& seed) { return seed.charge >= study.ceiling; });
                 const std::string bench = "strike_" + shortName(cell), base = "dff_" + shortName(cell) + "_strike_" + strike.name;
-                row(base, bench + "." + strike.name + "_fc", immune, cell + ", " + describe(strike) + ", least charge that loses the bit, or the ceiling");
+                row(base, bench + "." + strike.name + "_fc", immune, "fC", cell + ", " + describe(strike) + ", least charge that loses the bit, or the ceiling");
                 // A latch node kept at the ceiling may still be on its way back at
                 // the window's end, so only the output stage gives a return row
                 const bool output = strike.start != Start::Clock && std::none_of(strike.nodes.begin(), strike.nodes.end(), [&](const std::string& node) {
@@ -143,10 +143,10 @@ int main(int argc, char** argv)
                                                            [&](const LatchNode& one) { return lower(one.node) == lower(node); });
                                     });
                 if (immune && output)
-                    row(base + "_return", bench + "." + strike.name + "_return_ns", false,
+                    row(base + "_return", bench + "." + strike.name + "_return_ns", false, "ns",
                         "time from a strike at the ceiling until the struck nodes are back within 10 % of the supply from their levels");
                 if (cell == Fb)
-                    row("dff_fb_hardening_" + strike.name, bench + "." + strike.name + "_hardening_fc", false,
+                    row("dff_fb_hardening_" + strike.name, bench + "." + strike.name + "_hardening_fc", false, "fC",
                         cell + ", " + describe(strike) + ", least charge that leaves a feedback node past its end point or loses the bit");
             }
 

@@ -54,16 +54,10 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
     std::set<std::string> given;
     static const std::regex word("[a-z][a-z0-9_]*");
 
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        const std::string where = source + ":" + std::to_string(number);
-        std::istringstream words(stripComment(line));
-        std::string key;
-        if (!(words >> key)) continue;
-        std::vector<std::string> rest;
-        for (std::string one; words >> one;) rest.push_back(one);
+    for (const WordLine& line : wordLines(in, source)) {
+        const std::string& where = line.where;
+        const std::string& key = line.words.front();
+        const std::vector<std::string> rest(line.words.begin() + 1, line.words.end());
 
         // Figures
         const auto figure = figures.find(key);
@@ -123,7 +117,6 @@ StrikeStudy parseStrikes(std::istream& in, const std::string& source, const Tabl
             if (other.cell == strike.cell && other.name == strike.name) throw InputError(where + ": " + strike.name + " of " + strike.cell + " is given twice");
         study.strikes.push_back(strike);
     }
-    if (in.bad()) throw InputError(source + ": read failed");
 
     // Figures the search needs
     for (const auto& [key, member] : figures)
@@ -153,15 +146,9 @@ std::string seedKey(const std::string& cell, const std::string& row, const std::
 Seeds parseSeeds(std::istream& in, const std::string& source)
 {
     Seeds seeds;
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        const std::string where = source + ":" + std::to_string(number);
-        std::istringstream words(stripComment(line));
-        std::vector<std::string> rest;
-        for (std::string one; words >> one;) rest.push_back(one);
-        if (rest.empty()) continue;
+    for (const WordLine& line : wordLines(in, source)) {
+        const std::string& where = line.where;
+        const std::vector<std::string>& rest = line.words;
         if (rest[0] != "seed" || (rest.size() != 5 && rest.size() != 6)) throw InputError(where + ": expected 'seed CELL ROW CORNER FC [HARDENING_FC]'");
         Seed seed;
         if (!readNumber(rest[4], seed.charge) || seed.charge <= 0) throw InputError(where + ": '" + rest[4] + "' is not a positive number");
@@ -169,7 +156,6 @@ Seeds parseSeeds(std::istream& in, const std::string& source)
             throw InputError(where + ": '" + rest[5] + "' is not a positive number");
         if (!seeds.emplace(seedKey(rest[1], rest[2], rest[3]), seed).second) throw InputError(where + ": " + rest[2] + " of " + rest[1] + " at " + rest[3] + " is given twice");
     }
-    if (in.bad()) throw InputError(source + ": read failed");
     return seeds;
 }
 
@@ -413,7 +399,7 @@ std::string pacePoints(double strike)
     return points.str();
 }
 
-StrikePlan strikePlan(const CellEntry& cell, const Strike& strike, const std::vector<Device>& devices, const EndPoint* end, double vdd)
+StrikePlan strikePlan(const CellEntry& cell, const Strike& strike)
 {
     StrikePlan plan;
     plan.name = strike.name;
@@ -436,17 +422,20 @@ StrikePlan strikePlan(const CellEntry& cell, const Strike& strike, const std::ve
     plan.judged[lower(cell.outputs.at(0).first)] = heldLevel(cell, cell.outputs.at(0).first, strike.bit, plan.phase);
     for (const LatchNode& node : cell.latchNodes)
         if (node.phase == plan.phase && !node.passed) plan.judged[lower(node.node)] = heldLevel(cell, node.node, strike.bit, plan.phase);
+    return plan;
+}
 
-    // Feedback nodes of the holding latch and their end points
+void addEndPoints(StrikePlan& plan, const CellEntry& cell, const std::vector<Device>& devices, const EndPoint& end, double vdd)
+{
     for (const LatchNode& node : cell.latchNodes) {
         if (node.phase != plan.phase || !node.passed) continue;
-        if (!end) continue;
-        const double level = endLevel(devices, node.node, heldLevel(cell, node.node, strike.bit, plan.phase), *end, vdd);
-        plan.ends[lower(node.node)] = level;
-        if (strike.start == Start::Held && !std::isnan(level)) plan.forced[lower(node.node)] = level;
+        const int level = heldLevel(cell, node.node, plan.bit, plan.phase);
+        const double at = endLevel(devices, node.node, level, end, vdd);
+        plan.ends[lower(node.node)] = {at, level};
+        if (plan.start == Start::Held && !std::isnan(at)) plan.forced[lower(node.node)] = at;
     }
-    if (end && strike.start == Start::Held && plan.forced.empty()) throw InputError("strike " + strike.name + " starts from the end of the hold, but its latch has no node that drifts");
-    return plan;
+    if (plan.start == Start::Held && plan.forced.empty())
+        throw InputError("strike " + plan.name + " starts from the end of the hold, but its latch has no node that drifts");
 }
 
 std::string strikeCircuit(const CellEntry& cell, const StrikeStudy& study, const std::string& header, const std::string& body, double vdd,
@@ -540,7 +529,7 @@ StrikeRun runStrike(Session& session, const CellEntry& cell, const StrikeStudy& 
     std::set<std::string> read;
     for (const auto* levels : {&plan.struck, &plan.judged})
         for (const auto& [node, level] : *levels) read.insert(node);
-    for (const auto& [node, level] : plan.ends) read.insert(node);
+    for (const auto& [node, end] : plan.ends) read.insert(node);
     for (const std::string& node : read) {
         measure("before_" + node, "find v(" + node + ") at=" + from);
         measure("after_" + node, "find v(" + node + ") at=" + to);

@@ -3,6 +3,7 @@
 // ---------------------------------------------------------------------------
 #pragma once
 
+#include <cmath>
 #include <functional>
 #include <istream>
 #include <map>
@@ -167,12 +168,17 @@ struct StrikePlan {
     Start start = Start::Written;
     std::map<std::string, int> struck;
     std::map<std::string, int> judged;    // the output and the holding latch's written nodes
-    std::map<std::string, double> ends;   // the holding latch's feedback nodes: the level of each one's end point
+    struct End {
+        double at = NAN;  // V, NaN at the level that does not drift
+        int level = 0;
+    };
+    std::map<std::string, End> ends;      // the holding latch's feedback nodes, with their end points
     std::map<std::string, double> forced; // a held row's nodes, held at their end points until just before the strike
 };
-// 'ends' needs the corner's end points for a cell with feedback nodes
-StrikePlan strikePlan(const CellEntry& cell, const Strike& strike, const std::vector<Device>& devices = {}, const EndPoint* end = nullptr,
-                      double vdd = 0);
+StrikePlan strikePlan(const CellEntry& cell, const Strike& strike);
+// The end point of each feedback node of the holding latch at one corner,
+// and for a held row the nodes that start there
+void addEndPoints(StrikePlan& plan, const CellEntry& cell, const std::vector<Device>& devices, const EndPoint& end, double vdd);
 
 // The flattened cell with a strike source behind a sense source on each of
 // 'nodes', and an end-point source on each of 'forced'; every trial alters

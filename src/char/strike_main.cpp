@@ -152,7 +152,7 @@ Trial runTrial(Row& row, const Bench& bench, Session& session, double charge, co
         trial.lost = judge(trial.held.held, row.plan.judged, vdd, band) == Verdict::Flipped || bitLost({{out, trial.held.output}}, {{out, next}}, vdd, band);
     }
     for (const auto& [node, end] : row.plan.ends)
-        if (pastEnd(run.after.at(node), heldLevel(bench.cell, node, row.plan.bit, row.plan.phase), end)) trial.fallback = !trial.lost;
+        if (pastEnd(run.after.at(node), end.level, end.at)) trial.fallback = !trial.lost;
     return trial;
 }
 
@@ -191,11 +191,12 @@ void search(Row& row, const Bench& bench)
     // Fixed charges either side of the answer, in a session of their own
     if (row.checked && row.answer.upset) {
         Session& fresh = workerSession(bench.key + " check " + row.strike.name, bench.prefix + "_check_" + row.strike.name, bench.circuit, bench.init);
-        for (const double share : {CheckLow, CheckHigh}) {
+        auto check = [&](double share) {
             const double charge = share * row.answer.charge;
-            const Trial trial = runTrial(row, bench, fresh, charge, "check " + row.strike.name + " at " + number(charge) + " fC");
-            (share < 1 ? row.checkLowKept : row.checkHighLost) = share < 1 ? !trial.lost : trial.lost;
-        }
+            return runTrial(row, bench, fresh, charge, "check " + row.strike.name + " at " + number(charge) + " fC").lost;
+        };
+        row.checkLowKept = !check(CheckLow);
+        row.checkHighLost = check(CheckHigh);
     }
     if (row.answer.upset) return;
 
@@ -203,8 +204,8 @@ void search(Row& row, const Bench& bench)
     // and a driven node whose state was followed through the hold may still
     // be on its way back at the window's end, so only driven nodes that are
     // back give a return time
-    const Trial& top = row.trials.at(bench.study.ceiling);
     if (row.plan.start == Start::Clock) return;
+    const Trial& top = row.trials.at(bench.study.ceiling);
     for (const auto& [node, level] : row.plan.struck) {
         if (isPassed(bench.cell, node)) continue;
         const double back = returnTime(top.run, node, level, vdd, band);
@@ -276,7 +277,7 @@ int main(int argc, char** argv)
                 row.physical = row.physical && collects(devices, node, level);
             }
             if (row.physical) {
-                row.plan = strikePlan(cell, strike, devices, end, vdd);
+                if (end) addEndPoints(row.plan, cell, devices, *end, vdd);
                 for (const auto& [node, level] : row.plan.struck) sources.insert(node);
                 for (const auto& [node, level] : row.plan.forced) forced.insert(node);
             }

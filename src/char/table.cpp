@@ -53,6 +53,20 @@ std::string stripComment(std::string line)
     return line;
 }
 
+std::vector<WordLine> wordLines(std::istream& in, const std::string& source)
+{
+    std::vector<WordLine> lines;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        std::istringstream text(stripComment(line));
+        WordLine one{source + ":" + std::to_string(number), {}};
+        for (std::string word; text >> word;) one.words.push_back(word);
+        if (!one.words.empty()) lines.push_back(one);
+    }
+    if (in.bad()) throw InputError(source + ": read failed");
+    return lines;
+}
+
 const CellEntry& Table::cell(const std::string& name) const
 {
     for (const CellEntry& one : cells)

@@ -21,6 +21,14 @@ bool readNumber(const std::string& word, double& value);
 // A line of an input table without its '#' comment
 std::string stripComment(std::string line);
 
+// The lines of a file that hold words once comments are stripped, each with
+// its place as SOURCE:LINE; a failed read is an error
+struct WordLine {
+    std::string where;
+    std::vector<std::string> words;
+};
+std::vector<WordLine> wordLines(std::istream& in, const std::string& source);
+
 struct Corner {
     std::string name;
     std::string process;

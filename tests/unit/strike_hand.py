@@ -382,7 +382,7 @@ def main():
     hand = max(estimates)
     ratio = reported / hand
     good = RATIO_LOW <= ratio <= RATIO_HIGH
-    print(f"{'ok  ' if good else 'FAIL'} {row['name']}: {reported * 1e15:.2f} fC from ixw-strike, {hand * 1e15:.2f} fC by hand, "
+    print(f"{'ok  ' if good else 'FAIL'} {row['name']}: {reported * 1e15:.2f} fC from ixw-strike, {hand * 1e15:.2f} fC from the estimate, "
           f"ratio {ratio:.2f} ({RATIO_LOW} to {RATIO_HIGH} allowed)")
     sys.exit(0 if good else 1)
 

@@ -529,15 +529,17 @@ CASE(held_and_clock_rows_planned)
     const EndPoint& end = strikes.endPoints.at("typ_3p30V_25C");
 
     // Slave holding 1: B and Q high, so BR and QR high on NMOS gates drift
-    const StrikePlan held = strikePlan(cell, strikes.strikes[0], devices, &end, 3.3);
+    StrikePlan held = strikePlan(cell, strikes.strikes[0]);
+    addEndPoints(held, cell, devices, end, 3.3);
     EXPECT(held.phase == 1 && held.start == Start::Held);
     EXPECT(held.forced.size() == 2 && held.forced.at("sbr") == 0.521 && held.forced.at("sqr") == 0.521);
-    EXPECT(held.ends.size() == 4);
+    EXPECT(held.ends.size() == 4 && held.ends.at("sbr").level == 1 && std::isnan(held.ends.at("sbl").at));
 
     // CLK high: the master holds, clkn low is raised
-    const StrikePlan high = strikePlan(cell, strikes.strikes[1], devices, &end, 3.3);
-    EXPECT(high.phase == 0 && high.struck.at("clkn") == 0 && high.forced.empty());
-    const StrikePlan low = strikePlan(cell, strikes.strikes[2], devices, &end, 3.3);
+    StrikePlan high = strikePlan(cell, strikes.strikes[1]);
+    addEndPoints(high, cell, devices, end, 3.3);
+    EXPECT(high.phase == 0 && high.struck.at("clkn") == 0 && high.forced.empty() && high.ends.size() == 4);
+    const StrikePlan low = strikePlan(cell, strikes.strikes[2]);
     EXPECT(low.phase == 1 && low.struck.at("clkp") == 0);
 
     EXPECT_THROW(study(figureLines + "clock c ixw_dff_fb clkn 0\n"), InputError, "expected 'clock NAME CELL NODE BIT CLK'");
