@@ -15,8 +15,8 @@ three corners (lib/).
 | ixw_tiehi     | constant 1                          | 1.92 × 5.46   |
 | ixw_tielo     | constant 0                          | 1.92 × 5.46   |
 | ixw_clkdrv_x4 | non-inverting clock driver, 4× unit | 5.76 × 5.46   |
-| ixw_dff_dice  | D flip-flop, rising edge, DICE latches | 26.88 × 5.46 |
-| ixw_dff_fb    | as ixw_dff_dice, with feedback transistors | 35.52 × 5.46 |
+| ixw_dff_dice  | D flip-flop, rising edge, DICE latches | 27.84 × 5.46 |
+| ixw_dff_fb    | as ixw_dff_dice, with feedback transistors | 36.48 × 5.46 |
 | ixw_fill_1    | filler                              | 0.48 × 5.46   |
 | ixw_fill_2    | filler                              | 0.96 × 5.46   |
 
